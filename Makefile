@@ -1,0 +1,31 @@
+PYTHON = python3
+CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
+.PHONY: test signoff ci divide pending clean
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/slate.toml
+
+# Every configuration runs even after one fails, and the last failing status is returned.
+ci: test
+	@if [ -z "$(CONFIGS)" ]; then echo "error: no signoff configuration in signoff/" >&2; exit 1; fi
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=$$?; \
+	done; \
+	echo; \
+	echo "Pending rows (signoff/pending):"; \
+	cat signoff/pending || status=1; \
+	exit $$status
+
+divide:
+	signoff sim signoff/slate.toml divide_28g --corner tt
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build

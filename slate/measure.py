@@ -1,0 +1,249 @@
+"""Frequency, lock and swing figures from ngspice wrdata waveforms."""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+WINDOW = 3e-9
+RATIO_TOLERANCE = 200e-6
+MIN_PEAK = 0.150
+MAX_CORRELATION = -0.9
+SINGLE_ENDED_FRACTION = 1 / 3
+SAMPLES_PER_CYCLE = 16
+
+# ngspice hits tstop exactly, but linearize may end a hair short of it
+END_TOLERANCE = 1e-12
+
+# float() also takes "nan", "inf" and "1_0", none of which ngspice writes
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+@dataclass
+class Lock:
+    locked: bool
+    reason: str = ""
+    ratio: float | None = None
+    window_ratios: tuple[float, float] | None = None
+    swing_mv: float | None = None
+
+
+@dataclass
+class Extreme:
+    value: float
+    device: str
+    time: float
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file saved without wr_vecnames or wr_singlescale.
+
+    Every vector in names is a (time, value) column pair in file order. The
+    result maps each name, and "time", to a numpy array.
+    """
+    names = list(names)
+    if not names or len(set(names)) != len(names) or "time" in names:
+        raise MeasureError(f"bad vector names {names}")
+
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    if not text.strip():
+        raise MeasureError(f"{path}: empty file")
+
+    # ngspice ends every line with a newline, so a missing one means a cut file
+    lines = text.split("\n")
+    if lines[-1]:
+        raise MeasureError(f"{path} line {len(lines)}: cut short (no newline)")
+
+    # parse
+    columns = 2 * len(names)
+    rows = []
+    for number, line in enumerate(lines[:-1], 1):
+        tokens = line.split()
+        if len(tokens) != columns:
+            raise MeasureError(
+                f"{path} line {number}: {len(tokens)} columns, expected {columns}")
+        for token in tokens:
+            if not NUMBER.fullmatch(token):
+                raise MeasureError(f"{path} line {number}: not a number: {token!r}")
+        rows.append([float(token) for token in tokens])
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} sample, need at least 2")
+    data = np.array(rows)
+
+    # sanity of values and time
+    bad = ~np.isfinite(data).all(axis=1)
+    if bad.any():
+        raise MeasureError(f"{path} line {np.argmax(bad) + 1}: value out of range")
+    time = data[:, 0]
+    bad = (data[:, 2::2] != time[:, None]).any(axis=1)
+    if bad.any():
+        raise MeasureError(f"{path} line {np.argmax(bad) + 1}: time columns differ")
+    bad = np.diff(time) <= 0
+    if bad.any():
+        raise MeasureError(f"{path} line {np.argmax(bad) + 2}: time does not increase")
+
+    waveforms = {"time": time}
+    for index, name in enumerate(names):
+        waveforms[name] = data[:, 2 * index + 1]
+    return waveforms
+
+
+def rising_crossings(time, v, t0, t1):
+    """Times in [t0, t1] where v rises through zero, linearly interpolated."""
+    index = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    fraction = -v[index] / (v[index + 1] - v[index])
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+    return crossings[(crossings >= t0) & (crossings <= t1)]
+
+
+def frequency(time, v, t0, t1):
+    """Frequency of v in [t0, t1] from a line fit to its rising crossings."""
+    crossings = rising_crossings(time, v, t0, t1)
+    if len(crossings) < 3:
+        raise MeasureError(
+            f"{len(crossings)} rising crossings in {t0 * 1e9:g}-{t1 * 1e9:g} ns, need 3")
+    period = np.polyfit(np.arange(len(crossings)), crossings, 1)[0]
+    return 1 / period
+
+
+def cycle_peaks(time, v, t0, t1):
+    """Peak of every cycle of v between consecutive rising crossings in [t0, t1].
+
+    A cycle's peak is the smaller of its positive peak max(v) and its negative
+    peak -min(v), so an output pushed to one side by an offset does not count.
+    """
+    bounds = np.searchsorted(time, rising_crossings(time, v, t0, t1))
+    return np.array([min(v[start:end].max(), -v[start:end].min())
+                     for start, end in zip(bounds[:-1], bounds[1:])])
+
+
+def lock(time, out_p, out_n, f_in, stop):
+    """Judge divide-by-two lock on the last two 3 ns windows before stop.
+
+    Each window must give f_in over the output frequency within 200 ppm of 2,
+    and every cycle there a peak (as in cycle_peaks) of 150 mV or more.
+    out_p and out_n must also be complementary in each window: the AC parts
+    correlate at -0.9 or below, and each output's own (max - min) / 2 is at
+    least a third of the differential peak. Two columns carrying the same-phase
+    signal therefore fail, while exchanging out_p and out_n gives the same
+    result because the polarity of a divider's output is arbitrary.
+
+    A record that does not end at stop, starts too late or is sampled too
+    coarsely cannot be judged and raises MeasureError.
+    """
+    if abs(time[-1] - stop) > END_TOLERANCE:
+        raise MeasureError(
+            f"record ends at {time[-1] * 1e9:.4f} ns, not at the {stop * 1e9:.4f} ns stop")
+    if time[0] > stop - 2 * WINDOW:
+        raise MeasureError(f"record starts at {time[0] * 1e9:.4f} ns, too late for two windows")
+
+    v = out_p - out_n
+    ratios = []
+    for t0 in (stop - 2 * WINDOW, stop - WINDOW):
+        t1 = t0 + WINDOW
+        span = f"{t0 * 1e9:g}-{t1 * 1e9:g} ns"
+        inside = (time >= t0) & (time <= t1)
+
+        step = np.diff(time[inside])
+        if len(step) == 0 or step.max() > 2 / f_in / SAMPLES_PER_CYCLE:
+            raise MeasureError(f"fewer than {SAMPLES_PER_CYCLE} samples per output cycle in {span}")
+
+        # output frequency
+        crossings = rising_crossings(time, v, t0, t1)
+        if len(crossings) < 3:
+            return Lock(False, f"output does not toggle in {span}")
+        f_out = frequency(time, v, t0, t1)
+        ratio = f_in / f_out
+        if abs(ratio / 2 - 1) > RATIO_TOLERANCE:
+            return Lock(False, f"output at {f_out / 1e9:.4f} GHz, not f_in/2 within 200 ppm, in {span}")
+        ratios.append(ratio)
+
+        # swing
+        peaks = cycle_peaks(time, v, t0, t1)
+        if peaks.min() < MIN_PEAK:
+            return Lock(False, f"smallest cycle peak {peaks.min() * 1e3:.1f} mV, under 150 mV, in {span}")
+
+        # complementary outputs
+        ac_p = out_p[inside] - out_p[inside].mean()
+        ac_n = out_n[inside] - out_n[inside].mean()
+        norm = np.sqrt(np.sum(ac_p ** 2) * np.sum(ac_n ** 2))
+        correlation = np.sum(ac_p * ac_n) / norm if norm > 0 else 0.0
+        if correlation > MAX_CORRELATION:
+            return Lock(False, f"out_p and out_n not complementary (correlation {correlation:.2f}) in {span}")
+        differential_peak = np.abs(v[inside]).max()
+        for name, single in (("out_p", out_p[inside]), ("out_n", out_n[inside])):
+            amplitude = (single.max() - single.min()) / 2
+            if amplitude < SINGLE_ENDED_FRACTION * differential_peak:
+                return Lock(False, f"{name} swings {amplitude * 1e3:.1f} mV, under a third "
+                                   f"of the {differential_peak * 1e3:.1f} mV differential peak, in {span}")
+
+    return Lock(True, ratio=ratios[-1], window_ratios=tuple(ratios), swing_mv=peaks.min() * 1e3)
+
+
+def junction_extremes(waveforms, devices):
+    """Largest V_CE and V_BC over the record, as (vce, vbc) Extremes.
+
+    devices maps a device name to its (collector, base, emitter) node names in
+    waveforms. Node "0" is ground.
+    """
+    time = waveforms["time"]
+
+    def node(name):
+        if name == "0":
+            return np.zeros_like(time)
+        if name not in waveforms:
+            raise MeasureError(f"node {name} is not among the saved vectors")
+        return waveforms[name]
+
+    worst = {}
+    for device, (collector, base, emitter) in devices.items():
+        for key, difference in (("vce", node(collector) - node(emitter)),
+                                ("vbc", node(base) - node(collector))):
+            index = int(np.argmax(difference))
+            if key not in worst or difference[index] > worst[key].value:
+                worst[key] = Extreme(float(difference[index]), device, float(time[index]))
+    if not worst:
+        raise MeasureError("no devices given")
+    return worst["vce"], worst["vbc"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m slate.measure", description="Judge divide-by-two lock from a wrdata file.")
+    parser.add_argument("file")
+    parser.add_argument("--fin", type=float, required=True, help="input frequency (Hz)")
+    parser.add_argument("--stop", type=float, required=True, help="transient stop time (s)")
+    parser.add_argument("--names", nargs="+", required=True,
+                        help="saved vectors in file order, out_p and out_n among them")
+    args = parser.parse_args(argv)
+
+    try:
+        waveforms = read_wrdata(args.file, args.names)
+        for name in ("out_p", "out_n"):
+            if name not in waveforms:
+                raise MeasureError(f"{name} is not among --names")
+        result = lock(waveforms["time"], waveforms["out_p"], waveforms["out_n"], args.fin, args.stop)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    if result.locked:
+        print(f"ratio = {result.ratio:.6f}")
+        print(f"swing_mv = {result.swing_mv:.1f}")
+    else:
+        print(f"locked = 0 ({result.reason})", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,223 @@
+import numpy as np
+import pytest
+
+from slate.measure import (MeasureError, cycle_peaks, frequency, junction_extremes, lock, main,
+                           read_wrdata)
+
+F_IN = 28e9
+STOP = 12e-9
+TIME = np.arange(24001) * 0.5e-12
+COMMON = 1.5
+
+
+def tone(freq, peak, envelope=1.0):
+    return 0.5 * peak * envelope * np.sin(2 * np.pi * freq * TIME + 0.3)
+
+
+def write(path, out_p, out_n, time=TIME):
+    np.savetxt(path, np.column_stack([time, out_p, time, out_n]), fmt="%.15e")
+    return path
+
+
+def write_pair(path, half):
+    return write(path, COMMON + half, COMMON - half)
+
+
+def judge(path):
+    waveforms = read_wrdata(path, ["out_p", "out_n"])
+    return lock(waveforms["time"], waveforms["out_p"], waveforms["out_n"], F_IN, STOP)
+
+
+def assert_unlocked(result, words):
+    assert not result.locked
+    assert result.ratio is None and result.window_ratios is None and result.swing_mv is None
+    assert words in result.reason
+
+
+# known answers
+
+def test_known_tone_locks(tmp_path):
+    # common-mode ripple at f_in and a little noise, as a real follower output has
+    rng = np.random.default_rng(1)
+    half = tone(F_IN / 2, 0.340)
+    ripple = 0.010 * np.sin(2 * np.pi * F_IN * TIME)
+    out_p = COMMON + ripple + half + rng.normal(0, 0.2e-3, TIME.size)
+    out_n = COMMON + ripple - half + rng.normal(0, 0.2e-3, TIME.size)
+    result = judge(write(tmp_path / "tone.txt", out_p, out_n))
+    assert result.locked and result.reason == ""
+    assert abs(result.ratio - 2) < 1e-5
+    assert all(abs(ratio - 2) < 1e-5 for ratio in result.window_ratios)
+    assert result.swing_mv == pytest.approx(340, abs=2)
+
+
+def test_frequency_and_cycle_peaks_of_known_tone():
+    v = 2 * tone(F_IN / 2, 0.340)
+    assert frequency(TIME, v, 0, STOP) == pytest.approx(14e9, rel=1e-7)
+    peaks = cycle_peaks(TIME, v, 6e-9, 9e-9)
+    assert len(peaks) == 41
+    assert peaks == pytest.approx(0.340, abs=0.5e-3)
+
+
+def test_exchanged_outputs_give_the_same_ratio_because_polarity_is_arbitrary(tmp_path):
+    half = tone(F_IN / 2, 0.340)
+    straight = judge(write_pair(tmp_path / "straight.txt", half))
+    exchanged = judge(write_pair(tmp_path / "exchanged.txt", -half))
+    assert straight.locked and exchanged.locked
+    assert exchanged.ratio == pytest.approx(straight.ratio, abs=1e-6)
+    assert exchanged.swing_mv == pytest.approx(straight.swing_mv, abs=0.5)
+
+
+# must fail
+
+@pytest.mark.parametrize("divisor", [4, 1])
+def test_wrong_factor_of_two_fails(tmp_path, divisor):
+    result = judge(write_pair(tmp_path / "wrong.txt", tone(F_IN / divisor, 0.340)))
+    assert_unlocked(result, "not f_in/2")
+
+
+def test_tone_5_mhz_off_fails(tmp_path):
+    result = judge(write_pair(tmp_path / "off.txt", tone(14.005e9, 0.340)))
+    assert_unlocked(result, "within 200 ppm")
+
+
+def test_5_mv_tone_fails(tmp_path):
+    result = judge(write_pair(tmp_path / "small.txt", tone(F_IN / 2, 0.005)))
+    assert_unlocked(result, "under 150 mV")
+
+
+def test_growing_tone_fails(tmp_path):
+    envelope = 300 ** (TIME / STOP) / 300
+    result = judge(write_pair(tmp_path / "growing.txt", tone(F_IN / 2, 0.300, envelope)))
+    assert_unlocked(result, "under 150 mV")
+
+
+def test_one_sided_offset_fails(tmp_path):
+    result = judge(write_pair(tmp_path / "offset.txt", tone(F_IN / 2, 0.340) + 0.125))
+    assert_unlocked(result, "under 150 mV")
+
+
+def test_same_outputs_fail(tmp_path):
+    out_p = COMMON + tone(F_IN / 2, 0.340)
+    result = judge(write(tmp_path / "same.txt", out_p, out_p))
+    assert_unlocked(result, "does not toggle")
+
+
+def test_same_phase_outputs_fail(tmp_path):
+    wave = tone(F_IN / 2, 2.0)
+    result = judge(write(tmp_path / "phase.txt", COMMON + 0.340 * wave, COMMON + 0.100 * wave))
+    assert_unlocked(result, "not complementary")
+
+
+def test_weak_single_ended_output_fails(tmp_path):
+    wave = tone(F_IN / 2, 2.0)
+    result = judge(write(tmp_path / "weak.txt", COMMON + 0.300 * wave, COMMON - 0.040 * wave))
+    assert_unlocked(result, "out_n swings")
+
+
+# bad input
+
+@pytest.mark.parametrize("cut, tail", [(7, ""), (30, "\n")])
+def test_cut_last_line_raises(tmp_path, cut, tail):
+    path = write_pair(tmp_path / "cut.txt", tone(F_IN / 2, 0.340))
+    path.write_text(path.read_text()[:-cut] + tail)
+    with pytest.raises(MeasureError, match="line 24001"):
+        judge(path)
+
+
+def test_record_missing_last_30_percent_raises(tmp_path):
+    path = write_pair(tmp_path / "short.txt", tone(F_IN / 2, 0.340))
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:int(0.7 * len(lines))]))
+    with pytest.raises(MeasureError, match="not at the 12.0000 ns stop"):
+        judge(path)
+
+
+def test_garbled_token_raises(tmp_path):
+    path = write_pair(tmp_path / "garbled.txt", tone(F_IN / 2, 0.340))
+    lines = path.read_text().splitlines(keepends=True)
+    tokens = lines[4999].split()
+    lines[4999] = " ".join(tokens[:1] + ["1.5x2e+00"] + tokens[2:]) + "\n"
+    path.write_text("".join(lines))
+    with pytest.raises(MeasureError, match=r"garbled\.txt line 5000: not a number"):
+        judge(path)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "empty file"),
+    ("0 1.0 0 1.0\n", "need at least 2"),
+    ("0 1.0 0 1.0\n1e-12 nan 1e-12 1.0\n", "line 2: not a number"),
+    ("0 1.0 0 1.0\n1e-12 1e999 1e-12 1.0\n", "line 2: value out of range"),
+    ("0 1.0 0 1.0\n1e-12 1.0 2e-12 1.0\n", "line 2: time columns differ"),
+    ("0 1.0 0 1.0\n1e-12 1.0 1e-12 1.0\n1e-12 1.0 1e-12 1.0\n", "line 3: time does not increase"),
+    ("0 1.0 0 1.0\n\n1e-12 1.0 1e-12 1.0\n", "line 2: 0 columns"),
+])
+def test_bad_file_raises(tmp_path, text, words):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=words):
+        read_wrdata(path, ["out_p", "out_n"])
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_wrdata(tmp_path / "absent.txt", ["out_p", "out_n"])
+
+
+def test_coarse_sampling_raises(tmp_path):
+    time = TIME[::20]
+    path = write(tmp_path / "coarse.txt", COMMON + tone(F_IN / 2, 0.340)[::20],
+                 COMMON - tone(F_IN / 2, 0.340)[::20], time)
+    with pytest.raises(MeasureError, match="samples per output cycle"):
+        judge(path)
+
+
+# worst junction
+
+@pytest.mark.parametrize("worst_vce, worst_vbc", [("qa", "qb"), ("qb", "qa")])
+def test_junction_extremes_pick_the_worst(worst_vce, worst_vbc):
+    time = np.linspace(0, 1e-9, 11)
+    pulse = {name: np.zeros(11) for name in ("qa", "qb")}
+    waveforms = {"time": time}
+    for device, at in (("qa", 3), ("qb", 7)):
+        collector = np.full(11, 1.2)
+        collector[at] = 1.5 if device == worst_vce else 1.4
+        base = np.full(11, 0.9)
+        base[at + 1] = collector[at + 1] + (0.3 if device == worst_vbc else 0.2)
+        waveforms |= {f"{device}_c": collector, f"{device}_b": base, f"{device}_e": pulse[device]}
+    devices = {"qa": ("qa_c", "qa_b", "qa_e"), "qb": ("qb_c", "qb_b", "0")}
+
+    vce, vbc = junction_extremes(waveforms, devices)
+    at = {"qa": 3, "qb": 7}
+    assert (vce.device, vce.value, vce.time) == (worst_vce, pytest.approx(1.5), time[at[worst_vce]])
+    assert (vbc.device, vbc.value, vbc.time) == (worst_vbc, pytest.approx(0.3), time[at[worst_vbc] + 1])
+
+
+def test_junction_extremes_missing_node_raises():
+    with pytest.raises(MeasureError, match="q1_c"):
+        junction_extremes({"time": np.zeros(2)}, {"q1": ("q1_c", "q1_b", "0")})
+
+
+# command line
+
+def test_cli_prints_ratio_when_locked(tmp_path, capsys):
+    path = write_pair(tmp_path / "tone.txt", tone(F_IN / 2, 0.340))
+    assert main([str(path), "--fin", "28e9", "--stop", "12e-9", "--names", "out_p", "out_n"]) == 0
+    out, err = capsys.readouterr()
+    assert out.splitlines() == ["ratio = 2.000000", f"swing_mv = {float(out.split()[-1]):.1f}"]
+    assert float(out.split()[-1]) == pytest.approx(340, abs=1)
+    assert err == ""
+
+
+def test_cli_prints_no_ratio_when_unlocked(tmp_path, capsys):
+    path = write_pair(tmp_path / "small.txt", tone(F_IN / 2, 0.005))
+    assert main([str(path), "--fin", "28e9", "--stop", "12e-9", "--names", "out_p", "out_n"]) == 0
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.startswith("locked = 0 (")
+
+
+def test_cli_read_error_exits_2(tmp_path, capsys):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    assert main([str(path), "--fin", "28e9", "--stop", "12e-9", "--names", "out_p", "out_n"]) == 2
+    assert "empty file" in capsys.readouterr().err

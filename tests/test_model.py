@@ -1,0 +1,235 @@
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from slate.model import (growth, lock_window_deg, main, phase_error_deg, pick_code,
+                         pole_shift_hz, self_loop_phase_deg)
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# R3 tail: window asin(0.77) = 50.354 degrees
+RATIO = 0.77
+
+# f = 14 GHz, filter lag 15 + 4 k degrees at code k (f_F from 52 GHz down to 3.8 GHz)
+F_OUT = 14e9
+F_FILTER = [F_OUT / math.tan(math.radians(15.0 + 4.0 * code)) for code in range(16)]
+
+
+def loop_matrix(S, P):
+    # x -> S x + P conj(x) on (Re x, Im x)
+    return np.array([[S.real + P.real, P.imag - S.imag],
+                     [S.imag + P.imag, S.real - P.real]])
+
+
+def iterate(matrix, steps=400):
+    x = np.random.default_rng(7).standard_normal(2)
+    for _ in range(steps):
+        y = matrix @ x
+        ratio = np.linalg.norm(y) / np.linalg.norm(x)
+        x = y / np.linalg.norm(y)
+    return ratio, x
+
+
+def test_phase_sum_by_hand():
+    # f = 14 GHz, straight wiring
+    #   wiring                                    +180
+    #   delay 24 ps: 360 x 14e9 x 24e-12          -120.96
+    #   mixer                                      -20
+    #   filter at 10 GHz: atan(1.4) = 54.46232220802562   -54.46232220802562
+    #   follower                                    -5
+    #   total                                      -20.42232220802562
+    total = self_loop_phase_deg(14e9, 180.0, 24e-12, -20.0, 10e9, -5.0)
+    assert total == pytest.approx(-20.42232220802562, abs=1e-9)
+    assert phase_error_deg(total) == pytest.approx(-20.42232220802562, abs=1e-9)
+
+
+@pytest.mark.parametrize("total, error", [
+    (0.0, 0.0), (180.0, 180.0), (-180.0, 180.0), (190.0, -170.0),
+    (540.0, 180.0), (-359.5, 0.5), (-1e-20, -1e-20), (725.0, 5.0),
+])
+def test_phase_error_wraps(total, error):
+    assert phase_error_deg(total) == pytest.approx(error, abs=1e-12)
+
+
+def test_phase_error_just_above_half_turn():
+    error = phase_error_deg(np.nextafter(180.0, 181.0))
+    assert -180.0 < error <= 180.0
+    assert abs(error) == pytest.approx(180.0, abs=1e-12)
+
+
+def test_phase_error_rejects_nan():
+    with pytest.raises(ValueError):
+        phase_error_deg(math.nan)
+
+
+def test_growth_by_hand():
+    # |S| = 1, |P| = 0.77, D = 30: cos 30 + sqrt(0.5929 - 0.25) = 0.8660254 + 0.5855766
+    lam, locked = growth(1.0, RATIO, 30.0)
+    assert locked
+    assert lam == pytest.approx(1.4516020426627327, abs=1e-12)
+
+
+@pytest.mark.parametrize("phi", [0.0, 2.0, -1.1])
+@pytest.mark.parametrize("error_deg", [0.0, 15.0, -30.0, 45.0, 50.0, -50.0])
+def test_growth_inside_window(error_deg, phi):
+    S = np.exp(1j * math.radians(error_deg))
+    P = RATIO * np.exp(1j * phi)
+    matrix = loop_matrix(S, P)
+    lam, locked = growth(S, P, error_deg)
+
+    eigenvalues = np.linalg.eigvals(matrix)
+    assert np.allclose(eigenvalues.imag, 0.0)
+    assert locked
+    assert lam == pytest.approx(eigenvalues.real.max(), abs=1e-12)
+
+    # the iterate settles on one output phase and grows by lambda a pass
+    ratio, x = iterate(matrix)
+    assert ratio == pytest.approx(lam, rel=1e-9)
+    assert np.allclose(matrix @ x, lam * x, atol=1e-9)
+
+
+@pytest.mark.parametrize("error_deg", [51.0, 60.0, -75.0, 90.0, 120.0])
+def test_no_lock_beyond_window(error_deg):
+    S = np.exp(1j * math.radians(error_deg))
+    P = RATIO * np.exp(0.4j)
+    eigenvalues = np.linalg.eigvals(loop_matrix(S, P))
+    assert np.all(np.abs(eigenvalues.imag) > 1e-3)
+
+    lam, locked = growth(S, P, error_deg)
+    assert math.isnan(lam)
+    assert not locked
+
+
+def test_window_edge():
+    window = lock_window_deg(1.0, RATIO)
+    assert window == pytest.approx(50.353888853026284, abs=1e-9)
+    assert growth(1.0, RATIO, window - 0.01)[1]
+    assert not growth(1.0, RATIO, window + 0.01)[1]
+    assert not growth(1.0, RATIO, -window - 0.01)[1]
+
+
+def test_inverted_roots_do_not_lock():
+    # near 180 degrees the roots are real again but both negative
+    S = np.exp(1j * math.radians(170.0))
+    eigenvalues = np.linalg.eigvals(loop_matrix(S, RATIO + 0j))
+    assert np.all(eigenvalues.real < 0.0) and np.allclose(eigenvalues.imag, 0.0)
+
+    lam, locked = growth(1.0, RATIO, 170.0)
+    assert lam == pytest.approx(eigenvalues.real.max(), abs=1e-12)
+    assert not locked
+
+
+def test_injection_dominated():
+    for error_deg in range(-180, 181, 15):
+        S = 0.5 * np.exp(1j * math.radians(error_deg))
+        P = np.exp(-0.7j)
+        eigenvalues = np.linalg.eigvals(loop_matrix(S, P))
+        lam, locked = growth(S, P, error_deg)
+        assert np.allclose(eigenvalues.imag, 0.0)
+        assert lam == pytest.approx(eigenvalues.real.max(), abs=1e-12)
+        assert locked
+
+    # self term helps while cos D > |S| / (2 |P|) = 0.25, about 75.5 degrees
+    assert growth(0.5, 1.0, 75.0)[0] > 1.0
+    assert growth(0.5, 1.0, 76.0)[0] < 1.0
+
+    assert lock_window_deg(0.5, 1.0) == 90.0
+    assert lock_window_deg(1.0, 1.0) == 90.0
+    assert lock_window_deg(1.0, 0.999999) == pytest.approx(90.0, abs=0.1)
+
+
+def test_pick_code():
+    # before the filter: 180 - 120.96 - 20 - 5 = 34.04 degrees
+    # code 4 (31) leaves +3.04, code 5 (35) leaves -0.96
+    code, residual = pick_code(F_OUT, F_FILTER, 180.0, 24e-12, -20.0, -5.0)
+    assert code == 5
+    assert residual == pytest.approx(-0.96, abs=1e-9)
+
+
+@pytest.mark.parametrize("nudge", [0.0, 1e-12, -1e-12])
+def test_pick_code_tie_goes_low(nudge):
+    # mixer -9.04 puts 45 degrees before the filter, between code 7 (43) and code 8 (47)
+    code, residual = pick_code(F_OUT, F_FILTER, 180.0, 24e-12, -9.04 + nudge, -5.0)
+    assert code == 7
+    assert residual == pytest.approx(2.0, abs=1e-9)
+
+
+def test_pick_code_needs_sixteen():
+    with pytest.raises(ValueError):
+        pick_code(F_OUT, F_FILTER[:15], 180.0, 24e-12, -20.0, -5.0)
+
+
+def test_pole_shift():
+    # two sections 0.02 ps slow at 28 GHz in, pole starting at 14 GHz
+    n, f_in, slip = 2, 28e9, 0.02e-12
+    f_out = f_in / 2.0
+    before = self_loop_phase_deg(f_out, 180.0, 20e-12, -20.0, f_out, -5.0)
+
+    def mismatch(f_filter):
+        return self_loop_phase_deg(f_out, 180.0, 20e-12 + n * slip, -20.0, f_filter, -5.0) - before
+
+    exact = brentq(mismatch, f_out, 2.0 * f_out) - f_out
+    assert pole_shift_hz(n, f_in, slip) == pytest.approx(exact, rel=0.01)
+    assert pole_shift_hz(n, f_in, slip) == pytest.approx(math.pi * n * f_in**2 * slip, rel=1e-12)
+
+
+def blocks(**changes):
+    data = {"f_in": 2.0 * F_OUT, "wiring_deg": 180.0, "delay_s": 24e-12, "mixer_deg": -20.0,
+            "follower_deg": -5.0, "f_filter": F_FILTER, "S": 1.0, "P": RATIO}
+    data.update(changes)
+    return {key: value for key, value in data.items() if value is not None}
+
+
+def run_cli(path):
+    return subprocess.run([sys.executable, "-m", "slate.model", str(path)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_cli_good(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(blocks()))
+    result = run_cli(path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["code = 5", "residual_deg = -0.960",
+                                          "lock_window_deg = 50.354"]
+
+
+def test_cli_missing_key(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(blocks(delay_s=None)))
+    result = run_cli(path)
+    assert result.returncode == 2
+    assert "missing key delay_s" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("text", [
+    json.dumps(blocks(f_filter=F_FILTER[:15])),
+    json.dumps(blocks(mixer_deg=math.nan)),
+    json.dumps(blocks(f_filter=F_FILTER[:15] + [math.inf])),
+    json.dumps(blocks(P=None)),
+    json.dumps(blocks(wiring_deg="straight")),
+    json.dumps(blocks(follower_deg=True)),
+    json.dumps(blocks(s=1.0)),
+    json.dumps(blocks(S=0.0, P=0.0)),
+    json.dumps([1, 2]),
+    '{"f_in": 28e9,',
+])
+def test_cli_bad_input(tmp_path, capsys, text):
+    path = tmp_path / "blocks.json"
+    path.write_text(text)
+    assert main([str(path)]) == 2
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.startswith("slate.model: ")
+
+
+def test_cli_missing_file(tmp_path, capsys):
+    assert main([str(tmp_path / "absent.json")]) == 2
+    assert main([]) == 2
