@@ -10,8 +10,7 @@ import numpy as np
 WINDOW = 3e-9
 RATIO_TOLERANCE = 200e-6
 MIN_PEAK = 0.150
-MAX_CORRELATION = -0.9
-SINGLE_ENDED_FRACTION = 1 / 3
+MIN_SHARE = 1 / 6
 SAMPLES_PER_CYCLE = 16
 
 # ngspice hits tstop exactly, but linearize may end a hair short of it
@@ -132,11 +131,11 @@ def lock(time, out_p, out_n, f_in, stop):
 
     Each window must give f_in over the output frequency within 200 ppm of 2,
     and every cycle there a peak (as in cycle_peaks) of 150 mV or more.
-    out_p and out_n must also be complementary in each window: the AC parts
-    correlate at -0.9 or below, and each output's own (max - min) / 2 is at
-    least a third of the differential peak. Two columns carrying the same-phase
-    signal therefore fail, while exchanging out_p and out_n gives the same
-    result because the polarity of a divider's output is arbitrary.
+    out_p and out_n must also be complementary in each window: projected onto
+    v = out_p - out_n, out_p carries at least a sixth of v and out_n at least a
+    sixth of -v (the two shares add up to one). Two columns carrying the
+    same-phase signal therefore fail, while exchanging out_p and out_n gives the
+    same result because the polarity of a divider's output is arbitrary.
 
     A record that does not end at stop, starts too late or is sampled too
     coarsely cannot be judged and raises MeasureError.
@@ -174,18 +173,16 @@ def lock(time, out_p, out_n, f_in, stop):
             return Lock(False, f"smallest cycle peak {peaks.min() * 1e3:.1f} mV, under 150 mV, in {span}")
 
         # complementary outputs
-        ac_p = out_p[inside] - out_p[inside].mean()
-        ac_n = out_n[inside] - out_n[inside].mean()
-        norm = np.sqrt(np.sum(ac_p ** 2) * np.sum(ac_n ** 2))
-        correlation = np.sum(ac_p * ac_n) / norm if norm > 0 else 0.0
-        if correlation > MAX_CORRELATION:
-            return Lock(False, f"out_p and out_n not complementary (correlation {correlation:.2f}) in {span}")
-        differential_peak = np.abs(v[inside]).max()
-        for name, single in (("out_p", out_p[inside]), ("out_n", out_n[inside])):
-            amplitude = (single.max() - single.min()) / 2
-            if amplitude < SINGLE_ENDED_FRACTION * differential_peak:
-                return Lock(False, f"{name} swings {amplitude * 1e3:.1f} mV, under a third "
-                                   f"of the {differential_peak * 1e3:.1f} mV differential peak, in {span}")
+        # Each output is projected onto v, so common-mode ripple at f_in drops out.
+        ac_v = v[inside] - v[inside].mean()
+        for name, single, sign in (("out_p", out_p[inside], 1), ("out_n", out_n[inside], -1)):
+            share = sign * np.sum((single - single.mean()) * ac_v) / np.sum(ac_v ** 2)
+            if share <= 0:
+                return Lock(False, f"out_p and out_n not complementary ({name} in phase with the "
+                                   f"other) in {span}")
+            if share < MIN_SHARE:
+                return Lock(False, f"{name} swings only {share * 100:.0f}% of the differential "
+                                   f"signal, under {MIN_SHARE * 100:.0f}%, in {span}")
 
     return Lock(True, ratio=ratios[-1], window_ratios=tuple(ratios), swing_mv=peaks.min() * 1e3)
 

@@ -50,6 +50,15 @@ def test_known_tone_locks(tmp_path):
     assert result.swing_mv == pytest.approx(340, abs=2)
 
 
+def test_large_common_mode_ripple_still_locks(tmp_path):
+    # the divider's outputs carry about 85 mV of ripple at f_in on 170 mV each
+    half = tone(F_IN / 2, 0.340)
+    ripple = 0.085 * np.sin(2 * np.pi * F_IN * TIME + 1.0)
+    result = judge(write(tmp_path / "ripple.txt", COMMON + ripple + half, COMMON + ripple - half))
+    assert result.locked
+    assert result.swing_mv == pytest.approx(340, abs=2)
+
+
 def test_frequency_and_cycle_peaks_of_known_tone():
     v = 2 * tone(F_IN / 2, 0.340)
     assert frequency(TIME, v, 0, STOP) == pytest.approx(14e9, rel=1e-7)

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Divider testbench: block runs, the model's code, then the whole divider in transient."""
+import argparse
+import math
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from slate import blocks, model, spice  # noqa: E402
+from slate import measure  # noqa: E402
+
+NOISE_STEP = 4e-12
+BENCH_FREQUENCIES = (25e9, 28e9, 31e9)
+
+# npn13G2 terminals (collector, base, emitter) for the stress figures
+DEVICES = {}
+for cell in (1, 2):
+    mixer = "xdut.xmix."
+    DEVICES["tail%d" % cell] = (mixer + "x%d.p" % cell, mixer + "rf%d" % cell, mixer + "x%d.emitter" % cell)
+    DEVICES["switch%dp" % cell] = (mixer + "ip%d" % cell, mixer + "lp%d" % cell, mixer + "x%d.p" % cell)
+    DEVICES["switch%dn" % cell] = (mixer + "in%d" % cell, mixer + "ln%d" % cell, mixer + "x%d.p" % cell)
+for side in "pn":
+    DEVICES["follower_" + side] = ("vcc_buf", "xdut.f_" + side, "out_" + side)
+    DEVICES["sink_" + side] = ("xdut.xbuf.s" + side, "xdut.v_sink", "xdut.xbuf.e" + side)
+DEVICES.update({
+    "reference1": ("xdut.xbias.xref", "xdut.v_tail", "xdut.xbias.eref1"),
+    "reference2": ("xdut.xbias.xref", "xdut.v_tail", "xdut.xbias.eref2"),
+    "helper": ("xdut.xbias.hc", "iref", "xdut.v_tail"),
+    "sink_reference": ("xdut.v_sink", "xdut.v_sink", "xdut.xbias.esr"),
+    "lo_replica": ("xdut.v_lo", "xdut.v_lo", "xdut.xbias.c"),
+})
+
+
+def top(code, source):
+    """The divider, its supplies, trim pins, input source and latch load."""
+    return f"""VMIX vcc_mix 0 {{vdd}}
+VBUF vcc_buf 0 {{vdd}}
+VBIAS vcc_bias 0 {{vdd}}
+VLATCH vcc_latch 0 {{vdd}}
+IREF 0 iref 200u
+{source}
+RS src rf_in 50
+{blocks.trim_sources(code)}
+XDUT rf_in out_p out_n trim0 trim1 trim2 trim3 iref vcc_mix vcc_buf vcc_bias 0 slate
+XL out_p out_n vcc_latch 0 latch_input
+"""
+
+
+def noise_current(where, code, f_out):
+    """Current noise at each output that makes the transient's output noise equal the .noise density."""
+    deck = f"""* output noise and impedance, no input
+{spice.preamble(where)}
+{top(code, "VS src 0 dc 0 ac 0")}
+IZ 0 out_p dc 0 ac 1
+.control
+ac lin 1 {f_out} {f_out}
+let zout = mag(v(out_p))
+print zout
+alter IZ ac = 0
+noise v(out_p) VS lin 1 {f_out} {f_out}
+setplot noise1
+let vn = onoise_spectrum
+print vn
+.endc
+.end
+"""
+    found = spice.values(spice.run(deck, "noise", where["dir"]), "zout", "vn")
+    return found["vn"] / found["zout"], found
+
+
+def resistor_noise(where):
+    """Ratio of an rppd's .noise density to 4kTR, so a silent resistor model shows."""
+    deck = f"""* rppd noise
+{spice.preamble(where)}
+VB top 0 dc 0
+XR top mid 0 rppd w=0.5u l=20u
+IS 0 mid dc 1u ac 1
+.control
+op
+let r = v(mid)/1u
+print r
+noise v(mid) IS lin 1 1e9 1e9
+setplot noise1
+let vn = onoise_spectrum
+print vn
+.endc
+.end
+"""
+    found = spice.values(spice.run(deck, "rppd_noise", where["dir"]), "r", "vn")
+    kelvin = float(_temperature(where)) + 273.15
+    return found["vn"] / math.sqrt(4 * 1.380649e-23 * kelvin * found["r"])
+
+
+def _temperature(where):
+    for line in Path(where["header"]).read_text().splitlines():
+        if line.lower().startswith(".temp"):
+            return line.split()[1]
+    raise spice.SimulationError("no .temp in the corner header")
+
+
+def transient(where, code, f_in, level_dbm, stop, sigma, name, stress=False):
+    """The whole divider with its noise current, from rest, no initial condition."""
+    if level_dbm is None:
+        source = "VS src 0 0"
+    else:
+        peak = blocks.source_peak(level_dbm)
+        source = f"BS src 0 V={{{peak}*sin({2 * math.pi * f_in}*time)*min(max((time-0.5n)/100p,0),1)}}"
+    nodes = ["out_p", "out_n"]
+    if stress:
+        for collector, base, emitter in DEVICES.values():
+            nodes += [collector, base, emitter]
+        nodes = list(dict.fromkeys(node for node in nodes if node != "0"))
+    vectors = " ".join("v(%s)" % node for node in nodes)
+    currents = "i(VMIX) i(VBUF) i(VBIAS)" if stress else ""
+    deck = f"""* divider transient
+{spice.preamble(where)}
+{top(code, source)}
+INP 0 out_p dc 0 trrandom(2 {NOISE_STEP} 0 {sigma} 0)
+INN 0 out_n dc 0 trrandom(2 {NOISE_STEP} 0 {sigma} 0)
+.options method=gear reltol=1e-4
+.control
+save {vectors} {currents} v(iref)
+tran 1p {stop} 0 1p
+linearize
+wrdata {name}.txt {vectors}
+{"wrdata %s_supply.txt %s v(iref)" % (name, currents) if stress else ""}
+.endc
+.end
+"""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(deck, name, where["dir"])
+    print("%s transient: %.1f s CPU" % (name, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before))
+    wave = measure.read_wrdata(where["dir"] / (name + ".txt"), nodes)
+    supply = None
+    if stress:
+        supply = measure.read_wrdata(where["dir"] / (name + "_supply.txt"), ["i_mix", "i_buf", "i_bias", "v_iref"])
+    return wave, supply
+
+
+def sensitivity(where, code, f_in, sigma, low=-14.0, high=-2.0, resolution=0.25, stop=20e-9):
+    """Smallest level that locks, by bisection, with the one code the model picked."""
+    def locks(level):
+        wave, _ = transient(where, code, f_in, level, stop, sigma, "level_%+.2f" % level)
+        result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], f_in, stop)
+        print("%+.2f dBm: %s" % (level, "locked, ratio %.6f" % result.ratio if result.locked else result.reason))
+        return result.locked
+
+    if not locks(high):
+        print("no lock at %+.2f dBm, the top of the search" % high)
+        return 0
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if locks(middle):
+            high = middle
+        else:
+            low = middle
+    print("code = %d" % code)
+    print("min_input_dbm = %.2f" % high)
+    return 0
+
+
+def choose_code(where, f_in):
+    found = blocks.characterise(where, f_in)
+    code, residual = model.pick_code(f_in / 2, found["f_filter"], found["wiring_deg"], found["delay_s"],
+                                     found["mixer_deg"], found["follower_deg"])
+    return code, residual, found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["divide", "lock", "quiet", "sensitivity"])
+    parser.add_argument("--fin", type=float, default=28e9)
+    parser.add_argument("--dbm", type=float, default=-5.0)
+    parser.add_argument("--stop", type=float, default=12e-9)
+    parser.add_argument("--stress", action="store_true", help="print power, V_CE and V_BC too")
+    args = parser.parse_args(argv)
+    where = spice.corner()
+
+    # quiet runs every code the model picks in the band
+    frequencies = BENCH_FREQUENCIES if args.mode == "quiet" else (args.fin,)
+    codes = {}
+    for f_in in frequencies:
+        code, residual, found = choose_code(where, f_in)
+        codes.setdefault(code, (f_in, residual))
+        print("model at %.0f GHz: code %d, residual %.1f deg, S %.3f, P %.3f, window %.1f deg"
+              % (f_in / 1e9, code, residual, found["S"], found["P"], model.lock_window_deg(found["S"], found["P"])))
+    print("rppd_noise_ratio = %.3f" % resistor_noise(where))
+
+    if args.mode == "quiet":
+        worst = 0.0
+        for code, (f_in, _) in sorted(codes.items()):
+            current, _ = noise_current(where, code, f_in / 2)
+            sigma = current / math.sqrt(2 * NOISE_STEP)
+            wave, _ = transient(where, code, f_in, None, 5e-9, sigma, "quiet_%d" % code)
+            peak = float(abs(wave["out_p"] - wave["out_n"]).max())
+            print("code %d: peak %.3f mV" % (code, peak * 1e3))
+            worst = max(worst, peak)
+        print("out_peak_mv = %.4f" % (worst * 1e3))
+        return 0
+
+    code, (_, residual) = next(iter(codes.items()))
+    current, noise = noise_current(where, code, args.fin / 2)
+    sigma = current / math.sqrt(2 * NOISE_STEP)
+    print("noise: %.3g V/rtHz over %.1f ohm, %.3g A/rtHz, sigma %.3g A" % (noise["vn"], noise["zout"], current, sigma))
+
+    if args.mode == "sensitivity":
+        return sensitivity(where, code, args.fin, sigma)
+    wave, supply = transient(where, code, args.fin, args.dbm, args.stop, sigma, args.mode, args.stress)
+    result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], args.fin, args.stop)
+
+    print("code = %d" % code)
+    print("residual_deg = %.2f" % residual)
+    if result.locked:
+        print("ratio = %.6f" % result.ratio)
+        if args.mode == "divide":
+            print("swing_mv = %.1f" % result.swing_mv)
+    else:
+        print("not locked: %s" % result.reason)
+    if args.stress:
+        vce, vbc = measure.junction_extremes(wave, DEVICES)
+        keep = supply["time"] >= args.stop - measure.WINDOW
+        milliamps = -(supply["i_mix"] + supply["i_buf"] + supply["i_bias"])[keep].mean() * 1e3
+        power = milliamps * where["vdd"] + 0.2 * supply["v_iref"][keep].mean()
+        print("vce_max_v = %.3f" % vce.value)
+        print("vce worst: %s at %.3f ns" % (vce.device, vce.time * 1e9))
+        print("vbc_max_v = %.3f" % vbc.value)
+        print("vbc worst: %s at %.3f ns" % (vbc.device, vbc.time * 1e9))
+        print("power_mw = %.2f" % power)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

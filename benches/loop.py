@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Filter poles and the quiescent loop gain over every trim code."""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from slate import blocks, spice  # noqa: E402
+
+SWITCH_DRAINS = ["xfil.xbank.d%d%s" % (bit, side) for bit in range(4) for side in "pn"]
+
+
+def filter_bench(where):
+    for code, pole in enumerate(blocks.filter_poles(where)):
+        print("f_f_ghz_code%d = %.3f" % (code, pole / 1e9))
+    worst = 0.0
+    for code in (0, 15):
+        deck = f"""* switch drains at code {code}
+{spice.preamble(where)}
+VCC vcc 0 {{vdd}}
+IREF 0 iref 200u
+XBIAS iref v_tail v_sink v_lo vcc 0 slate_bias
+{blocks.trim_sources(code)}
+RIP vcc in_p 100
+RIN vcc in_n 100
+XFIL in_p in_n f_p f_n trim0 trim1 trim2 trim3 0 slate_filter
+XBUF f_p f_n out_p out_n v_sink vcc 0 slate_buffer
+.control
+op
+let drain = vecmax(abs(v({"),v(".join(SWITCH_DRAINS)})))
+print drain
+.endc
+.end
+"""
+        worst = max(worst, spice.values(spice.run(deck, "drains_%d" % code, where["dir"]), "drain")["drain"])
+    print("switch_vds_max_v = %.4f" % worst)
+
+
+def return_ratio(where, code):
+    """Return ratio with the loop broken at the LO input, a second mixer as the follower's load."""
+    deck = f"""* return ratio at code {code}
+{spice.preamble(where)}
+VCC vcc 0 {{vdd}}
+IREF 0 iref 200u
+IREF2 0 iref2 200u
+XBIAS iref v_tail v_sink v_lo vcc 0 slate_bias
+XBIAS2 iref2 v_tail2 v_sink2 v_lo2 vcc 0 slate_bias
+{blocks.trim_sources(code)}
+RS rf_in 0 50
+RS2 rf_in2 0 50
+VCM lo_cm 0 {{vdd-0.9}}
+VLP lo_p lo_cm dc 0 ac 0.5
+VLN lo_n lo_cm dc 0 ac -0.5
+XMIX rf_in lo_p lo_n if_p if_n v_tail v_lo vcc 0 slate_mixer
+XFIL if_p if_n f_p f_n trim0 trim1 trim2 trim3 0 slate_filter
+XBUF f_p f_n out_p out_n v_sink vcc 0 slate_buffer
+XLOAD rf_in2 out_p out_n if2_p if2_n v_tail2 v_lo2 vcc 0 slate_mixer
+XL out_p out_n vcc 0 latch_input
+.control
+ac lin 351 5e9 40e9
+let t = v(out_p)-v(out_n)
+wrdata return_{code}.txt mag(t) cph(t)
+.endc
+.end
+"""
+    spice.run(deck, "return_%d" % code, where["dir"])
+    data = np.loadtxt(where["dir"] / ("return_%d.txt" % code))
+    if data.ndim != 2 or data.shape[0] != 351:
+        raise spice.SimulationError("return ratio at code %d: %s rows" % (code, data.shape))
+    frequency, magnitude, phase = data[:, 0], data[:, 1], data[:, 3]
+    # the loop can start where its phase passes through zero
+    wrapped = np.angle(np.exp(1j * phase))
+    crossing = np.where(np.diff(np.sign(wrapped)) != 0)[0]
+    crossing = [k for k in crossing if abs(wrapped[k]) < math.pi / 2]
+    if not crossing:
+        return float(magnitude.max()), None
+    k = max(crossing, key=lambda k: magnitude[k])
+    return float(magnitude[k]), float(frequency[k])
+
+
+def loop_gain_bench(where):
+    worst = 0.0
+    for code in blocks.CODES:
+        a0, f_zero = return_ratio(where, code)
+        where_text = "at %.2f GHz" % (f_zero / 1e9) if f_zero else "no zero-phase point, largest in band"
+        print("code %d: a0 %.3f %s" % (code, a0, where_text))
+        worst = max(worst, a0)
+    print("a0_max = %.4f" % worst)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["filter", "loop_gain"])
+    args = parser.parse_args(argv)
+    where = spice.corner()
+    if args.mode == "filter":
+        filter_bench(where)
+    else:
+        loop_gain_bench(where)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

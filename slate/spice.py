@@ -1,0 +1,81 @@
+"""ngspice runs for the benches and the block characterisation."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff hands a command bench."""
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
+    }
+
+
+LEAVES = ["slate_mixer_cell", "slate_trim_bank", "slate_buffer", "slate_bias", "slate_inductor"]
+PARENTS = ["slate_mixer", "slate_filter", "slate"]
+
+
+def preamble(where):
+    """Header, leaf cells, parents and the latch load, in that order.
+
+    signoff's netlist holds the bench's own cell in the view it judges; every
+    other leaf comes from circuits/.
+    """
+    given = re.findall(r"^\s*\.subckt\s+(\S+)", Path(where["netlist"]).read_text(), re.M | re.I)
+    given = {name.lower() for name in given}
+    lines = [".include %s" % where["header"], ".include %s" % where["netlist"]]
+    lines += [".include %s" % (ROOT / "circuits" / (name + ".sp")) for name in LEAVES if name not in given]
+    lines += [".include %s" % (ROOT / "circuits" / (name + ".sp")) for name in PARENTS]
+    lines.append(".include %s" % (ROOT / "benches" / "latch_input.sp"))
+    return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(folder):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    text = ["set num_threads=1", "set ng_nomodcheck"]
+    text += ["osdi %s" % (pdk / name) for name in ("psp103.osdi", "r3_cmc.osdi")]
+    (Path(folder) / ".spiceinit").write_text("\n".join(text) + "\n")
+
+
+def run(deck, name, folder):
+    """Run one deck in batch mode; any ngspice error is fatal."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    path = folder / (name + ".sp")
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / (name + ".log")).write_text(log)
+    # a singular-matrix warning is recovered by gmin stepping, so only its abort counts
+    bad = re.search(r"^.*(Error|error:|aborted|Timestep too small|simulation\(s\) aborted).*$", log, re.M)
+    if done.returncode != 0 or bad:
+        raise SimulationError("%s failed: %s (see %s)" % (name, bad.group(0) if bad else "exit %d" % done.returncode, folder / (name + ".log")))
+    return log
+
+
+def values(log, *names):
+    """Values printed as 'name = number' by print or echo."""
+    found = {}
+    for name in names:
+        hits = re.findall(r"^\s*%s\s*=\s*(%s)" % (re.escape(name), NUMBER), log, re.M | re.I)
+        if not hits:
+            raise SimulationError("no value for %s in the log" % name)
+        found[name] = float(hits[-1])
+    return found
