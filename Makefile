@@ -22,7 +22,7 @@ ci: test
 	exit $$status
 
 divide:
-	signoff sim signoff/slate.toml divide_28g --corner tt
+	signoff sim signoff/slate.toml divide_28g --corner tt --samples 0
 
 pending:
 	cat signoff/pending

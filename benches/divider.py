@@ -8,8 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from slate import blocks, model, spice  # noqa: E402
-from slate import measure  # noqa: E402
+from slate import blocks, measure, model, spice  # noqa: E402
 
 NOISE_STEP = 4e-12
 BENCH_FREQUENCIES = (25e9, 28e9, 31e9)
@@ -139,20 +138,25 @@ wrdata {name}.txt {vectors}
     return wave, supply
 
 
+def locks(where, code, f_in, level_dbm, stop, sigma, name):
+    wave, _ = transient(where, code, f_in, level_dbm, stop, sigma, name)
+    result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], f_in, stop)
+    state = "locked, ratio %.6f" % result.ratio if result.locked else result.reason
+    print("%.2f GHz, %+.2f dBm: %s" % (f_in / 1e9, level_dbm, state))
+    return result.locked
+
+
 def sensitivity(where, code, f_in, sigma, low=-14.0, high=-2.0, resolution=0.25, stop=20e-9):
     """Smallest level that locks, by bisection, with the one code the model picked."""
-    def locks(level):
-        wave, _ = transient(where, code, f_in, level, stop, sigma, "level_%+.2f" % level)
-        result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], f_in, stop)
-        print("%+.2f dBm: %s" % (level, "locked, ratio %.6f" % result.ratio if result.locked else result.reason))
-        return result.locked
+    def at(level):
+        return locks(where, code, f_in, level, stop, sigma, "level_%+.2f" % level)
 
-    if not locks(high):
+    if not at(high):
         print("no lock at %+.2f dBm, the top of the search" % high)
         return 0
     while high - low > resolution:
         middle = (low + high) / 2
-        if locks(middle):
+        if at(middle):
             high = middle
         else:
             low = middle
@@ -161,8 +165,32 @@ def sensitivity(where, code, f_in, sigma, low=-14.0, high=-2.0, resolution=0.25,
     return 0
 
 
+def lock_range(where, code, f_centre, level_dbm, stop, sigma, span=8e9, resolution=0.25e9):
+    """Lock edges at one code, by bisection on each side of f_centre."""
+    def at(f_in):
+        return locks(where, code, f_in, level_dbm, stop, sigma, "range_%.2f" % (f_in / 1e9))
+
+    if not at(f_centre):
+        print("no lock at the centre, %.2f GHz" % (f_centre / 1e9))
+        return 0
+    edges = []
+    for outside in (f_centre - span, f_centre + span):
+        inside = f_centre
+        while abs(outside - inside) > resolution:
+            middle = (inside + outside) / 2
+            if at(middle):
+                inside = middle
+            else:
+                outside = middle
+        edges.append(inside)
+    low, high = edges
+    print("lock from %.2f to %.2f GHz at code %d" % (low / 1e9, high / 1e9, code))
+    print("range_pct = %.2f" % (200 * (high - low) / (high + low)))
+    return 0
+
+
 def choose_code(where, f_in):
-    found = blocks.characterise(where, f_in)
+    found = blocks.characterise(spice.nominal(where), f_in)
     code, residual = model.pick_code(f_in / 2, found["f_filter"], found["wiring_deg"], found["delay_s"],
                                      found["mixer_deg"], found["follower_deg"])
     return code, residual, found
@@ -170,7 +198,7 @@ def choose_code(where, f_in):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["divide", "lock", "quiet", "sensitivity"])
+    parser.add_argument("mode", choices=["divide", "lock", "quiet", "sensitivity", "lock_range"])
     parser.add_argument("--fin", type=float, default=28e9)
     parser.add_argument("--dbm", type=float, default=-5.0)
     parser.add_argument("--stop", type=float, default=12e-9)
@@ -207,6 +235,8 @@ def main(argv=None):
 
     if args.mode == "sensitivity":
         return sensitivity(where, code, args.fin, sigma)
+    if args.mode == "lock_range":
+        return lock_range(where, code, args.fin, args.dbm, args.stop, sigma)
     wave, supply = transient(where, code, args.fin, args.dbm, args.stop, sigma, args.mode, args.stress)
     result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], args.fin, args.stop)
 

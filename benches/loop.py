@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from slate import blocks, spice  # noqa: E402
+from slate import blocks, measure, spice  # noqa: E402
 
 SWITCH_DRAINS = ["xfil.xbank.d%d%s" % (bit, side) for bit in range(4) for side in "pn"]
 
@@ -21,10 +21,7 @@ def filter_bench(where):
     for code in (0, 15):
         deck = f"""* switch drains at code {code}
 {spice.preamble(where)}
-VCC vcc 0 {{vdd}}
-IREF 0 iref 200u
-XBIAS iref v_tail v_sink v_lo vcc 0 slate_bias
-{blocks.trim_sources(code)}
+{blocks.bias()}{blocks.trim_sources(code)}
 RIP vcc in_p 100
 RIN vcc in_n 100
 XFIL in_p in_n f_p f_n trim0 trim1 trim2 trim3 0 slate_filter
@@ -44,12 +41,7 @@ def return_ratio(where, code):
     """Return ratio with the loop broken at the LO input, a second mixer as the follower's load."""
     deck = f"""* return ratio at code {code}
 {spice.preamble(where)}
-VCC vcc 0 {{vdd}}
-IREF 0 iref 200u
-IREF2 0 iref2 200u
-XBIAS iref v_tail v_sink v_lo vcc 0 slate_bias
-XBIAS2 iref2 v_tail2 v_sink2 v_lo2 vcc 0 slate_bias
-{blocks.trim_sources(code)}
+{blocks.bias(second=True)}{blocks.trim_sources(code)}
 RS rf_in 0 50
 RS2 rf_in2 0 50
 VCM lo_cm 0 {{vdd-0.9}}
@@ -92,15 +84,52 @@ def loop_gain_bench(where):
     print("a0_max = %.4f" % worst)
 
 
+def bias_loop_bench(where):
+    """Phase margin of the beta-helper loop, estimated from its closed-loop step response.
+
+    The loop runs through nodes inside slate_bias only, so it is not broken. A 2.5%
+    step of iref is applied and the overshoot of v_tail is read as that of a
+    second-order loop, whose damping gives the phase margin.
+    """
+    deck = f"""* helper loop step
+{spice.preamble(where)}
+VCC vcc 0 {{vdd}}
+IREF 0 iref pwl(0 200u 10n 200u 10.1n 205u)
+RS rf_in 0 50
+VLP lo_p 0 {{vdd-0.9}}
+VLN lo_n 0 {{vdd-0.9}}
+XMIX rf_in lo_p lo_n if_p if_n v_tail v_lo vcc 0 slate_mixer
+XBUF vcc vcc out_p out_n v_sink vcc 0 slate_buffer
+XBIAS iref v_tail v_sink v_lo vcc 0 slate_bias
+.options reltol=1e-5
+.control
+tran 0.05n 200n 0 0.05n
+linearize
+wrdata bias_step.txt v(v_tail)
+.endc
+.end
+"""
+    spice.run(deck, "bias_step", where["dir"])
+    wave = measure.read_wrdata(where["dir"] / "bias_step.txt", ["v_tail"])
+    t, v = wave["time"], wave["v_tail"]
+    before = v[(t > 8e-9) & (t < 10e-9)].mean()
+    after = v[t > 150e-9].mean()
+    if abs(after - before) < 1e-5:
+        raise spice.SimulationError("v_tail did not move with the iref step")
+    overshoot = max((v[t > 10e-9].max() - after) / (after - before), 1e-6)
+    zeta = -math.log(overshoot) / math.sqrt(math.pi ** 2 + math.log(overshoot) ** 2)
+    margin = math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+    print("overshoot_pct = %.2f" % (overshoot * 100))
+    print("phase_margin_deg = %.1f" % margin)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["filter", "loop_gain"])
+    parser.add_argument("mode", choices=["filter", "loop_gain", "bias_loop"])
     args = parser.parse_args(argv)
     where = spice.corner()
-    if args.mode == "filter":
-        filter_bench(where)
-    else:
-        loop_gain_bench(where)
+    benches = {"filter": filter_bench, "loop_gain": loop_gain_bench, "bias_loop": bias_loop_bench}
+    benches[args.mode](where)
     return 0
 
 

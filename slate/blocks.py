@@ -12,6 +12,14 @@ CODES = range(16)
 TEST_LO = 0.01
 
 
+def bias(second=False):
+    """Supply, bench reference current and bias block; a second copy for a dummy load."""
+    text = "VCC vcc 0 {vdd}\nIREF 0 iref 200u\nXBIAS iref v_tail v_sink v_lo vcc 0 slate_bias\n"
+    if second:
+        text += "IREF2 0 iref2 200u\nXBIAS2 iref2 v_tail2 v_sink2 v_lo2 vcc 0 slate_bias\n"
+    return text
+
+
 def source_peak(level_dbm):
     """Open-circuit peak of a 50 ohm source delivering level_dbm into a match."""
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10))
@@ -43,10 +51,7 @@ def mixer_cell(where, f_in, level_dbm=MODEL_LEVEL_DBM):
     for name, theta in (("cos", 0.0), ("sin", math.pi / 2)):
         deck = f"""* mixer cell at drive
 {spice.preamble(where)}
-VCC vcc 0 {{vdd}}
-IREF 0 iref 200u
-XBIAS iref v_tail v_sink v_lo vcc 0 slate_bias
-CT v_tail 0 20p
+{bias()}CT v_tail 0 20p
 CL v_lo 0 20p
 BRF rfs v_tail V={{{source_peak(level_dbm) / 2}*sin({2 * math.pi * f_in}*time)*min(time/100p,1)}}
 RRF rfs rf 25
@@ -94,13 +99,10 @@ def lines(where, f_out):
     It is the quiescent LO-to-IF phase of the whole mixer, less the wiring
     inversion and the quiescent phase of one cell on its own.
     """
-    bias = f"""{spice.preamble(where)}
-VCC vcc 0 {{vdd}}
-IREF 0 iref 200u
-XBIAS iref v_tail v_sink v_lo vcc 0 slate_bias
-"""
+    common = f"""{spice.preamble(where)}
+{bias()}"""
     mixer_deck = f"""* mixer, quiescent
-{bias}
+{common}
 RS rf_in 0 50
 VCM lo_cm 0 {{vdd-0.9}}
 VLP lo_p lo_cm dc 0 ac 0.5
@@ -114,7 +116,7 @@ print cph(g)
 .end
 """
     cell_deck = f"""* cell, quiescent
-{bias}
+{common}
 CT v_tail 0 20p
 CL v_lo 0 20p
 RRF v_tail rf 25
@@ -144,10 +146,7 @@ def filter_poles(where, codes=CODES):
     for code in codes:
         deck = f"""* filter at code {code}
 {spice.preamble(where)}
-VCC vcc 0 {{vdd}}
-IREF 0 iref 200u
-XBIAS iref v_tail v_sink v_lo vcc 0 slate_bias
-{trim_sources(code)}
+{bias()}{trim_sources(code)}
 VCM in_cm 0 {{vdd-0.1}}
 VIP sp in_cm dc 0 ac 0.5
 VIN sn in_cm dc 0 ac -0.5
@@ -173,12 +172,7 @@ def follower(where, f_out):
     """Follower phase into the LO line and the latch."""
     deck = f"""* follower
 {spice.preamble(where)}
-VCC vcc 0 {{vdd}}
-IREF 0 iref 200u
-IREF2 0 iref2 200u
-XBIAS iref v_tail v_sink v_lo vcc 0 slate_bias
-XBIAS2 iref2 v_tail2 v_sink2 v_lo2 vcc 0 slate_bias
-VCM in_cm 0 {{vdd-0.1}}
+{bias(second=True)}VCM in_cm 0 {{vdd-0.1}}
 VIP in_p in_cm dc 0 ac 0.5
 VIN in_n in_cm dc 0 ac -0.5
 XBUF in_p in_n out_p out_n v_sink vcc 0 slate_buffer

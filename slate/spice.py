@@ -32,6 +32,21 @@ LEAVES = ["slate_mixer_cell", "slate_trim_bank", "slate_buffer", "slate_bias", "
 PARENTS = ["slate_mixer", "slate_filter", "slate"]
 
 
+def nominal(where):
+    """The same corner without mismatch, for the block runs that pick the code.
+
+    One code must serve every part at a corner and frequency, so a mismatch
+    sample takes the code of the nominal blocks, not one fitted to its own draw.
+    """
+    header = Path(where["header"]).read_text()
+    plain = re.sub(r"^(\.lib\s+\S+\s+\S+?)_(mismatch|stat)\s*$", r"\1", header, flags=re.M | re.I)
+    if plain == header:
+        return where
+    path = Path(where["dir"]) / "header_nominal.spice"
+    path.write_text(plain)
+    return dict(where, header=str(path))
+
+
 def preamble(where):
     """Header, leaf cells, parents and the latch load, in that order.
 

@@ -1,0 +1,73 @@
+# SLATE
+
+SLATE is a regenerative (Miller) divide-by-two for the 28 GHz LO chain of a millimetre-wave transceiver on IHP SG13G2. It takes 25 to 31 GHz, single-ended from 50 ohm, and gives a differential half-rate output into the input stage of a CML latch. It runs from 2.5 V (2.375 to 2.625 V) over -40 to 85 C. The loop-filter pole is a 4-bit trim, and a model of the loop phase picks its code for each corner and input frequency.
+
+## Block diagram
+
+```
+rf_in --||-- RF line (50 ohm) --+---------+-- 50 ohm -- v_tail
+                                |         |
+                             cell 1    cell 2        slate_mixer_cell: tail + R_E, switching pair
+                              |  |      |  |
+out_p/n --||-- delay (3 x 4 ps) -- LO line (150 ohm) -- 150 ohm -- v_lo
+   ^                          |  |      |  |
+   |          685 ohm -- IF line (200 ohm) ------------ if_p/n (200 ohm to vcc_mix)
+   |                                                      |
+   |                                      R_F -- f_p/n -- trim bank (trim3..trim0)
+   |                                                      |
+   +---------------------------- slate_buffer (emitter followers) <--+
+   |
+   +--> CML latch input stage
+```
+
+The input drives the tails of both cells, and each cell multiplies its tail current by the fed-back output at half the input frequency. The difference product travels forward on the IF line to the filter and the followers, and the followers close the loop through the delay line onto the LO line. The switching pair inverts, so the delay line, the lines, the cells and the filter must bring the other 180 degrees at f_in/2. The trim moves the filter pole so that this holds at every corner and frequency.
+
+## Results
+
+Figures from `signoff run signoff/slate.toml` (whole run) or from the `signoff sim` command named in the row. Every figure below is from transistor-level schematics; nothing has been drawn or extracted yet. The model column says where a figure comes from the model instead.
+
+| Row | Limit | Figure | Run, corner | Source |
+| --- | --- | --- | --- | --- |
+| divide_tt: ratio at 28 GHz, -5 dBm | 1.9996 to 2.0004 | 1.999982 | divide_28g, tt | schematic |
+| swing_28g | 300 mV or more | 359.1 mV | divide_28g, tt | schematic |
+| model's code and residual at 28 GHz | | code 9, 0.85 degrees | divide_28g, tt | model |
+| power_tt at 0 dBm | 55 mW or less | 29.11 mW | lock_28g, tt | schematic |
+| budget_mixer, no input | 6 mA or less | 0.205 mA | quiescent, tt | schematic |
+| budget_follower, no input | 4 mA or less | 3.122 mA | quiescent, tt | schematic |
+| budget_bias, no input, iref included | 0.5 mA or less | 0.453 mA | quiescent, tt | schematic |
+| loop_gain_a0 (project row) | 0.9 or less | 0.453 (slow_cold) | loop_gain, worst corner | schematic |
+| bias_loop phase margin | 45 degrees or more | 55.8 degrees (slow_cold) | bias_loop, worst corner | schematic, estimated from the step response |
+
+At the other corners the divider also divides 28 GHz at -5 dBm (codes 15, 2 and 3 at fast_cold, slow_cold and slow_hot), and all eight tt mismatch samples divide with code 9. The swing at slow_hot is 233.7 mV, below the limit. Most 0 dBm runs stop with "timestep too small" in a saturated switching transistor, because the loop swing grows with the drive. The rows that are not met yet, with their figures and reasons, are listed in `signoff/pending`, which CI prints at the end of every run. `doc/design_notes.rst` keeps the failures met so far and their fixes.
+
+## Set-up and use
+
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off tool that judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows listed in `signoff/pending`.
+
+Two commands do all the work:
+
+| Command | What it does |
+| --- | --- |
+| `make divide` | The main job: characterises the blocks at tt, prints the model's code and residual, divides 28 GHz at -5 dBm and prints the ratio and swing |
+| `make ci` | The tests: pytest on the waveform reader and the model, then `signoff run` on every configuration in `signoff/`, then the pending list |
+
+`.ci/run` installs the Python packages and then calls `make ci`.
+
+## Layout of the project
+
+| Path | Contents |
+| --- | --- |
+| `circuits/` | One cell a file: slate, slate_mixer, slate_mixer_cell, slate_inductor, slate_filter, slate_trim_bank, slate_buffer, slate_bias |
+| `benches/` | Testbenches: `divider.py` (divide, lock, quiet, sensitivity, lock range), `loop.py` (filter, loop gain, bias loop), `quiescent.sp`, and the latch load |
+| `slate/` | `model.py` (loop phase, lock window, code), `blocks.py` (block runs that feed the model), `measure.py` (frequency, lock and swing from waveforms), `spice.py` |
+| `signoff/` | `slate.toml`, the locked `slate.limits.toml`, and `pending` |
+| `tests/` | pytest tests, and `faults/` with the planted circuit fault |
+| `doc/` | `design_review.rst` (the review table) and `design_notes.rst` (failures met and their fixes) |
+
+## How the benches work
+
+Every divider testbench first runs the blocks at its own corner: the mixer cell driven at -5 dBm with an LO test tone, AC runs of the lines, the filter at all 16 codes and the follower. The model sums the self-loop phase from these and picks the code whose phase error is nearest zero. The code comes from the nominal blocks at this one stated level, so the lock, divide, sensitivity, quiet and mismatch runs at a corner and frequency share it. The testbench then sizes a noise current at each output from `.noise` and the closed-loop output impedance, and runs the whole divider from rest with a 50 ohm source whose envelope starts at 0.5 ns and ramps over 100 ps. The waveform reader (`slate/measure.py`) calls a run locked only if both of the last two 3 ns windows are within 200 ppm of a ratio of 2 and every cycle there reaches 150 mV peak differential.
+
+## Run time
+
+One 12 ns divider transient at tt took 67.7 s of CPU at -5 dBm and 72.6 s at 0 dBm, over the 60 s budget (`signoff run signoff/slate.toml`, divide_28g and lock_28g at tt, as printed in their command logs). That whole run took 14 min 47 s of wall time on 8 cores. The wall time of `.ci/run` on a clean clone is printed at the end of every CI run; the last one measured took CI_WALL.
