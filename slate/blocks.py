@@ -64,24 +64,23 @@ RIN vcc if_n 100
 XCELL rf lo_p lo_n if_p if_n 0 slate_mixer_cell
 .options method=gear reltol=1e-4
 .control
-save v(lo_p) v(lo_n) v(if_p) v(if_n) v(vcc)
+save v(if_p) v(if_n) v(vcc)
 tran 0.25p 2n 0 0.5p
 linearize
-wrdata cell_{name}.txt v(lo_p) v(lo_n) v(if_p) v(if_n) v(vcc)
+wrdata cell_{name}.txt v(if_p) v(if_n) v(vcc)
 .endc
 .end
 """
         spice.run(deck, "cell_" + name, where["dir"])
-        wave = read_wrdata(where["dir"] / ("cell_%s.txt" % name), ["lo_p", "lo_n", "if_p", "if_n", "vcc"])
+        wave = read_wrdata(where["dir"] / ("cell_%s.txt" % name), ["if_p", "if_n", "vcc"])
         t = wave["time"]
-        lo = phasor(t, wave["lo_p"] - wave["lo_n"], f_out, 1.0e-9)
         out = phasor(t, wave["if_p"] - wave["if_n"], f_out, 1.0e-9)
         tail = (2 * wave["vcc"] - wave["if_p"] - wave["if_n"]) / 100
-        results[name] = (out / TEST_LO, lo / TEST_LO, tail, t)
+        results[name] = (out / TEST_LO, tail, t)
 
     # y(theta) = S e^{j theta} + P e^{-j theta}, referred to the 75 ohm LO source
-    y_cos, _, tail, t = results["cos"]
-    y_sin, _, _, _ = results["sin"]
+    y_cos, tail, t = results["cos"]
+    y_sin, _, _ = results["sin"]
     s_term = (y_cos - 1j * y_sin) / 2
     p_term = (y_cos + 1j * y_sin) / 2
     keep = t >= 1.0e-9
