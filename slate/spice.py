@@ -14,17 +14,15 @@ class SimulationError(RuntimeError):
 
 def corner():
     """The corner that signoff hands a command bench."""
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
     return {
-        "name": os.environ["SIGNOFF_CORNER"],
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
     }
 
 
