@@ -24,7 +24,7 @@ The input drives the tails of both cells, and each cell multiplies its tail curr
 
 ## Results
 
-Figures from `signoff run signoff/slate.toml` (whole run) or from the `signoff sim` command named in the row. Every figure below is from transistor-level schematics; nothing has been drawn or extracted yet. The model column says where a figure comes from the model instead.
+Every figure below comes from the whole run `signoff run signoff/slate.toml`, as CI makes it, at the corner named. All are from transistor-level schematics, since nothing has been drawn or extracted yet, except where the Source column names the model.
 
 | Row | Limit | Figure | Run, corner | Source |
 | --- | --- | --- | --- | --- |
