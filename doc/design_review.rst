@@ -60,7 +60,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The CPU time of one transient is measured before the benches are planned. The trrandom step is near 4 ps, searches are bracketed between -14 and -2 dBm, and the V_CE figure reuses the lock_28g run.
      - the measured CPU time of one 12 ns divider transient, and the wall time printed at the end of every CI run
-     - Measured. A 12 ns transient takes 67.7 s of CPU at tt, over the 60 s budget (listed in signoff/pending). `.ci/run` takes 848 s on 8 cores.
+     - Measured. A 12 ns transient takes 67.7 s of CPU at tt, over the 60 s budget (listed in signoff/pending). `.ci/run` takes about 840 s on 8 cores (848 s and 831 s in two runs).
    * - Follower budget without margin
      - Two followers at exactly 2 mA each land on the 4.0 mA limit.
      - Minor

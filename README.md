@@ -70,4 +70,4 @@ Every divider testbench first runs the blocks at its own corner: the mixer cell 
 
 ## Run time
 
-One 12 ns divider transient at tt took 67.7 s of CPU at -5 dBm and 72.6 s at 0 dBm, over the 60 s budget (`signoff run signoff/slate.toml`, divide_28g and lock_28g at tt, as printed in their command logs). That whole run took 14 min 47 s of wall time on 8 cores. The wall time of `.ci/run` on a clean clone is printed at the end of every CI run; the last one measured took 848 s (`bash .ci/run` with an empty HOME on a clean clone, 8 cores).
+One 12 ns divider transient at tt took 67.7 s of CPU at -5 dBm and 72.6 s at 0 dBm, over the 60 s budget (`signoff run signoff/slate.toml`, divide_28g and lock_28g at tt, as printed in their command logs). That whole run took 14 min 47 s of wall time on 8 cores. The wall time of `.ci/run` is printed at the end of every CI run. Two runs of `bash .ci/run` with an empty HOME on a clean clone, on 8 cores, took 848 s and 831 s.
