@@ -110,7 +110,7 @@ def transient(where, code, f_in, level_dbm, stop, sigma, name, stress=False):
     if stress:
         for collector, base, emitter in DEVICES.values():
             nodes += [collector, base, emitter]
-        nodes = list(dict.fromkeys(node for node in nodes if node != "0"))
+        nodes = list(dict.fromkeys(nodes))
     vectors = " ".join("v(%s)" % node for node in nodes)
     currents = "i(VMIX) i(VBUF) i(VBIAS)" if stress else ""
     deck = f"""* divider transient

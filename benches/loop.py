@@ -60,10 +60,10 @@ wrdata return_{code}.txt mag(t) cph(t)
 .end
 """
     spice.run(deck, "return_%d" % code, where["dir"])
-    data = np.loadtxt(where["dir"] / ("return_%d.txt" % code))
-    if data.ndim != 2 or data.shape[0] != 351:
-        raise spice.SimulationError("return ratio at code %d: %s rows" % (code, data.shape))
-    frequency, magnitude, phase = data[:, 0], data[:, 1], data[:, 3]
+    data = measure.read_wrdata(where["dir"] / ("return_%d.txt" % code), ["magnitude", "phase"])
+    frequency, magnitude, phase = data["time"], data["magnitude"], data["phase"]
+    if len(frequency) != 351:
+        raise spice.SimulationError("return ratio at code %d: %d points, expected 351" % (code, len(frequency)))
     # the loop can start where its phase passes through zero
     wrapped = np.angle(np.exp(1j * phase))
     crossing = np.where(np.diff(np.sign(wrapped)) != 0)[0]

@@ -123,3 +123,26 @@ signoff's netlist holds one cell
 For a command testbench, signoff's netlist holds only the bench's own cell.
 The decks include every other leaf from circuits/, and skip a leaf the netlist
 already defines, so that a drawn cell's extracted view will be the one used.
+
+Failures still open
+-------------------
+
+These were met in the whole run (``signoff run signoff/slate.toml``) and are
+not mended yet. Each stands in signoff/pending with its figure.
+
+The trim range is too narrow. At tt, 25 GHz takes end code 15 and at the slow
+corners 31 GHz takes code 0. With the smaller bank the codes span only about
+27 degrees of filter phase. The fix is a wider bank or a second delay tap,
+weighed against the gain that the smaller bank bought.
+
+The swing at slow_hot is 233.7 mV against 300 mV, because the driven gain
+there is about 0.7 of tt. It needs more driven gain at slow_hot, and so it is
+tied to the gain and quiet-gain trade described above.
+
+One tt mismatch sample reads 10.9 mV without input. It is an 8.2 mV DC offset,
+6.3 mV of it from the follower pair (V_be and sink-current mismatch), under
+0.7 mV rms of injected noise. Larger followers or more degeneration in the
+sinks should bring it down.
+
+One 12 ns divider transient takes 67.7 s of CPU at tt, over the 60 s budget.
+A coarser maximum step has not been tried yet.
