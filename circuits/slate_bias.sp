@@ -1,13 +1,15 @@
 * SLATE bias: tail mirror reference with beta helper, sink reference, v_lo generator
 .subckt slate_bias iref v_tail v_sink v_lo vcc_bias gnd
 
-* tail reference, two copies of the tail, so each cell idles at half of iref
+* tail reference, one copy per cell
+* Each copy has 5/8 of the tail's emitter area and 1.6 times its DC emitter
+* resistance (84 against 55 ohm), so a cell idles at 1.6 x 0.1 mA.
 * R_C keeps the reference collector under 1.5 V (2 V_be is 1.96 V at -40 C).
 XRC iref xref gnd rppd w=0.5u l=5.5u
-XQR1 xref v_tail eref1 gnd npn13G2 Nx=8
-XRER1 eref1 gnd gnd rppd w=40u l=0.5u
-XQR2 xref v_tail eref2 gnd npn13G2 Nx=8
-XRER2 eref2 gnd gnd rppd w=40u l=0.5u
+XQR1 xref v_tail eref1 gnd npn13G2 Nx=5
+XRER1 eref1 gnd gnd rppd w=4u l=1.03u
+XQR2 xref v_tail eref2 gnd npn13G2 Nx=5
+XRER2 eref2 gnd gnd rppd w=4u l=1.03u
 
 * beta helper with its bleed and collector resistor
 XQH hc iref v_tail gnd npn13G2 Nx=1
