@@ -1,10 +1,14 @@
 PYTHON = python3
+PYTHON_EXE ?= python3
 CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: test signoff ci divide pending clean
+.PHONY: test layout signoff ci divide pending clean
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	$(PYTHON_EXE) layout/slate_core.py
 
 signoff:
 	signoff run signoff/slate.toml

@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+"""Draws the SLATE core cells, slate_mixer_cell and slate_trim_bank, from the IHP SG13G2 PCells."""
+import os
+import sys
+from pathlib import Path
+
+# device sizes, um (they follow circuits/slate_mixer_cell.sp and circuits/slate_trim_bank.sp)
+MIXER = {
+    "tail_nx": 8,
+    "switch_nx": 4,
+    "emitter_rf": (40.0, 0.5),      # rppd w, l
+    "emitter_dc": (2.0, 0.5),       # rppd w, l
+    "emitter_bypass": (40.0, 40.0),  # cap_cmim w, l
+}
+BANK = [
+    # cap_cmim side, switch w, switch fingers, for trim0 to trim3
+    (2.16, 2.5, 1),
+    (3.06, 5.0, 2),
+    (4.32, 10.0, 4),
+    (6.11, 20.0, 8),
+]
+SWITCH_L = 0.13
+BLEED = (0.5, 19.0)  # rppd w, l
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout"
+
+KLAYOUT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+sys.path[:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api" / "source" / "python")]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = {
+    # cut above each metal: name, size, space, enclosure by the metals on both sides
+    # The space is the one for arrays larger than 3 by 3 (V1.b1 and up), so every array may grow.
+    "Metal1": ("Via1", 0.19, 0.29, 0.05),
+    "Metal2": ("Via2", 0.19, 0.29, 0.05),
+    "Metal3": ("Via3", 0.19, 0.29, 0.05),
+    "Metal4": ("Via4", 0.19, 0.29, 0.05),
+    "Metal5": ("TopVia1", 0.42, 0.42, 0.42),
+}
+TEXT_DATATYPE = 25
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def rect(self, name, x1, y1, x2, y2):
+        self.cell.shapes(self.layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def label(self, metal, text, x, y):
+        number = LAYERS[metal][0]
+        self.cell.shapes(self.layout.layer(number, TEXT_DATATYPE)).insert(pya.DText(text, x, y))
+
+    def cuts(self, name, size, space, x1, y1, x2, y2):
+        """An array of cuts centred in a box."""
+        pitch = size + space
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        x0 = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
+        y0 = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + i * pitch, y0 + j * pitch
+                self.rect(name, x, y, x + size, y + size)
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        """Metal on every level from bottom to top over the box, with the cuts between them."""
+        x1, x2 = min(x1, x2), max(x1, x2)
+        y1, y2 = min(y1, y2), max(y1, y2)
+        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for metal in levels:
+            self.rect(metal, x1, y1, x2, y2)
+        for metal in levels[:-1]:
+            name, size, space, margin = VIAS[metal]
+            self.cuts(name, size, space, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+
+    def device(self, pcell, params, x, y, mirror=False):
+        """Places a kit PCell; mirror flips it left to right about its origin."""
+        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError("the kit has no PCell %s" % pcell)
+        trans = pya.DTrans(x, y) * (pya.DTrans.M90 if mirror else pya.DTrans.R0)
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return Placed(self.layout, cell, trans)
+
+
+class Placed:
+    def __init__(self, layout, cell, trans):
+        self.layout, self.cell, self.trans = layout, cell, trans
+
+    def shapes(self, name, datatype=None):
+        number, kind = LAYERS[name]
+        index = self.layout.find_layer(number, kind if datatype is None else datatype)
+        if index is None:
+            return []
+        region = pya.Region(self.cell.begin_shapes_rec(index)).merged()
+        boxes = [polygon.bbox().to_dtype(self.layout.dbu).transformed(self.trans) for polygon in region.each()]
+        return sorted(boxes, key=lambda box: (box.bottom, box.left))
+
+    def box(self):
+        return self.cell.dbbox().transformed(self.trans)
+
+
+def um(value):
+    return "%gu" % value
+
+
+# mixer cell
+
+def npn_pins(device):
+    """Collector and base are the upper and lower Metal1 pins, the emitter the Metal2 bar."""
+    base, collector = device.shapes("Metal1", 2)
+    emitter, = device.shapes("Metal2")
+    return collector, base, emitter
+
+
+def mixer_cell(layout):
+    d = Drawing(layout, "slate_mixer_cell")
+    gap = 1.0
+
+    # switching pair, QN mirrored
+    probe = layout.create_cell("npn13G2", "SG13_dev", {"Nx": MIXER["switch_nx"]}).dbbox()
+    qp = d.device("npn13G2", {"Nx": MIXER["switch_nx"]}, -gap / 2 - probe.right, 0)
+    qn = d.device("npn13G2", {"Nx": MIXER["switch_nx"]}, gap / 2 + probe.right, 0, mirror=True)
+    pair_box = qp.box() + qn.box()
+
+    # tail, centred below the pair
+    probe = layout.create_cell("npn13G2", "SG13_dev", {"Nx": MIXER["tail_nx"]}).dbbox()
+    tail_y = pair_box.bottom - gap - probe.top
+    qt = d.device("npn13G2", {"Nx": MIXER["tail_nx"]}, -probe.center().x, tail_y)
+    tail_box = qt.box()
+
+    # collectors up to if_p and if_n on Metal2
+    top = pair_box.top + 2.0
+    for device, port in ((qp, "if_p"), (qn, "if_n")):
+        collector, base, emitter = npn_pins(device)
+        d.stack("Metal1", "Metal2", collector.left, collector.bottom, collector.right, collector.top)
+        d.rect("Metal2", collector.left, collector.bottom, collector.right, top)
+        d.label("Metal2", port, collector.center().x, top - 0.5)
+
+    # bases out to the sides on Metal1
+    left = min(pair_box.left, tail_box.left) - 2.0
+    right = max(pair_box.right, tail_box.right) + 2.0
+    for device, port, edge in ((qp, "lo_p", left), (qn, "lo_n", right)):
+        collector, base, emitter = npn_pins(device)
+        d.rect("Metal1", edge, base.bottom - 0.06, base.center().x, base.top)
+        d.label("Metal1", port, edge + 0.5 if edge < 0 else edge - 0.5, base.center().y)
+
+    # common-emitter node p on Metal3, the two emitters joined above the tail's collector
+    t_collector, t_base, t_emitter = npn_pins(qt)
+    p_emitters = [npn_pins(device)[2] for device in (qp, qn)]
+    for emitter in p_emitters:
+        d.stack("Metal2", "Metal3", emitter.left, emitter.bottom, emitter.right, emitter.top)
+    d.rect("Metal3", p_emitters[0].left, p_emitters[0].bottom, p_emitters[1].right, p_emitters[0].top)
+    d.stack("Metal1", "Metal3", t_collector.left, t_collector.bottom, t_collector.right, t_collector.top)
+    d.rect("Metal3", -1.5, t_collector.bottom, 1.5, p_emitters[0].top)
+
+    # tail base out to rf on the left
+    d.rect("Metal1", left, t_base.bottom - 0.06, t_base.center().x, t_base.top)
+    d.label("Metal1", "rf", left + 0.5, t_base.center().y)
+
+    # emitter resistor, RF part, below the tail
+    w, l = MIXER["emitter_rf"]
+    probe = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
+    re_y = tail_box.bottom - 1.0 - probe.top
+    re = d.device("rppd", {"w": um(w), "l": um(l)}, -w / 2, re_y)
+    re_bottom, re_top = re.shapes("Metal1", 2)
+    d.stack("Metal2", "Metal3", t_emitter.left, t_emitter.bottom, t_emitter.right, t_emitter.top)
+    d.stack("Metal1", "Metal3", -3.0, re_top.bottom, 3.0, re_top.top)
+    d.rect("Metal3", -3.0, re_top.bottom, 3.0, t_emitter.top)
+
+    # emitter resistor, DC part, to gnd below the left end of the RF part
+    w, l = MIXER["emitter_dc"]
+    probe = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
+    rd_y = re.box().bottom - 1.0 - probe.top
+    rd_x = re_bottom.left
+    rd = d.device("rppd", {"w": um(w), "l": um(l)}, rd_x, rd_y)
+    rd_bottom, rd_top = rd.shapes("Metal1", 2)
+    d.rect("Metal1", rd_top.left, rd_top.bottom, rd_top.right, re_bottom.top)
+
+    # bypass of the DC part: top plate to m, bottom plate to gnd
+    w, l = MIXER["emitter_bypass"]
+    probe = layout.create_cell("cmim", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
+    ce_y = rd.box().bottom - 4.0 - probe.top
+    ce = d.device("cmim", {"w": um(w), "l": um(l)}, -w / 2, ce_y)
+    plate, = ce.shapes("TopMetal1")
+    bottom_plate, = ce.shapes("Metal5")
+    # m comes down beside the DC resistor through a via stack clear of the bottom plate
+    via_x = rd.box().right + 2.0
+    via = (via_x, bottom_plate.top + 0.8, via_x + 1.8, bottom_plate.top + 2.6)
+    d.stack("Metal1", "TopMetal1", *via)
+    d.rect("Metal1", rd_top.left, re_bottom.bottom, via[2], re_bottom.top)
+    d.rect("Metal1", via[0], via[1], via[2], re_bottom.top)
+    d.rect("TopMetal1", via[0], plate.top - 1.0, via[2], via[3])
+
+    # gnd bus along the bottom, with the substrate tie under it
+    gnd_y = ce.box().bottom - 3.0
+    d.rect("Metal1", left, gnd_y, right, gnd_y + 1.0)
+    d.label("Metal1", "gnd", left + 0.5, gnd_y + 0.5)
+    tie = d.device("ptap1", {"w": um(right - left - 1.0), "l": um(0.78)}, left + 0.5, gnd_y + 0.11)
+    # DC resistor to gnd down its left side
+    d.rect("Metal1", rd_bottom.left - 1.0, gnd_y, rd_bottom.left, rd_bottom.top)
+    d.rect("Metal1", rd_bottom.left - 1.0, rd_bottom.bottom, rd_bottom.right, rd_bottom.top)
+    # bottom plate to gnd, Metal5 taken out below the cap
+    d.rect("Metal5", bottom_plate.left, gnd_y, bottom_plate.right, bottom_plate.bottom + 0.1)
+    d.stack("Metal1", "Metal5", bottom_plate.left, gnd_y, bottom_plate.right, gnd_y + 1.0)
+    return d.cell
+
+
+# trim bank
+
+def bank_half(layout):
+    """The n side, drawn to the right of x = 0; the p side is its mirror image."""
+    d = Drawing(layout, "slate_trim_bank_half")
+    finger = max(switch / fingers for cap, switch, fingers in BANK)
+    bleed_w, bleed_l = BLEED
+    channel = [-1.6 - bit * 0.8 for bit in range(len(BANK))]
+    bleed_top = channel[-1] - 1.2
+    probe = layout.create_cell("rppd", "SG13_dev", {"w": um(bleed_w), "l": um(bleed_l)}).dbbox()
+    gnd_top = bleed_top - probe.height() - 0.8
+    cap_bottom = finger + 2.5
+    bus = cap_bottom + max(cap for cap, switch, fingers in BANK) + 2.0
+    x = 1.0
+
+    for bit, (cap, switch, fingers) in enumerate(BANK):
+        width = switch / fingers
+
+        # switch, gate bar below the channel
+        active = x + 1.2
+        m = d.device("nmos", {"w": um(switch), "l": um(SWITCH_L), "ng": fingers}, active, finger - width)
+        strips = sorted(m.shapes("Metal1"), key=lambda box: box.left)
+        gates = sorted(m.shapes("GatPoly"), key=lambda box: box.left)
+        low, high = finger - width, finger
+        d.rect("GatPoly", x + 0.5, low - 0.48, gates[-1].right, low - 0.18)
+        d.rect("Cont", x + 0.57, low - 0.41, x + 0.73, low - 0.25)
+        d.stack("Metal1", "Metal2", x + 0.45, low - 0.6, x + 0.85, low - 0.1)
+        d.rect("Metal2", x + 0.45, channel[bit] - 0.2, x + 0.85, low - 0.1)
+        d.stack("Metal2", "Metal3", x + 0.45, channel[bit] - 0.2, x + 0.85, channel[bit] + 0.2)
+        d.rect("Metal3", -0.5, channel[bit] - 0.2, x + 0.85, channel[bit] + 0.2)
+
+        # sources to gnd down the right side
+        sources, drains = strips[0::2], strips[1::2]
+        for strip in sources:
+            d.rect("Metal1", strip.left, low - 1.0, strip.right, strip.bottom)
+        right = max(strips[-1].right, active + 1.0) + 0.3
+        d.rect("Metal1", sources[0].left, low - 1.0, right + 0.4, low - 0.7)
+        d.rect("Metal1", right, gnd_top - 0.5, right + 0.4, low - 0.7)
+        d.device("ptap1", {"w": um(0.78), "l": um(0.78)}, right, low)
+
+        # drains up to the bottom plate
+        for strip in drains:
+            middle = strip.center().x
+            d.rect("Metal1", strip.left, strip.top, strip.right, high + 0.9)
+            d.rect("Metal1", middle - 0.13, high + 0.55, middle + 0.13, high + 0.9)
+            d.cuts("Via1", 0.19, 0.29, middle - 0.13, high + 0.55, middle + 0.13, high + 0.9)
+        d.rect("Metal2", drains[0].center().x - 0.13, high + 0.5, max(drains[-1].center().x + 0.13, active + 1.5), high + 0.95)
+        stack = (active + 0.3, high + 0.5, max(drains[-1].center().x + 0.13, active + 1.5), high + 1.5)
+        d.stack("Metal2", "Metal5", *stack)
+
+        # cap, bottom plate joined to the drain stack on Metal5
+        c = d.device("cmim", {"w": um(cap), "l": um(cap)}, x + 0.6, cap_bottom)
+        plate, = c.shapes("TopMetal1")
+        bottom_plate, = c.shapes("Metal5")
+        d.rect("Metal5", stack[0], stack[1], stack[2], bottom_plate.bottom + 0.1)
+        middle = plate.center().x
+        # the riser covers the whole top plate, because the smallest plates are under TM1.a
+        d.rect("TopMetal1", middle - 0.82, plate.bottom, middle + 0.82, bus + 1.0)
+
+        # bleed below the channel, fed on Metal4 from the drain stack
+        b = d.device("rppd", {"w": um(bleed_w), "l": um(bleed_l)}, x + 0.5, bleed_top - probe.top)
+        bleed_bottom, bleed_head = b.shapes("Metal1", 2)
+        d.stack("Metal1", "Metal4", x + 0.4, bleed_head.bottom, x + 1.1, bleed_head.bottom + 0.6)
+        d.rect("Metal4", x + 0.4, bleed_head.bottom, x + 1.1, stack[3])
+        d.rect("Metal4", x + 0.4, stack[1], stack[2], stack[3])
+        d.rect("Metal1", x + 0.4, gnd_top - 0.5, x + 1.1, bleed_bottom.top)
+
+        x = max(bottom_plate.right, right + 0.4) + 1.0
+
+    # f bus on TopMetal1, gnd bus on Metal1 with the substrate tie under it
+    d.rect("TopMetal1", 1.0, bus, x - 1.0, bus + 2.0)
+    d.rect("Metal1", -0.5, gnd_top - 1.0, x, gnd_top)
+    d.device("ptap1", {"w": um(x - 0.5), "l": um(0.78)}, 0.0, gnd_top - 0.89)
+    return d.cell, bus + 1.0, channel, gnd_top - 0.5
+
+
+def trim_bank(layout):
+    half, bus, channel, gnd = bank_half(layout)
+    d = Drawing(layout, "slate_trim_bank")
+    d.cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.R0))
+    d.cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.M90))
+    d.cell.flatten(1, True)
+    d.label("TopMetal1", "f_n", 3.0, bus)
+    d.label("TopMetal1", "f_p", -3.0, bus)
+    for bit, y in enumerate(channel):
+        d.label("Metal3", "trim%d" % bit, 0.0, y)
+    d.label("Metal1", "gnd", 0.0, gnd)
+    return d.cell
+
+
+def main():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    OUT.mkdir(parents=True, exist_ok=True)
+    for build in (mixer_cell, trim_bank):
+        cell = build(layout)
+        options = pya.SaveLayoutOptions()
+        options.select_cell(cell.cell_index())
+        path = OUT / (cell.name + ".gds")
+        layout.write(str(path), options)
+        box = cell.dbbox()
+        print("%s: %.2f x %.2f um, %s" % (cell.name, box.width(), box.height(), path))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
