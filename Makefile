@@ -2,7 +2,7 @@ PYTHON = python3
 PYTHON_EXE ?= python3
 CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: test layout signoff ci divide pending clean
+.PHONY: test layout extract signoff ci divide pending clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -10,11 +10,15 @@ test:
 layout:
 	$(PYTHON_EXE) layout/slate_core.py
 
-signoff:
+# The divider decks take every drawn cell but the bench's own from build/extracted.
+extract: layout
+	signoff extract signoff/slate_core.toml slate_mixer_cell slate_trim_bank
+
+signoff: extract
 	signoff run signoff/slate.toml
 
 # Every configuration runs even after one fails, and the last failing status is returned.
-ci: test
+ci: test extract
 	@if [ -z "$(CONFIGS)" ]; then echo "error: no signoff configuration in signoff/" >&2; exit 1; fi
 	@status=0; \
 	for config in $(CONFIGS); do \

@@ -45,16 +45,49 @@ def nominal(where):
     return dict(where, header=str(path))
 
 
+# drawn cells, simulated as extracted
+DRAWN = ["slate_mixer_cell", "slate_trim_bank"]
+EXTRACTED = ROOT / "build" / "extracted"
+_views_printed = set()
+
+
+def drawn_view(name, netlist_text, netlist_path):
+    """The netlist that a drawn cell is simulated from, and the view it holds.
+
+    signoff hands over the bench's own cell only. Every other drawn cell comes
+    from build/extracted, which `make extract` writes from the built layout. A
+    missing extraction is an error, never a fall-back to the schematic.
+    """
+    subckts = {cell.lower() for cell in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+    if name in subckts:
+        extracted = re.search(r"^\*\s*%s, extracted" % re.escape(name), netlist_text, re.M | re.I)
+        return None, "extracted" if extracted else "schematic", netlist_path
+    path = EXTRACTED / (name + ".spice")
+    if not path.is_file():
+        raise SimulationError("no extracted %s: %s is missing (make extract)" % (name, path))
+    if not re.search(r"^\s*\.subckt\s+%s\s" % re.escape(name), path.read_text(), re.M | re.I):
+        raise SimulationError("%s holds no subcircuit %s" % (path, name))
+    return path, "extracted", path
+
+
 def preamble(where):
     """Header, leaf cells, parents and the latch load, in that order.
 
-    signoff's netlist holds the bench's own cell in the view it judges; every
-    other leaf comes from circuits/.
+    signoff's netlist holds the bench's own cell in the view it judges; the other
+    drawn cells come extracted from build/extracted, and the rest from circuits/.
     """
-    given = re.findall(r"^\s*\.subckt\s+(\S+)", Path(where["netlist"]).read_text(), re.M | re.I)
-    given = {name.lower() for name in given}
+    text = Path(where["netlist"]).read_text()
+    given = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
     lines = [".include %s" % where["header"], ".include %s" % where["netlist"]]
-    lines += [".include %s" % (ROOT / "circuits" / (name + ".sp")) for name in LEAVES if name not in given]
+    for name in DRAWN:
+        path, view, source = drawn_view(name, text, where["netlist"])
+        if path:
+            lines.append(".include %s" % path)
+        if (name, view, str(source)) not in _views_printed:
+            _views_printed.add((name, view, str(source)))
+            print("view %s: %s (%s)" % (name, view, source), flush=True)
+    lines += [".include %s" % (ROOT / "circuits" / (name + ".sp")) for name in LEAVES
+              if name not in given and name not in DRAWN]
     lines += [".include %s" % (ROOT / "circuits" / (name + ".sp")) for name in PARENTS]
     lines.append(".include %s" % (ROOT / "benches" / "latch_input.sp"))
     return "\n".join(lines) + "\n"
