@@ -120,9 +120,15 @@ asks each to carry at least a sixth of the differential signal.
 signoff's netlist holds one cell
 --------------------------------
 
-For a command testbench, signoff's netlist holds only the bench's own cell.
-The decks include every other leaf from circuits/, and skip a leaf the netlist
-already defines, so that a drawn cell's extracted view will be the one used.
+For a command testbench, signoff's netlist holds only the bench's own cell,
+in the view it judges (extracted, since both drawn cells have a layout key).
+The decks take the other drawn cell from build/extracted, which ``make
+extract`` writes with ``signoff extract`` from the GDS that ``make layout``
+builds. They stop with an error if that file is missing, because falling back
+to the schematic would hide the layout. Every bench prints one line for each
+drawn cell, for example ``view slate_trim_bank: extracted
+(build/extracted/slate_trim_bank.spice)``. The remaining leaves come from
+circuits/. So CI runs ``make extract`` before any ``signoff run``.
 
 Failures still open
 -------------------

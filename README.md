@@ -24,7 +24,7 @@ The input drives the tails of both cells, and each cell multiplies its tail curr
 
 ## Results
 
-Every figure below comes from the whole run `signoff run signoff/slate.toml`, as CI makes it, at the corner named. All are from transistor-level schematics, since nothing has been drawn or extracted yet, except where the Source column names the model.
+Every figure below comes from the whole run `signoff run signoff/slate.toml`, as CI makes it, at the corner named. All are from transistor-level schematics, from a run made before the core was drawn, except where the Source column names the model.
 
 | Row | Limit | Figure | Run, corner | Source |
 | --- | --- | --- | --- | --- |
@@ -49,7 +49,9 @@ Two commands do all the work:
 | Command | What it does |
 | --- | --- |
 | `make divide` | The main job: characterises the blocks at tt, prints the model's code and residual, divides 28 GHz at -5 dBm and prints the ratio and swing |
-| `make ci` | The tests: pytest on the waveform reader and the model, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make layout` | Draws slate_mixer_cell and slate_trim_bank into `build/layout/` (needs KLayout's Python, `$PYTHON_EXE`) |
+| `make extract` | Builds the layout, then writes the extracted cells to `build/extracted/`, which the divider decks include |
+| `make ci` | The tests: pytest on the waveform reader and the model, then `make extract`, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
 `.ci/run` installs the Python packages and then calls `make ci`.
 
@@ -60,9 +62,10 @@ Two commands do all the work:
 | `circuits/` | One cell a file: slate, slate_mixer, slate_mixer_cell, slate_inductor, slate_filter, slate_trim_bank, slate_buffer, slate_bias |
 | `benches/` | Testbenches: `divider.py` (divide, lock, quiet, sensitivity, lock range), `loop.py` (filter, loop gain, bias loop), `quiescent.sp`, and the latch load |
 | `slate/` | `model.py` (loop phase, lock window, code), `blocks.py` (block runs that feed the model), `measure.py` (frequency, lock and swing from waveforms), `spice.py` |
-| `signoff/` | `slate.toml`, the locked `slate.limits.toml`, and `pending` |
-| `tests/` | pytest tests, and `faults/` with the planted circuit fault |
-| `doc/` | `design_review.rst` (the review table) and `design_notes.rst` (failures met and their fixes) |
+| `layout/` | `slate_core.py`, which draws the two core cells from the kit's PCells, and `plot.py`, which renders them |
+| `signoff/` | `slate.toml` (the divider), `slate_core.toml` (DRC, LVS and extraction of the drawn core), their locked limits, and `pending` |
+| `tests/` | pytest tests, and `faults/` with the planted circuit and layout faults |
+| `doc/` | `design_review.rst` (the review table), `design_notes.rst` (failures met and their fixes), and a picture of each drawn cell |
 
 ## How the benches work
 
