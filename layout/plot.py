@@ -15,7 +15,7 @@ SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49
          (66, 0), (67, 0), (36, 0), (125, 0), (126, 0), (128, 0), (8, 25), (10, 25), (30, 25), (126, 25)}
 
 
-def render(cell, size=640):
+def render(cell, size=560):
     view = pya.LayoutView()
     view.load_layout(str(ROOT / "build" / "layout" / (cell + ".gds")), str(PROPERTIES), True)
     view.max_hier()
@@ -25,11 +25,10 @@ def render(cell, size=640):
     view.set_config("default-text-size", "1.5")
     for layer in view.each_layer():
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
     height = int(size * box.height() / box.width())
     path = ROOT / "doc" / (cell + ".png")
-    view.save_image(str(path), size, height)
+    view.save_image_with_options(str(path), size, height, 0, 0, 0, box, False)
     print("%s: %s" % (cell, path))
 
 

@@ -238,6 +238,7 @@ def bank_half(layout):
     gnd_top = bleed_top - probe.height() - 0.8
     cap_bottom = finger + 2.5
     bus = cap_bottom + max(cap for cap, switch, fingers in BANK) + 2.0
+    gates = []
     x = 1.0
 
     for bit, (cap, switch, fingers) in enumerate(BANK):
@@ -247,14 +248,15 @@ def bank_half(layout):
         active = x + 1.2
         m = d.device("nmos", {"w": um(switch), "l": um(SWITCH_L), "ng": fingers}, active, finger - width)
         strips = sorted(m.shapes("Metal1"), key=lambda box: box.left)
-        gates = sorted(m.shapes("GatPoly"), key=lambda box: box.left)
+        fingers_poly = sorted(m.shapes("GatPoly"), key=lambda box: box.left)
         low, high = finger - width, finger
-        d.rect("GatPoly", x + 0.5, low - 0.48, gates[-1].right, low - 0.18)
+        d.rect("GatPoly", x + 0.5, low - 0.48, fingers_poly[-1].right, low - 0.18)
         d.rect("Cont", x + 0.57, low - 0.41, x + 0.73, low - 0.25)
         d.stack("Metal1", "Metal2", x + 0.45, low - 0.6, x + 0.85, low - 0.1)
         d.rect("Metal2", x + 0.45, channel[bit] - 0.2, x + 0.85, low - 0.1)
         d.stack("Metal2", "Metal3", x + 0.45, channel[bit] - 0.2, x + 0.85, channel[bit] + 0.2)
         d.rect("Metal3", -0.5, channel[bit] - 0.2, x + 0.85, channel[bit] + 0.2)
+        gates.append((x + 0.65, channel[bit]))
 
         # sources to gnd down the right side
         sources, drains = strips[0::2], strips[1::2]
@@ -298,19 +300,19 @@ def bank_half(layout):
     d.rect("TopMetal1", 1.0, bus, x - 1.0, bus + 2.0)
     d.rect("Metal1", -0.5, gnd_top - 1.0, x, gnd_top)
     d.device("ptap1", {"w": um(x - 0.5), "l": um(0.78)}, 0.0, gnd_top - 0.89)
-    return d.cell, bus + 1.0, channel, gnd_top - 0.5
+    return d.cell, bus + 1.0, gates, gnd_top - 0.5
 
 
 def trim_bank(layout):
-    half, bus, channel, gnd = bank_half(layout)
+    half, bus, gates, gnd = bank_half(layout)
     d = Drawing(layout, "slate_trim_bank")
     d.cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.R0))
     d.cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.M90))
     d.cell.flatten(1, True)
-    d.label("TopMetal1", "f_n", 3.0, bus)
-    d.label("TopMetal1", "f_p", -3.0, bus)
-    for bit, y in enumerate(channel):
-        d.label("Metal3", "trim%d" % bit, 0.0, y)
+    d.label("TopMetal1", "f_n", 12.0, bus)
+    d.label("TopMetal1", "f_p", -12.0, bus)
+    for bit, (x, y) in enumerate(gates):
+        d.label("Metal3", "trim%d" % bit, x, y)
     d.label("Metal1", "gnd", 0.0, gnd)
     return d.cell
 
