@@ -178,48 +178,41 @@ def mixer_cell(layout):
     d.label("Metal1", "rf", left + 0.5, t_base.center().y)
 
     # emitter resistor, RF part, below the tail
+    # Both heads are strapped over their whole width, because a 40 um head on Metal1
+    # alone would add ohms to an emitter resistance of a few ohms.
     w, l = MIXER["emitter_rf"]
     probe = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
-    re_y = tail_box.bottom - 1.0 - probe.top
-    re = d.device("rppd", {"w": um(w), "l": um(l)}, -w / 2, re_y)
+    re = d.device("rppd", {"w": um(w), "l": um(l)}, -w / 2, tail_box.bottom - 1.0 - probe.top)
     re_bottom, re_top = re.shapes("Metal1", 2)
     d.stack("Metal2", "Metal3", t_emitter.left, t_emitter.bottom, t_emitter.right, t_emitter.top)
-    d.stack("Metal1", "Metal3", -3.0, re_top.bottom, 3.0, re_top.top)
-    d.rect("Metal3", -3.0, re_top.bottom, 3.0, t_emitter.top)
+    d.stack("Metal1", "Metal3", re_top.left, re_top.bottom, re_top.right, re_top.top + 0.6)
+    d.rect("Metal3", t_emitter.left, re_top.bottom, t_emitter.right, t_emitter.top)
 
-    # emitter resistor, DC part, to gnd below the left end of the RF part
-    w, l = MIXER["emitter_dc"]
-    probe = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
-    rd_y = re.box().bottom - 1.0 - probe.top
-    rd_x = re_bottom.left
-    rd = d.device("rppd", {"w": um(w), "l": um(l)}, rd_x, rd_y)
-    rd_bottom, rd_top = rd.shapes("Metal1", 2)
-    d.rect("Metal1", rd_top.left, rd_top.bottom, rd_top.right, re_bottom.top)
-
-    # bypass of the DC part: top plate to m, bottom plate to gnd
+    # m on a stack under the lower head, down to the bypass's top plate on TopMetal1
+    m_stack = (re_bottom.left, re_bottom.top - 2.0, re_bottom.right, re_bottom.top)
+    d.stack("Metal1", "TopMetal1", *m_stack)
     w, l = MIXER["emitter_bypass"]
     probe = layout.create_cell("cmim", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
-    ce_y = rd.box().bottom - 4.0 - probe.top
-    ce = d.device("cmim", {"w": um(w), "l": um(l)}, -w / 2, ce_y)
+    ce = d.device("cmim", {"w": um(w), "l": um(l)}, -w / 2, m_stack[1] - 0.6 - probe.top)
     plate, = ce.shapes("TopMetal1")
     bottom_plate, = ce.shapes("Metal5")
-    # m comes down beside the DC resistor through a via stack clear of the bottom plate
-    via_x = rd.box().right + 2.0
-    via = (via_x, bottom_plate.top + 0.8, via_x + 1.8, bottom_plate.top + 2.6)
-    d.stack("Metal1", "TopMetal1", *via)
-    d.rect("Metal1", rd_top.left, re_bottom.bottom, via[2], re_bottom.top)
-    d.rect("Metal1", via[0], via[1], via[2], re_bottom.top)
-    d.rect("TopMetal1", via[0], plate.top - 1.0, via[2], via[3])
+    d.rect("TopMetal1", plate.left, plate.top - 1.0, plate.right, m_stack[3])
+
+    # emitter resistor, DC part, left of the bypass, from m to gnd
+    w, l = MIXER["emitter_dc"]
+    probe = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
+    rd = d.device("rppd", {"w": um(w), "l": um(l)}, bottom_plate.left - 1.5 - probe.right, m_stack[1] - probe.top + 0.5)
+    rd_bottom, rd_top = rd.shapes("Metal1", 2)
+    d.rect("Metal1", rd_top.left, rd_top.bottom, m_stack[0] + 1.0, rd_top.top)
 
     # gnd bus along the bottom, with the substrate tie under it
     gnd_y = ce.box().bottom - 3.0
-    d.rect("Metal1", left, gnd_y, right, gnd_y + 1.0)
-    d.label("Metal1", "gnd", left + 0.5, gnd_y + 0.5)
-    tie = d.device("ptap1", {"w": um(right - left - 1.0), "l": um(0.78)}, left + 0.5, gnd_y + 0.11)
-    # DC resistor to gnd down its left side
+    gnd_left = min(left, rd_bottom.left - 1.5)
+    d.rect("Metal1", gnd_left, gnd_y, right, gnd_y + 1.0)
+    d.label("Metal1", "gnd", gnd_left + 0.5, gnd_y + 0.5)
+    d.device("ptap1", {"w": um(right - gnd_left - 1.0), "l": um(0.78)}, gnd_left + 0.5, gnd_y + 0.11)
     d.rect("Metal1", rd_bottom.left - 1.0, gnd_y, rd_bottom.left, rd_bottom.top)
     d.rect("Metal1", rd_bottom.left - 1.0, rd_bottom.bottom, rd_bottom.right, rd_bottom.top)
-    # bottom plate to gnd, Metal5 taken out below the cap
     d.rect("Metal5", bottom_plate.left, gnd_y, bottom_plate.right, bottom_plate.bottom + 0.1)
     d.stack("Metal1", "Metal5", bottom_plate.left, gnd_y, bottom_plate.right, gnd_y + 1.0)
     return d.cell
