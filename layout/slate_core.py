@@ -133,103 +133,103 @@ def npn_pins(device):
 
 
 def mixer_cell(layout):
-    d = Drawing(layout, "slate_mixer_cell")
+    draw = Drawing(layout, "slate_mixer_cell")
     gap = 1.0
 
     # switching pair, QN mirrored
     probe = layout.create_cell("npn13G2", "SG13_dev", {"Nx": MIXER["switch_nx"]}).dbbox()
-    qp = d.device("npn13G2", {"Nx": MIXER["switch_nx"]}, -gap / 2 - probe.right, 0)
-    qn = d.device("npn13G2", {"Nx": MIXER["switch_nx"]}, gap / 2 + probe.right, 0, mirror=True)
+    qp = draw.device("npn13G2", {"Nx": MIXER["switch_nx"]}, -gap / 2 - probe.right, 0)
+    qn = draw.device("npn13G2", {"Nx": MIXER["switch_nx"]}, gap / 2 + probe.right, 0, mirror=True)
     pair_box = qp.box() + qn.box()
 
     # tail, centred below the pair
     probe = layout.create_cell("npn13G2", "SG13_dev", {"Nx": MIXER["tail_nx"]}).dbbox()
     tail_y = pair_box.bottom - gap - probe.top
-    qt = d.device("npn13G2", {"Nx": MIXER["tail_nx"]}, -probe.center().x, tail_y)
+    qt = draw.device("npn13G2", {"Nx": MIXER["tail_nx"]}, -probe.center().x, tail_y)
     tail_box = qt.box()
 
     # collectors up to if_p and if_n on Metal2
     top = pair_box.top + 2.0
     for device, port in ((qp, "if_p"), (qn, "if_n")):
         collector, base, emitter = npn_pins(device)
-        d.stack("Metal1", "Metal2", collector.left, collector.bottom, collector.right, collector.top)
-        d.rect("Metal2", collector.left, collector.bottom, collector.right, top)
-        d.label("Metal2", port, collector.center().x, top - 0.5)
+        draw.stack("Metal1", "Metal2", collector.left, collector.bottom, collector.right, collector.top)
+        draw.rect("Metal2", collector.left, collector.bottom, collector.right, top)
+        draw.label("Metal2", port, collector.center().x, top - 0.5)
 
     # bases out to the sides on Metal1
     left = min(pair_box.left, tail_box.left) - 2.0
     right = max(pair_box.right, tail_box.right) + 2.0
     for device, port, edge in ((qp, "lo_p", left), (qn, "lo_n", right)):
         collector, base, emitter = npn_pins(device)
-        d.rect("Metal1", edge, base.bottom - 0.06, base.center().x, base.top)
-        d.label("Metal1", port, edge + 0.5 if edge < 0 else edge - 0.5, base.center().y)
+        draw.rect("Metal1", edge, base.bottom - 0.06, base.center().x, base.top)
+        draw.label("Metal1", port, edge + 0.5 if edge < 0 else edge - 0.5, base.center().y)
 
     # common-emitter node p on Metal3, the two emitters joined above the tail's collector
     t_collector, t_base, t_emitter = npn_pins(qt)
     p_emitters = [npn_pins(device)[2] for device in (qp, qn)]
     for emitter in p_emitters:
-        d.stack("Metal2", "Metal3", emitter.left, emitter.bottom, emitter.right, emitter.top)
-    d.rect("Metal3", p_emitters[0].left, p_emitters[0].bottom, p_emitters[1].right, p_emitters[0].top)
-    d.stack("Metal1", "Metal3", t_collector.left, t_collector.bottom, t_collector.right, t_collector.top)
-    d.rect("Metal3", -1.5, t_collector.bottom, 1.5, p_emitters[0].top)
+        draw.stack("Metal2", "Metal3", emitter.left, emitter.bottom, emitter.right, emitter.top)
+    draw.rect("Metal3", p_emitters[0].left, p_emitters[0].bottom, p_emitters[1].right, p_emitters[0].top)
+    draw.stack("Metal1", "Metal3", t_collector.left, t_collector.bottom, t_collector.right, t_collector.top)
+    draw.rect("Metal3", -1.5, t_collector.bottom, 1.5, p_emitters[0].top)
 
     # tail base out to rf on the left
-    d.rect("Metal1", left, t_base.bottom - 0.06, t_base.center().x, t_base.top)
-    d.label("Metal1", "rf", left + 0.5, t_base.center().y)
+    draw.rect("Metal1", left, t_base.bottom - 0.06, t_base.center().x, t_base.top)
+    draw.label("Metal1", "rf", left + 0.5, t_base.center().y)
 
     # emitter resistor, RF part, below the tail
     # Both heads are strapped over their whole width, because a 40 um head on Metal1
     # alone would add ohms to an emitter resistance of a few ohms.
     w, l = MIXER["emitter_rf"]
     probe = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
-    re = d.device("rppd", {"w": um(w), "l": um(l)}, -w / 2, tail_box.bottom - 1.0 - probe.top)
+    re = draw.device("rppd", {"w": um(w), "l": um(l)}, -w / 2, tail_box.bottom - 1.0 - probe.top)
     re_bottom, re_top = re.shapes("Metal1", 2)
-    d.stack("Metal2", "Metal3", t_emitter.left, t_emitter.bottom, t_emitter.right, t_emitter.top)
-    d.stack("Metal1", "Metal3", re_top.left, re_top.bottom, re_top.right, re_top.top + 0.6)
-    d.rect("Metal3", t_emitter.left, re_top.bottom, t_emitter.right, t_emitter.top)
+    draw.stack("Metal2", "Metal3", t_emitter.left, t_emitter.bottom, t_emitter.right, t_emitter.top)
+    draw.stack("Metal1", "Metal3", re_top.left, re_top.bottom, re_top.right, re_top.top + 0.6)
+    draw.rect("Metal3", t_emitter.left, re_top.bottom, t_emitter.right, t_emitter.top)
 
     # m on a stack under the lower head, down to the bypass's top plate on TopMetal1
     m_stack = (re_bottom.left, re_bottom.top - 2.0, re_bottom.right, re_bottom.top)
-    d.stack("Metal1", "TopMetal1", *m_stack)
+    draw.stack("Metal1", "TopMetal1", *m_stack)
     w, l = MIXER["emitter_bypass"]
     probe = layout.create_cell("cmim", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
-    ce = d.device("cmim", {"w": um(w), "l": um(l)}, -w / 2, m_stack[1] - 0.6 - probe.top)
+    ce = draw.device("cmim", {"w": um(w), "l": um(l)}, -w / 2, m_stack[1] - 0.6 - probe.top)
     plate, = ce.shapes("TopMetal1")
     bottom_plate, = ce.shapes("Metal5")
-    d.rect("TopMetal1", plate.left, plate.top - 1.0, plate.right, m_stack[3])
+    draw.rect("TopMetal1", plate.left, plate.top - 1.0, plate.right, m_stack[3])
 
     # emitter resistor, DC part, left of the bypass, from m to gnd
     w, l = MIXER["emitter_dc"]
     probe = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
-    rd = d.device("rppd", {"w": um(w), "l": um(l)}, bottom_plate.left - 1.5 - probe.right, m_stack[1] - probe.top + 0.5)
+    rd = draw.device("rppd", {"w": um(w), "l": um(l)}, bottom_plate.left - 1.5 - probe.right, m_stack[1] - probe.top + 0.5)
     rd_bottom, rd_top = rd.shapes("Metal1", 2)
-    d.rect("Metal1", rd_top.left, rd_top.bottom, m_stack[0] + 1.0, rd_top.top)
+    draw.rect("Metal1", rd_top.left, rd_top.bottom, m_stack[0] + 1.0, rd_top.top)
 
     # gnd bus along the bottom, with the substrate tie under it
     gnd_y = ce.box().bottom - 3.0
     gnd_left = min(left, rd_bottom.left - 1.5)
-    d.rect("Metal1", gnd_left, gnd_y, right, gnd_y + 1.0)
-    d.label("Metal1", "gnd", gnd_left + 0.5, gnd_y + 0.5)
-    d.device("ptap1", {"w": um(right - gnd_left - 1.0), "l": um(0.78)}, gnd_left + 0.5, gnd_y + 0.11)
-    d.rect("Metal1", rd_bottom.left - 1.0, gnd_y, rd_bottom.left, rd_bottom.top)
-    d.rect("Metal1", rd_bottom.left - 1.0, rd_bottom.bottom, rd_bottom.right, rd_bottom.top)
-    d.rect("Metal5", bottom_plate.left, gnd_y, bottom_plate.right, bottom_plate.bottom + 0.1)
-    d.stack("Metal1", "Metal5", bottom_plate.left, gnd_y, bottom_plate.right, gnd_y + 1.0)
-    return d.cell
+    draw.rect("Metal1", gnd_left, gnd_y, right, gnd_y + 1.0)
+    draw.label("Metal1", "gnd", gnd_left + 0.5, gnd_y + 0.5)
+    draw.device("ptap1", {"w": um(right - gnd_left - 1.0), "l": um(0.78)}, gnd_left + 0.5, gnd_y + 0.11)
+    draw.rect("Metal1", rd_bottom.left - 1.0, gnd_y, rd_bottom.left, rd_bottom.top)
+    draw.rect("Metal1", rd_bottom.left - 1.0, rd_bottom.bottom, rd_bottom.right, rd_bottom.top)
+    draw.rect("Metal5", bottom_plate.left, gnd_y, bottom_plate.right, bottom_plate.bottom + 0.1)
+    draw.stack("Metal1", "Metal5", bottom_plate.left, gnd_y, bottom_plate.right, gnd_y + 1.0)
+    return draw.cell
 
 
 # trim bank
 
 def bank_half(layout):
     """The n side, drawn to the right of x = 0; the p side is its mirror image."""
-    d = Drawing(layout, "slate_trim_bank_half")
-    finger = max(switch / fingers for cap, switch, fingers in BANK)
+    draw = Drawing(layout, "slate_trim_bank_half")
+    finger_top = max(switch / fingers for cap, switch, fingers in BANK)
     bleed_w, bleed_l = BLEED
     channel = [-1.6 - bit * 0.8 for bit in range(len(BANK))]
     bleed_top = channel[-1] - 1.2
     probe = layout.create_cell("rppd", "SG13_dev", {"w": um(bleed_w), "l": um(bleed_l)}).dbbox()
     gnd_top = bleed_top - probe.height() - 0.8
-    cap_bottom = finger + 2.5
+    cap_bottom = finger_top + 2.5
     bus = cap_bottom + max(cap for cap, switch, fingers in BANK) + 2.0
     gates = []
     x = 1.0
@@ -237,77 +237,77 @@ def bank_half(layout):
     for bit, (cap, switch, fingers) in enumerate(BANK):
         width = switch / fingers
 
-        # switch, gate bar below the channel
+        # switch, gate bar under the active and the gate down to its trim line
         active = x + 1.2
-        m = d.device("nmos", {"w": um(switch), "l": um(SWITCH_L), "ng": fingers}, active, finger - width)
-        strips = sorted(m.shapes("Metal1"), key=lambda box: box.left)
-        fingers_poly = sorted(m.shapes("GatPoly"), key=lambda box: box.left)
-        low, high = finger - width, finger
-        d.rect("GatPoly", x + 0.5, low - 0.48, fingers_poly[-1].right, low - 0.18)
-        d.rect("Cont", x + 0.57, low - 0.41, x + 0.73, low - 0.25)
-        d.stack("Metal1", "Metal2", x + 0.45, low - 0.6, x + 0.85, low - 0.1)
-        d.rect("Metal2", x + 0.45, channel[bit] - 0.2, x + 0.85, low - 0.1)
-        d.stack("Metal2", "Metal3", x + 0.45, channel[bit] - 0.2, x + 0.85, channel[bit] + 0.2)
-        d.rect("Metal3", -0.5, channel[bit] - 0.2, x + 0.85, channel[bit] + 0.2)
+        switch_device = draw.device("nmos", {"w": um(switch), "l": um(SWITCH_L), "ng": fingers}, active, finger_top - width)
+        strips = sorted(switch_device.shapes("Metal1"), key=lambda box: box.left)
+        fingers_poly = sorted(switch_device.shapes("GatPoly"), key=lambda box: box.left)
+        low, high = finger_top - width, finger_top
+        draw.rect("GatPoly", x + 0.5, low - 0.48, fingers_poly[-1].right, low - 0.18)
+        draw.rect("Cont", x + 0.57, low - 0.41, x + 0.73, low - 0.25)
+        draw.stack("Metal1", "Metal2", x + 0.45, low - 0.6, x + 0.85, low - 0.1)
+        draw.rect("Metal2", x + 0.45, channel[bit] - 0.2, x + 0.85, low - 0.1)
+        draw.stack("Metal2", "Metal3", x + 0.45, channel[bit] - 0.2, x + 0.85, channel[bit] + 0.2)
+        draw.rect("Metal3", -0.5, channel[bit] - 0.2, x + 0.85, channel[bit] + 0.2)
         gates.append((x + 0.65, channel[bit]))
 
         # sources to gnd down the right side
         sources, drains = strips[0::2], strips[1::2]
         for strip in sources:
-            d.rect("Metal1", strip.left, low - 1.0, strip.right, strip.bottom)
+            draw.rect("Metal1", strip.left, low - 1.0, strip.right, strip.bottom)
         right = max(strips[-1].right, active + 1.0) + 0.3
-        d.rect("Metal1", sources[0].left, low - 1.0, right + 0.4, low - 0.7)
-        d.rect("Metal1", right, gnd_top - 0.5, right + 0.4, low - 0.7)
-        d.device("ptap1", {"w": um(0.78), "l": um(0.78)}, right, low)
+        draw.rect("Metal1", sources[0].left, low - 1.0, right + 0.4, low - 0.7)
+        draw.rect("Metal1", right, gnd_top - 0.5, right + 0.4, low - 0.7)
+        draw.device("ptap1", {"w": um(0.78), "l": um(0.78)}, right, low)
 
         # drains up to the bottom plate
         for strip in drains:
             middle = strip.center().x
-            d.rect("Metal1", strip.left, strip.top, strip.right, high + 0.9)
-            d.rect("Metal1", middle - 0.13, high + 0.55, middle + 0.13, high + 0.9)
-            d.cuts("Via1", 0.19, 0.29, middle - 0.13, high + 0.55, middle + 0.13, high + 0.9)
-        d.rect("Metal2", drains[0].center().x - 0.13, high + 0.5, max(drains[-1].center().x + 0.13, active + 1.5), high + 0.95)
+            draw.rect("Metal1", strip.left, strip.top, strip.right, high + 0.9)
+            draw.rect("Metal1", middle - 0.13, high + 0.55, middle + 0.13, high + 0.9)
+            draw.cuts("Via1", 0.19, 0.29, middle - 0.13, high + 0.55, middle + 0.13, high + 0.9)
+        draw.rect("Metal2", drains[0].center().x - 0.13, high + 0.5, max(drains[-1].center().x + 0.13, active + 1.5), high + 0.95)
         stack = (active + 0.3, high + 0.5, max(drains[-1].center().x + 0.13, active + 1.5), high + 1.5)
-        d.stack("Metal2", "Metal5", *stack)
+        draw.stack("Metal2", "Metal5", *stack)
 
         # cap, bottom plate joined to the drain stack on Metal5
-        c = d.device("cmim", {"w": um(cap), "l": um(cap)}, x + 0.6, cap_bottom)
-        plate, = c.shapes("TopMetal1")
-        bottom_plate, = c.shapes("Metal5")
-        d.rect("Metal5", stack[0], stack[1], stack[2], bottom_plate.bottom + 0.1)
+        capacitor = draw.device("cmim", {"w": um(cap), "l": um(cap)}, x + 0.6, cap_bottom)
+        plate, = capacitor.shapes("TopMetal1")
+        bottom_plate, = capacitor.shapes("Metal5")
+        draw.rect("Metal5", stack[0], stack[1], stack[2], bottom_plate.bottom + 0.1)
         middle = plate.center().x
         # the riser covers the whole top plate, because the smallest plates are under TM1.a
-        d.rect("TopMetal1", middle - 0.82, plate.bottom, middle + 0.82, bus + 1.0)
+        draw.rect("TopMetal1", middle - 0.82, plate.bottom, middle + 0.82, bus + 1.0)
 
         # bleed below the channel, fed on Metal4 from the drain stack
-        b = d.device("rppd", {"w": um(bleed_w), "l": um(bleed_l)}, x + 0.5, bleed_top - probe.top)
-        bleed_bottom, bleed_head = b.shapes("Metal1", 2)
-        d.stack("Metal1", "Metal4", x + 0.4, bleed_head.bottom, x + 1.1, bleed_head.bottom + 0.6)
-        d.rect("Metal4", x + 0.4, bleed_head.bottom, x + 1.1, stack[3])
-        d.rect("Metal4", x + 0.4, stack[1], stack[2], stack[3])
-        d.rect("Metal1", x + 0.4, gnd_top - 0.5, x + 1.1, bleed_bottom.top)
+        bleed = draw.device("rppd", {"w": um(bleed_w), "l": um(bleed_l)}, x + 0.5, bleed_top - probe.top)
+        bleed_bottom, bleed_head = bleed.shapes("Metal1", 2)
+        draw.stack("Metal1", "Metal4", x + 0.4, bleed_head.bottom, x + 1.1, bleed_head.bottom + 0.6)
+        draw.rect("Metal4", x + 0.4, bleed_head.bottom, x + 1.1, stack[3])
+        draw.rect("Metal4", x + 0.4, stack[1], stack[2], stack[3])
+        draw.rect("Metal1", x + 0.4, gnd_top - 0.5, x + 1.1, bleed_bottom.top)
 
         x = max(bottom_plate.right, right + 0.4) + 1.0
 
     # f bus on TopMetal1, gnd bus on Metal1 with the substrate tie under it
-    d.rect("TopMetal1", 1.0, bus, x - 1.0, bus + 2.0)
-    d.rect("Metal1", -0.5, gnd_top - 1.0, x, gnd_top)
-    d.device("ptap1", {"w": um(x - 0.5), "l": um(0.78)}, 0.0, gnd_top - 0.89)
-    return d.cell, bus + 1.0, gates, gnd_top - 0.5
+    draw.rect("TopMetal1", 1.0, bus, x - 1.0, bus + 2.0)
+    draw.rect("Metal1", -0.5, gnd_top - 1.0, x, gnd_top)
+    draw.device("ptap1", {"w": um(x - 0.5), "l": um(0.78)}, 0.0, gnd_top - 0.89)
+    return draw.cell, bus + 1.0, gates, gnd_top - 0.5
 
 
 def trim_bank(layout):
     half, bus, gates, gnd = bank_half(layout)
-    d = Drawing(layout, "slate_trim_bank")
-    d.cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.R0))
-    d.cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.M90))
-    d.cell.flatten(1, True)
-    d.label("TopMetal1", "f_n", 12.0, bus)
-    d.label("TopMetal1", "f_p", -12.0, bus)
+    draw = Drawing(layout, "slate_trim_bank")
+    draw.cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.R0))
+    draw.cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.M90))
+    draw.cell.flatten(1, True)
+    draw.label("TopMetal1", "f_n", 12.0, bus)
+    draw.label("TopMetal1", "f_p", -12.0, bus)
     for bit, (x, y) in enumerate(gates):
-        d.label("Metal3", "trim%d" % bit, x, y)
-    d.label("Metal1", "gnd", 0.0, gnd)
-    return d.cell
+        draw.label("Metal3", "trim%d" % bit, x, y)
+    draw.label("Metal1", "gnd", 0.0, gnd)
+    return draw.cell
 
 
 def main():
