@@ -71,6 +71,17 @@ Two commands do all the work:
 
 Every divider testbench first runs the blocks at its own corner: the mixer cell driven at -5 dBm with an LO test tone, AC runs of the lines, the filter at all 16 codes and the follower. The model sums the self-loop phase from these and picks the code whose phase error is nearest zero. The code comes from the nominal blocks at this one stated level, so the lock, divide, sensitivity, quiet and mismatch runs at a corner and frequency share it. The testbench then sizes a noise current at each output from `.noise` and the closed-loop output impedance, and runs the whole divider from rest with a 50 ohm source whose envelope starts at 0.5 ns and ramps over 100 ps. The waveform reader (`slate/measure.py`) calls a run locked only if both of the last two 3 ns windows are within 200 ppm of a ratio of 2 and every cycle there reaches 150 mV peak differential.
 
+## Drawn core
+
+`layout/slate_core.py` draws slate_mixer_cell and slate_trim_bank from the PDK's PCells into `build/layout/`. Every device size is in the table at the top of the script, so a change in a netlist is a one-line change there. In the mixer cell the two switching transistors sit side by side as mirror images, and their emitters are joined on Metal3 straight above the tail's collector, so both see the same path to the common-emitter node p. The tail, the RF part of the emitter resistor, its DC part and the 2.4 pF bypass are placed below the pair. Both heads of the 40 um RF resistor are strapped over their whole width, because its few ohms would otherwise be comparable with the resistance of its Metal1 heads. In the trim bank the n side is drawn once and the p side is its mirror image, so f_p and f_n see the same wiring. Each unit is a column with the capacitor at the top, its switch below and the bleed resistor at the bottom, and the trim lines cross the middle on Metal3.
+
+| Cell | Size | DRC | LVS | Wiring capacitance |
+| --- | --- | --- | --- | --- |
+| slate_mixer_cell | 46.4 by 66.3 um | no violation | match, 6 devices and 6 ports | 74.4 fF |
+| slate_trim_bank | 50.9 by 42.3 um | no violation | match, 24 devices and 7 ports | 73.1 fF |
+
+These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extraction is capacitance only. `layout/plot.py` renders the pictures `doc/slate_mixer_cell.png` and `doc/slate_trim_bank.png`. The planted layout fault (`tests/faults/open_common_emitter.patch`) leaves the switching pair's emitters off p, and LVS must fail on it.
+
 ## Run time
 
 One 12 ns divider transient at tt took 67.7 s of CPU at -5 dBm and 72.6 s at 0 dBm, over the 60 s budget (`signoff run signoff/slate.toml`, divide_28g and lock_28g at tt, as printed in their command logs). That whole run took 14 min 47 s of wall time on 8 cores. The wall time of `.ci/run` is printed at the end of every CI run. Two runs of `bash .ci/run` with an empty HOME on a clean clone, on 8 cores, took 848 s and 831 s.
