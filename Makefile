@@ -29,7 +29,7 @@ ci: test extract
 	cat signoff/pending || status=1; \
 	exit $$status
 
-divide:
+divide: extract
 	signoff sim signoff/slate.toml divide_28g --corner tt --samples 0
 
 pending:
