@@ -96,7 +96,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - These benches instantiate the freshly extracted slate_mixer_cell and slate_trim_bank, fail if either is missing, and print which view they used. The model's block runs do the same.
      - divide_28g and sensitivity_28g, and model_25g, model_28g and model_31g, each printing the view used
-     - Not built yet. Nothing is drawn, and divide_28g_m5dbm passes on the schematic today (listed in signoff/pending).
+     - Fixed. Both cells have a layout key in signoff/slate.toml, so signoff hands each bench its own cell extracted. The decks take the other drawn cell from build/extracted, which ``make extract`` writes before any ``signoff run``, stop if it is missing, and print one view line for each drawn cell.
    * - C3. V_CE checked only at 28 GHz
      - At 31 GHz the model picks a lower code, so f_F rises and ``|H_F|`` goes from about 0.58 to 0.75. The LO swing grows with it and the tail's V_CE climbs from its 1.45 V budget to about 1.51 V, while only lock_28g reports V_CE.
      - Serious
