@@ -24,7 +24,7 @@ The input drives the tails of both cells, and each cell multiplies its tail curr
 
 ## Results
 
-Every figure below comes from the whole run `signoff run signoff/slate.toml`, as CI makes it, at the corner named. All are from transistor-level schematics, since nothing has been drawn or extracted yet, except where the Source column names the model.
+Every figure below comes from the whole run `signoff run signoff/slate.toml`, as CI makes it, at the corner named. All are from transistor-level schematics, from a run made before the core was drawn, except where the Source column names the model.
 
 | Row | Limit | Figure | Run, corner | Source |
 | --- | --- | --- | --- | --- |
@@ -49,7 +49,9 @@ Two commands do all the work:
 | Command | What it does |
 | --- | --- |
 | `make divide` | The main job: characterises the blocks at tt, prints the model's code and residual, divides 28 GHz at -5 dBm and prints the ratio and swing |
-| `make ci` | The tests: pytest on the waveform reader and the model, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make layout` | Draws slate_mixer_cell and slate_trim_bank into `build/layout/` (needs KLayout's Python, `$PYTHON_EXE`) |
+| `make extract` | Builds the layout, then writes the extracted cells to `build/extracted/`, which the divider decks include |
+| `make ci` | The tests: pytest on the waveform reader and the model, then `make extract`, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
 `.ci/run` installs the Python packages and then calls `make ci`.
 
@@ -60,13 +62,25 @@ Two commands do all the work:
 | `circuits/` | One cell a file: slate, slate_mixer, slate_mixer_cell, slate_inductor, slate_filter, slate_trim_bank, slate_buffer, slate_bias |
 | `benches/` | Testbenches: `divider.py` (divide, lock, quiet, sensitivity, lock range), `loop.py` (filter, loop gain, bias loop), `quiescent.sp`, and the latch load |
 | `slate/` | `model.py` (loop phase, lock window, code), `blocks.py` (block runs that feed the model), `measure.py` (frequency, lock and swing from waveforms), `spice.py` |
-| `signoff/` | `slate.toml`, the locked `slate.limits.toml`, and `pending` |
-| `tests/` | pytest tests, and `faults/` with the planted circuit fault |
-| `doc/` | `design_review.rst` (the review table) and `design_notes.rst` (failures met and their fixes) |
+| `layout/` | `slate_core.py`, which draws the two core cells from the kit's PCells, and `plot.py`, which renders them |
+| `signoff/` | `slate.toml` (the divider), `slate_core.toml` (DRC, LVS and extraction of the drawn core), their locked limits, and `pending` |
+| `tests/` | pytest tests, and `faults/` with the planted circuit and layout faults |
+| `doc/` | `design_review.rst` (the review table), `design_notes.rst` (failures met and their fixes), and a picture of each drawn cell |
 
 ## How the benches work
 
 Every divider testbench first runs the blocks at its own corner: the mixer cell driven at -5 dBm with an LO test tone, AC runs of the lines, the filter at all 16 codes and the follower. The model sums the self-loop phase from these and picks the code whose phase error is nearest zero. The code comes from the nominal blocks at this one stated level, so the lock, divide, sensitivity, quiet and mismatch runs at a corner and frequency share it. The testbench then sizes a noise current at each output from `.noise` and the closed-loop output impedance, and runs the whole divider from rest with a 50 ohm source whose envelope starts at 0.5 ns and ramps over 100 ps. The waveform reader (`slate/measure.py`) calls a run locked only if both of the last two 3 ns windows are within 200 ppm of a ratio of 2 and every cycle there reaches 150 mV peak differential.
+
+## Drawn core
+
+`layout/slate_core.py` draws slate_mixer_cell and slate_trim_bank from the PDK's PCells into `build/layout/`. Every device size is in the table at the top of the script, so a change in a netlist is a one-line change there. In the mixer cell the two switching transistors sit side by side as mirror images, and their emitters are joined on Metal3 straight above the tail's collector, so both see the same path to the common-emitter node p. The tail, the RF part of the emitter resistor, its DC part and the 2.4 pF bypass are placed below the pair. Both heads of the 40 um RF resistor are strapped over their whole width, because its few ohms would otherwise be comparable with the resistance of its Metal1 heads. In the trim bank the n side is drawn once and the p side is its mirror image, so f_p and f_n see the same wiring. Each unit is a column with the capacitor at the top, its switch below and the bleed resistor at the bottom, and the trim lines cross the middle on Metal3.
+
+| Cell | Size | DRC | LVS | Wiring capacitance |
+| --- | --- | --- | --- | --- |
+| slate_mixer_cell | 46.4 by 66.3 um | no violation | match, 6 devices and 6 ports | 74.4 fF |
+| slate_trim_bank | 50.9 by 42.3 um | no violation | match, 24 devices and 7 ports | 73.1 fF |
+
+These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extraction is capacitance only. `layout/plot.py` renders the pictures `doc/slate_mixer_cell.png` and `doc/slate_trim_bank.png`. The planted layout fault (`tests/faults/open_common_emitter.patch`) leaves the switching pair's emitters off p, and LVS must fail on it.
 
 ## Run time
 
