@@ -3,13 +3,13 @@
 
 * tail reference, one copy per cell
 * Each copy has 5/8 of the tail's emitter area and 1.6 times its DC emitter
-* resistance (84 against 55 ohm), so a cell idles at 1.6 x 0.1 mA.
+* resistance (88 against 55 ohm), so a cell idles at 1.6 x 0.1 mA.
 * R_C keeps the reference collector under 1.5 V (2 V_be is 1.96 V at -40 C).
 XRC iref xref gnd rppd w=0.5u l=5.5u
 XQR1 xref v_tail eref1 gnd npn13G2 Nx=5
-XRER1 eref1 gnd gnd rppd w=4u l=1.03u
+XRER1 eref1 gnd gnd rppd w=4u l=1.09u
 XQR2 xref v_tail eref2 gnd npn13G2 Nx=5
-XRER2 eref2 gnd gnd rppd w=4u l=1.03u
+XRER2 eref2 gnd gnd rppd w=4u l=1.09u
 
 * beta helper with its bleed and collector resistor
 XQH hc iref v_tail gnd npn13G2 Nx=1

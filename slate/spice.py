@@ -86,9 +86,10 @@ def preamble(where):
         if (name, view, str(source)) not in _views_printed:
             _views_printed.add((name, view, str(source)))
             print("view %s: %s (%s)" % (name, view, source), flush=True)
-    lines += [".include %s" % (ROOT / "circuits" / (name + ".sp")) for name in LEAVES
+    circuits = Path(where.get("circuits", ROOT / "circuits"))
+    lines += [".include %s" % (circuits / (name + ".sp")) for name in LEAVES
               if name not in given and name not in DRAWN]
-    lines += [".include %s" % (ROOT / "circuits" / (name + ".sp")) for name in PARENTS]
+    lines += [".include %s" % (circuits / (name + ".sp")) for name in PARENTS]
     lines.append(".include %s" % (ROOT / "benches" / "latch_input.sp"))
     return "\n".join(lines) + "\n"
 
