@@ -214,6 +214,34 @@ def junction_extremes(waveforms, devices):
     return worst["vce"], worst["vbc"]
 
 
+def window_mean(time, values, stop, window=WINDOW):
+    """Time average of values over the last window before stop (trapezoidal)."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise MeasureError(f"time and values must be equal 1-D records, got {time.shape} and {values.shape}")
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise MeasureError("record holds a value out of range")
+    if abs(time[-1] - stop) > END_TOLERANCE:
+        raise MeasureError(
+            f"record ends at {time[-1] * 1e9:.4f} ns, not at the {stop * 1e9:.4f} ns stop")
+    start = stop - window
+    if time[0] > start:
+        raise MeasureError(f"record starts at {time[0] * 1e9:.4f} ns, after the window opens")
+
+    inside = time > start
+    t = np.concatenate([[start], time[inside]])
+    v = np.concatenate([[np.interp(start, time, values)], values[inside]])
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def code_margin(code, codes=16):
+    """Distance of a trim code to the nearer end of 0 .. codes - 1."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < codes:
+        raise MeasureError(f"code {code!r} is not one of 0 to {codes - 1}")
+    return int(min(code, codes - 1 - code))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m slate.measure", description="Judge divide-by-two lock from a wrdata file.")

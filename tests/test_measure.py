@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from slate.measure import (MeasureError, cycle_peaks, frequency, junction_extremes, lock, main,
-                           read_wrdata)
+from slate.measure import (MeasureError, code_margin, cycle_peaks, frequency, junction_extremes, lock,
+                           main, read_wrdata, window_mean)
 
 F_IN = 28e9
 STOP = 12e-9
@@ -204,6 +204,43 @@ def test_junction_extremes_pick_the_worst(worst_vce, worst_vbc):
 def test_junction_extremes_missing_node_raises():
     with pytest.raises(MeasureError, match="q1_c"):
         junction_extremes({"time": np.zeros(2)}, {"q1": ("q1_c", "q1_b", "0")})
+
+
+# supply current and code margin
+
+def test_window_mean_of_known_current():
+    # 4.2 mA drawn with 1 mA of ripple at f_in, a whole number of cycles in the window
+    current = -4.2e-3 + 1e-3 * np.sin(2 * np.pi * F_IN * TIME)
+    assert window_mean(TIME, current, STOP) == pytest.approx(-4.2e-3, abs=1e-8)
+
+
+@pytest.mark.parametrize("before_stop, expected", [(1.5e-9, 0.5), (5e-9, 1.0)])
+def test_window_mean_takes_the_last_window_only(before_stop, expected):
+    step = np.where(TIME >= STOP - before_stop, 1.0, 0.0)
+    assert window_mean(TIME, step, STOP) == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("time, values, words", [
+    (TIME[:20000], np.zeros(20000), "not at the 12.0000 ns stop"),
+    (TIME[-1000:], np.zeros(1000), "after the window opens"),
+    (TIME, np.zeros(100), "equal 1-D records"),
+    (TIME, np.where(TIME > 10e-9, np.nan, 0.0), "out of range"),
+    (TIME[:1], np.zeros(1), "equal 1-D records"),
+])
+def test_window_mean_bad_record_raises(time, values, words):
+    with pytest.raises(MeasureError, match=words):
+        window_mean(time, values, STOP)
+
+
+@pytest.mark.parametrize("code, margin", [(0, 0), (1, 1), (7, 7), (8, 7), (9, 6), (14, 1), (15, 0)])
+def test_code_margin_known_codes(code, margin):
+    assert code_margin(code) == margin
+
+
+@pytest.mark.parametrize("code", [-1, 16, 7.0, "7", None, True])
+def test_code_margin_bad_code_raises(code):
+    with pytest.raises(MeasureError, match="not one of 0 to 15"):
+        code_margin(code)
 
 
 # command line
