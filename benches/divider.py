@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from slate import blocks, measure, model, spice  # noqa: E402
 
 NOISE_STEP = 4e-12
+MAX_STEP = 1e-12
 BENCH_FREQUENCIES = (25e9, 28e9, 31e9)
 
 # npn13G2 terminals (collector, base, emitter) for the stress figures
@@ -99,8 +100,12 @@ def _temperature(where):
     raise spice.SimulationError("no .temp in the corner header")
 
 
-def transient(where, code, f_in, level_dbm, stop, sigma, name, stress=False):
-    """The whole divider with its noise current, from rest, no initial condition."""
+def transient(where, code, f_in, level_dbm, stop, sigma, name, stress=False, mixer=False):
+    """The whole divider with its noise current, from rest, no initial condition.
+
+    stress saves every npn13G2 terminal and all three supplies, mixer only the
+    mixer's supply current.
+    """
     if level_dbm is None:
         source = "VS src 0 0"
     else:
@@ -112,7 +117,12 @@ def transient(where, code, f_in, level_dbm, stop, sigma, name, stress=False):
             nodes += [collector, base, emitter]
         nodes = list(dict.fromkeys(nodes))
     vectors = " ".join("v(%s)" % node for node in nodes)
-    currents = "i(VMIX) i(VBUF) i(VBIAS)" if stress else ""
+    supplies = {}
+    if stress:
+        supplies = {"i(VMIX)": "i_mix", "i(VBUF)": "i_buf", "i(VBIAS)": "i_bias", "v(iref)": "v_iref"}
+    elif mixer:
+        supplies = {"i(VMIX)": "i_mix"}
+    currents = " ".join(supplies)
     deck = f"""* divider transient
 {spice.preamble(where)}
 {top(code, source)}
@@ -120,48 +130,80 @@ INP 0 out_p dc 0 trrandom(2 {NOISE_STEP} 0 {sigma} 0)
 INN 0 out_n dc 0 trrandom(2 {NOISE_STEP} 0 {sigma} 0)
 .options method=gear reltol=1e-4
 .control
-save {vectors} {currents} v(iref)
-tran 1p {stop} 0 1p
+save {vectors} {currents}
+tran 1p {stop} 0 {MAX_STEP}
 linearize
 wrdata {name}.txt {vectors}
-{"wrdata %s_supply.txt %s v(iref)" % (name, currents) if stress else ""}
+{"wrdata %s_supply.txt %s" % (name, currents) if supplies else ""}
 .endc
 .end
 """
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(deck, name, where["dir"])
-    print("%s transient: %.1f s CPU" % (name, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before))
+    try:
+        spice.run(deck, name, where["dir"])
+    finally:
+        print("%s transient: %.1f s CPU" % (name, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before))
     wave = measure.read_wrdata(where["dir"] / (name + ".txt"), nodes)
     supply = None
-    if stress:
-        supply = measure.read_wrdata(where["dir"] / (name + "_supply.txt"), ["i_mix", "i_buf", "i_bias", "v_iref"])
+    if supplies:
+        supply = measure.read_wrdata(where["dir"] / (name + "_supply.txt"), list(supplies.values()))
     return wave, supply
 
 
 def locks(where, code, f_in, level_dbm, stop, sigma, name):
-    wave, _ = transient(where, code, f_in, level_dbm, stop, sigma, name)
+    """Whether the divider locks at one level; a run that stops on its time step counts as no lock."""
+    try:
+        wave, _ = transient(where, code, f_in, level_dbm, stop, sigma, name)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print("%.2f GHz, %+.2f dBm: no lock, the run stopped (%s)" % (f_in / 1e9, level_dbm, error))
+        return False
     result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], f_in, stop)
     state = "locked, ratio %.6f" % result.ratio if result.locked else result.reason
     print("%.2f GHz, %+.2f dBm: %s" % (f_in / 1e9, level_dbm, state))
     return result.locked
 
 
-def sensitivity(where, code, f_in, sigma, low=-14.0, high=-2.0, resolution=0.25, stop=20e-9):
-    """Smallest level that locks, by bisection, with the one code the model picked."""
-    def at(level):
-        return locks(where, code, f_in, level, stop, sigma, "level_%+.2f" % level)
+def sensitivity(where, code, f_in, sigma, start=-5.0, floor=-14.0, top=0.0, resolution=0.25, runs=6,
+                stop=20e-9):
+    """Smallest level that locks, by bisection, with the one code the model picked.
 
-    if not at(high):
-        print("no lock at %+.2f dBm, the top of the search" % high)
-        return 0
-    while high - low > resolution:
+    The search starts at -5 dBm and bisects below it if that locks, above it if
+    not. It never takes more than runs transients, because it is the longest
+    serial path in CI. With six runs the bracket is 0.28 dB wide below -5 dBm.
+    """
+    tried = {}
+
+    def at(level):
+        tried[level] = locks(where, code, f_in, level, stop, sigma, "level_%+.2f" % level)
+        return tried[level]
+
+    low, high = (floor, start) if at(start) else (start, top)
+
+    # bisection, keeping the last run for the top while nothing has locked
+    while len(tried) < runs and high - low > resolution:
+        if high not in tried and len(tried) == runs - 1:
+            break
         middle = (low + high) / 2
         if at(middle):
             high = middle
         else:
             low = middle
+    if high not in tried:
+        at(high)
+
     print("code = %d" % code)
+    print("transients = %d" % len(tried))
+    print("bracket_low_dbm = %.2f" % low)
+    print("bracket_high_dbm = %.2f" % high)
     print("min_input_dbm = %.2f" % high)
+    if not tried[high]:
+        print("no lock at %+.2f dBm, the top of the range: min_input_dbm is the top, not a lock" % high)
+    if low == floor and low not in tried:
+        print("floor reached: every level down to %+.2f dBm locked, so the true minimum may be lower" % high)
+    else:
+        print("floor not reached: no lock at %+.2f dBm" % low)
     return 0
 
 
@@ -237,22 +279,28 @@ def main(argv=None):
         return sensitivity(where, code, args.fin, sigma)
     if args.mode == "lock_range":
         return lock_range(where, code, args.fin, args.dbm, args.stop, sigma)
-    wave, supply = transient(where, code, args.fin, args.dbm, args.stop, sigma, args.mode, args.stress)
-    result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], args.fin, args.stop)
 
     print("code = %d" % code)
+    print("code_margin = %d" % measure.code_margin(code))
     print("residual_deg = %.2f" % residual)
+    wave, supply = transient(where, code, args.fin, args.dbm, args.stop, sigma, args.mode, args.stress,
+                             mixer=args.mode == "divide")
+    result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], args.fin, args.stop)
     if result.locked:
         print("ratio = %.6f" % result.ratio)
         if args.mode == "divide":
             print("swing_mv = %.1f" % result.swing_mv)
     else:
         print("not locked: %s" % result.reason)
+    if supply is None:
+        return 0
+
+    mean = {name: measure.window_mean(supply["time"], supply[name], args.stop) for name in supply if name != "time"}
+    print("mixer_ma = %.3f" % (-mean["i_mix"] * 1e3))
     if args.stress:
         vce, vbc = measure.junction_extremes(wave, DEVICES)
-        keep = supply["time"] >= args.stop - measure.WINDOW
-        milliamps = -(supply["i_mix"] + supply["i_buf"] + supply["i_bias"])[keep].mean() * 1e3
-        power = milliamps * where["vdd"] + 0.2 * supply["v_iref"][keep].mean()
+        milliamps = -(mean["i_mix"] + mean["i_buf"] + mean["i_bias"]) * 1e3
+        power = milliamps * where["vdd"] + 0.2 * mean["v_iref"]
         print("vce_max_v = %.3f" % vce.value)
         print("vce worst: %s at %.3f ns" % (vce.device, vce.time * 1e9))
         print("vbc_max_v = %.3f" % vbc.value)
