@@ -1,7 +1,7 @@
 PYTHON = python3
 CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: test signoff ci divide pending clean
+.PHONY: test signoff ci divide crossings pending clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -23,6 +23,25 @@ ci: test
 
 divide:
 	signoff sim signoff/slate.toml divide_28g --corner tt --samples 0
+
+# Each block's shortest bench at the corner crossings, outside CI; slow_cold is one of CI's own corners.
+CROSSINGS = slow_cold fast_hot_low ss_bcs_hot ff_wcs_cold slow_devices_fast_passives_hot fast_devices_slow_passives_cold
+CROSSING_BENCHES = bias_loop filter loop_gain quiescent divide_28g
+
+crossings:
+	@mkdir -p build/crossings
+	@rm -f build/crossings/summary.txt
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			log=build/crossings/$$bench.$$corner.txt; \
+			signoff sim crossings/slate_crossings.toml $$bench --corner $$corner --samples 0 > $$log 2>&1 \
+				|| { status=$$?; echo "$$bench $$corner: signoff sim failed, exit $$status" >> $$log; }; \
+			grep -E "^($$bench $$corner:|row |error|$$bench $$corner: signoff sim failed)" $$log \
+				| tee -a build/crossings/summary.txt; \
+		done; \
+	done; \
+	exit $$status
 
 pending:
 	cat signoff/pending
