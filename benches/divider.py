@@ -10,7 +10,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from slate import blocks, measure, model, spice  # noqa: E402
 
-NOISE_STEP = 4e-12
+# The output's .noise density falls by less than 7 dB from 1 to 120 GHz, so no circuit bandwidth sets
+# the noise step. An 8 ps hold, scaled to the .noise density at f_out, stays within 1 dB of it from
+# DC to 31 GHz (twice the highest output frequency) with half the breakpoints of a 4 ps one.
+NOISE_STEP = 8e-12
+
+# The quiet figure is a peak that includes the injected noise itself, so its run keeps the wider band
+# of a 4 ps hold.
+QUIET_NOISE_STEP = 4e-12
+
+# Once the input is on, the error control holds the step near 0.25 ps, so a coarser maximum step
+# saves nothing there. At 2 and 3 ps the 0 dBm run at tt stopped with "timestep too small".
 MAX_STEP = 1e-12
 BENCH_FREQUENCIES = (25e9, 28e9, 31e9)
 
@@ -100,12 +110,23 @@ def _temperature(where):
     raise spice.SimulationError("no .temp in the corner header")
 
 
-def transient(where, code, f_in, level_dbm, stop, sigma, name, stress=False, mixer=False):
+def noise_sigma(current, f_out, step=NOISE_STEP):
+    """Deviation of a trrandom source held for step whose density at f_out is current (A/rtHz).
+
+    A value held for step has a density of 2 sigma^2 step sinc^2(f step).
+    """
+    hold = math.sin(math.pi * f_out * step) / (math.pi * f_out * step)
+    return current / math.sqrt(2 * step) / hold
+
+
+def transient(where, code, f_in, level_dbm, stop, current, name, stress=False, mixer=False, step=NOISE_STEP):
     """The whole divider with its noise current, from rest, no initial condition.
 
-    stress saves every npn13G2 terminal and all three supplies, mixer only the
-    mixer's supply current.
+    current is the noise density at each output at f_in/2 (A/rtHz). stress saves
+    every npn13G2 terminal and all three supplies, mixer only the mixer's supply
+    current.
     """
+    sigma = noise_sigma(current, f_in / 2, step)
     if level_dbm is None:
         source = "VS src 0 0"
     else:
@@ -126,8 +147,8 @@ def transient(where, code, f_in, level_dbm, stop, sigma, name, stress=False, mix
     deck = f"""* divider transient
 {spice.preamble(where)}
 {top(code, source)}
-INP 0 out_p dc 0 trrandom(2 {NOISE_STEP} 0 {sigma} 0)
-INN 0 out_n dc 0 trrandom(2 {NOISE_STEP} 0 {sigma} 0)
+INP 0 out_p dc 0 trrandom(2 {step} 0 {sigma} 0)
+INN 0 out_n dc 0 trrandom(2 {step} 0 {sigma} 0)
 .options method=gear reltol=1e-4
 .control
 save {vectors} {currents}
@@ -150,10 +171,10 @@ wrdata {name}.txt {vectors}
     return wave, supply
 
 
-def locks(where, code, f_in, level_dbm, stop, sigma, name):
+def locks(where, code, f_in, level_dbm, stop, current, name):
     """Whether the divider locks at one level; a run that stops on its time step counts as no lock."""
     try:
-        wave, _ = transient(where, code, f_in, level_dbm, stop, sigma, name)
+        wave, _ = transient(where, code, f_in, level_dbm, stop, current, name)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
@@ -165,7 +186,7 @@ def locks(where, code, f_in, level_dbm, stop, sigma, name):
     return result.locked
 
 
-def sensitivity(where, code, f_in, sigma, start=-5.0, floor=-14.0, top=0.0, resolution=0.25, runs=6,
+def sensitivity(where, code, f_in, current, start=-5.0, floor=-14.0, top=0.0, resolution=0.25, runs=6,
                 stop=20e-9):
     """Smallest level that locks, by bisection, with the one code the model picked.
 
@@ -176,7 +197,7 @@ def sensitivity(where, code, f_in, sigma, start=-5.0, floor=-14.0, top=0.0, reso
     tried = {}
 
     def at(level):
-        tried[level] = locks(where, code, f_in, level, stop, sigma, "level_%+.2f" % level)
+        tried[level] = locks(where, code, f_in, level, stop, current, "level_%+.2f" % level)
         return tried[level]
 
     low, high = (floor, start) if at(start) else (start, top)
@@ -207,10 +228,10 @@ def sensitivity(where, code, f_in, sigma, start=-5.0, floor=-14.0, top=0.0, reso
     return 0
 
 
-def lock_range(where, code, f_centre, level_dbm, stop, sigma, span=8e9, resolution=0.25e9):
+def lock_range(where, code, f_centre, level_dbm, stop, current, span=8e9, resolution=0.25e9):
     """Lock edges at one code, by bisection on each side of f_centre."""
     def at(f_in):
-        return locks(where, code, f_in, level_dbm, stop, sigma, "range_%.2f" % (f_in / 1e9))
+        return locks(where, code, f_in, level_dbm, stop, current, "range_%.2f" % (f_in / 1e9))
 
     if not at(f_centre):
         print("no lock at the centre, %.2f GHz" % (f_centre / 1e9))
@@ -262,8 +283,7 @@ def main(argv=None):
         worst = 0.0
         for code, (f_in, _) in sorted(codes.items()):
             current, _ = noise_current(where, code, f_in / 2)
-            sigma = current / math.sqrt(2 * NOISE_STEP)
-            wave, _ = transient(where, code, f_in, None, 5e-9, sigma, "quiet_%d" % code)
+            wave, _ = transient(where, code, f_in, None, 5e-9, current, "quiet_%d" % code, step=QUIET_NOISE_STEP)
             peak = float(abs(wave["out_p"] - wave["out_n"]).max())
             print("code %d: peak %.3f mV" % (code, peak * 1e3))
             worst = max(worst, peak)
@@ -272,18 +292,18 @@ def main(argv=None):
 
     code, (_, residual) = next(iter(codes.items()))
     current, noise = noise_current(where, code, args.fin / 2)
-    sigma = current / math.sqrt(2 * NOISE_STEP)
+    sigma = noise_sigma(current, args.fin / 2)
     print("noise: %.3g V/rtHz over %.1f ohm, %.3g A/rtHz, sigma %.3g A" % (noise["vn"], noise["zout"], current, sigma))
 
     if args.mode == "sensitivity":
-        return sensitivity(where, code, args.fin, sigma)
+        return sensitivity(where, code, args.fin, current)
     if args.mode == "lock_range":
-        return lock_range(where, code, args.fin, args.dbm, args.stop, sigma)
+        return lock_range(where, code, args.fin, args.dbm, args.stop, current)
 
     print("code = %d" % code)
     print("code_margin = %d" % measure.code_margin(code))
     print("residual_deg = %.2f" % residual)
-    wave, supply = transient(where, code, args.fin, args.dbm, args.stop, sigma, args.mode, args.stress,
+    wave, supply = transient(where, code, args.fin, args.dbm, args.stop, current, args.mode, args.stress,
                              mixer=args.mode == "divide")
     result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], args.fin, args.stop)
     if result.locked:
