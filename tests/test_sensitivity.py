@@ -1,0 +1,73 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from slate import spice
+
+SPEC = importlib.util.spec_from_file_location(
+    "divider", Path(__file__).resolve().parent.parent / "benches" / "divider.py")
+divider = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(divider)
+
+
+def search(monkeypatch, capsys, threshold):
+    """Run the search against a divider that locks at threshold dBm and above."""
+    levels = []
+
+    def locks(where, code, f_in, level, stop, current, name):
+        levels.append(level)
+        return level >= threshold
+
+    monkeypatch.setattr(divider, "locks", locks)
+    assert divider.sensitivity(None, 9, 28e9, 5e-11) == 0
+    figures = {}
+    lines = capsys.readouterr().out.splitlines()
+    for line in lines:
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return levels, figures, lines
+
+
+@pytest.mark.parametrize("threshold", [-20.0, -13.9, -9.3, -8.0, -5.0, -4.9, -2.2, -0.2, 0.0])
+def test_search_brackets_the_threshold_in_six_runs(monkeypatch, capsys, threshold):
+    levels, figures, _ = search(monkeypatch, capsys, threshold)
+    assert levels[0] == -5.0
+    assert len(levels) <= 6 and figures["transients"] == len(levels)
+    assert figures["min_input_dbm"] == figures["bracket_high_dbm"]
+    if threshold > -14.0:
+        assert figures["bracket_low_dbm"] < threshold <= figures["bracket_high_dbm"] + 0.005
+    width = figures["bracket_high_dbm"] - figures["bracket_low_dbm"]
+    assert width <= (0.29 if threshold <= -5.0 else 0.32)
+
+
+def test_floor_is_reported(monkeypatch, capsys):
+    _, figures, lines = search(monkeypatch, capsys, -20.0)
+    assert figures["bracket_low_dbm"] == -14.0
+    assert any(line.startswith("floor reached") for line in lines)
+
+
+def test_top_that_never_locks_is_printed_as_such(monkeypatch, capsys):
+    levels, figures, lines = search(monkeypatch, capsys, 1.0)
+    assert levels[-1] == 0.0 and len(levels) == 6
+    assert figures["min_input_dbm"] == 0.0
+    assert any("no lock at +0.00 dBm, the top of the range" in line for line in lines)
+
+
+def test_stopped_run_counts_as_no_lock(monkeypatch, capsys):
+    def transient(*args, **kwargs):
+        raise spice.SimulationError("level failed: doAnalyses: TRAN:  Timestep too small; time = 5e-09")
+
+    monkeypatch.setattr(divider, "transient", transient)
+    assert divider.locks(None, 9, 28e9, -5.0, 20e-9, 5e-11, "level") is False
+    assert "no lock, the run stopped" in capsys.readouterr().out
+
+
+def test_other_simulation_error_is_fatal(monkeypatch):
+    def transient(*args, **kwargs):
+        raise spice.SimulationError("level failed: Error: unknown subckt")
+
+    monkeypatch.setattr(divider, "transient", transient)
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        divider.locks(None, 9, 28e9, -5.0, 20e-9, 5e-11, "level")
