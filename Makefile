@@ -24,7 +24,7 @@ ci: test
 divide:
 	signoff sim signoff/slate.toml divide_28g --corner tt --samples 0
 
-# Each block's shortest bench at the corner crossings, outside CI; slow_cold is one of CI's own corners.
+# Each block's shortest bench at the corner crossings, outside CI. slow_cold is also one of CI's corners.
 CROSSINGS = slow_cold fast_hot_low ss_bcs_hot ff_wcs_cold slow_devices_fast_passives_hot fast_devices_slow_passives_cold
 CROSSING_BENCHES = bias_loop filter loop_gain quiescent divide_28g
 
