@@ -2,7 +2,7 @@ PYTHON = python3
 PYTHON_EXE ?= python3
 CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: test layout extract signoff ci divide pending clean
+.PHONY: test layout extract signoff ci divide crossings compare pending clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -31,6 +31,33 @@ ci: test extract
 
 divide: extract
 	signoff sim signoff/slate.toml divide_28g --corner tt --samples 0
+
+# Each block's shortest bench at the corner crossings, outside CI. slow_cold is also one of CI's corners.
+CROSSINGS = slow_cold fast_hot_low ss_bcs_hot ff_wcs_cold slow_devices_fast_passives_hot fast_devices_slow_passives_cold
+CROSSING_BENCHES = bias_loop filter loop_gain quiescent divide_28g
+
+crossings: extract
+	@mkdir -p build/crossings
+	@rm -f build/crossings/summary.txt
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			log=build/crossings/$$bench.$$corner.txt; \
+			signoff sim crossings/slate_crossings.toml $$bench --corner $$corner --samples 0 > $$log 2>&1 \
+				|| { status=$$?; echo "$$bench $$corner: signoff sim failed, exit $$status" >> $$log; }; \
+			grep -E "^($$bench $$corner:|row |error|$$bench $$corner: signoff sim failed)" $$log \
+				| tee -a build/crossings/summary.txt; \
+		done; \
+	done; \
+	exit $$status
+
+# The tail candidates at tt and slow_hot, -8, -5 and 0 dBm, outside CI
+compare: extract
+	@mkdir -p build/compare
+	signoff sim studies/tail_compare.toml tail_compare --corner tt --samples 0 > build/compare/tt.txt 2>&1 & \
+	signoff sim studies/tail_compare.toml tail_compare --corner slow_hot --samples 0 > build/compare/slow_hot.txt 2>&1 & \
+	wait
+	@cat build/compare/tt.txt build/compare/slow_hot.txt
 
 pending:
 	cat signoff/pending
