@@ -54,9 +54,10 @@ crossings: extract
 # The tail candidates at tt and slow_hot, -8, -5 and 0 dBm, outside CI
 compare: extract
 	@mkdir -p build/compare
-	signoff sim studies/tail_compare.toml tail_compare --corner tt --samples 0 > build/compare/tt.txt 2>&1 & \
-	signoff sim studies/tail_compare.toml tail_compare --corner slow_hot --samples 0 > build/compare/slow_hot.txt 2>&1 & \
-	wait
+	@for corner in tt slow_hot; do \
+		signoff sim studies/tail_compare.toml tail_compare --corner $$corner --samples 0 \
+			> build/compare/$$corner.txt 2>&1 || exit 1; \
+	done
 	@cat build/compare/tt.txt build/compare/slow_hot.txt
 
 pending:
