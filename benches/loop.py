@@ -14,9 +14,65 @@ from slate import blocks, measure, spice  # noqa: E402
 SWITCH_DRAINS = ["xfil.xbank.d%d%s" % (bit, side) for bit in range(4) for side in "pn"]
 
 
+SPAN_FREQUENCY = 14e9
+
+
+def min_step_share(poles):
+    """Smallest rise of the time constant 1/(2 pi f_F) from one code to the next, over the mean rise.
+
+    A fall (a code that raises f_F) gives a negative share, so a trim that is
+    not monotonic can never pass.
+    """
+    poles = np.asarray(poles, dtype=float)
+    if poles.shape != (len(blocks.CODES),):
+        raise ValueError("need f_F for %d codes, got %d" % (len(blocks.CODES), poles.size))
+    if not np.all(np.isfinite(poles) & (poles > 0)):
+        raise ValueError("f_F must be finite and positive, got %s" % poles.tolist())
+    steps = np.diff(1 / (2 * math.pi * poles))
+    if steps.mean() <= 0:
+        raise ValueError("the time constant does not rise over the codes")
+    return float(steps.min() / steps.mean())
+
+
+def filter_lag(where, code, frequency):
+    """Measured lag of the filter at one frequency, in the pole run's own drive and load."""
+    deck = f"""* filter lag at code {code}
+{spice.preamble(where)}
+{blocks.bias()}{blocks.trim_sources(code)}
+VCM in_cm 0 {{vdd-0.1}}
+VIP sp in_cm dc 0 ac 0.5
+VIN sn in_cm dc 0 ac -0.5
+RIP sp in_p 100
+RIN sn in_n 100
+XFIL in_p in_n f_p f_n trim0 trim1 trim2 trim3 0 slate_filter
+XBUF f_p f_n out_p out_n v_sink vcc 0 slate_buffer
+XL out_p out_n vcc 0 latch_input
+.control
+ac lin 1 {frequency} {frequency}
+let h = v(f_p)-v(f_n)
+let lag = -cph(h)*180/pi
+let gain = mag(h)
+print lag gain
+.endc
+.end
+"""
+    found = spice.values(spice.run(deck, "lag_%d" % code, where["dir"]), "lag", "gain")
+    return found["lag"], found["gain"]
+
+
 def filter_bench(where):
-    for code, pole in enumerate(blocks.filter_poles(where)):
+    poles = blocks.filter_poles(where)
+    model_lag = []
+    print("code  f_F (GHz)  tau (ps)  lag at %.0f GHz: model  measured  |H|" % (SPAN_FREQUENCY / 1e9))
+    for code, pole in enumerate(poles):
+        lag, gain = filter_lag(where, code, SPAN_FREQUENCY)
+        model_lag.append(math.degrees(math.atan(SPAN_FREQUENCY / pole)))
+        print("%4d  %9.3f  %8.3f  %19.1f  %8.1f  %.3f" % (code, pole / 1e9, 1e12 / (2 * math.pi * pole), model_lag[-1], lag, gain))
+    for code, pole in enumerate(poles):
         print("f_f_ghz_code%d = %.3f" % (code, pole / 1e9))
+    print("span_deg = %.2f" % (model_lag[-1] - model_lag[0]))
+    print("min_step_lsb = %.4f" % min_step_share(poles))
+
     worst = 0.0
     for code in (0, 15):
         deck = f"""* switch drains at code {code}
