@@ -1,17 +1,30 @@
 * SLATE emitter-follower output buffer
 .subckt slate_buffer in_p in_n out_p out_n v_sink vcc_buf gnd
 
-* followers, 1.9 mA each
-XQFP vcc_buf in_p out_p gnd npn13G2 Nx=4
-XQFN vcc_buf in_n out_n gnd npn13G2 Nx=4
+* followers, 1.9 mA a side from four Nx=1 devices
+* The kit draws one area spread per npn13G2 instance whatever its Nx, so a single
+* Nx=4 follower matched no better than an Nx=1. Four instances halve the V_be offset
+* and keep the input capacitance, gain and bandwidth of the Nx=4 device.
+XQFP1 vcc_buf in_p out_p gnd npn13G2 Nx=1
+XQFP2 vcc_buf in_p out_p gnd npn13G2 Nx=1
+XQFP3 vcc_buf in_p out_p gnd npn13G2 Nx=1
+XQFP4 vcc_buf in_p out_p gnd npn13G2 Nx=1
+XQFN1 vcc_buf in_n out_n gnd npn13G2 Nx=1
+XQFN2 vcc_buf in_n out_n gnd npn13G2 Nx=1
+XQFN3 vcc_buf in_n out_n gnd npn13G2 Nx=1
+XQFN4 vcc_buf in_n out_n gnd npn13G2 Nx=1
 
 * level shift, about 0.33 V, keeps the sink's V_CE under 1.5 V at 2.625 V
 XRLP out_p sp gnd rppd w=2u l=1.1u
 XRLN out_n sn gnd rppd w=2u l=1.1u
 
-* sinks, mirrored from the bias block's sink reference
-XQSP sp v_sink ep gnd npn13G2 Nx=8
-XQSN sn v_sink en gnd npn13G2 Nx=8
+* sinks, two Nx=4 devices a side on one emitter resistor
+* The pair averages two V_be draws, and the emitter drop stays near 0.1 V to match
+* the sink reference in the bias block.
+XQSP1 sp v_sink ep gnd npn13G2 Nx=4
+XQSP2 sp v_sink ep gnd npn13G2 Nx=4
+XQSN1 sn v_sink en gnd npn13G2 Nx=4
+XQSN2 sn v_sink en gnd npn13G2 Nx=4
 XRSP ep gnd gnd rppd w=4u l=0.5u
 XRSN en gnd gnd rppd w=4u l=0.5u
 .ends slate_buffer
