@@ -1,18 +1,23 @@
 * SLATE emitter-follower output buffer
 .subckt slate_buffer in_p in_n out_p out_n v_sink vcc_buf gnd
 
-* followers, 1.9 mA a side from four Nx=1 devices
-* The kit draws one area spread per npn13G2 instance whatever its Nx, so a single
-* Nx=4 follower matched no better than an Nx=1. Four instances halve the V_be offset
-* and keep the input capacitance, gain and bandwidth of the Nx=4 device.
+* followers, 1.9 mA a side from six Nx=1 devices
+* The kit draws one area spread per npn13G2 instance whatever its Nx, so an Nx=4
+* follower matched no better than an Nx=1. Six instances, with the paired sinks, cut
+* the pair's offset by about 3 and add about 4 fF to the filter node. Eight would
+* cost a further 2 degrees of trim span.
 XQFP1 vcc_buf in_p out_p gnd npn13G2 Nx=1
 XQFP2 vcc_buf in_p out_p gnd npn13G2 Nx=1
 XQFP3 vcc_buf in_p out_p gnd npn13G2 Nx=1
 XQFP4 vcc_buf in_p out_p gnd npn13G2 Nx=1
+XQFP5 vcc_buf in_p out_p gnd npn13G2 Nx=1
+XQFP6 vcc_buf in_p out_p gnd npn13G2 Nx=1
 XQFN1 vcc_buf in_n out_n gnd npn13G2 Nx=1
 XQFN2 vcc_buf in_n out_n gnd npn13G2 Nx=1
 XQFN3 vcc_buf in_n out_n gnd npn13G2 Nx=1
 XQFN4 vcc_buf in_n out_n gnd npn13G2 Nx=1
+XQFN5 vcc_buf in_n out_n gnd npn13G2 Nx=1
+XQFN6 vcc_buf in_n out_n gnd npn13G2 Nx=1
 
 * level shift, about 0.33 V, keeps the sink's V_CE under 1.5 V at 2.625 V
 XRLP out_p sp gnd rppd w=2u l=1.1u
