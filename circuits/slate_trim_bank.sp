@@ -3,8 +3,9 @@
 .subckt slate_trim_bank f_p f_n trim0 trim1 trim2 trim3 gnd
 
 * units of 14, 28, 56 and 112 fF
-* The whole bank is four times the first cut's, so the pole moves over about 3.4 to 1
-* and not 2.7 to 1. A larger bank gains little, because its open switches then set the top pole.
+* The bank is four times the first cut's, so the pole moves over about 3 to 1, not 2.7 to 1.
+* A larger bank widens only the model's span. Its open switches raise code 0's capacitance,
+* and the switch loss takes back the measured lag at 14 GHz on the top codes.
 XC0P f_p d0p cap_cmim w=3.00u l=3.00u
 XC1P f_p d1p cap_cmim w=4.27u l=4.27u
 XC2P f_p d2p cap_cmim w=6.06u l=6.06u
