@@ -42,12 +42,11 @@ def main():
         corner = candidate_corner(where, name, overlay)
         code, residual, _ = divider.choose_code(corner, F_IN)
         current, _ = divider.noise_current(corner, code, F_IN / 2)
-        sigma = current / (2 * divider.NOISE_STEP) ** 0.5
         print("%s: code %d, residual %.1f deg" % (name, code, residual))
         for level in LEVELS:
             tag = "%s_%s" % (name, ("m%d" % -level) if level < 0 else "p%d" % level)
             try:
-                wave, supply = divider.transient(corner, code, F_IN, level, STOP, sigma, tag, stress=True)
+                wave, supply = divider.transient(corner, code, F_IN, level, STOP, current, tag, stress=True)
             except spice.SimulationError as error:
                 print("%s: the run stopped (%s)" % (tag, error))
                 print("%s_completed = 0" % tag)

@@ -130,25 +130,135 @@ drawn cell, for example ``view slate_trim_bank: extracted
 (build/extracted/slate_trim_bank.spice)``. The remaining leaves come from
 circuits/. So CI runs ``make extract`` before any ``signoff run``.
 
-Failures still open
--------------------
+The tail's mean grew with the drive
+-----------------------------------
 
-These were met in the whole run (``signoff run signoff/slate.toml``) and are
-not mended yet. Each stands in signoff/pending with its figure.
+In the first cut the input drove the tails in class C with only 8.6 ohm in
+the emitter, so the mean current, the IF's DC drop and the loop swing all grew
+with the drive. The whole divider at 28 GHz (``benches/divider.py lock
+--stress``, the model's code) drew 1.41, 2.78 and 8.13 mA from the mixer at
+-8, -5 and 0 dBm at tt, and the swing went 152, 359 and then down to 199 mV,
+because at 0 dBm the switches saturated (V_BC 0.81 V). Most 0 dBm runs stopped
+with "timestep too small".
 
-The trim range is too narrow. At tt, 25 GHz takes end code 15 and at the slow
-corners 31 GHz takes code 0. With the smaller bank the codes span only about
-27 degrees of filter phase. The fix is a wider bank or a second delay tap,
-weighed against the gain that the smaller bank bought.
+We split R_E. 5 ohm carries the RF current and sets the crest, and 50 ohm
+under a 2.4 pF bypass carries only the mean, so the emitter's DC level rises
+with the drive. The mean then grows roughly in proportion to the drive instead
+of exponentially. Each reference transistor is Nx=5 with 88 ohm, 1.6 times the
+tail's DC emitter resistance at 5/8 of its area, so a cell idles at 0.16 mA.
+Alone, 100 ohm of DC resistance cut the -5 dBm mean to 1.37 mA and lost lock
+(129 mV), and 50 ohm gave 214 mV. The drive at the tail bases had to rise as
+well, so the RF line became a 100 ohm line fed through an L section from the
+50 ohm source. That raises the tap voltages by 1.7 to 2.8 dB and keeps the
+input return loss at 16 to 19 dB over 25 to 31 GHz at tt (an AC run of
+slate_mixer from a 50 ohm source). A plain 100 ohm termination on the 50 ohm
+line raised the second tap and lowered the first, since the reflection reaches
+them a third of a turn apart, and gained nothing.
 
-The swing at slow_hot is 233.7 mV against 300 mV, because the driven gain
-there is about 0.7 of tt. It needs more driven gain at slow_hot, and so it is
-tied to the gain and quiet-gain trade described above.
+With both changes the same bench gave 2.68 mA and 370 mV at -5 dBm and tt,
+5.23 mA and 633 mV at 0 dBm (V_BC 0.77 V, V_CE 1.83 V), and at slow_hot
+2.06 mA and 303 mV at -5 dBm and a lock at -8 dBm (189 mV). ``make compare``
+runs the first cut and this tail side by side at tt and slow_hot at -8, -5 and
+0 dBm, and its figures are in doc/tail_compare.txt.
 
-One tt mismatch sample reads 10.9 mV without input. It is an 8.2 mV DC offset,
-6.3 mV of it from the follower pair (V_be and sink-current mismatch), under
-0.7 mV rms of injected noise. Larger followers or more degeneration in the
-sinks should bring it down.
+The plan's other candidate, a loop from the IF common mode into v_tail, was
+not built. v_tail is held by the beta helper's emitter follower and the helper
+loop, whose step response settles over tens of ns (bias_loop), so such a loop
+either fights the helper loop or acts at its speed. The benches judge V_BC and
+V_CE over the whole 12 ns record from rest, with a 100 ps input ramp, so a
+limit that slow would not act where the rows look. We also tried a diode-
+connected npn13G2 on the end of the RF line, which conducts only at large
+drive and lowers the line's DC level through a feed resistor. With its
+emitter on a 0.2 to 0.6 V divider it never conducted (the SiGe V_be is higher
+than we allowed for), and with its emitter grounded it drew its current
+through v_tail, which the helper cannot source, and every run stopped in the
+reference transistor. A series limiter in the emitter was ruled out in review.
 
-One 12 ns divider transient takes 67.7 s of CPU at tt, over the 60 s budget.
-A coarser maximum step has not been tried yet.
+At 0 dBm the crest, not the swing, sets V_BC
+--------------------------------------------
+
+With the mean bounded, V_BC at 0 dBm stayed near 0.75 V at tt. The IF taps
+carried 28, 42 and 56 GHz components as large as the 14 GHz signal (0.16 to
+0.36 V each), because the tail's crest current flows into roughly 100 ohm of
+IF line, whose cut-off is near 80 GHz. The 28 GHz part is common mode. It
+passes the filter and the followers and reaches the LO taps and the common-
+emitter node P, which swung from 0.87 to 1.91 V. We tried, in turn, with the
+whole divider at tt and 0 dBm:
+
+#. An IF line with 10 ps sections (cut-off 32 GHz) at 200 ohm. The first cell
+   improved (V_BC 0.24 V), but the second tap sat near a 28 GHz standing wave
+   and V_BC stayed at 0.62 to 0.66 V. At 100 ohm it fell to 0.40 V, but the
+   -5 dBm run no longer locked (125 mV).
+#. A 150 ohm series resistor at the LO line's input, so that the switches see
+   half the output. In hard switching the output does not depend on the LO
+   amplitude, but the resistor and coupling cap moved the loop phase, and no
+   run locked at the model's code.
+#. Series LC traps tuned to 28 GHz, which load only the common mode, at the
+   LO line's input and at the IF end. The LO trap broke lock and the IF trap
+   still stopped at 0 dBm.
+
+The V_BC rows and the V_CE rows at 0 dBm therefore stay open with these
+figures. The crest can only come down with a tail that is not driven in
+class C, which the idle current and a0 do not allow.
+
+Runs stop through the self-heating network of a saturated switch
+----------------------------------------------------------------
+
+Every "timestep too small" met in this round named a switching transistor
+while it was saturated. We reran one of them (fast_cold, 0 dBm, 2.625 V, which
+stopped at 4.24 ns) with selft=0 on the switching pair only. It ran to the end
+and locked (ratio 2.000122) with V_BC still at 0.84 V. So the stop goes
+through the VBIC thermal network, whose time constant is about 5 ns (rth
+3.26 K/mW and cth 1.6 pF at Nx=4), but only in saturation. The design keeps
+the kit's self-heating, because the cause is the saturation, and the listed
+V_BC rows are the fix.
+
+The wider bank cost a third of the loop gain
+--------------------------------------------
+
+The trim must cover about 53 degrees of filter lag at 14 GHz over corners and
+band (16 degrees at slow corners and 31 GHz, 69 at fast_cold and 25 GHz). A
+bank four times larger (14 to 112 fF, wider switches, R_F 12 ohm, no fixed
+cap) spanned 31 degrees on the schematic against 27, and no more is possible
+with sg13_lv switches. Their R_on C_off is about 0.43 ps at tt, so a switched
+unit whose series resistance is a sixth of its reactance at 14 GHz has an
+on-to-off capacitance ratio near 5, and the follower's input caps the pole
+ratio near 3.5. The larger bank also put code 0's pole at 20 GHz (15 GHz
+extracted), so every corner ran with more filter lag and less ``|H_F|``. The
+-5 dBm swing fell to 186 mV at tt and 158 mV at slow_hot (``signoff sim
+signoff/slate.toml divide_28g``, extracted core), and with the schematic bank
+the -5 dBm run did not lock at all. We went back to the first cut's filter and
+bank, which give 370 mV at tt and 327 mV at slow_hot with the same follower.
+The end codes at the corners' band edges remain, listed under code_margin.
+
+The extracted bank loses the top of the trim
+--------------------------------------------
+
+The drawn bank's switch drains carry about 31 fF of wiring to ground per side,
+which adds to the open state. Code 0's pole at tt fell from 28 GHz on the
+schematic to 20.3 GHz extracted (``signoff sim signoff/slate.toml filter``),
+while code 15 moved only from 10.5 to 9.5 GHz.
+
+The followers' offset
+---------------------
+
+One tt mismatch sample read 10.9 mV without input, an 8.2 mV DC offset with
+6.3 mV from the follower pair. The kit draws one area spread per npn13G2
+instance whatever its Nx, so an Nx=4 follower matched no better than an Nx=1.
+Each follower is now six Nx=1 devices and each sink two Nx=4 devices on one
+emitter resistor. A DC run over 16 seeds at tt took the followers' share from
+6.2 to 3.2 mV rms and out_p - out_n from 5.7 to 4.0 mV rms.
+
+CPU time of one transient
+-------------------------
+
+One 12 ns divider transient takes 80 to 140 s of CPU. The error control holds
+the step near 0.25 ps once the input is on, so a maximum step of 1, 2 or 3 ps
+made almost no difference to the number of time points (68,426 against
+68,364), and 2 or 3 ps made the 0 dBm run at tt stop. Without any noise source
+a run still needs 90% of the iterations. Holding the injected noise for 8 ps
+instead of 4 ps, scaled to the .noise density at f_out, saves about 5% and
+moves no figure by more than 2.4e-5 in ratio, 0.3 mV in swing or 2 mV in V_BC
+(divide_28g and lock_28g at tt, seed 1, code 9). The quiet bench keeps 4 ps,
+because its figure is a peak that includes the noise.
+
