@@ -38,15 +38,14 @@ CROSSING_BENCHES = bias_loop filter loop_gain quiescent divide_28g
 
 crossings: extract
 	@mkdir -p build/crossings
-	@rm -f build/crossings/summary.txt
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
 			log=build/crossings/$$bench.$$corner.txt; \
-			signoff sim crossings/slate_crossings.toml $$bench --corner $$corner --samples 0 > $$log 2>&1 \
+			signoff sim crossings/slate_crossings.toml $$bench --corner $$corner --samples 0 \
+				--out build/crossings/run.$$bench.$$corner > $$log 2>&1 \
 				|| { status=$$?; echo "$$bench $$corner: signoff sim failed, exit $$status" >> $$log; }; \
-			grep -E "^($$bench $$corner:|row |error|$$bench $$corner: signoff sim failed)" $$log \
-				| tee -a build/crossings/summary.txt; \
+			grep -E "^($$bench $$corner:|row |error|$$bench $$corner: signoff sim failed)" $$log; \
 		done; \
 	done; \
 	exit $$status
