@@ -213,23 +213,28 @@ through the VBIC thermal network, whose time constant is about 5 ns (rth
 the kit's self-heating, because the cause is the saturation, and the listed
 V_BC rows are the fix.
 
-The wider bank cost a third of the loop gain
---------------------------------------------
+A wider bank did not cover the trim's need
+------------------------------------------
 
 The trim must cover about 53 degrees of filter lag at 14 GHz over corners and
-band (16 degrees at slow corners and 31 GHz, 69 at fast_cold and 25 GHz). A
-bank four times larger (14 to 112 fF, wider switches, R_F 12 ohm, no fixed
-cap) spanned 31 degrees on the schematic against 27, and no more is possible
-with sg13_lv switches. Their R_on C_off is about 0.43 ps at tt, so a switched
-unit whose series resistance is a sixth of its reactance at 14 GHz has an
-on-to-off capacitance ratio near 5, and the follower's input caps the pole
-ratio near 3.5. The larger bank also put code 0's pole at 20 GHz (15 GHz
-extracted), so every corner ran with more filter lag and less ``|H_F|``. The
--5 dBm swing fell to 186 mV at tt and 158 mV at slow_hot (``signoff sim
-signoff/slate.toml divide_28g``, extracted core), and with the schematic bank
-the -5 dBm run did not lock at all. We went back to the first cut's filter and
-bank, which give 370 mV at tt and 327 mV at slow_hot with the same follower.
-The end codes at the corners' band edges remain, listed under code_margin.
+band, from 17 degrees at the slow corners and 31 GHz to 70 at fast_cold and
+25 GHz (the model's block runs at each corner). A bank four times larger (14
+to 112 fF, wider switches, R_F 12 ohm, no fixed cap) spanned 30 degrees at tt
+on the schematic against the first cut's 27, and no more is possible with
+sg13_lv switches. Their R_on C_off is about 0.43 ps at tt, so a switched unit
+whose series resistance is a sixth of its reactance at 14 GHz has an on-to-off
+capacitance ratio near 5, and the follower's input caps the pole ratio near
+3.5. At equal lag the larger bank's ``|H_F|`` was no worse.
+
+It sat lower in frequency, though. Drawn, its code 0 pole fell to 15.3 GHz at
+tt, and centring its codes meant shortening the delay line by 3.5 ps, which
+moved every corner to more filter lag. The -5 dBm swing fell to 186 mV at tt
+and 158 mV at slow_hot, and fast_cold did not lock at code 15 (``signoff sim
+signoff/slate.toml divide_28g``, extracted core). The slow corners need the
+least lag, so the first cut's bank, whose poles sit higher, serves them
+better. With it and the first cut's delay line, divide_28g gives 406 mV at tt
+at code 2. The end codes at the corners' band edges remain and are listed
+under code_margin.
 
 The extracted bank loses the top of the trim
 --------------------------------------------
