@@ -220,90 +220,91 @@ def mixer_cell(layout):
 
 # trim bank
 
+def drain_stack(draw, strip):
+    """One minimum via stack from a drain strip straight up to the bottom plate on Metal5."""
+    middle, y = strip.center().x, strip.center().y
+    draw.rect("Metal1", middle - 0.105, y - 0.25, middle + 0.105, y + 0.25)
+    draw.cuts("Via1", 0.19, 0.29, middle - 0.095, y - 0.2, middle + 0.095, y + 0.2)
+    draw.stack("Metal2", "Metal5", middle - 0.145, y - 0.25, middle + 0.145, y + 0.25)
+
+
 def bank_half(layout):
     """The n side, drawn to the right of x = 0; the p side is its mirror image."""
     draw = Drawing(layout, "slate_trim_bank_half")
-    finger_top = max(switch / fingers for cap, switch, fingers in BANK)
+    width = BANK[0][1] / BANK[0][2]
     bleed_w, bleed_l = BLEED
-    channel = [-1.6 - bit * 0.8 for bit in range(len(BANK))]
-    bleed_top = channel[-1] - 1.2
     probe = layout.create_cell("rppd", "SG13_dev", {"w": um(bleed_w), "l": um(bleed_l)}).dbbox()
-    gnd_top = bleed_top - probe.height() - 0.8
-    cap_bottom = finger_top + 2.5
-    bus = cap_bottom + max(cap for cap, switch, fingers in BANK) + 2.0
+    channel = [-1.6 - bit * 0.8 for bit in range(len(BANK))]
+    plate_bottom = -0.2
+    # bleed heads level with the middle of the fingers
+    bleed_y = width / 2 - (probe.top - 0.33)
+    gnd_top = bleed_y + probe.bottom - 0.8
+    bus = plate_bottom + 0.6 + max(cap for cap, switch, fingers in BANK) + 2.0
     gates = []
-    x = 1.0
+    x = 1.5
 
     for bit, (cap, switch, fingers) in enumerate(BANK):
-        width = switch / fingers
+        # Every switch and its bleed head sit under the unit's own bottom plate, so the drain
+        # node is little more than the plate, one via stack per drain strip and the head.
+        gate = x + 0.8
+        active = gate + 1.2
+
+        # bleed, its head stacked up to the plate and its body down to the gnd bus
+        bleed = draw.device("rppd", {"w": um(bleed_w), "l": um(bleed_l)}, x, bleed_y)
+        bleed_bottom, bleed_head = bleed.shapes("Metal1", 2)
+        draw.stack("Metal1", "Metal5", bleed_head.left, bleed_head.bottom - 0.05, bleed_head.right, bleed_head.top + 0.05)
+        draw.rect("Metal1", x - 0.1, gnd_top - 0.5, x + 0.6, bleed_bottom.top)
 
         # switch, gate bar under the active and the gate down to its trim line
-        active = x + 1.2
-        switch_device = draw.device("nmos", {"w": um(switch), "l": um(SWITCH_L), "ng": fingers}, active, finger_top - width)
-        strips = sorted(switch_device.shapes("Metal1"), key=lambda box: box.left)
-        fingers_poly = sorted(switch_device.shapes("GatPoly"), key=lambda box: box.left)
-        low, high = finger_top - width, finger_top
-        draw.rect("GatPoly", x + 0.5, low - 0.48, fingers_poly[-1].right, low - 0.18)
-        draw.rect("Cont", x + 0.57, low - 0.41, x + 0.73, low - 0.25)
-        draw.stack("Metal1", "Metal2", x + 0.45, low - 0.6, x + 0.85, low - 0.1)
-        draw.rect("Metal2", x + 0.45, channel[bit] - 0.2, x + 0.85, low - 0.1)
-        draw.stack("Metal2", "Metal3", x + 0.45, channel[bit] - 0.2, x + 0.85, channel[bit] + 0.2)
-        draw.rect("Metal3", -0.5, channel[bit] - 0.2, x + 0.85, channel[bit] + 0.2)
-        gates.append((x + 0.65, channel[bit]))
+        device = draw.device("nmos", {"w": um(switch), "l": um(SWITCH_L), "ng": fingers}, active, 0.0)
+        strips = sorted(device.shapes("Metal1"), key=lambda box: box.left)
+        fingers_poly = sorted(device.shapes("GatPoly"), key=lambda box: box.left)
+        draw.rect("GatPoly", gate + 0.5, -0.48, fingers_poly[-1].right, -0.18)
+        draw.rect("Cont", gate + 0.57, -0.41, gate + 0.73, -0.25)
+        draw.stack("Metal1", "Metal2", gate + 0.45, -0.6, gate + 0.85, -0.1)
+        draw.rect("Metal2", gate + 0.45, channel[bit] - 0.2, gate + 0.85, -0.1)
+        draw.stack("Metal2", "Metal3", gate + 0.45, channel[bit] - 0.2, gate + 0.85, channel[bit] + 0.2)
+        draw.rect("Metal3", -0.5, channel[bit] - 0.2, gate + 0.85, channel[bit] + 0.2)
+        gates.append((gate + 0.65, channel[bit]))
 
-        # sources to gnd down the right side
+        # sources to gnd down the right side, with a substrate tie beside the switch
         sources, drains = strips[0::2], strips[1::2]
         for strip in sources:
-            draw.rect("Metal1", strip.left, low - 1.0, strip.right, strip.bottom)
+            draw.rect("Metal1", strip.left, -1.0, strip.right, strip.bottom)
         right = max(strips[-1].right, active + 1.0) + 0.3
-        draw.rect("Metal1", sources[0].left, low - 1.0, right + 0.4, low - 0.7)
-        draw.rect("Metal1", right, gnd_top - 0.5, right + 0.4, low - 0.7)
-        draw.device("ptap1", {"w": um(0.78), "l": um(0.78)}, right, low)
+        draw.rect("Metal1", sources[0].left, -1.0, right + 0.4, -0.7)
+        draw.rect("Metal1", right, gnd_top - 0.5, right + 0.4, 0.69)
+        draw.device("ptap1", {"w": um(0.78), "l": um(0.78)}, right, 0.0)
 
-        # drains up to the bottom plate
+        # drains straight up to the plate
         for strip in drains:
-            middle = strip.center().x
-            draw.rect("Metal1", strip.left, strip.top, strip.right, high + 0.9)
-            draw.rect("Metal1", middle - 0.13, high + 0.55, middle + 0.13, high + 0.9)
-            draw.cuts("Via1", 0.19, 0.29, middle - 0.13, high + 0.55, middle + 0.13, high + 0.9)
-        draw.rect("Metal2", drains[0].center().x - 0.13, high + 0.5, max(drains[-1].center().x + 0.13, active + 1.5), high + 0.95)
-        stack = (active + 0.3, high + 0.5, max(drains[-1].center().x + 0.13, active + 1.5), high + 1.5)
-        draw.stack("Metal2", "Metal5", *stack)
+            drain_stack(draw, strip)
 
-        # cap, bottom plate joined to the drain stack on Metal5
-        capacitor = draw.device("cmim", {"w": um(cap), "l": um(cap)}, x + 0.6, cap_bottom)
+        # cap over the switch
+        capacitor = draw.device("cmim", {"w": um(cap), "l": um(cap)}, x + 0.45, plate_bottom + 0.6)
         plate, = capacitor.shapes("TopMetal1")
         bottom_plate, = capacitor.shapes("Metal5")
-        draw.rect("Metal5", stack[0], stack[1], stack[2], bottom_plate.bottom + 0.1)
         middle = plate.center().x
         # the riser covers the whole top plate, because the smallest plates are under TM1.a
         draw.rect("TopMetal1", middle - 0.82, plate.bottom, middle + 0.82, bus + 1.0)
 
-        # bleed below the channel, fed on Metal4 from the drain stack
-        bleed = draw.device("rppd", {"w": um(bleed_w), "l": um(bleed_l)}, x + 0.5, bleed_top - probe.top)
-        bleed_bottom, bleed_head = bleed.shapes("Metal1", 2)
-        draw.stack("Metal1", "Metal4", x + 0.4, bleed_head.bottom, x + 1.1, bleed_head.bottom + 0.6)
-        draw.rect("Metal4", x + 0.4, bleed_head.bottom, x + 1.1, stack[3])
-        draw.rect("Metal4", x + 0.4, stack[1], stack[2], stack[3])
-        draw.rect("Metal1", x + 0.4, gnd_top - 0.5, x + 1.1, bleed_bottom.top)
-
-        x = max(bottom_plate.right, right + 0.4) + 1.0
+        x = max(bottom_plate.right + 1.0, right + 1.4)
 
     # f bus on TopMetal1, gnd bus on Metal1 with the substrate tie under it
     draw.rect("TopMetal1", 1.0, bus, x - 1.0, bus + 2.0)
     draw.rect("Metal1", -0.5, gnd_top - 1.0, x, gnd_top)
     draw.device("ptap1", {"w": um(x - 0.5), "l": um(0.78)}, 0.0, gnd_top - 0.89)
-    return draw.cell, bus + 1.0, gates, gnd_top - 0.5
+    return draw.cell, x / 2, bus + 1.0, gates, gnd_top - 0.5
 
 
 def trim_bank(layout):
-    half, bus, gates, gnd = bank_half(layout)
+    half, middle, bus, gates, gnd = bank_half(layout)
     draw = Drawing(layout, "slate_trim_bank")
     draw.cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.R0))
     draw.cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans.M90))
     draw.cell.flatten(1, True)
-    draw.label("TopMetal1", "f_n", 12.0, bus)
-    draw.label("TopMetal1", "f_p", -12.0, bus)
+    draw.label("TopMetal1", "f_n", middle, bus)
+    draw.label("TopMetal1", "f_p", -middle, bus)
     for bit, (x, y) in enumerate(gates):
         draw.label("Metal3", "trim%d" % bit, x, y)
     draw.label("Metal1", "gnd", 0.0, gnd)
