@@ -34,7 +34,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "HeatTrans": (51, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {
@@ -220,6 +220,32 @@ def mixer_cell(layout):
 
 # trim bank
 
+def switch_row(draw, fingers, width, x, y):
+    """An nmos in the kit's finger geometry; returns the source and drain strips and the right edge of the last gate."""
+    pitch = 0.51
+    draw.rect("Activ", x, y, x + fingers * pitch + 0.3, y + width)
+    for finger in range(fingers):
+        left = x + 0.34 + finger * pitch
+        draw.rect("GatPoly", left, y - 0.18, left + SWITCH_L, y + width + 0.18)
+        draw.rect("HeatTrans", left, y - 0.18, left + SWITCH_L, y + width + 0.18)
+
+    # Sources are contacted over the lower half of each finger and drains over the upper half,
+    # so no drain strip runs alongside a grounded source strip. The halved contacts add some
+    # diffusion resistance to every finger, which the extraction leaves out.
+    rows = [y + 0.07 + row * 0.43 for row in range(int((width - 0.3) / 0.43) + 1)]
+    half = len(rows) // 2
+    sources, drains = [], []
+    for strip in range(fingers + 1):
+        left = x + 0.07 + strip * pitch
+        own = rows[:half] if strip % 2 == 0 else rows[half:]
+        for bottom in own:
+            draw.rect("Cont", left, bottom, left + 0.16, bottom + 0.16)
+        box = pya.DBox(left, own[0] - 0.07, left + 0.16, own[-1] + 0.23)
+        draw.rect("Metal1", box.left, box.bottom, box.right, box.top)
+        (sources if strip % 2 == 0 else drains).append(box)
+    return sources, drains, x + 0.34 + (fingers - 1) * pitch + SWITCH_L
+
+
 def drain_stack(draw, strip):
     """One minimum via stack from a drain strip straight up to the bottom plate on Metal5."""
     middle, y = strip.center().x, strip.center().y
@@ -231,7 +257,7 @@ def drain_stack(draw, strip):
 def bank_half(layout):
     """The n side, drawn to the right of x = 0; the p side is its mirror image."""
     draw = Drawing(layout, "slate_trim_bank_half")
-    width = BANK[0][1] / BANK[0][2]
+    width = BANK[0][1] / BANK[0][2]  # the same finger width in every bit
     bleed_w, bleed_l = BLEED
     probe = layout.create_cell("rppd", "SG13_dev", {"w": um(bleed_w), "l": um(bleed_l)}).dbbox()
     channel = [-1.6 - bit * 0.8 for bit in range(len(BANK))]
@@ -256,10 +282,8 @@ def bank_half(layout):
         draw.rect("Metal1", x - 0.1, gnd_top - 0.5, x + 0.6, bleed_bottom.top)
 
         # switch, gate bar under the active and the gate down to its trim line
-        device = draw.device("nmos", {"w": um(switch), "l": um(SWITCH_L), "ng": fingers}, active, 0.0)
-        strips = sorted(device.shapes("Metal1"), key=lambda box: box.left)
-        fingers_poly = sorted(device.shapes("GatPoly"), key=lambda box: box.left)
-        draw.rect("GatPoly", gate + 0.5, -0.48, fingers_poly[-1].right, -0.18)
+        sources, drains, last_gate = switch_row(draw, fingers, width, active, 0.0)
+        draw.rect("GatPoly", gate + 0.5, -0.48, last_gate, -0.18)
         draw.rect("Cont", gate + 0.57, -0.41, gate + 0.73, -0.25)
         draw.stack("Metal1", "Metal2", gate + 0.45, -0.6, gate + 0.85, -0.1)
         draw.rect("Metal2", gate + 0.45, channel[bit] - 0.2, gate + 0.85, -0.1)
@@ -268,10 +292,9 @@ def bank_half(layout):
         gates.append((gate + 0.65, channel[bit]))
 
         # sources to gnd down the right side, with a substrate tie beside the switch
-        sources, drains = strips[0::2], strips[1::2]
         for strip in sources:
             draw.rect("Metal1", strip.left, -1.0, strip.right, strip.bottom)
-        right = max(strips[-1].right, active + 1.0) + 0.3
+        right = max(sources[-1].right, active + 1.0) + 0.3
         draw.rect("Metal1", sources[0].left, -1.0, right + 0.4, -0.7)
         draw.rect("Metal1", right, gnd_top - 0.5, right + 0.4, 0.69)
         draw.device("ptap1", {"w": um(0.78), "l": um(0.78)}, right, 0.0)
