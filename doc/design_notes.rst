@@ -234,10 +234,33 @@ The end codes at the corners' band edges remain, listed under code_margin.
 The extracted bank loses the top of the trim
 --------------------------------------------
 
-The drawn bank's switch drains carry about 31 fF of wiring to ground per side,
-which adds to the open state. Code 0's pole at tt fell from 28 GHz on the
-schematic to 20.3 GHz extracted (``signoff sim signoff/slate.toml filter``),
-while code 15 moved only from 10.5 to 9.5 GHz.
+When each unit was drawn as a column, with the capacitor on top, the switch
+below it and the bleed resistor at the bottom, the four switch drains of one
+side carried 17.4 fF of wiring, mostly to ground, which adds to the open
+state. Code 0's pole at tt fell from 25.3 GHz on the schematic to 20.3 GHz
+extracted (``signoff sim signoff/slate.toml filter``, with ``--schematic`` for
+the schematic bank), while code 15 moved only from 10.0 to 9.5 GHz.
+
+Each switch and the head of its bleed resistor now sit under the unit's own
+bottom plate, and every drain strip goes straight up to the plate on a single
+via stack. The sources are contacted over the lower half of each finger and the
+drains over the upper half, so a drain strip no longer runs alongside two
+grounded source strips. This brought the drain wiring down as follows (one
+side, every extracted capacitance on the node):
+
+=====  ======  ===========
+Bit    Column  Under plate
+=====  ======  ===========
+trim0  3.0 fF  1.4 fF
+trim1  3.5 fF  1.8 fF
+trim2  4.5 fF  2.5 fF
+trim3  6.4 fF  3.1 fF
+=====  ======  ===========
+
+Code 0 is now at 21.8 GHz and code 15 at 9.5 GHz, the span at tt went from 21.1
+to 23.0 degrees and the smallest step from 0.53 to 0.59 LSB. Note that the
+halved contacts add some diffusion resistance to every finger, which the
+extraction leaves out.
 
 The followers' offset
 ---------------------
