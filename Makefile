@@ -53,10 +53,12 @@ crossings: extract
 # The tail candidates at tt and slow_hot, -8, -5 and 0 dBm, outside CI
 compare: extract
 	@mkdir -p build/compare
-	@for corner in tt slow_hot; do \
+	@status=0; \
+	for corner in tt slow_hot; do \
 		signoff sim studies/tail_compare.toml tail_compare --corner $$corner --samples 0 \
-			> build/compare/$$corner.txt 2>&1 || exit 1; \
-	done
+			--out build/compare/run.$$corner > build/compare/$$corner.txt 2>&1 || status=$$?; \
+	done; \
+	exit $$status
 	@cat build/compare/tt.txt build/compare/slow_hot.txt
 
 pending:

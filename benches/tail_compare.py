@@ -47,8 +47,9 @@ def main():
             tag = "%s_%s" % (name, ("m%d" % -level) if level < 0 else "p%d" % level)
             try:
                 wave, supply = divider.transient(corner, code, F_IN, level, STOP, current, tag, stress=True)
-            except spice.SimulationError as error:
-                print("%s: the run stopped (%s)" % (tag, error))
+            except spice.SimulationError:
+                # the reason is in the run's own log, which signoff would read as this bench's
+                print("%s: the run stopped early, see %s.log" % (tag, tag))
                 print("%s_completed = 0" % tag)
                 continue
             result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], F_IN, STOP)
