@@ -44,8 +44,8 @@ crossings: extract
 			log=build/crossings/$$bench.$$corner.txt; \
 			signoff sim crossings/slate_crossings.toml $$bench --corner $$corner --samples 0 \
 				--out build/crossings/run.$$bench.$$corner > $$log 2>&1 \
-				|| { status=$$?; echo "$$bench $$corner: signoff sim failed, exit $$status" >> $$log; }; \
-			grep -E "^($$bench $$corner:|row |error|$$bench $$corner: signoff sim failed)" $$log; \
+				|| { status=$$?; echo "$$bench $$corner: signoff sim exit $$status (a row missed or the bench failed)" >> $$log; }; \
+			grep -E "^($$bench $$corner:|row |error)" $$log; \
 		done; \
 	done; \
 	exit $$status
