@@ -155,11 +155,43 @@ slate_mixer from a 50 ohm source). A plain 100 ohm termination on the 50 ohm
 line raised the second tap and lowered the first, since the reflection reaches
 them a third of a turn apart, and gained nothing.
 
-With both changes the same bench gave 2.68 mA and 370 mV at -5 dBm and tt,
-5.23 mA and 633 mV at 0 dBm (V_BC 0.77 V, V_CE 1.83 V), and at slow_hot
-2.06 mA and 303 mV at -5 dBm and a lock at -8 dBm (189 mV). ``make compare``
-runs the first cut and this tail side by side at tt and slow_hot at -8, -5 and
-0 dBm, and its figures are in doc/tail_compare.txt.
+``make compare`` runs the first cut's tail, mirror and RF line against the
+present ones, with everything else shared and every cell as a schematic, at
+28 GHz with each candidate's own model code. The table gives the mixer's mean
+current, the swing (or no lock), and the largest V_BC and V_CE of any
+npn13G2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, level
+     - First cut
+     - Passive mean limit and input match
+   * - tt, -8 dBm
+     - 1.40 mA, no lock (145 mV), 0 V, 1.37 V
+     - 1.78 mA, 194 mV, 0.14 V, 1.39 V
+   * - tt, -5 dBm
+     - 2.78 mA, 346 mV, 0.49 V, 1.65 V
+     - 2.89 mA, 339 mV, 0.63 V, 1.55 V
+   * - tt, 0 dBm
+     - 8.12 mA, 208 mV, 0.81 V, 1.97 V
+     - stopped at 8.7 ns ("timestep too small")
+   * - slow_hot, -8 dBm
+     - 0.90 mA, no lock, 0 V, 1.29 V
+     - 1.31 mA, no lock, 0 V, 1.30 V
+   * - slow_hot, -5 dBm
+     - 1.73 mA, 253 mV, 0.11 V, 1.43 V
+     - 2.09 mA, 271 mV, 0.30 V, 1.38 V
+   * - slow_hot, 0 dBm
+     - stopped ("timestep too small")
+     - 4.40 mA, 419 mV, 0.70 V, 1.56 V
+
+The passive limit holds the 0 dBm mean at about half of the first cut's and
+keeps the switches further from saturation, and the match gives the small
+inputs their lock at tt. Neither candidate meets the V_BC and V_CE rows at
+0 dBm, and the passive one still stops at tt, 0 dBm, with schematic cells.
+The comparison uses the schematic bank, whose code 0 pole is higher than the
+drawn one's, so its slow_hot swing is lower than with the extracted core.
 
 The plan's other candidate, a loop from the IF common mode into v_tail, was
 not built. v_tail is held by the beta helper's emitter follower and the helper
