@@ -17,12 +17,18 @@ extract: layout
 signoff: extract
 	signoff run signoff/slate.toml
 
-# Every configuration runs even after one fails, and the last failing status is returned.
+# The configurations run side by side, each into its own log, which is printed whole when
+# it ends. Every one runs even after another fails, and the last failing status is returned.
 ci: test extract
 	@if [ -z "$(CONFIGS)" ]; then echo "error: no signoff configuration in signoff/" >&2; exit 1; fi
-	@status=0; \
+	@mkdir -p build/ci
+	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
-		signoff run $$config || status=$$?; \
+		signoff run $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=$$?; done; \
+	for config in $(CONFIGS); do \
+		echo; echo "== signoff run $$config"; cat build/ci/$$(basename $$config .toml).log || status=1; \
 	done; \
 	echo; \
 	echo "Pending rows (signoff/pending):"; \
