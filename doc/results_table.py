@@ -2,10 +2,25 @@
 """Print the README's results table from the values of a whole signoff run."""
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
-VIEWS = {"configured": "extracted", "schematic": "schematic"}
+VIEWS = {"configured": "extracted core", "schematic": "schematic"}
+
+
+def limits():
+    """Each row's limit, as the configurations give it."""
+    found = {}
+    for path in Path("signoff").glob("*.toml"):
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            bounds = []
+            if "min" in spec:
+                bounds.append("%g or more" % spec["min"])
+            if "max" in spec:
+                bounds.append("%g or less" % spec["max"])
+            found[spec["name"]] = " and ".join(bounds) + (" %s" % spec["unit"] if "unit" in spec else "")
+    return found
 
 
 def main(argv):
@@ -20,13 +35,14 @@ def main(argv):
                 if corner not in CORNERS:
                     continue
                 value = "%s %s" % (entry["value"], entry["unit"]) if entry["unit"] else entry["value"]
-                if " " in entry["where"]:
+                if "vdd=" in entry["where"]:
                     value += " (%s)" % entry["where"].split(" ", 1)[1]
                 view = VIEWS.get(entry["netlist"], entry["netlist"])
                 table.setdefault((path.parent.parent.name, key), {}).setdefault(corner, []).append((value, view))
 
-    print("| Configuration | Row | " + " | ".join(CORNERS) + " |")
-    print("|---|---|" + "---|" * len(CORNERS))
+    bounds = limits()
+    print("| Configuration | Row | Limit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|" + "---|" * len(CORNERS))
     for (config, row), cells in table.items():
         shown = []
         for corner in CORNERS:
@@ -36,9 +52,10 @@ def main(argv):
             elif len(found) == 1:
                 shown.append("%s, %s" % found[0])
             else:
-                values = [value for value, _ in found]
-                shown.append("%s to %s, %d samples, %s" % (values[0], values[-1], len(found), found[0][1]))
-        print("| %s | %s | %s |" % (config, row, " | ".join(shown)))
+                numbers = sorted(float(value.split()[0]) for value, _ in found)
+                unit = found[0][0].split()[1] if len(found[0][0].split()) > 1 else ""
+                shown.append("%g to %g %s, %d samples, %s" % (numbers[0], numbers[-1], unit, len(found), found[0][1]))
+        print("| %s | %s | %s | %s |" % (config, row, bounds.get(row, ""), " | ".join(shown)))
     return 0
 
 

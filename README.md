@@ -26,21 +26,37 @@ The tails run in class C. Each tail's emitter resistor is split into 5 ohm, whic
 
 ## Results
 
-Every figure below comes from the whole run `signoff run signoff/slate.toml`, as CI makes it, at the corner named. All are from transistor-level schematics, from a run made before the core was drawn, except where the Source column names the model.
+Every figure below comes from one whole run of `signoff run signoff/slate.toml` and `signoff run signoff/slate_core.toml` on the design as it stands, as CI makes them, at the corner named (`vdd=2.625` marks the rows held at the highest supply). "extracted core" means that slate_mixer_cell and slate_trim_bank were simulated as extracted from their layout and every other cell as a schematic; "schematic" rows come from benches whose own cell is not drawn. `doc/results_table.py` printed the table from the run's `spec/values.csv` files.
 
-| Row | Limit | Figure | Run, corner | Source |
-| --- | --- | --- | --- | --- |
-| divide_tt: ratio at 28 GHz, -5 dBm | 1.9996 to 2.0004 | 1.999982 | divide_28g, tt | schematic |
-| swing_28g | 300 mV or more | 359.1 mV | divide_28g, tt | schematic |
-| model's code and residual at 28 GHz | | code 9, 0.85 degrees | divide_28g, tt | model |
-| power_tt at 0 dBm | 55 mW or less | 29.11 mW | lock_28g, tt | schematic |
-| budget_mixer, no input | 6 mA or less | 0.205 mA | quiescent, tt | schematic |
-| budget_follower, no input | 4 mA or less | 3.122 mA | quiescent, tt | schematic |
-| budget_bias, no input, iref included | 0.5 mA or less | 0.453 mA | quiescent, tt | schematic |
-| loop_gain_a0 (project row) | 0.9 or less | 0.453 (slow_cold) | loop_gain, worst corner | schematic |
-| bias_loop phase margin | 45 degrees or more | 55.8 degrees (slow_cold) | bias_loop, worst corner | schematic, estimated from the step response |
+| Configuration | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| slate | divide_tt | 1.9996 or more and 2.0004 or less | 2.000005, extracted core |  |  |  |
+| slate | divide_28g_m5dbm | 1.9996 or more and 2.0004 or less | 2.000005, extracted core | 1.999999, extracted core | 1.999987, extracted core | 2.000136, extracted core |
+| slate | lock_31g_0dbm | 1.9996 or more and 2.0004 or less | 2.000009, extracted core | 2.000015, extracted core | 2.000003, extracted core | 2.000003, extracted core |
+| slate | min_input_28g | -8 or less dBm | -9.5 dBm, extracted core | -13.44 dBm, extracted core | -8.66 dBm, extracted core | -5.0 dBm, extracted core |
+| slate | swing_28g | 300 or more mV | 379.3 mV, extracted core | 457.3 mV, extracted core | 323.1 mV, extracted core | 179.0 mV, extracted core |
+| slate | quiet | 10 or less mV | 2.5431 mV, extracted core | 2.8291 mV, extracted core | 2.5438 mV, extracted core | 2.2206 mV, extracted core |
+| slate | power_tt | 55 or less mW | 23.99 mW, extracted core |  |  |  |
+| slate | budget_mixer | 6 or less mA | 0.3248088 mA, schematic |  |  |  |
+| slate | budget_follower | 4 or less mA | 3.112153 mA, schematic |  |  |  |
+| slate | budget_bias | 0.5 or less mA | 0.4541451 mA, schematic |  |  |  |
+| slate | vce_max | 1.5 or less V | 1.841 V (vdd=2.625), extracted core | 1.816 V (vdd=2.625), extracted core | 1.74 V (vdd=2.625), extracted core | 1.98 V (vdd=2.625), extracted core |
+| slate | bias_loop | 45 or more deg | 70.0 deg, schematic | 69.6 deg, schematic | 67.9 deg, schematic | 72.6 deg, schematic |
+| slate | divide_mismatch | 1.9996 or more and 2.0004 or less | 1.99999 to 2.00001 , 8 samples, extracted core |  |  |  |
+| slate | quiet_mismatch | 10 or less mV | 2.4024 to 6.2216 mV, 8 samples, extracted core |  |  | 2.0618 to 5.0378 mV, 8 samples, extracted core |
+| slate | switch_vds | 1.2 or less V | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core |
+| slate | loop_gain_a0 | 0.9 or less | 0.4608, extracted core | 0.6234, extracted core | 0.3953, extracted core | 0.5607, extracted core |
+| slate | mixer_ma | 6 or less mA | 2.771 mA, extracted core |  |  |  |
+| slate | vbc_max_28g | 0.4 or less V | 0.772 V, extracted core | 0.851 V, extracted core | 0.685 V, extracted core | 0.866 V, extracted core |
+| slate | vbc_max_31g | 0.4 or less V | 0.774 V, extracted core | 0.815 V, extracted core | 0.643 V, extracted core | 0.886 V, extracted core |
+| slate | code_margin_28g | 1 or more | 7.0, extracted core | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core |
+| slate | code_margin_31g | 1 or more | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core | 6.0, extracted core |
+| slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 2.000005, layout | 1.999999, layout | 1.999987, layout | 2.000136, layout |
+| slate_core | trim_bank_monotonic | 0.5 or more | 0.592, layout | 0.523, layout | 0.4718, layout | 0.6595, layout |
 
-At the other corners the divider also divides 28 GHz at -5 dBm (codes 15, 2 and 3 at fast_cold, slow_cold and slow_hot), and all eight tt mismatch samples divide with code 9. The swing at slow_hot is 233.7 mV, below the limit. Most 0 dBm runs stop with "timestep too small" in a saturated switching transistor, because the loop swing grows with the drive. The rows that are not met yet, with their figures and reasons, are listed in `signoff/pending`, which CI prints at the end of every run. `doc/design_notes.rst` keeps the failures met so far and their fixes.
+Rows with no figure at some corner are not in the table. lock_25g_0dbm locks at fast_cold (2.000029) and stops with "timestep too small" at the other three corners, and so do the V_CE, V_BC and code-margin figures of those runs. lock_28g_0dbm locks at slow_cold (2.000000) and slow_hot (1.999977) and does not lock at tt or fast_cold. vce_max_31g is 1.743 to 1.956 V where its runs completed.
+
+At the worst corner for sensitivity, slow_hot, the divider locks at -8.66 dBm, and at tt at -9.50 dBm. fast_cold is the weak corner: 28 GHz takes end code 15 there with 4 degrees of phase error left, which costs the swing (179 mV) and the sensitivity (-5.00 dBm). The model's code at 28 GHz is 8 at tt (residual -0.3 degrees) and 0 at both slow corners. The 0 dBm runs leave V_BC at 0.64 to 0.89 V and V_CE at 1.5 to 2.0 V, which the design notes trace to the crest current's 28 to 56 GHz content at the IF taps. Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run. The stretch lock range finds no lock at its 28 GHz, 0 dBm centre at tt, so it has no figure.
 
 ## Set-up and use
 
@@ -93,4 +109,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient at tt took 67.7 s of CPU at -5 dBm and 72.6 s at 0 dBm, over the 60 s budget (`signoff run signoff/slate.toml`, divide_28g and lock_28g at tt, as printed in their command logs). That whole run took 14 min 47 s of wall time on 8 cores. The wall time of `.ci/run` is printed at the end of every CI run. Two runs of `bash .ci/run` with an empty HOME on a clean clone, on 8 cores, took 848 s and 831 s.
+One 12 ns divider transient takes 80 to 140 s of CPU, against a 60 s budget (the command logs of divide_28g and lock_28g). The whole run of `signoff/slate.toml` that made the table took 2246 s of wall time on 8 cores, while the corner crossings and the tail comparison shared the machine for part of it, and the run of `signoff/slate_core.toml` took 489 s. `make ci` now runs the two side by side and starts the sensitivity search first. The wall time of `.ci/run` is printed at the end of every CI run.
