@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
+Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,105 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - lock_25g and lock_31g print vce_max_v as well, run at 2.625 V at every corner, with project rows at the same 1.5 V limit.
      - vce_max_v of lock_25g, lock_28g and lock_31g at 2.625 V and every corner
      - Fixed in the benches, with rows vce_max_25g and vce_max_31g. The rows are not met yet (listed in signoff/pending).
+   * - F1. The loop swing follows the drive
+     - With the tail idling at 0.1 mA and nothing to bound it, S ran from 0.91 (slow_hot) to 1.96 (fast_cold) at -5 dBm and the swing from 234 to 641 mV. At 0 dBm and tt the IF taps swung from 0.74 to 3.05 V, V_BC reached 0.81 V and most 0 dBm runs stopped.
+     - Serious
+     - The tail's emitter resistor is split into 5 ohm for the RF current and 50 ohm under a bypass for the mean, and the input is matched onto a 100 ohm RF line for more drive at small input (design notes).
+     - swing_28g, vce_max, vce_max_25g, vce_max_31g, vbc_max_25g, vbc_max_28g, vbc_max_31g, lock_25g_0dbm, lock_28g_0dbm, lock_31g_0dbm and mixer_ma
+     - Partly fixed. The 0 dBm mean at tt is 6.1 mA against 8.1 mA. 31 GHz at 0 dBm locks at every corner and 28 GHz at both slow corners. The swing is met at three corners (fast_cold 179 mV at end code 15). The V_CE and V_BC rows stay open (listed in signoff/pending).
+   * - F2. Budget rows read the idle mixer
+     - budget_mixer reads 0.2 mA with no input, while the mixer draws about 8 mA at 0 dBm.
+     - Moderate
+     - A project row holds the mixer's mean current while dividing 28 GHz at -5 dBm to the 6 mA budget at tt, and power_tt holds 0 dBm.
+     - mixer_ma of divide_28g
+     - Fixed. mixer_ma is 2.77 mA at tt.
+   * - F3. The search dies at its start
+     - sensitivity_28g started at -2 dBm, where a stopped run voided the figure at three corners.
+     - Moderate
+     - The search starts at -5 dBm and bisects below it if that locks, above it if not. A stopped run counts as no lock, and the best level and its bracket are always printed.
+     - sensitivity_28g at every corner, and the search's pytest tests
+     - Fixed. The search prints at every corner: -9.50 dBm at tt, -8.66 at slow_hot, -13.44 at slow_cold and -5.00 at fast_cold.
+   * - F4. The trim runs out
+     - 25 GHz took end code 15 at tt and 31 GHz end code 0 at the slow corners, with about 27 degrees of filter phase in the bank.
+     - Serious
+     - The need is about 53 degrees. An sg13_lv-switched bank cannot span more than about 31 (R_on C_off near 0.43 ps), and a larger bank sat lower in frequency, so the first cut's bank stays, with its switches under their plates, and the delay line centres the codes.
+     - code_margin_25g, code_margin_28g and code_margin_31g, and residual_deg
+     - Open (listed). 28 GHz takes code 8 at tt and end codes elsewhere, and the worst model residual over corners and band is about 20 degrees.
+   * - F5. The followers' offset
+     - 10.89 and 10.73 mV at two tt samples, an 8.2 mV DC offset with 6.3 mV from the follower pair.
+     - Moderate
+     - Each follower is six Nx=1 devices and each sink two Nx=4 devices, since the kit draws one area spread per instance whatever its Nx.
+     - quiet_mismatch at tt and fast_cold
+     - Fixed. quiet_mismatch reads 2.40 to 6.22 mV at tt and 2.06 to 5.04 mV at fast_cold.
+   * - F6 and T3. Headroom at 2.625 V and V_BC at 2.375 V
+     - c was 1.265 V at 2.625 V, leaving the tail 0.17 V for the LO swing and the rise of P, while a stiff c would saturate the switches at 2.375 V.
+     - Moderate
+     - c keeps its divider from VCC, slope 0.69, inside the plan's window. At 0 dBm the crest's 28 to 56 GHz content, not c, sets V_BC and V_CE.
+     - vce_max, vce_max_25g, vce_max_31g, vbc_max_25g, vbc_max_28g and vbc_max_31g
+     - Open (listed). V_CE is 1.74 to 1.98 V at 2.625 V and V_BC 0.64 to 0.89 V at 0 dBm.
+   * - F7. Extracted rows pass on schematic cells
+     - divide_28g_m5dbm and min_input_28g passed on schematic cells.
+     - Serious
+     - Both cells carry a layout key, the decks take the other drawn cell from build/extracted and stop if it is missing, and every bench prints the view of each drawn cell.
+     - the view lines of divide_28g and sensitivity_28g, and mixer_cell_divides
+     - Fixed. Every bench prints the view of both cells, and mixer_cell_divides is met at every corner.
+   * - T1. A current cap cannot give the swing at slow_hot
+     - 300 mV at slow_hot needs about 7.7 mA of tail peak at 39 mV a mA, and a cap that high breaks the 0 dBm mean budget.
+     - Serious
+     - The drive at the tail bases rises by 1.7 to 2.8 dB through the input match, and the mean is bounded in proportion rather than capped.
+     - swing_28g at every corner, and make compare at tt and slow_hot
+     - Met at slow_hot (323 mV). Open at fast_cold (listed).
+   * - T2. No series limiter in the emitter
+     - A series sg13_lv limiter adds about 11.5 ohm in strong inversion, or carries the crest through 0.65 pF of drain capacitance in weak inversion.
+     - Serious
+     - No series limiter. The mean is bounded by the bypassed DC part of R_E, and the crest is set by the 5 ohm RF part and the tail.
+     - the comparison in the design notes, and the vbc rows
+     - Fixed.
+   * - T4. -8 dBm at slow_hot needs driven gain
+     - At -8 dBm the first cut settled at 52 mV at slow_hot, a driven small-signal loop gain near 1.13 against about 1.9 needed, and the lock window narrows to about 20 degrees there.
+     - Serious
+     - The input match raises the drive at small input without raising the idle. The residual is budgeted at 15 degrees and printed with the code.
+     - min_input_28g at every corner, and residual_deg
+     - Met at the worst corner, slow_hot (-8.66 dBm), extracted core. fast_cold reads -5.00 dBm (listed).
+   * - T5. The idle range and a0
+     - a0 scales with the idle, so 0.25 mA a cell gives 0.75 to 1.13 and fast_cold free-runs.
+     - Moderate
+     - The idle is 0.16 mA a cell (1.6 x 0.1 mA from the mirror ratio).
+     - loop_gain at every corner and code, and quiet and quiet_mismatch
+     - Fixed. a0_max is 0.40 to 0.62 over the corners.
+   * - T6. CI time once every run completes
+     - With every 0 dBm run and search completing, the benches need about 200 CPU minutes, and the search is a serial path of about 13 minutes a corner.
+     - Moderate
+     - The search takes at most six 20 ns runs and is started first, the two configurations run side by side, the noise is held for 8 ps, and the stretch lock range runs at tt only. A coarser maximum step gave nothing, since the error control sets the step.
+     - the CI wall time printed at the end of every run
+     - Open (listed as ci_time). The whole run of slate.toml took 37 min on a shared machine.
+   * - T7. V_CE over 1.5 V
+     - The changed plan's own figures give 1.57 V at tt and -5 dBm, 1.83 V at tt and 0 dBm and 2.10 V on the tail at fast_cold and 2.625 V. The mean limit is not what sets V_CE: the 28 and 56 GHz tail current leaves the IF in common mode, passes the followers and the LO line and moves P.
+     - Serious
+     - Common-mode traps at the LO line's input and at the IF end, and a slower IF line, were tried and did not help (design notes). A collector resistor on the followers was not tried.
+     - vce_max, vce_max_25g and vce_max_31g at 2.625 V
+     - Open (listed).
+   * - T8. No lock at fast_cold and 0 dBm
+     - fast_cold, 2.625 V, 28 GHz, 0 dBm took end code 15 and did not lock, with 7.73 mA in the mixer and V_BC 0.84 V.
+     - Serious
+     - Still open. The saturation moves the phase away from the model's block runs, and the trim has no code left there. A forced sweep of all 16 codes at fast_cold was not run.
+     - lock_28g_0dbm at fast_cold
+     - Open (listed).
+   * - T9. The passive limit cannot meet both ends
+     - At slow_hot the swing is about 147 mV a mA, so 300 mV needs 2.04 mA against the 2.06 mA the plan had. A larger R_D that brings fast_cold's 0 dBm mean under 6 mA costs about 21% of the slow_hot mean.
+     - Serious
+     - No fix inside the passive limit. R_D stays at 50 ohm for the swing, which is a row of the specification, and the 0 dBm rows stay open.
+     - swing_28g at slow_hot, and mixer_ma
+     - Partly. The swing is met at slow_hot (323 mV). The 0 dBm rows stay open.
+   * - T10. Bias settling under drive
+     - At 7.7 mA the tails' base current is 15 to 26 uA against the helper's 28 uA bleed, so v_tail dips until the helper loop recovers, over a time longer than the 12 ns record.
+     - Moderate
+     - Not built. A driven run of 100 ns and the helper loop's margin under drive are still to do.
+     - none yet (listed in signoff/pending as bias_under_drive)
+     - Open (listed).
+   * - T11. Reference resistor
+     - 1.6 x 55 ohm is 88 ohm, not the 84 ohm drawn, which leaves the idle 1.5% low.
+     - Minor
+     - The reference emitter resistors are 88 ohm.
+     - budget_mixer and loop_gain
+     - Fixed.
