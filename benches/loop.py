@@ -37,17 +37,7 @@ def min_step_share(poles):
 def filter_lag(where, code, frequency):
     """Measured lag of the filter at one frequency, in the pole run's own drive and load."""
     deck = f"""* filter lag at code {code}
-{spice.preamble(where)}
-{blocks.bias()}{blocks.trim_sources(code)}
-VCM in_cm 0 {{vdd-0.1}}
-VIP sp in_cm dc 0 ac 0.5
-VIN sn in_cm dc 0 ac -0.5
-RIP sp in_p 100
-RIN sn in_n 100
-XFIL in_p in_n f_p f_n trim0 trim1 trim2 trim3 0 slate_filter
-XBUF f_p f_n out_p out_n v_sink vcc 0 slate_buffer
-XL out_p out_n vcc 0 latch_input
-.control
+{blocks.filter_fixture(where, code)}.control
 ac lin 1 {frequency} {frequency}
 let h = v(f_p)-v(f_n)
 let lag = -cph(h)*180/pi

@@ -139,12 +139,9 @@ print cph(g)
     return {"delay_s": -phase / (2 * math.pi * f_out)}
 
 
-def filter_poles(where, codes=CODES):
-    """f_F of every code: the -45 degree point, driven from the IF end's 100 ohm."""
-    poles = []
-    for code in codes:
-        deck = f"""* filter at code {code}
-{spice.preamble(where)}
+def filter_fixture(where, code):
+    """The filter at one code, driven from the IF end's 100 ohm and loaded by the follower and latch."""
+    return f"""{spice.preamble(where)}
 {bias()}{trim_sources(code)}
 VCM in_cm 0 {{vdd-0.1}}
 VIP sp in_cm dc 0 ac 0.5
@@ -154,7 +151,15 @@ RIN sn in_n 100
 XFIL in_p in_n f_p f_n trim0 trim1 trim2 trim3 0 slate_filter
 XBUF f_p f_n out_p out_n v_sink vcc 0 slate_buffer
 XL out_p out_n vcc 0 latch_input
-.control
+"""
+
+
+def filter_poles(where, codes=CODES):
+    """f_F of every code: the -45 degree point, driven from the IF end's 100 ohm."""
+    poles = []
+    for code in codes:
+        deck = f"""* filter at code {code}
+{filter_fixture(where, code)}.control
 ac dec 200 1e9 200e9
 let h = v(f_p)-v(f_n)
 let lag = -cph(h)*180/pi
