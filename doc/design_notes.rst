@@ -299,6 +299,32 @@ to 23.0 degrees and the smallest step from 0.53 to 0.59 LSB. Note that the
 halved contacts add some diffusion resistance to every finger, which the
 extraction leaves out.
 
+Centring the codes
+------------------
+
+With the bank the trim has, no delay puts every corner and frequency on codes
+1 to 14, so the delay line is set where the model's worst residual over the
+four corners and 25, 28 and 31 GHz is smallest. We ran the model's own block
+runs (``slate.blocks.characterise``) at each corner and frequency with both
+cells extracted and shifted the delay by hand:
+
+==================  ==============  ==================================
+Delay line          Worst residual  Codes at 28 GHz (tt, slow, fast)
+==================  ==============  ==================================
+12 ps (first cut)   29 degrees      3, 0, 11
+10.5 ps             20 degrees      7, 0, 15
+9.5 ps              23 degrees      9, 0, 15
+==================  ==============  ==================================
+
+The line is now three 3.5 ps sections. The slow corners stay at code 0 at 28
+GHz either way, so their swing does not change, and 31 GHz at the slow corners
+improves from -29 to -21 degrees, where the 0 dBm runs now lock. fast_cold
+moves to code 15 at 28 GHz, and there the swing (179 mV) and the sensitivity
+(-5.00 dBm) are the ones the trim can no longer help. A lower R_F (28 ohm
+against 40) moved code 0 only from 20.3 to 21.9 GHz at tt, and drawing the
+switches under their plates, described above, was worth about as much, so
+both widen the top of the trim by a code at most.
+
 The followers' offset
 ---------------------
 
