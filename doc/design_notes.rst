@@ -313,7 +313,7 @@ Delay line          Worst residual  Codes at 28 GHz (tt, slow, fast)
 ==================  ==============  ==================================
 12 ps (first cut)   29 degrees      3, 0, 11
 10.5 ps             20 degrees      7, 0, 15
-9.5 ps              23 degrees      9, 0, 15
+10 ps               23 degrees      9, 0, 15
 ==================  ==============  ==================================
 
 The line is now three 3.5 ps sections. The slow corners stay at code 0 at 28
