@@ -60,7 +60,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The CPU time of one transient is measured before the benches are planned. The trrandom step is near 4 ps, searches are bracketed between -14 and -2 dBm, and the V_CE figure reuses the lock_28g run.
      - the measured CPU time of one 12 ns divider transient, and the wall time printed at the end of every CI run
-     - Measured. A 12 ns transient takes 80 to 140 s of CPU, over the 60 s budget, and the whole run of slate.toml took 37 min (both listed in signoff/pending).
+     - Measured. A 12 ns transient takes 80 to 140 s of CPU, over the 60 s budget, and bash .ci/run took 2414 s (both listed in signoff/pending).
    * - Follower budget without margin
      - Two followers at exactly 2 mA each land on the 4.0 mA limit.
      - Minor
@@ -174,7 +174,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The search takes at most six 20 ns runs and is started first, the two configurations run side by side, the noise is held for 8 ps, and the stretch lock range runs at tt only. A coarser maximum step gave nothing, since the error control sets the step.
      - the CI wall time printed at the end of every run
-     - Open (listed as ci_time). The whole run of slate.toml took 37 min on a shared machine.
+     - Open (listed as ci_time). bash .ci/run on a clean clone took 2414 s on 8 cores.
    * - T7. V_CE over 1.5 V
      - The changed plan's own figures give 1.57 V at tt and -5 dBm, 1.83 V at tt and 0 dBm and 2.10 V on the tail at fast_cold and 2.625 V. The mean limit is not what sets V_CE: the 28 and 56 GHz tail current leaves the IF in common mode, passes the followers and the LO line and moves P.
      - Serious

@@ -109,4 +109,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient takes 80 to 140 s of CPU, against a 60 s budget (the command logs of divide_28g and lock_28g). The whole run of `signoff/slate.toml` that made the table took 2246 s of wall time on 8 cores, while the corner crossings and the tail comparison shared the machine for part of it, and the run of `signoff/slate_core.toml` took 489 s. `make ci` now runs the two side by side and starts the sensitivity search first. The wall time of `.ci/run` is printed at the end of every CI run.
+One 12 ns divider transient takes 80 to 140 s of CPU, against a 60 s budget (the command logs of divide_28g and lock_28g). The whole run of `signoff/slate.toml` that made the table took 2246 s of wall time on 8 cores, while the corner crossings and the tail comparison shared the machine for part of it, and the run of `signoff/slate_core.toml` took 489 s. `make ci` runs the two side by side and starts the sensitivity search first. `bash .ci/run` on a clean clone with an empty HOME then took 2414 s on 8 cores and gave the same figures, over the 30 minute aim (listed in `signoff/pending`). The wall time of `.ci/run` is printed at the end of every CI run.
