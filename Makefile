@@ -64,8 +64,8 @@ compare: extract
 		signoff sim studies/tail_compare.toml tail_compare --corner $$corner --samples 0 \
 			--out build/compare/run.$$corner > build/compare/$$corner.txt 2>&1 || status=$$?; \
 	done; \
+	cat build/compare/tt.txt build/compare/slow_hot.txt; \
 	exit $$status
-	@cat build/compare/tt.txt build/compare/slow_hot.txt
 
 pending:
 	cat signoff/pending

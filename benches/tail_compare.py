@@ -54,14 +54,13 @@ def main():
                 continue
             result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], F_IN, STOP)
             vce, vbc = measure.junction_extremes(wave, divider.DEVICES)
-            keep = supply["time"] >= STOP - measure.WINDOW
             print("%s_completed = 1" % tag)
             print("%s_locked = %d" % (tag, result.locked))
             if result.locked:
                 print("%s_swing_mv = %.1f" % (tag, result.swing_mv))
             else:
                 print("%s: %s" % (tag, result.reason))
-            print("%s_mixer_ma = %.3f" % (tag, -supply["i_mix"][keep].mean() * 1e3))
+            print("%s_mixer_ma = %.3f" % (tag, -measure.window_mean(supply["time"], supply["i_mix"], STOP) * 1e3))
             print("%s_vbc_max_v = %.3f" % (tag, vbc.value))
             print("%s_vce_max_v = %.3f" % (tag, vce.value))
             print("%s: worst V_BC in %s, worst V_CE in %s" % (tag, vbc.device, vce.device))

@@ -51,15 +51,14 @@ EXTRACTED = ROOT / "build" / "extracted"
 _views_printed = set()
 
 
-def drawn_view(name, netlist_text, netlist_path):
+def drawn_view(name, given, netlist_text, netlist_path):
     """The netlist that a drawn cell is simulated from, and the view it holds.
 
     signoff hands over the bench's own cell only. Every other drawn cell comes
     from build/extracted, which `make extract` writes from the built layout. A
     missing extraction is an error, never a fall-back to the schematic.
     """
-    subckts = {cell.lower() for cell in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
-    if name in subckts:
+    if name in given:
         extracted = re.search(r"^\*\s*%s, extracted" % re.escape(name), netlist_text, re.M | re.I)
         return None, "extracted" if extracted else "schematic", netlist_path
     path = EXTRACTED / (name + ".spice")
@@ -80,7 +79,7 @@ def preamble(where):
     given = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
     lines = [".include %s" % where["header"], ".include %s" % where["netlist"]]
     for name in DRAWN:
-        path, view, source = drawn_view(name, text, where["netlist"])
+        path, view, source = drawn_view(name, given, text, where["netlist"])
         if path:
             lines.append(".include %s" % path)
         if (name, view, str(source)) not in _views_printed:
