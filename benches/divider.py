@@ -2,9 +2,11 @@
 """Divider testbench: block runs, the model's code, then the whole divider in transient."""
 import argparse
 import math
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -43,13 +45,13 @@ DEVICES.update({
 })
 
 
-def top(code, source):
+def top(code, source, iref="200u"):
     """The divider, its supplies, trim pins, input source and latch load."""
     return f"""VMIX vcc_mix 0 {{vdd}}
 VBUF vcc_buf 0 {{vdd}}
 VBIAS vcc_bias 0 {{vdd}}
 VLATCH vcc_latch 0 {{vdd}}
-IREF 0 iref 200u
+IREF 0 iref {iref}
 {source}
 RS src rf_in 50
 {blocks.trim_sources(code)}
@@ -119,12 +121,13 @@ def noise_sigma(current, f_out, step=NOISE_STEP):
     return current / math.sqrt(2 * step) / hold
 
 
-def transient(where, code, f_in, level_dbm, stop, current, name, stress=False, mixer=False, step=NOISE_STEP):
+def transient(where, code, f_in, level_dbm, stop, current, name, stress=False, mixer=False, step=NOISE_STEP,
+              iref="200u", extra=()):
     """The whole divider with its noise current, from rest, no initial condition.
 
     current is the noise density at each output at f_in/2 (A/rtHz). stress saves
     every npn13G2 terminal and all three supplies, mixer only the mixer's supply
-    current.
+    current, extra the named nodes too. iref is the reference source's value.
     """
     sigma = noise_sigma(current, f_in / 2, step)
     if level_dbm is None:
@@ -132,7 +135,7 @@ def transient(where, code, f_in, level_dbm, stop, current, name, stress=False, m
     else:
         peak = blocks.source_peak(level_dbm)
         source = f"BS src 0 V={{{peak}*sin({2 * math.pi * f_in}*time)*min(max((time-0.5n)/100p,0),1)}}"
-    nodes = ["out_p", "out_n"]
+    nodes = ["out_p", "out_n"] + list(extra)
     if stress:
         for collector, base, emitter in DEVICES.values():
             nodes += [collector, base, emitter]
@@ -146,7 +149,7 @@ def transient(where, code, f_in, level_dbm, stop, current, name, stress=False, m
     currents = " ".join(supplies)
     deck = f"""* divider transient
 {spice.preamble(where)}
-{top(code, source)}
+{top(code, source, iref)}
 INP 0 out_p dc 0 trrandom(2 {step} 0 {sigma} 0)
 INN 0 out_n dc 0 trrandom(2 {step} 0 {sigma} 0)
 .options method=gear reltol=1e-4
@@ -159,11 +162,11 @@ wrdata {name}.txt {vectors}
 .endc
 .end
 """
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         spice.run(deck, name, where["dir"])
     finally:
-        print("%s transient: %.1f s CPU" % (name, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before))
+        if name in spice.CPU_SECONDS:
+            print("%s transient: %.1f s CPU" % (name, spice.CPU_SECONDS[name]))
     wave = measure.read_wrdata(where["dir"] / (name + ".txt"), nodes)
     supply = None
     if supplies:
@@ -186,33 +189,41 @@ def locks(where, code, f_in, level_dbm, stop, current, name):
     return result.locked
 
 
-def sensitivity(where, code, f_in, current, start=-5.0, floor=-14.0, top=0.0, resolution=0.25, runs=6,
-                stop=20e-9):
-    """Smallest level that locks, by bisection, with the one code the model picked.
+def sensitivity(where, code, f_in, current, start=-5.0, floor=-14.0, top=0.0, widths=(2, 2, 1), stop=14e-9):
+    """Smallest level that locks, with the one code the model picked.
 
-    The search starts at -5 dBm and bisects below it if that locks, above it if
-    not. It never takes more than runs transients, because it is the longest
-    serial path in CI. With six runs the bracket is 0.28 dB wide below -5 dBm.
+    The search is the longest serial path in CI, so it runs its levels in
+    rounds of concurrent transients. The first round runs -5 dBm and, in case
+    that locks, the middle of -14 to -5 dBm; each later round runs as many
+    levels as widths gives, splitting the bracket into equal parts. Four
+    rounds of 2, 2, 2 and 1 runs leave the bracket 0.25 dB wide below -5 dBm
+    and 0.28 dB above it. Each run is
+    14 ns, 8 ns of build-up before the two 3 ns windows that judge it: the 24
+    runs of a whole run at 20 ns gave the same verdict at every level when
+    judged at 14 and at 12 ns (design notes, CPU time).
     """
     tried = {}
 
-    def at(level):
-        tried[level] = locks(where, code, f_in, level, stop, current, "level_%+.2f" % level)
-        return tried[level]
+    def run(levels):
+        with ThreadPoolExecutor(max_workers=len(levels)) as pool:
+            verdicts = list(pool.map(
+                lambda level: locks(where, code, f_in, level, stop, current, "level_%+.2f" % level), levels))
+        tried.update(zip(levels, verdicts))
 
-    low, high = (floor, start) if at(start) else (start, top)
-
-    # bisection, keeping the last run for the top while nothing has locked
-    while len(tried) < runs and high - low > resolution:
-        if high not in tried and len(tried) == runs - 1:
+    run([start, (floor + start) / 2])
+    if tried[start]:
+        low, high = floor, start
+    else:
+        low, high = start, top
+    for width in widths + (None,):
+        # the bracket: the lowest level that locked, over the highest below it that did not
+        high = min([level for level, locked in tried.items() if locked and low < level <= high], default=high)
+        low = max([level for level, locked in tried.items() if not locked and low <= level < high], default=low)
+        if width is None:
             break
-        middle = (low + high) / 2
-        if at(middle):
-            high = middle
-        else:
-            low = middle
+        run([low + (high - low) * k / (width + 1) for k in range(1, width + 1)])
     if high not in tried:
-        at(high)
+        run([high])
 
     print("code = %d" % code)
     print("transients = %d" % len(tried))
@@ -225,6 +236,11 @@ def sensitivity(where, code, f_in, current, start=-5.0, floor=-14.0, top=0.0, re
         print("floor reached: every level down to %+.2f dBm locked, so the true minimum may be lower" % high)
     else:
         print("floor not reached: no lock at %+.2f dBm" % low)
+    unordered = [level for level, locked in tried.items() if locked and any(
+        not other_locked and other > level for other, other_locked in tried.items())]
+    if unordered:
+        print("not monotonic: %s locked below a level that did not" %
+              ", ".join("%+.2f dBm" % level for level in sorted(unordered)))
     return 0
 
 
@@ -252,6 +268,34 @@ def lock_range(where, code, f_centre, level_dbm, stop, current, span=8e9, resolu
     return 0
 
 
+def bias_drive(where, code, f_in, level_dbm, stop, current):
+    """Phase margin of the helper loop while dividing, from a 5% step of iref (design review T10).
+
+    Two runs with the same noise differ only in the step, so their difference
+    is the step response of v_tail under drive. Its mean over each output
+    period takes out f_in and f_in/2, and its overshoot is read as in
+    bias_loop, as that of a second-order loop. The step comes halfway through
+    the record.
+    """
+    step_at = stop / 2
+    runs = {}
+    stepped = "pwl(0 200u %g 200u %g 210u)" % (step_at, step_at + 0.1e-9)
+    for name, iref in (("drive_rest", "200u"), ("drive_step", stepped)):
+        runs[name], _ = transient(where, code, f_in, level_dbm, stop, current, name, iref=iref,
+                                  extra=["xdut.v_tail"])
+    rest = runs["drive_rest"]
+    result = measure.lock(rest["time"], rest["out_p"], rest["out_n"], f_in, stop)
+    print("without the step: %s" % ("locked, ratio %.6f" % result.ratio if result.locked else result.reason))
+    if not np.array_equal(runs["drive_step"]["time"], rest["time"]):
+        raise measure.MeasureError("the two runs do not share their time points after linearize")
+    response = runs["drive_step"]["xdut.v_tail"] - rest["xdut.v_tail"]
+    overshoot, size = measure.step_overshoot(rest["time"], response, step_at, 2 / f_in, stop)
+    print("v_tail_step_mv = %.3f" % (size * 1e3))
+    print("overshoot_pct = %.2f" % (overshoot * 100))
+    print("phase_margin_deg = %.1f" % measure.margin_from_overshoot(overshoot))
+    return 0
+
+
 def choose_code(where, f_in):
     found = blocks.characterise(spice.nominal(where), f_in)
     code, residual = model.pick_code(f_in / 2, found["f_filter"], found["wiring_deg"], found["delay_s"],
@@ -261,7 +305,7 @@ def choose_code(where, f_in):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["divide", "lock", "quiet", "sensitivity", "lock_range"])
+    parser.add_argument("mode", choices=["divide", "lock", "quiet", "sensitivity", "lock_range", "bias_drive"])
     parser.add_argument("--fin", type=float, default=28e9)
     parser.add_argument("--dbm", type=float, default=-5.0)
     parser.add_argument("--stop", type=float, default=12e-9)
@@ -299,6 +343,8 @@ def main(argv=None):
         return sensitivity(where, code, args.fin, current)
     if args.mode == "lock_range":
         return lock_range(where, code, args.fin, args.dbm, args.stop, current)
+    if args.mode == "bias_drive":
+        return bias_drive(where, code, args.fin, args.dbm, args.stop, current)
 
     print("code = %d" % code)
     print("code_margin = %d" % measure.code_margin(code))
@@ -326,6 +372,12 @@ def main(argv=None):
         print("vbc_max_v = %.3f" % vbc.value)
         print("vbc worst: %s at %.3f ns" % (vbc.device, vbc.time * 1e9))
         print("power_mw = %.2f" % power)
+        # the tails' base current under drive against the helper loop (design review T10)
+        shift, when = measure.largest_shift(wave["time"], wave["xdut.v_tail"])
+        end = measure.window_mean(wave["time"], wave["xdut.v_tail"], args.stop) - wave["xdut.v_tail"][0]
+        print("v_tail: largest 1 ns mean %+.2f mV from rest at %.2f ns, last 3 ns %+.2f mV"
+              % (shift * 1e3, when * 1e9, end * 1e3))
+        print("v_tail_shift_mv = %.2f" % (abs(shift) * 1e3))
     return 0
 
 

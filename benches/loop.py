@@ -163,10 +163,8 @@ wrdata bias_step.txt v(v_tail)
     if abs(after - before) < 1e-5:
         raise spice.SimulationError("v_tail did not move with the iref step")
     overshoot = max((v[t > 10e-9].max() - after) / (after - before), 1e-6)
-    zeta = -math.log(overshoot) / math.sqrt(math.pi ** 2 + math.log(overshoot) ** 2)
-    margin = math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
     print("overshoot_pct = %.2f" % (overshoot * 100))
-    print("phase_margin_deg = %.1f" % margin)
+    print("phase_margin_deg = %.1f" % measure.margin_from_overshoot(overshoot))
 
 
 def main(argv=None):

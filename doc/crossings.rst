@@ -132,8 +132,13 @@ Three crossings miss a row, and each is listed in signoff/pending.
   devices as well (slow_devices_fast_passives_hot) the model picks code 12,
   where ``|H_F|`` is about 0.6, and the -5 dBm run does not lock (108 mV).
   Both follow from the trim's span, which the design notes discuss.
-- At ss_bcs_hot the bank's smallest step is 0.467 of the mean step against
+- At ss_bcs_hot the bank's smallest step was 0.467 of the mean step against
   the 0.5 of trim_bank_monotonic. The switches are slowest there (ss MOS with
-  fast passives), and which step sets the figure has not been looked at yet.
+  fast passives). The LSB was the weak bit (design notes, the LSB's step at
+  slow_hot); with its switch on two fingers, ``signoff sim
+  crossings/slate_crossings.toml filter --corner ss_bcs_hot --samples 0`` gives
+  0.611, with a span of 19.5 degrees (code 0 at 22.9 GHz, code 15 at 11.3
+  GHz). Only the filter bench was run again at this crossing after the change;
+  the other figures on this page are from the bank before it.
 - 28 GHz takes code 0 or 15 at every crossing but fast_devices_slow_passives_cold,
   as it does at CI's extreme corners, so code_margin_28g misses there too.

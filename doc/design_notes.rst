@@ -299,6 +299,53 @@ to 23.0 degrees and the smallest step from 0.53 to 0.59 LSB. Note that the
 halved contacts add some diffusion resistance to every finger, which the
 extraction leaves out.
 
+The LSB's step at slow_hot
+--------------------------
+
+trim_bank_monotonic read 0.472 at slow_hot with the bank above (0.592 at tt).
+A least-squares fit of the 16 time constants to four bit weights gave the LSB
+0.39 of bit 1 at slow_hot and 0.42 at tt, against 0.5, while bits 1 to 3 were
+within 3% of binary. The LSB's switch was the only one-finger device: its one
+drain strip carried the drain capacitance of bit 1's for half the width, and
+its R_on C, at ss, 85 C and a 1.08 V gate, was large enough near 20 GHz (code
+0) to cost the LSB most of its step there; the step grew from 0.45 to 1.55 of
+the mean between code 0 and code 14.
+
+A larger plate alone did not help: at 2.36 and 2.60 um (against 2.16) the LSB
+steps at the top codes grew to 1.5 of the mean while the first step stayed
+near 0.45 at slow_hot, because the plate's R_on C grew with it. The LSB now
+takes bit 1's switch, two fingers on one shared drain strip, so its drain
+capacitance is unchanged and its R_on halves, and its plate went to 2.10 um so
+that it stays near half of bit 1 with the stronger switch (2.36 um made it
+0.58 of bit 1 and left the odd steps at 0.41). ``signoff sim
+signoff/slate_core.toml filter`` with the extracted bank:
+
+=========  =====================  ===========================
+Corner     min_step_lsb, before   min_step_lsb, LSB on 2 fingers
+=========  =====================  ===========================
+tt         0.592                  0.686
+slow_cold  0.523                  0.676
+slow_hot   0.472                  0.584
+fast_cold  0.660                  0.693
+=========  =====================  ===========================
+
+The span moved by 0.2 degrees at most. The steps still grow with the code (0.67
+to 1.37 of the mean at slow_hot), because every unit's R_on C matters more
+where the pole is higher.
+
+An operating point lost at slow_hot
+-----------------------------------
+
+With the LSB's plate at 2.18 um, the filter deck at slow_hot and code 0 stopped
+with "Transient op failed, timestep too small": the default 100 Newton steps of
+the operating point ran out, and in the gmin stepping that followed an
+npn13G2's self-heating node went to NaN ("The temperature limiting function
+received NaN") in the reference transistor. Any of 500 Newton steps, a skipped
+first Newton pass, gmin 1e-15 or rshunt 1e12 gave the same pole (19.61 GHz), so
+the point exists and the default path to it is marginal. Every deck now takes
+``.options itl1=500`` from the common preamble; it changes no converged
+solution.
+
 Centring the codes
 ------------------
 
@@ -348,3 +395,34 @@ moves no figure by more than 2.4e-5 in ratio, 0.3 mV in swing or 2 mV in V_BC
 (divide_28g and lock_28g at tt, seed 1, code 9). The quiet bench keeps 4 ps,
 because its figure is a peak that includes the noise.
 
+KLU, ngspice's other direct solver (``.options klu``), solved one 12 ns
+divider transient at tt (divide_28g's deck, code 8) in 115 s of CPU against
+130 s, and the two outputs agreed within 14 uV over the whole record. In the
+next whole run, though, four runs stopped with "timestep too small" that had
+completed before: a -5 dBm mismatch sample and a quiet mismatch sample at tt
+(in an output follower, the quiet one with no input at all), lock_28g at
+fast_cold and at slow_cold and 2.625 V. The quiet sample's deck, run again
+without KLU and nothing else changed, completed. KLU is not used.
+
+Two changes shorten the sensitivity search, the longest serial path:
+
+- signoff starts the benches in the order of the rows of the specification's
+  limits, so the search, whose row is sixth, started 7 to 8 minutes into the
+  run behind divide_28g and lock_25g, and listing its bench first in the
+  project's configuration changed nothing. Its levels now run in rounds of
+  concurrent transients: -5 dBm with the middle of -14 to -5 dBm, then rounds
+  of 2, 2 and 1 levels that split the bracket into equal parts, seven runs in
+  four rounds against six runs in six, and a bracket of 0.25 dB below -5 dBm
+  against 0.28. Each run is still one ngspice process with one thread.
+- The sensitivity search ran 20 ns a level so that a slowly growing output
+  near threshold would not read as locked (design review R6). In the 24 level
+  runs of the last whole run before this change (all four corners, six levels
+  each), the output's 2 ns envelope was within 2% of its final value by 4 ns at tt,
+  slow_cold and slow_hot; at fast_cold, where the output beats between two
+  tones, it moved until about 10 ns. Judged again from the same records
+  truncated at 14 ns and at 12 ns (the measure's own lock test, windows before
+  the new stop), every one of the 24 levels got the same verdict as at 20 ns,
+  and the swing of the locked ones moved by 1.2 mV at most at tt and the slow
+  corners (195 against 184 mV at fast_cold, -5 dBm). The search now runs 14 ns
+  a level, which keeps 8 ns of build-up before the first window, and saves 30%
+  of each run's CPU.

@@ -46,9 +46,9 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
    * - R6. Lock near threshold depends on seed and run length
      - At 0.25 dB above threshold the locked eigenvalue is about 1.03, and 40 uV of noise needs about 9 ns to reach 300 mV. A millivolt output that is still growing crosses zero on the f_in/2 grid and would read as a ratio of 2.0000.
      - Moderate
-     - A level counts as locked only if the ratio, fitted to interpolated zero crossings, is within 200 ppm of 2 in each of the last two 3 ns windows and every cycle there reaches 150 mV peak differential. Otherwise no ratio is printed. Searches run for 20 ns.
+     - A level counts as locked only if the ratio, fitted to interpolated zero crossings, is within 200 ppm of 2 in each of the last two 3 ns windows and every cycle there reaches 150 mV peak differential. Otherwise no ratio is printed. Searches ran for 20 ns, and now run for 14 ns, which kept every verdict of the 24 levels of a whole run (design notes, CPU time).
      - pytest tests of slate/measure.py that must fail (a 5 mV tone at f_in/2, a tone 5 MHz off, a truncated file, swapped outputs, a wrong factor of two) and one that must pass (a known tone), and sensitivity_28g
-     - Fixed. The waveform reader and its tests pass, and the search runs 20 ns.
+     - Fixed. The waveform reader and its tests pass, and the search runs 14 ns, 8 ns of build-up before the first window.
    * - R7. Switching pair saturates at 0 dBm
      - At tt and 0 dBm the on-side collector drops by the tail's peak current (13 to 19 mA) times the IF impedance, which drives V_BC past +1 V.
      - Moderate
@@ -172,7 +172,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
    * - T6. CI time once every run completes
      - With every 0 dBm run and search completing, the benches need about 200 CPU minutes, and the search is a serial path of about 13 minutes a corner.
      - Moderate
-     - The search takes at most six 20 ns runs and is started first, the two configurations run side by side, the noise is held for 8 ps, and the stretch lock range runs at tt only. A coarser maximum step gave nothing, since the error control sets the step.
+     - The search runs seven 14 ns transients in four rounds of concurrent runs (it was six 20 ns runs in a row, and 14 and 12 ns were shown to give the same verdicts), because signoff starts it only after the benches of the limits' first five rows. The two configurations run side by side, the noise is held for 8 ps, and the stretch lock range runs at tt only. A coarser maximum step gave nothing, since the error control sets the step, and the KLU solver, 12% faster, made four runs stop (design notes).
      - the CI wall time printed at the end of every run
      - Open (listed as ci_time). bash .ci/run on a clean clone took 2414 s on 8 cores.
    * - T7. V_CE over 1.5 V

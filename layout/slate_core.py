@@ -14,7 +14,7 @@ MIXER = {
 }
 BANK = [
     # cap_cmim side, switch w, switch fingers, for trim0 to trim3
-    (2.16, 2.5, 1),
+    (2.10, 5.0, 2),  # LSB
     (3.06, 5.0, 2),
     (4.32, 10.0, 4),
     (6.11, 20.0, 8),

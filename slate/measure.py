@@ -1,6 +1,7 @@
 """Frequency, lock and swing figures from ngspice wrdata waveforms."""
 
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -214,17 +215,23 @@ def junction_extremes(waveforms, devices):
     return worst["vce"], worst["vbc"]
 
 
-def window_mean(time, values, stop, window=WINDOW):
-    """Time average of values over the last window before stop (trapezoidal)."""
+def record(time, values, stop=None):
+    """time and values as equal, finite 1-D arrays, ending at stop if one is given."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
         raise MeasureError(f"time and values must be equal 1-D records, got {time.shape} and {values.shape}")
     if not (np.isfinite(time).all() and np.isfinite(values).all()):
         raise MeasureError("record holds a value out of range")
-    if abs(time[-1] - stop) > END_TOLERANCE:
+    if stop is not None and abs(time[-1] - stop) > END_TOLERANCE:
         raise MeasureError(
             f"record ends at {time[-1] * 1e9:.4f} ns, not at the {stop * 1e9:.4f} ns stop")
+    return time, values
+
+
+def window_mean(time, values, stop, window=WINDOW):
+    """Time average of values over the last window before stop (trapezoidal)."""
+    time, values = record(time, values, stop)
     start = stop - window
     if time[0] > start:
         raise MeasureError(f"record starts at {time[0] * 1e9:.4f} ns, after the window opens")
@@ -233,6 +240,61 @@ def window_mean(time, values, stop, window=WINDOW):
     t = np.concatenate([[start], time[inside]])
     v = np.concatenate([[np.interp(start, time, values)], values[inside]])
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def interval_mean(time, values, t0, t1):
+    """Time average of values from t0 to t1, ends interpolated (trapezoidal)."""
+    inside = (time > t0) & (time < t1)
+    t = np.concatenate([[t0], time[inside], [t1]])
+    v = np.concatenate([[np.interp(t0, time, values)], values[inside], [np.interp(t1, time, values)]])
+    return float(np.trapezoid(v, t) / (t1 - t0))
+
+
+def largest_shift(time, values, window=1e-9):
+    """Largest shift of a node's running mean from its value at rest, as (shift, time).
+
+    The mean is taken over windows of the given length, stepped by half a
+    window from the start of the record, so ripple at f_in averages out; the
+    value at rest is the first sample (the operating point). The shift keeps
+    its sign, and time is the middle of its window.
+    """
+    time, values = record(time, values)
+    if time[-1] - time[0] < window:
+        raise MeasureError(f"record of {(time[-1] - time[0]) * 1e9:.3f} ns is shorter than one window")
+    worst = None
+    for start in np.arange(time[0], time[-1] - window + 1e-15, window / 2):
+        shift = interval_mean(time, values, start, start + window) - values[0]
+        if worst is None or abs(shift) > abs(worst[0]):
+            worst = (shift, start + window / 2)
+    return float(worst[0]), float(worst[1])
+
+
+def step_overshoot(time, response, step_at, period, stop):
+    """Overshoot of a step response as a share of the step, and the step, as (overshoot, step).
+
+    The response is averaged over each period from step_at on, so ripple at
+    that period drops out. The level before is the mean over the 1 ns before
+    step_at and the level after the mean over the last 2 ns before stop.
+    """
+    time, response = record(time, response, stop)
+    if time[0] > step_at - 1e-9 or step_at + 2e-9 > stop - 2e-9:
+        raise MeasureError("the record does not hold 1 ns before the step and 4 ns after it")
+    before = interval_mean(time, response, step_at - 1e-9, step_at)
+    after = interval_mean(time, response, stop - 2e-9, stop)
+    step = after - before
+    if abs(step) < 1e-6:
+        raise MeasureError(f"the response moved by {step * 1e6:.2f} uV, too little to judge")
+    means = [interval_mean(time, response, start, start + period)
+             for start in np.arange(step_at, stop - period + 1e-15, period)]
+    overshoot = (max(means) - after) / step if step > 0 else (after - min(means)) / -step
+    return float(overshoot), float(step)
+
+
+def margin_from_overshoot(overshoot):
+    """Phase margin in degrees of a second-order loop whose step response overshoots by this share."""
+    overshoot = max(overshoot, 1e-6)
+    zeta = -math.log(overshoot) / math.sqrt(math.pi ** 2 + math.log(overshoot) ** 2)
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
 
 
 def code_margin(code, codes=16):

@@ -78,6 +78,10 @@ def preamble(where):
     text = Path(where["netlist"]).read_text()
     given = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
     lines = [".include %s" % where["header"], ".include %s" % where["netlist"]]
+    # The helper loop's operating point can need more than the default 100 Newton steps
+    # from rest; when they run out, gmin stepping can send an npn13G2's self-heating
+    # node to NaN (seen in the filter deck at slow_hot). The limit moves no solution.
+    lines.append(".options itl1=500")
     for name in DRAWN:
         path, view, source = drawn_view(name, given, text, where["netlist"])
         if path:
@@ -100,19 +104,29 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(text) + "\n")
 
 
+# CPU seconds of each finished run, by its name; runs of one bench may overlap
+CPU_SECONDS = {}
+
+
 def run(deck, name, folder):
     """Run one deck in batch mode; any ngspice error is fatal."""
     folder = Path(folder)
     write_spiceinit(folder)
     path = folder / (name + ".sp")
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / (name + ".log")).write_text(log)
+    log_path = folder / (name + ".log")
+    with open(log_path, "w") as log_file:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log_file,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        # wait4 gives this child's own CPU time, which overlapping runs would mix in RUSAGE_CHILDREN
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = usage.ru_utime
+    log = log_path.read_text()
     # a singular-matrix warning is recovered by gmin stepping, so only its abort counts
     bad = re.search(r"^.*(Error|error:|aborted|Timestep too small|simulation\(s\) aborted).*$", log, re.M)
-    if done.returncode != 0 or bad:
-        raise SimulationError("%s failed: %s (see %s)" % (name, bad.group(0) if bad else "exit %d" % done.returncode, folder / (name + ".log")))
+    if child.returncode != 0 or bad:
+        raise SimulationError("%s failed: %s (see %s)" % (name, bad.group(0) if bad else "exit %d" % child.returncode, log_path))
     return log
 
 

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from slate.measure import (MeasureError, code_margin, cycle_peaks, frequency, junction_extremes, lock,
-                           main, read_wrdata, window_mean)
+from slate.measure import (MeasureError, code_margin, cycle_peaks, frequency, junction_extremes,
+                           largest_shift, lock, main, margin_from_overshoot, read_wrdata, step_overshoot,
+                           window_mean)
 
 F_IN = 28e9
 STOP = 12e-9
@@ -230,6 +231,70 @@ def test_window_mean_takes_the_last_window_only(before_stop, expected):
 def test_window_mean_bad_record_raises(time, values, words):
     with pytest.raises(MeasureError, match=words):
         window_mean(time, values, STOP)
+
+
+# v_tail under drive
+
+def test_largest_shift_of_a_known_dip():
+    # 0.75 V at rest with 30 mV of ripple at f_in, a 4 mV dip from 2 to 6 ns
+    dip = np.where((TIME >= 2e-9) & (TIME < 6e-9), -4e-3, 0.0)
+    v = 0.75 + dip + 30e-3 * np.sin(2 * np.pi * F_IN * TIME)
+    shift, when = largest_shift(TIME, v)
+    assert shift == pytest.approx(-4e-3, abs=2e-5)
+    assert 2e-9 <= when <= 6e-9
+
+
+def test_largest_shift_of_ripple_alone_is_small():
+    v = 0.75 + 30e-3 * np.sin(2 * np.pi * F_IN * TIME)
+    assert abs(largest_shift(TIME, v)[0]) < 1e-4
+
+
+@pytest.mark.parametrize("time, values, words", [
+    (TIME, np.zeros(100), "equal 1-D records"),
+    (TIME, np.where(TIME > 10e-9, np.inf, 0.0), "out of range"),
+    (TIME[:1000], np.zeros(1000), "shorter than one window"),
+])
+def test_largest_shift_bad_record_raises(time, values, words):
+    with pytest.raises(MeasureError, match=words):
+        largest_shift(time, values)
+
+
+# helper loop step under drive
+
+def second_order_step(zeta, f_n, start, size):
+    """Step response of a second-order loop, with ripple at f_in and f_in/2 on top."""
+    t = np.clip(TIME - start, 0, None)
+    w_d = 2 * np.pi * f_n * np.sqrt(1 - zeta ** 2)
+    decay = np.exp(-zeta * 2 * np.pi * f_n * t)
+    rise = 1 - decay * (np.cos(w_d * t) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(w_d * t))
+    ripple = 2e-3 * np.sin(2 * np.pi * F_IN * TIME) + 1e-3 * np.sin(np.pi * F_IN * TIME)
+    return size * rise + ripple
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])
+def test_step_overshoot_of_a_known_loop(zeta):
+    response = second_order_step(zeta, 1e9, 6e-9, 1.8e-3)
+    overshoot, step = step_overshoot(TIME, response, 6e-9, 2 / F_IN, STOP)
+    expected = np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+    assert overshoot == pytest.approx(expected, abs=0.01)
+    assert step == pytest.approx(1.8e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("zeta, margin", [(0.3, 33.3), (0.5, 51.8), (0.7, 65.2)])
+def test_margin_from_overshoot_of_known_damping(zeta, margin):
+    overshoot = np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+    assert margin_from_overshoot(overshoot) == pytest.approx(margin, abs=0.1)
+
+
+@pytest.mark.parametrize("time, values, step_at, words", [
+    (TIME, np.zeros(100), 6e-9, "equal 1-D records"),
+    (TIME[:20000], np.zeros(20000), 6e-9, "not at the 12.0000 ns stop"),
+    (TIME, np.zeros(len(TIME)), 9e-9, "4 ns after it"),
+    (TIME, np.zeros(len(TIME)), 6e-9, "too little to judge"),
+])
+def test_step_overshoot_bad_record_raises(time, values, step_at, words):
+    with pytest.raises(MeasureError, match=words):
+        step_overshoot(time, values, step_at, 2 / F_IN, STOP)
 
 
 @pytest.mark.parametrize("code, margin", [(0, 0), (1, 1), (7, 7), (8, 7), (9, 6), (14, 1), (15, 0)])

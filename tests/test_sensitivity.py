@@ -30,16 +30,17 @@ def search(monkeypatch, capsys, threshold):
     return levels, figures, lines
 
 
-@pytest.mark.parametrize("threshold", [-20.0, -13.9, -9.3, -8.0, -5.0, -4.9, -2.2, -0.2, 0.0])
-def test_search_brackets_the_threshold_in_six_runs(monkeypatch, capsys, threshold):
+@pytest.mark.parametrize("threshold", [-20.0, -13.9, -9.5, -9.3, -8.0, -5.0, -4.9, -2.2, -0.2, 0.0])
+def test_search_brackets_the_threshold_in_four_rounds(monkeypatch, capsys, threshold):
     levels, figures, _ = search(monkeypatch, capsys, threshold)
-    assert levels[0] == -5.0
-    assert len(levels) <= 6 and figures["transients"] == len(levels)
+    assert sorted(levels[:2]) == [-9.5, -5.0]
+    # a threshold in the last step under 0 dBm also takes a run at 0 dBm itself
+    assert len(levels) <= (8 if threshold > -0.29 else 7) and figures["transients"] == len(levels)
     assert figures["min_input_dbm"] == figures["bracket_high_dbm"]
     if threshold > -14.0:
         assert figures["bracket_low_dbm"] < threshold <= figures["bracket_high_dbm"] + 0.005
     width = figures["bracket_high_dbm"] - figures["bracket_low_dbm"]
-    assert width <= (0.29 if threshold <= -5.0 else 0.32)
+    assert width <= (0.251 if threshold <= -5.0 else 0.281)
 
 
 def test_floor_is_reported(monkeypatch, capsys):
@@ -50,9 +51,25 @@ def test_floor_is_reported(monkeypatch, capsys):
 
 def test_top_that_never_locks_is_printed_as_such(monkeypatch, capsys):
     levels, figures, lines = search(monkeypatch, capsys, 1.0)
-    assert levels[-1] == 0.0 and len(levels) == 6
+    assert levels[-1] == 0.0 and len(levels) == 8
     assert figures["min_input_dbm"] == 0.0
     assert any("no lock at +0.00 dBm, the top of the range" in line for line in lines)
+
+
+def test_a_level_that_locks_below_one_that_does_not_is_printed(monkeypatch, capsys):
+    # a divider that locks at -5 dBm and in a narrow band near -8 dBm only
+    levels = []
+
+    def locks(where, code, f_in, level, stop, current, name):
+        levels.append(level)
+        return level >= -5.0 or -8.1 <= level <= -7.9
+
+    monkeypatch.setattr(divider, "locks", locks)
+    assert divider.sensitivity(None, 9, 28e9, 5e-11) == 0
+    out = capsys.readouterr().out
+    assert "not monotonic" in out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(figures["bracket_low_dbm"]) < float(figures["min_input_dbm"])
 
 
 def test_stopped_run_counts_as_no_lock(monkeypatch, capsys):

@@ -92,11 +92,11 @@ The commands:
 
 Every divider testbench first runs the blocks at its own corner: the mixer cell driven at -5 dBm with an LO test tone, AC runs of the lines, the filter at all 16 codes and the follower. The model sums the self-loop phase from these and picks the code whose phase error is nearest zero. The code comes from the nominal blocks at this one stated level, so the lock, divide, sensitivity, quiet and mismatch runs at a corner and frequency share it. The testbench then sizes a noise current at each output from `.noise` and the closed-loop output impedance, and runs the whole divider from rest with a 50 ohm source whose envelope starts at 0.5 ns and ramps over 100 ps. The noise is held for 8 ps (4 ps in the quiet bench, whose figure is a peak that includes it). The waveform reader (`slate/measure.py`) calls a run locked only if both of the last two 3 ns windows are within 200 ppm of a ratio of 2 and every cycle there reaches 150 mV peak differential.
 
-The sensitivity search runs 20 ns transients with the one code of its corner. It starts at -5 dBm and bisects in -14 to -5 dBm if that locks, or in -5 to 0 dBm if not. It takes six runs at most, because it is the longest serial path in CI, so the bracket below -5 dBm is 0.28 dB wide. A run that stops with "timestep too small" counts as no lock at its level. The bench always prints the best level and its bracket, and a top level that never locked is printed as such, so the row fails rather than the bench.
+The sensitivity search runs 14 ns transients with the one code of its corner. It searches -14 to -5 dBm if -5 dBm locks, or -5 to 0 dBm if not, in four rounds of concurrent runs, because it is the longest serial path in CI: -5 dBm with -9.5 dBm, then two levels, two levels and one that split the bracket into equal parts. That is seven runs, and the bracket below -5 dBm is 0.25 dB wide (0.28 dB above it). A level that locks below one that does not is printed. A run that stops with "timestep too small" counts as no lock at its level. The bench always prints the best level and its bracket, and a top level that never locked is printed as such, so the row fails rather than the bench.
 
 ## Drawn core
 
-`layout/slate_core.py` draws slate_mixer_cell and slate_trim_bank from the PDK's PCells into `build/layout/`. Every device size is in the table at the top of the script, so a change in a netlist is a one-line change there. In the mixer cell the two switching transistors sit side by side as mirror images, and their emitters are joined on Metal3 straight above the tail's collector, so both see the same path to the common-emitter node p. The tail, the RF part of the emitter resistor, its DC part and the 2.4 pF bypass are placed below the pair. Both heads of the 40 um RF resistor are strapped over their whole width, because its few ohms would otherwise be comparable with the resistance of its Metal1 heads. In the trim bank the n side is drawn once and the p side is its mirror image, so f_p and f_n see the same wiring. Each unit's switch and the head of its bleed resistor are placed under the capacitor's bottom plate, and every drain strip goes straight up to the plate on its own via stack. The switches follow the kit's nmos geometry, but the sources are contacted over the lower half of each finger and the drains over the upper half, so no drain strip runs alongside a grounded source strip. This keeps the wiring on the four drains of one side at 8.7 fF. The bleed resistors run down to the gnd bus, and the trim lines cross below the switches on Metal3.
+`layout/slate_core.py` draws slate_mixer_cell and slate_trim_bank from the PDK's PCells into `build/layout/`. Every device size is in the table at the top of the script, so a change in a netlist is a one-line change there. In the mixer cell the two switching transistors sit side by side as mirror images, and their emitters are joined on Metal3 straight above the tail's collector, so both see the same path to the common-emitter node p. The tail, the RF part of the emitter resistor, its DC part and the 2.4 pF bypass are placed below the pair. Both heads of the 40 um RF resistor are strapped over their whole width, because its few ohms would otherwise be comparable with the resistance of its Metal1 heads. In the trim bank the n side is drawn once and the p side is its mirror image, so f_p and f_n see the same wiring. Each switch's width follows its unit's plate, except the LSB's, which is bit 1's two fingers on one shared drain, so that its R_on does not cost the LSB its step at slow_hot (design notes). Each unit's switch and the head of its bleed resistor are placed under the capacitor's bottom plate, and every drain strip goes straight up to the plate on its own via stack. The switches follow the kit's nmos geometry, but the sources are contacted over the lower half of each finger and the drains over the upper half, so no drain strip runs alongside a grounded source strip. This keeps the wiring on the four drains of one side at 8.7 fF. The bleed resistors run down to the gnd bus, and the trim lines cross below the switches on Metal3.
 
 | Cell | Size | DRC | LVS | Wiring capacitance |
 | --- | --- | --- | --- | --- |
