@@ -245,6 +245,15 @@ through the VBIC thermal network, whose time constant is about 5 ns (rth
 the kit's self-heating, because the cause is the saturation, and the listed
 V_BC rows are the fix.
 
+Which of these runs stops changes with small changes elsewhere. After the
+trim bank's LSB change (below), which moved no code at 25, 28 or 31 GHz, the
+0 dBm runs of lock_25g at tt and slow_hot completed and locked where they had
+stopped, and lock_31g at fast_cold (code 6) stopped at 5.47 ns where it had
+locked. That stop did not move with 40 or 100 transient Newton steps (itl4)
+or without the larger operating-point limit (itl1), so it is not the solver's
+limits but the saturated switch. The lock rows at 0 dBm are listed as they
+fall in each whole run.
+
 A wider bank did not cover the trim's need
 ------------------------------------------
 
@@ -298,6 +307,31 @@ Code 0 is now at 21.8 GHz and code 15 at 9.5 GHz, the span at tt went from 21.1
 to 23.0 degrees and the smallest step from 0.53 to 0.59 LSB. Note that the
 halved contacts add some diffusion resistance to every finger, which the
 extraction leaves out.
+
+The helper loop under drive
+---------------------------
+
+Design review T10 asked whether v_tail holds while the tails draw up to 26 uA
+of base current at 0 dBm against the helper's 28 uA bleed. The lock benches
+now print the largest shift of v_tail's 1 ns running mean from its operating
+point over the 12 ns record. In the whole run it is 0.60 to 1.87 mV over the
+0 dBm runs at 25, 28 and 31 GHz that completed, a dip near 2 to 2.5 ns, when
+the drive has just come on, which recovers to 0.3 to 0.8 mV by the end; at
+0.16 mA a cell a tail's idle share moves by about 4.6 uA per mV. The rows
+v_tail_shift_28g and v_tail_shift_31g hold it at 5 mV.
+
+For the loop's margin under drive, ``benches/divider.py bias_drive`` runs the
+whole divider twice with the same noise, once with a 5% step of iref halfway
+through an 8 ns record and once without, and reads the overshoot of the
+difference of v_tail, averaged over each output period, as bias_loop does at
+rest. At 31 GHz and 0 dBm it gives 73.3 degrees at tt, 63.1 at slow_cold and
+71.7 at slow_hot (bias_loop at rest: 70.0, 69.6 and 67.9), so the larger
+base current does not take the margin near the 45 degree limit. At fast_cold
+that run stops at 5.47 ns, before the step, in a saturated switch (below). One
+28 GHz run there, where the divider runs but does not lock at 0 dBm, gave 60.7
+degrees (``signoff sim signoff/slate.toml bias_drive --corner fast_cold`` with
+``--fin 28e9``); at 28 GHz the step run at slow_hot stopped at 7.02 ns, so the
+bench stays at 31 GHz and fast_cold is listed under bias_loop_driven.
 
 The LSB's step at slow_hot
 --------------------------
@@ -385,7 +419,7 @@ emitter resistor. A DC run over 16 seeds at tt took the followers' share from
 CPU time of one transient
 -------------------------
 
-One 12 ns divider transient takes 80 to 140 s of CPU. The error control holds
+One 12 ns divider transient took 80 to 140 s of CPU in a whole run of the previous round (100 to 217 s in the last one, with the search's concurrent rounds loading every core). The error control holds
 the step near 0.25 ps once the input is on, so a maximum step of 1, 2 or 3 ps
 made almost no difference to the number of time points (68,426 against
 68,364), and 2 or 3 ps made the 0 dBm run at tt stop. Without any noise source

@@ -30,7 +30,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The model uses the loop-gain condition with both terms (equation 8 of Safarian and Heydari, "Design and Analysis of a Distributed Regenerative Frequency Divider Using a Distributed Mixer"). It takes S, P and the LO-to-IF phase from a block run at the bench's drive and picks the code with the lowest predicted minimum input. The plus or minus pi/2 interval is kept as the bound that P-dominated division reaches.
      - lock_25g, lock_28g and lock_31g at every corner, model_25g, model_28g and model_31g, and a pytest test of slate/model.py against a hand-worked eigenvalue (lock for abs(D) below asin(P/S), none beyond)
-     - Fixed in the model (window 38 to 46 degrees over the corners at 28 GHz), with the pytest tests. lock_31g_0dbm is met at every corner; lock_25g_0dbm, lock_28g_0dbm and the model rows are still open.
+     - Fixed in the model (window 38 to 46 degrees over the corners at 28 GHz), with the pytest tests. The 0 dBm lock rows lock at three corners at 25 and 31 GHz and at two at 28 GHz, and stay open with the model rows.
    * - R4. Swing budget does not close
      - At -5 dBm a 12 ohm tail averages 2.67 mA at most, and less once r_e is added. That gives 214 mV at tt and 134 to 180 mV at slow_hot, against 300 mV.
      - Serious
@@ -108,7 +108,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The tail's emitter resistor is split into 5 ohm for the RF current and 50 ohm under a bypass for the mean, and the input is matched onto a 100 ohm RF line for more drive at small input (design notes).
      - swing_28g, vce_max, vce_max_25g, vce_max_31g, vbc_max_25g, vbc_max_28g, vbc_max_31g, lock_25g_0dbm, lock_28g_0dbm, lock_31g_0dbm and mixer_ma
-     - Partly fixed. The 0 dBm mean at tt is 6.1 mA against 8.1 mA. 31 GHz at 0 dBm locks at every corner and 28 GHz at both slow corners. The swing is met at three corners (fast_cold 179 mV at end code 15). The V_CE and V_BC rows stay open (listed in signoff/pending).
+     - Partly fixed. The 0 dBm mean at tt is 6.1 mA against 8.1 mA. At 0 dBm 25 GHz locks at tt, slow_hot and fast_cold, 28 GHz at both slow corners and 31 GHz at tt and both slow corners; the other runs do not lock or stop in a saturated switch, and which of them stops changes with small changes to the circuit (design notes). The swing is met at three corners (fast_cold 179 mV at end code 15). The V_CE and V_BC rows stay open (listed in signoff/pending).
    * - F2. Budget rows read the idle mixer
      - budget_mixer reads 0.2 mA with no input, while the mixer draws about 8 mA at 0 dBm.
      - Moderate
@@ -120,25 +120,25 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The search starts at -5 dBm and bisects below it if that locks, above it if not. A stopped run counts as no lock, and the best level and its bracket are always printed.
      - sensitivity_28g at every corner, and the search's pytest tests
-     - Fixed. The search prints at every corner: -9.50 dBm at tt, -8.66 at slow_hot, -13.44 at slow_cold and -5.00 at fast_cold.
+     - Fixed. The search prints at every corner: -9.50 dBm at tt, -8.75 at slow_hot, -13.25 at slow_cold and -5.00 at fast_cold.
    * - F4. The trim runs out
      - 25 GHz took end code 15 at tt and 31 GHz end code 0 at the slow corners, with about 27 degrees of filter phase in the bank.
      - Serious
      - The need is about 53 degrees. An sg13_lv-switched bank cannot span more than about 31 (R_on C_off near 0.43 ps), and a larger bank sat lower in frequency, so the first cut's bank stays, with its switches under their plates, and the delay line centres the codes.
      - code_margin_25g, code_margin_28g and code_margin_31g, and residual_deg
-     - Open (listed). 28 GHz takes code 8 at tt and end codes elsewhere, and the worst model residual over corners and band is about 20 degrees.
+     - Open (listed). 28 GHz takes code 8 at tt and end codes elsewhere, and the worst model residual over corners and band is about 20 degrees (21.5 at fast_cold and 25 GHz). The bank's LSB now takes bit 1's switch, which keeps every step at 0.58 of the mean or more (trim_bank_monotonic) without widening the span.
    * - F5. The followers' offset
      - 10.89 and 10.73 mV at two tt samples, an 8.2 mV DC offset with 6.3 mV from the follower pair.
      - Moderate
      - Each follower is six Nx=1 devices and each sink two Nx=4 devices, since the kit draws one area spread per instance whatever its Nx.
      - quiet_mismatch at tt and fast_cold
-     - Fixed. quiet_mismatch reads 2.40 to 6.22 mV at tt and 2.06 to 5.04 mV at fast_cold.
+     - Fixed. quiet_mismatch reads 2.53 to 6.91 mV at tt and 2.32 to 5.25 mV at fast_cold.
    * - F6 and T3. Headroom at 2.625 V and V_BC at 2.375 V
      - c was 1.265 V at 2.625 V, leaving the tail 0.17 V for the LO swing and the rise of P, while a stiff c would saturate the switches at 2.375 V.
      - Moderate
      - c keeps its divider from VCC, slope 0.69, inside the plan's window. At 0 dBm the crest's 28 to 56 GHz content, not c, sets V_BC and V_CE.
      - vce_max, vce_max_25g, vce_max_31g, vbc_max_25g, vbc_max_28g and vbc_max_31g
-     - Open (listed). V_CE is 1.74 to 1.98 V at 2.625 V and V_BC 0.64 to 0.89 V at 0 dBm.
+     - Open (listed). V_CE is 1.74 to 1.98 V at 2.625 V and V_BC 0.63 to 0.87 V at 0 dBm.
    * - F7. Extracted rows pass on schematic cells
      - divide_28g_m5dbm and min_input_28g passed on schematic cells.
      - Serious
@@ -150,7 +150,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The drive at the tail bases rises by 1.7 to 2.8 dB through the input match, and the mean is bounded in proportion rather than capped.
      - swing_28g at every corner, and make compare at tt and slow_hot
-     - Met at slow_hot (323 mV). Open at fast_cold (listed).
+     - Met at slow_hot (322 mV). Open at fast_cold (listed).
    * - T2. No series limiter in the emitter
      - A series sg13_lv limiter adds about 11.5 ohm in strong inversion, or carries the crest through 0.65 pF of drain capacitance in weak inversion.
      - Serious
@@ -162,7 +162,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The input match raises the drive at small input without raising the idle. The residual is budgeted at 15 degrees and printed with the code.
      - min_input_28g at every corner, and residual_deg
-     - Met at the worst corner, slow_hot (-8.66 dBm), extracted core. fast_cold reads -5.00 dBm (listed).
+     - Met at the worst corner, slow_hot (-8.75 dBm), extracted core. fast_cold reads -5.00 dBm (listed).
    * - T5. The idle range and a0
      - a0 scales with the idle, so 0.25 mA a cell gives 0.75 to 1.13 and fast_cold free-runs.
      - Moderate
@@ -192,13 +192,13 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - No fix inside the passive limit. R_D stays at 50 ohm for the swing, which is a row of the specification, and the 0 dBm rows stay open.
      - swing_28g at slow_hot, and mixer_ma
-     - Partly. The swing is met at slow_hot (323 mV). The 0 dBm rows stay open.
+     - Partly. The swing is met at slow_hot (322 mV). The 0 dBm rows stay open.
    * - T10. Bias settling under drive
      - At 7.7 mA the tails' base current is 15 to 26 uA against the helper's 28 uA bleed, so v_tail dips until the helper loop recovers, over a time longer than the 12 ns record.
      - Moderate
-     - Not built. A driven run of 100 ns and the helper loop's margin under drive are still to do.
-     - none yet (listed in signoff/pending as bias_under_drive)
-     - Open (listed).
+     - The lock benches print the largest shift of v_tail's 1 ns running mean at 0 dBm, held at 5 mV by project rows. A bench divides 31 GHz at 0 dBm twice with the same noise, once with a 5% step of iref, and reads the helper loop's margin from the difference, as bias_loop does at rest. The step response settles in about 1 ns, so 100 ns runs were not needed.
+     - v_tail_shift_28g and v_tail_shift_31g at every corner, and bias_loop_driven (bias_drive) at every corner
+     - Fixed where the runs complete. v_tail moves by 0.60 to 1.87 mV at 0 dBm and is back within 0.3 to 0.8 mV by 12 ns; the margin under drive is 73.3 degrees at tt, 63.1 at slow_cold and 71.7 at slow_hot. At fast_cold the 31 GHz run stops before the step (listed under bias_loop_driven and v_tail_shift_31g).
    * - T11. Reference resistor
      - 1.6 x 55 ohm is 88 ohm, not the 84 ohm drawn, which leaves the idle 1.5% low.
      - Minor

@@ -30,33 +30,33 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 
 | Configuration | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| slate | divide_tt | 1.9996 or more and 2.0004 or less | 2.000005, extracted core |  |  |  |
-| slate | divide_28g_m5dbm | 1.9996 or more and 2.0004 or less | 2.000005, extracted core | 1.999999, extracted core | 1.999987, extracted core | 2.000136, extracted core |
-| slate | lock_31g_0dbm | 1.9996 or more and 2.0004 or less | 2.000009, extracted core | 2.000015, extracted core | 2.000003, extracted core | 2.000003, extracted core |
-| slate | min_input_28g | -8 or less dBm | -9.5 dBm, extracted core | -13.44 dBm, extracted core | -8.66 dBm, extracted core | -5.0 dBm, extracted core |
-| slate | swing_28g | 300 or more mV | 379.3 mV, extracted core | 457.3 mV, extracted core | 323.1 mV, extracted core | 179.0 mV, extracted core |
-| slate | quiet | 10 or less mV | 2.5431 mV, extracted core | 2.8291 mV, extracted core | 2.5438 mV, extracted core | 2.2206 mV, extracted core |
+| slate | divide_tt | 1.9996 or more and 2.0004 or less | 2.000006, extracted core |  |  |  |
+| slate | divide_28g_m5dbm | 1.9996 or more and 2.0004 or less | 2.000006, extracted core | 2.000001, extracted core | 1.999988, extracted core | 2.000135, extracted core |
+| slate | min_input_28g | -8 or less dBm | -9.5 dBm, extracted core | -13.25 dBm, extracted core | -8.75 dBm, extracted core | -5.0 dBm, extracted core |
+| slate | swing_28g | 300 or more mV | 378.2 mV, extracted core | 456.3 mV, extracted core | 322.2 mV, extracted core | 178.7 mV, extracted core |
+| slate | quiet | 10 or less mV | 2.5361 mV, extracted core | 2.8197 mV, extracted core | 2.5357 mV, extracted core | 2.215 mV, extracted core |
 | slate | power_tt | 55 or less mW | 23.99 mW, extracted core |  |  |  |
 | slate | budget_mixer | 6 or less mA | 0.3248088 mA, schematic |  |  |  |
 | slate | budget_follower | 4 or less mA | 3.112153 mA, schematic |  |  |  |
 | slate | budget_bias | 0.5 or less mA | 0.4541451 mA, schematic |  |  |  |
-| slate | vce_max | 1.5 or less V | 1.841 V (vdd=2.625), extracted core | 1.816 V (vdd=2.625), extracted core | 1.74 V (vdd=2.625), extracted core | 1.98 V (vdd=2.625), extracted core |
+| slate | vce_max | 1.5 or less V | 1.841 V (vdd=2.625), extracted core | 1.816 V (vdd=2.625), extracted core | 1.74 V (vdd=2.625), extracted core | 1.981 V (vdd=2.625), extracted core |
 | slate | bias_loop | 45 or more deg | 70.0 deg, schematic | 69.6 deg, schematic | 67.9 deg, schematic | 72.6 deg, schematic |
-| slate | divide_mismatch | 1.9996 or more and 2.0004 or less | 1.99999 to 2.00001 , 8 samples, extracted core |  |  |  |
-| slate | quiet_mismatch | 10 or less mV | 2.4024 to 6.2216 mV, 8 samples, extracted core |  |  | 2.0618 to 5.0378 mV, 8 samples, extracted core |
+| slate | divide_mismatch | 1.9996 or more and 2.0004 or less | 1.99999 to 2.00002 , 8 samples, extracted core |  |  |  |
+| slate | quiet_mismatch | 10 or less mV | 2.5349 to 6.9143 mV, 8 samples, extracted core |  |  | 2.3212 to 5.2508 mV, 8 samples, extracted core |
 | slate | switch_vds | 1.2 or less V | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core |
-| slate | loop_gain_a0 | 0.9 or less | 0.4608, extracted core | 0.6234, extracted core | 0.3953, extracted core | 0.5607, extracted core |
-| slate | mixer_ma | 6 or less mA | 2.771 mA, extracted core |  |  |  |
-| slate | vbc_max_28g | 0.4 or less V | 0.772 V, extracted core | 0.851 V, extracted core | 0.685 V, extracted core | 0.866 V, extracted core |
-| slate | vbc_max_31g | 0.4 or less V | 0.774 V, extracted core | 0.815 V, extracted core | 0.643 V, extracted core | 0.886 V, extracted core |
+| slate | loop_gain_a0 | 0.9 or less | 0.4597, extracted core | 0.6218, extracted core | 0.3943, extracted core | 0.5595, extracted core |
+| slate | mixer_ma | 6 or less mA | 2.77 mA, extracted core |  |  |  |
+| slate | vbc_max_25g | 0.4 or less V | 0.743 V, extracted core | 0.819 V, extracted core | 0.653 V, extracted core | 0.781 V, extracted core |
+| slate | vbc_max_28g | 0.4 or less V | 0.772 V, extracted core | 0.851 V, extracted core | 0.684 V, extracted core | 0.866 V, extracted core |
+| slate | v_tail_shift_28g | 5 or less mV | 1.2 mV, extracted core | 0.82 mV, extracted core | 1.67 mV, extracted core | 1.0 mV, extracted core |
 | slate | code_margin_28g | 1 or more | 7.0, extracted core | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core |
-| slate | code_margin_31g | 1 or more | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core | 6.0, extracted core |
-| slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 2.000005, layout | 1.999999, layout | 1.999987, layout | 2.000136, layout |
-| slate_core | trim_bank_monotonic | 0.5 or more | 0.592, layout | 0.523, layout | 0.4718, layout | 0.6595, layout |
+| slate | code_margin_25g | 1 or more | 0.0, extracted core | 4.0, extracted core | 3.0, extracted core | 0.0, extracted core |
+| slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 2.000006, layout | 2.000001, layout | 1.999988, layout | 2.000135, layout |
+| slate_core | trim_bank_monotonic | 0.5 or more | 0.6855, layout | 0.6759, layout | 0.5835, layout | 0.6926, layout |
 
-Rows with no figure at some corner are not in the table. lock_25g_0dbm locks at fast_cold (2.000029) and stops with "timestep too small" at the other three corners, and so do the V_CE, V_BC and code-margin figures of those runs. lock_28g_0dbm locks at slow_cold (2.000000) and slow_hot (1.999977) and does not lock at tt or fast_cold. vce_max_31g is 1.743 to 1.956 V where its runs completed.
+Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows: 25 GHz locks at tt (2.000015), slow_hot (2.000003) and fast_cold (2.000032) and does not lock at slow_cold; 28 GHz locks at slow_cold (2.000002) and slow_hot (1.999980) and does not lock at tt or fast_cold; 31 GHz locks at tt (2.000011), slow_cold (2.000012) and slow_hot (2.000002), and its fast_cold run stops with "timestep too small" at 5.47 ns, in a saturated switch. vce_max_25g is 1.486 to 1.966 V and vce_max_31g 1.743 to 1.840 V where their 2.625 V runs completed, and vbc_max_31g 0.642 to 0.814 V. code_margin_31g is 0 at tt, slow_cold and slow_hot. v_tail_shift_31g, the largest 1 ns mean shift of v_tail while dividing 31 GHz at 0 dBm, is 0.60 to 1.56 mV, and bias_loop_driven, the helper loop's phase margin from a 5% step of iref in the same run, is 73.3 degrees at tt, 63.1 at slow_cold and 71.7 at slow_hot; both have no figure at fast_cold, where that run stops.
 
-At the worst corner for sensitivity, slow_hot, the divider locks at -8.66 dBm, and at tt at -9.50 dBm. fast_cold is the weak corner: 28 GHz takes end code 15 there with 4 degrees of phase error left, which costs the swing (179 mV) and the sensitivity (-5.00 dBm). The model's code at 28 GHz is 8 at tt (residual -0.3 degrees) and 0 at both slow corners. The 0 dBm runs leave V_BC at 0.64 to 0.89 V and V_CE at 1.5 to 2.0 V, which the design notes trace to the crest current's 28 to 56 GHz content at the IF taps. Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run. The stretch lock range finds no lock at its 28 GHz, 0 dBm centre at tt, so it has no figure.
+At the worst corner for sensitivity, slow_hot, the divider locks at -8.75 dBm, and at tt at -9.50 dBm. fast_cold is the weak corner: 28 GHz takes end code 15 there with 4 degrees of phase error left, which costs the swing (179 mV) and the sensitivity (-5.00 dBm). The model's code at 28 GHz is 8 at tt (residual -0.5 degrees) and 0 at both slow corners. The 0 dBm runs leave V_BC at 0.63 to 0.87 V and V_CE at 1.5 to 2.0 V, which the design notes trace to the crest current's 28 to 56 GHz content at the IF taps; which of these runs completes and which stops changes with small changes to the circuit (design notes). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run. The stretch lock range finds no lock at its 28 GHz, 0 dBm centre at tt, so it has no figure.
 
 ## Set-up and use
 
@@ -101,7 +101,7 @@ The sensitivity search runs 14 ns transients with the one code of its corner. It
 | Cell | Size | DRC | LVS | Wiring capacitance |
 | --- | --- | --- | --- | --- |
 | slate_mixer_cell | 48.4 by 66.3 um | no violation | match, 6 devices and 6 ports | 74.9 fF |
-| slate_trim_bank | 51.7 by 31.0 um | no violation | match, 24 devices and 7 ports | 58.5 fF |
+| slate_trim_bank | 52.2 by 31.0 um | no violation | match, 24 devices and 7 ports | 59.0 fF |
 
 These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extraction is capacitance only. `layout/plot.py` renders the pictures `doc/slate_mixer_cell.png` and `doc/slate_trim_bank.png`. The planted layout fault (`tests/faults/open_common_emitter.patch`) leaves the switching pair's emitters off p, and LVS must fail on it.
 
@@ -109,4 +109,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient takes 80 to 140 s of CPU, against a 60 s budget (the command logs of divide_28g and lock_28g). The whole run of `signoff/slate.toml` that made the table took 2246 s of wall time on 8 cores, while the corner crossings and the tail comparison shared the machine for part of it, and the run of `signoff/slate_core.toml` took 489 s. `make ci` runs the two side by side and starts the sensitivity search first. `bash .ci/run` on a clean clone with an empty HOME then took 2414 s on 8 cores and gave the same figures, over the 30 minute aim (listed in `signoff/pending`). The wall time of `.ci/run` is printed at the end of every CI run.
+One 12 ns divider transient takes 100 to 217 s of CPU in a whole run with every core loaded, and 130 s at tt on an otherwise idle machine, against a 60 s budget (the command logs of divide_28g and lock_28g). `make ci`, which runs the tests, the extraction and the two configurations side by side, made the table in 2021 s of wall time on 8 cores, with single-bench runs sharing the machine for part of it; the transients alone took 11,200 s of CPU. signoff starts the benches in the order of the specification's rows, so the sensitivity search starts about 6 minutes in, and it runs its levels in four rounds of concurrent transients so that it is no longer the longest path. That is over the 30 minute aim (listed in `signoff/pending`). The wall time of `.ci/run` is printed at the end of every CI run.
