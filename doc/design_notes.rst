@@ -194,11 +194,12 @@ The comparison uses the schematic bank, whose code 0 pole is higher than the
 drawn one's, so its slow_hot swing is lower than with the extracted core.
 
 The plan's other candidate, a loop from the IF common mode into v_tail, was
-not built. v_tail is held by the beta helper's emitter follower and the helper
-loop, whose step response settles over tens of ns (bias_loop), so such a loop
-either fights the helper loop or acts at its speed. The benches judge V_BC and
-V_CE over the whole 12 ns record from rest, with a 100 ps input ramp, so a
-limit that slow would not act where the rows look. We also tried a diode-
+not built. The reason first written here, that the helper loop settles over
+tens of ns so that such a loop would act too late for the 12 ns record, was
+wrong: in bias_loop's records v_tail is within 5% of its final value 0.4 to
+1.5 ns after the iref step at every corner. Whether an active loop holding the
+0 dBm mean below the passive limit's 6.1 mA at tt would bring V_BC down has
+not been tried. We also tried a diode-
 connected npn13G2 on the end of the RF line, which conducts only at large
 drive and lowers the line's DC level through a feed resistor. With its
 emitter on a 0.2 to 0.6 V divider it never conducted (the SiGe V_be is higher
@@ -258,7 +259,8 @@ A wider bank did not cover the trim's need
 ------------------------------------------
 
 The trim must cover about 53 degrees of filter lag at 14 GHz over corners and
-band, from 17 degrees at the slow corners and 31 GHz to 70 at fast_cold and
+band (by the model's block runs, which later runs with the transistors put in
+question: see the model's code against the transistors, below), from 17 degrees at the slow corners and 31 GHz to 70 at fast_cold and
 25 GHz (the model's block runs at each corner). A bank four times larger (14
 to 112 fF, wider switches, R_F 12 ohm, no fixed cap) spanned 30 degrees at tt
 on the schematic against the first cut's 27, and no more is possible with
@@ -405,6 +407,37 @@ moves to code 15 at 28 GHz, and there the swing (179 mV) and the sensitivity
 against 40) moved code 0 only from 20.3 to 21.9 GHz at tt, and drawing the
 switches under their plates, described above, was worth about as much, so
 both widen the top of the trim by a code at most.
+
+The model's code against the transistors
+----------------------------------------
+
+The trim's misses at fast_cold were read as the bank running out: the model
+picks end code 15 at 28 GHz there with 4 degrees left over. Runs with other
+codes say otherwise. We took the sensitivity search's own decks from the CI
+run (extracted core, 14 ns, the same noise) and changed only the trim pins:
+
+=========  =========  ==========================================
+Corner     Level      Code: result (smallest cycle peak)
+=========  =========  ==========================================
+fast_cold  -6.5 dBm   0: locked, 407 mV; 3: locked, 304 mV;
+                      5: locked, 237 mV; 7: no lock; 9: 131 mV;
+                      11: 94 mV; 13: 64 mV; 14: 49 mV;
+                      15 (the model's): 41 mV
+fast_cold  -8.0 dBm   3: locked, 329 mV
+tt         -10.5 dBm  2: locked, 191 mV; 5: locked, 157 mV;
+                      8 (the model's): 119 mV; 12: 77 mV
+=========  =========  ==========================================
+
+So at both corners the divider wants less filter lag than the model gives it:
+about six codes less at tt and the least the bank has at fast_cold, where the
+model's code is the worst of all. At the slow corners the model already picks
+code 0. The fixed delay line was centred on the model's residuals (above), so
+it is too long for the transistors, and the 53 degrees of trim need, also
+taken from the model's block runs, is not a measured figure. The swing,
+sensitivity and code-margin misses at fast_cold therefore come from the
+model's code, not from the bank's span. Which of the model's block runs
+carries the error has not been found yet; these runs were made by hand with
+changed trim pins, and no bench or row was changed by them.
 
 The followers' offset
 ---------------------

@@ -126,7 +126,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The need is about 53 degrees. An sg13_lv-switched bank cannot span more than about 31 (R_on C_off near 0.43 ps), and a larger bank sat lower in frequency, so the first cut's bank stays, with its switches under their plates, and the delay line centres the codes.
      - code_margin_25g, code_margin_28g and code_margin_31g, and residual_deg
-     - Open (listed). 28 GHz takes code 8 at tt and end codes elsewhere, and the worst model residual over corners and band is about 20 degrees (21.5 at fast_cold and 25 GHz). The bank's LSB now takes bit 1's switch, which keeps every step at 0.58 of the mean or more (trim_bank_monotonic) without widening the span.
+     - Open (listed). 28 GHz takes code 8 at tt and end codes elsewhere, and the worst model residual over corners and band is about 20 degrees (21.5 at fast_cold and 25 GHz). The bank's LSB now takes bit 1's switch, which keeps every step at 0.58 of the mean or more (trim_bank_monotonic) without widening the span. Runs by hand with other codes found that the divider wants less lag than the model gives at tt and fast_cold (code 0 locks at fast_cold at -6.5 dBm with 407 mV), so the need of 53 degrees and the delay line come from the model's phases, which are in error (design notes).
    * - F5. The followers' offset
      - 10.89 and 10.73 mV at two tt samples, an 8.2 mV DC offset with 6.3 mV from the follower pair.
      - Moderate
@@ -150,7 +150,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The drive at the tail bases rises by 1.7 to 2.8 dB through the input match, and the mean is bounded in proportion rather than capped.
      - swing_28g at every corner, and make compare at tt and slow_hot
-     - Met at slow_hot (322 mV). Open at fast_cold (listed).
+     - Met at slow_hot (322 mV). Open at fast_cold (listed), where the model's code is at fault: code 0 gives 407 mV there at -6.5 dBm.
    * - T2. No series limiter in the emitter
      - A series sg13_lv limiter adds about 11.5 ohm in strong inversion, or carries the crest through 0.65 pF of drain capacitance in weak inversion.
      - Serious
@@ -162,7 +162,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The input match raises the drive at small input without raising the idle. The residual is budgeted at 15 degrees and printed with the code.
      - min_input_28g at every corner, and residual_deg
-     - Met at the worst corner, slow_hot (-8.75 dBm), extracted core. fast_cold reads -5.00 dBm (listed).
+     - Met at the worst corner, slow_hot (-8.75 dBm), extracted core. fast_cold reads -5.00 dBm at the model's code 15 (listed); code 3 locks there at -8 dBm in a run by hand.
    * - T5. The idle range and a0
      - a0 scales with the idle, so 0.25 mA a cell gives 0.75 to 1.13 and fast_cold free-runs.
      - Moderate

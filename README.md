@@ -56,7 +56,7 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 
 Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows: 25 GHz locks at tt (2.000015), slow_hot (2.000003) and fast_cold (2.000032) and does not lock at slow_cold; 28 GHz locks at slow_cold (2.000002) and slow_hot (1.999980) and does not lock at tt or fast_cold; 31 GHz locks at tt (2.000011), slow_cold (2.000012) and slow_hot (2.000002), and its fast_cold run stops with "timestep too small" at 5.47 ns, in a saturated switch. vce_max_25g is 1.486 to 1.966 V and vce_max_31g 1.743 to 1.840 V where their 2.625 V runs completed, and vbc_max_31g 0.642 to 0.814 V. code_margin_31g is 0 at tt, slow_cold and slow_hot. v_tail_shift_31g, the largest 1 ns mean shift of v_tail while dividing 31 GHz at 0 dBm, is 0.60 to 1.56 mV, and bias_loop_driven, the helper loop's phase margin from a 5% step of iref in the same run, is 73.3 degrees at tt, 63.1 at slow_cold and 71.7 at slow_hot; both have no figure at fast_cold, where that run stops.
 
-At the worst corner for sensitivity, slow_hot, the divider locks at -8.75 dBm, and at tt at -9.50 dBm. fast_cold is the weak corner: 28 GHz takes end code 15 there with 4 degrees of phase error left, which costs the swing (179 mV) and the sensitivity (-5.00 dBm). The model's code at 28 GHz is 8 at tt (residual -0.5 degrees) and 0 at both slow corners. The 0 dBm runs leave V_BC at 0.63 to 0.87 V and V_CE at 1.5 to 2.0 V, which the design notes trace to the crest current's 28 to 56 GHz content at the IF taps; which of these runs completes and which stops changes with small changes to the circuit (design notes). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run. The stretch lock range finds no lock at its 28 GHz, 0 dBm centre at tt, so it has no figure.
+At the worst corner for sensitivity, slow_hot, the divider locks at -8.75 dBm, and at tt at -9.50 dBm. fast_cold is the weak corner: the model picks end code 15 there at 28 GHz, which costs the swing (179 mV) and the sensitivity (-5.00 dBm), but runs by hand with other codes lock there at -6.5 dBm with 407 mV at code 0 and at -8 dBm at code 3, and at tt code 2 locks 1 dB below the model's code 8, so the model's code, not the bank's span, is what fails (design notes). The model's code at 28 GHz is 8 at tt (residual -0.5 degrees) and 0 at both slow corners. The 0 dBm runs leave V_BC at 0.63 to 0.87 V and V_CE at 1.5 to 2.0 V, which the design notes trace to the crest current's 28 to 56 GHz content at the IF taps; which of these runs completes and which stops changes with small changes to the circuit (design notes). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run. The stretch lock range finds no lock at its 28 GHz, 0 dBm centre at tt, so it has no figure.
 
 ## Set-up and use
 
@@ -80,7 +80,7 @@ The commands:
 | Path | Contents |
 | --- | --- |
 | `circuits/` | One cell a file: slate, slate_mixer, slate_mixer_cell, slate_inductor, slate_filter, slate_trim_bank, slate_buffer, slate_bias |
-| `benches/` | Testbenches: `divider.py` (divide, lock, quiet, sensitivity, lock range), `loop.py` (filter, loop gain, bias loop), `quiescent.sp`, the latch load, and `tail_compare.py` with the first cut's tail in `first_cut/` |
+| `benches/` | Testbenches: `divider.py` (divide, lock, quiet, sensitivity, lock range, and the helper loop under drive), `loop.py` (filter, loop gain, bias loop), `quiescent.sp`, the latch load, and `tail_compare.py` with the first cut's tail in `first_cut/` |
 | `studies/`, `crossings/` | Configurations that run outside CI: the tail comparison and the corner crossings |
 | `slate/` | `model.py` (loop phase, lock window, code), `blocks.py` (block runs that feed the model), `measure.py` (frequency, lock and swing from waveforms), `spice.py` |
 | `layout/` | `slate_core.py`, which draws the two core cells from the kit's PCells, and `plot.py`, which renders them |
@@ -109,4 +109,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient takes 100 to 217 s of CPU in a whole run with every core loaded, and 130 s at tt on an otherwise idle machine, against a 60 s budget (the command logs of divide_28g and lock_28g). `make ci`, which runs the tests, the extraction and the two configurations side by side, made the table in 2021 s of wall time on 8 cores, with single-bench runs sharing the machine for part of it; the transients alone took 11,200 s of CPU. signoff starts the benches in the order of the specification's rows, so the sensitivity search starts about 6 minutes in, and it runs its levels in four rounds of concurrent transients so that it is no longer the longest path. That is over the 30 minute aim (listed in `signoff/pending`). The wall time of `.ci/run` is printed at the end of every CI run.
+One 12 ns divider transient takes 100 to 217 s of CPU in a whole run with every core loaded, and 130 s at tt on an otherwise idle machine, against a 60 s budget (the command logs of divide_28g and lock_28g). `make ci`, which runs the tests, the extraction and the two configurations side by side, made the table in 2021 s of wall time on 8 cores, with single-bench runs sharing the machine for part of it; the transients alone took 11,200 s of CPU. signoff starts the benches in the order of the specification's rows, so the sensitivity search starts about 6 minutes in, and it runs its levels in four rounds of concurrent transients so that it is no longer the longest path. `bash .ci/run` on a clean clone with an empty HOME then took 2102 s on 8 cores and gave the same figures, over the 30 minute aim (listed in `signoff/pending`). The wall time of `.ci/run` is printed at the end of every CI run.
