@@ -36,7 +36,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - Total emitter resistance is 8 to 10 ohm with r_e included. The swing is budgeted from (4/pi) I0 + (4/3 pi) I1 at the code actually used, and power at 0 dBm comes to about 46 mW.
      - swing_mv of divide_28g at every corner, and power_mw of lock_28g at tt
-     - Met at tt (379 mV), slow_cold (457 mV) and slow_hot (323 mV) on the extracted core. Open at fast_cold (179 mV at end code 15). Power at 0 dBm and tt is 24.0 mW.
+     - Met at tt (378 mV), slow_cold (456 mV) and slow_hot (322 mV) on the extracted core. Open at fast_cold (179 mV at the model's end code 15; code 0 gives 407 mV there at -6.5 dBm in a run by hand). Power at 0 dBm and tt is 24.0 mW.
    * - R5. Quiescent loop gain reaches 1
      - At fast_cold with code 0, f_F near 31 GHz gives ``|H_F|`` of 0.93 at 12.5 GHz, and 0.5 mA per cell makes a0 = 1.02. A loop at a0 = 1.01 grows so slowly that it stays under 10 mV for 5 ns, and quiet alone would pass it.
      - Serious
@@ -60,7 +60,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The CPU time of one transient is measured before the benches are planned. The trrandom step is near 4 ps, searches are bracketed between -14 and -2 dBm, and the V_CE figure reuses the lock_28g run.
      - the measured CPU time of one 12 ns divider transient, and the wall time printed at the end of every CI run
-     - Measured. A 12 ns transient takes 80 to 140 s of CPU, over the 60 s budget, and bash .ci/run took 2414 s (both listed in signoff/pending).
+     - Measured. A 12 ns transient takes 100 to 217 s of CPU in a whole run with every core loaded, over the 60 s budget, and bash .ci/run took 2102 s (both listed in signoff/pending).
    * - Follower budget without margin
      - Two followers at exactly 2 mA each land on the 4.0 mA limit.
      - Minor
@@ -174,7 +174,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The search runs seven 14 ns transients in four rounds of concurrent runs (it was six 20 ns runs in a row, and 14 and 12 ns were shown to give the same verdicts), because signoff starts it only after the benches of the limits' first five rows. The two configurations run side by side, the noise is held for 8 ps, and the stretch lock range runs at tt only. A coarser maximum step gave nothing, since the error control sets the step, and the KLU solver, 12% faster, made four runs stop (design notes).
      - the CI wall time printed at the end of every run
-     - Open (listed as ci_time). bash .ci/run on a clean clone took 2414 s on 8 cores.
+     - Open (listed as ci_time). bash .ci/run on a clean clone took 2102 s on 8 cores (2414 s before this round); the run is now CPU-bound rather than held by the search.
    * - T7. V_CE over 1.5 V
      - The changed plan's own figures give 1.57 V at tt and -5 dBm, 1.83 V at tt and 0 dBm and 2.10 V on the tail at fast_cold and 2.625 V. The mean limit is not what sets V_CE: the 28 and 56 GHz tail current leaves the IF in common mode, passes the followers and the LO line and moves P.
      - Serious
