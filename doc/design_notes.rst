@@ -331,8 +331,9 @@ rest. At 31 GHz and 0 dBm it gives 73.3 degrees at tt, 63.1 at slow_cold and
 base current does not take the margin near the 45 degree limit. At fast_cold
 that run stops at 5.47 ns, before the step, in a saturated switch (below). One
 28 GHz run there, where the divider runs but does not lock at 0 dBm, gave 60.7
-degrees (``signoff sim signoff/slate.toml bias_drive --corner fast_cold`` with
-``--fin 28e9``); at 28 GHz the step run at slow_hot stopped at 7.02 ns, so the
+degrees (``signoff sim signoff/slate.toml bias_drive --corner fast_cold
+--samples 0`` with the bench's command changed to ``--fin 28e9`` for that run
+only); at 28 GHz the step run at slow_hot stopped at 7.02 ns, so the
 bench stays at 31 GHz and fast_cold is listed under bias_loop_driven.
 
 The LSB's step at slow_hot
@@ -414,7 +415,10 @@ The model's code against the transistors
 The trim's misses at fast_cold were read as the bank running out: the model
 picks end code 15 at 28 GHz there with 4 degrees left over. Runs with other
 codes say otherwise. We took the sensitivity search's own decks from the CI
-run (extracted core, 14 ns, the same noise) and changed only the trim pins:
+run (``level_-6.50.sp``, ``level_-8.00.sp`` and ``level_-10.50.sp`` in
+``build/signoff/slate/spec/sensitivity_28g/CORNER/``: extracted core, 14 ns,
+the same noise), changed only the VT lines of the trim pins, ran each copy
+with ``ngspice -b`` and judged it with ``slate.measure.lock``:
 
 =========  =========  ==========================================
 Corner     Level      Code: result (smallest cycle peak)

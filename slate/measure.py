@@ -236,10 +236,7 @@ def window_mean(time, values, stop, window=WINDOW):
     if time[0] > start:
         raise MeasureError(f"record starts at {time[0] * 1e9:.4f} ns, after the window opens")
 
-    inside = time > start
-    t = np.concatenate([[start], time[inside]])
-    v = np.concatenate([[np.interp(start, time, values)], values[inside]])
-    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+    return interval_mean(time, values, start, time[-1])
 
 
 def interval_mean(time, values, t0, t1):
