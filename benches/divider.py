@@ -299,7 +299,7 @@ def bias_drive(where, code, f_in, level_dbm, stop, current):
 def choose_code(where, f_in):
     found = blocks.characterise(spice.nominal(where), f_in)
     code, residual = model.pick_code(f_in / 2, found["f_filter"], found["wiring_deg"], found["delay_s"],
-                                     found["mixer_deg"], found["follower_deg"])
+                                     found["mixer_deg"], found["follower_deg"], found["S"], found["P"])
     return code, residual, found
 
 

@@ -259,9 +259,10 @@ A wider bank did not cover the trim's need
 ------------------------------------------
 
 The trim must cover about 53 degrees of filter lag at 14 GHz over corners and
-band (by the model's block runs, which later runs with the transistors put in
-question: see the model's code against the transistors, below), from 17 degrees at the slow corners and 31 GHz to 70 at fast_cold and
-25 GHz (the model's block runs at each corner). A bank four times larger (14
+band, from 17 degrees at the slow corners and 31 GHz to 70 at fast_cold and
+25 GHz (the model's block runs at each corner). With the loop opened at the LO
+input, the model's phase is within 2 degrees at tt and 3.4 degrees at fast_cold
+(see choosing the code for growth, below). A bank four times larger (14
 to 112 fF, wider switches, R_F 12 ohm, no fixed cap) spanned 30 degrees at tt
 on the schematic against the first cut's 27, and no more is possible with
 sg13_lv switches. Their R_on C_off is about 0.43 ps at tt, so a switched unit
@@ -403,8 +404,9 @@ Delay line          Worst residual  Codes at 28 GHz (tt, slow, fast)
 The line is now three 3.5 ps sections. The slow corners stay at code 0 at 28
 GHz either way, so their swing does not change, and 31 GHz at the slow corners
 improves from -29 to -21 degrees, where the 0 dBm runs now lock. fast_cold
-moves to code 15 at 28 GHz, and there the swing (179 mV) and the sensitivity
-(-5.00 dBm) are the ones the trim can no longer help. A lower R_F (28 ohm
+moved to code 15 at 28 GHz, where the swing was 179 mV and the sensitivity
+-5.00 dBm. The cause there turned out to be the drawn cell and the choice of
+code, not the trim's span (the sections after the next). A lower R_F (28 ohm
 against 40) moved code 0 only from 20.3 to 21.9 GHz at tt, and drawing the
 switches under their plates, described above, was worth about as much, so
 both widen the top of the trim by a code at most.
@@ -432,16 +434,86 @@ tt         -10.5 dBm  2: locked, 191 mV; 5: locked, 157 mV;
                       8 (the model's): 119 mV; 12: 77 mV
 =========  =========  ==========================================
 
-So at both corners the divider wants less filter lag than the model gives it:
-about six codes less at tt and the least the bank has at fast_cold, where the
-model's code is the worst of all. At the slow corners the model already picks
-code 0. The fixed delay line was centred on the model's residuals (above), so
-it is too long for the transistors, and the 53 degrees of trim need, also
-taken from the model's block runs, is not a measured figure. The swing,
-sensitivity and code-margin misses at fast_cold therefore come from the
-model's code, not from the bank's span. Which of the model's block runs
-carries the error has not been found yet; these runs were made by hand with
-changed trim pins, and no bench or row was changed by them.
+At both corners the lower codes win. We first read this as an error in the
+model's phase, with the delay line centred on it too long. The runs in the
+next two sections show two other causes. At fast_cold the drawn mixer cell
+broke the loop's symmetry at the higher codes, and at tt the lower codes win on
+loop gain, not on phase. These runs were made by hand with changed trim pins,
+and no bench or row was changed by them.
+
+The drawn mixer cell broke its own symmetry
+-------------------------------------------
+
+In the fast_cold runs above, the differential output carries a mean that grows
+with the code, from 65 mV at code 0 to 187 mV at code 14, and a common-mode
+tone at f_out comes with it. The smallest cycle peak falls under 150 mV because
+of that mean, not because the tone is small (code 9 swings 716 mV peak to
+peak). The same decks with the schematic mixer cell lock at codes 7 and 15
+(429 and 345 mV) with no mean, so the cause is in the extraction.
+
+We opened the loop at the LO input, driving the mixer from two sources and
+loading the follower with the latch and a second mixer. At fast_cold, -6.5 dBm
+and code 7, with a 300 mV LO in quadrature with the input, the mean of the IF
+difference is -124 mV with the extracted cell, 0 mV with the schematic cell and
+0 mV with the extracted cell stripped of its wiring capacitance. Removing one
+capacitor at a time showed that the total on the common-emitter node p decides
+it. Without the 6.4 fF from p to the tail's emitter the mean is 5 mV, without
+the 4.2 fF from p to ground 31 mV, and without the 2.1 fF from each collector
+to p 41 mV. Evening out the small differences between the two sides changed
+nothing, so this is a symmetric circuit leaving its symmetric solution, not a
+mismatch. In the closed loop it grows out of the locked state: at code 15 the
+output's mean is 5, 33, 116 and 155 mV in successive 1.5 ns windows, and then
+it settles.
+
+The first drawing stacked the tail's collector to Metal3 along its whole 15
+um, beside the emitter's stack, and stacked both switch emitters along their
+bars. The collector now rises on Metal1 clear of the emitter and reaches
+Metal3 on one 3 um stack, the switches' emitters are joined at their inner ends
+only, and their collectors leave on Metal1 and change to Metal2 above the
+devices. The wiring on p falls from 16.1 to 8.1 fF, and the open-loop mean from
+-124 to -7 mV (at 9.3 fF, an intermediate drawing). In the closed loop, code 3
+at -6.5 dBm now locks with 447 mV and a 4 mV mean (304 mV and 118 mV before),
+but codes 7, 11 and 15 still settle with 77 to 158 mV of mean. Base resistors
+of 19 ohm in series with each switch, tried in a copy of the mixer, left 113
+and 137 mV at codes 7 and 15, so they were not kept. Most of the remaining 8 fF
+is the PCells' own metal. On the drawn cell the upper codes at fast_cold
+therefore stay unsafe, and the margin of the cell against this mode is an open
+item of the design review.
+
+Choosing the code for growth
+----------------------------
+
+With the loop opened at the LO input at tt and -10.5 dBm, and a 10 mV LO so
+that the loop is small-signal, the phase at the model's code 8 is 1.4 degrees.
+The model's phase was right there. Code 2 leaves 7 degrees, but the filter
+passes 0.44 of the signal at code 2 against 0.36 at code 8, and the growth
+(``slate.model.growth``) is 1.61 against 1.37. The divider follows the growth:
+code 2 locks with 191 mV and code 8 does not. Near zero error the growth
+hardly moves with the phase, while every code of lag costs about 3% of the loop
+gain.
+
+The model now picks, among the codes whose residual is within the 15 degree
+budget, the one of largest growth, with the filter's single-pole magnitude at
+f_out scaling S and P (the cell's figures at -5 dBm). If no code is within the
+budget, it takes the code nearest zero as before. In practice this is the
+lowest code within the budget, and when code 0 is outside it the residual sits
+near the budget's edge. At 28 GHz, ``signoff sim signoff/slate.toml divide_28g
+--corner CORNER --samples 0`` on the extracted core gives:
+
+=========  ===========================  ===========================
+Corner     Before: code, residual,      Now: code, residual,
+           swing                        swing
+=========  ===========================  ===========================
+tt         8, -0.5 deg, 378 mV          0, 13.5 deg, 491 mV
+slow_hot   0, -0.9 deg, 322 mV          0, -0.9 deg, 319 mV
+fast_cold  15, 3.9 deg, 179 mV          8, 14.1 deg, 314 mV
+=========  ===========================  ===========================
+
+With this choice no fixed delay puts every corner on codes 1 to 14. The
+residual at code 0 runs from -0.9 degrees at slow_hot to 27.3 degrees at
+fast_cold (the model's figures at 28 GHz), 28 degrees apart, while codes 1 to
+14 span about 20 degrees. Code 0 would have to be outside the budget at
+slow_hot, and fast_cold would then be outside it at every code.
 
 The followers' offset
 ---------------------

@@ -148,12 +148,14 @@ def mixer_cell(layout):
     qt = draw.device("npn13G2", {"Nx": MIXER["tail_nx"]}, -probe.center().x, tail_y)
     tail_box = qt.box()
 
-    # collectors up to if_p and if_n on Metal2
+    # collectors up to if_p and if_n, on Metal1 past the device and Metal2 above it
+    # The collector stays off Metal2 beside the emitter bar, because that coupling loads
+    # the common-emitter node p.
     top = pair_box.top + 2.0
     for device, port in ((qp, "if_p"), (qn, "if_n")):
         collector, base, emitter = npn_pins(device)
-        draw.stack("Metal1", "Metal2", collector.left, collector.bottom, collector.right, collector.top)
-        draw.rect("Metal2", collector.left, collector.bottom, collector.right, top)
+        draw.rect("Metal1", collector.left, collector.bottom, collector.right, top)
+        draw.stack("Metal1", "Metal2", collector.left, top - 1.0, collector.right, top)
         draw.label("Metal2", port, collector.center().x, top - 0.5)
 
     # bases out to the sides on Metal1
@@ -164,14 +166,21 @@ def mixer_cell(layout):
         draw.rect("Metal1", edge, base.bottom - 0.06, base.center().x, base.top)
         draw.label("Metal1", port, edge + 0.5 if edge < 0 else edge - 0.5, base.center().y)
 
-    # common-emitter node p on Metal3, the two emitters joined above the tail's collector
+    # common-emitter node p on Metal3, the two emitters joined at their inner ends
+    # Every femtofarad on p counts. The first drawing stacked p and the tail's collector
+    # along their whole length and put 16 fF on p, and with it the cell broke its own
+    # symmetry at fast_cold (design notes), so p keeps to short stacks and one strap.
     t_collector, t_base, t_emitter = npn_pins(qt)
-    p_emitters = [npn_pins(device)[2] for device in (qp, qn)]
-    for emitter in p_emitters:
-        draw.stack("Metal2", "Metal3", emitter.left, emitter.bottom, emitter.right, emitter.top)
-    draw.rect("Metal3", p_emitters[0].left, p_emitters[0].bottom, p_emitters[1].right, p_emitters[0].top)
-    draw.stack("Metal1", "Metal3", t_collector.left, t_collector.bottom, t_collector.right, t_collector.top)
-    draw.rect("Metal3", -1.5, t_collector.bottom, 1.5, p_emitters[0].top)
+    qp_emitter, qn_emitter = (npn_pins(device)[2] for device in (qp, qn))
+    draw.stack("Metal2", "Metal3", qp_emitter.right - 1.5, qp_emitter.bottom, qp_emitter.right, qp_emitter.top)
+    draw.stack("Metal2", "Metal3", qn_emitter.left, qn_emitter.bottom, qn_emitter.left + 1.5, qn_emitter.top)
+    draw.rect("Metal3", qp_emitter.right - 1.5, qp_emitter.bottom, qn_emitter.left + 1.5, qp_emitter.top)
+
+    # tail collector up on Metal1 clear of its emitter bar, then to the strap
+    riser = t_collector.top + 1.0
+    draw.rect("Metal1", -1.5, t_collector.bottom, 1.5, riser + 0.5)
+    draw.stack("Metal1", "Metal3", -1.5, riser - 0.5, 1.5, riser + 0.5)
+    draw.rect("Metal3", -1.5, riser - 0.5, 1.5, qp_emitter.top)
 
     # tail base out to rf on the left
     draw.rect("Metal1", left, t_base.bottom - 0.06, t_base.center().x, t_base.top)

@@ -8,6 +8,9 @@ import numpy as np
 
 CODES = 16
 TIE_DEG = 1e-9
+
+# residual phase error that the code may leave, against a window of about 20 degrees near -8 dBm
+RESIDUAL_BUDGET_DEG = 15.0
 KEYS = ("f_in", "wiring_deg", "delay_s", "mixer_deg", "follower_deg", "f_filter")
 
 
@@ -112,13 +115,18 @@ def lock_window_deg(S, P):
     return 90.0
 
 
-def pick_code(f_out, f_filter_by_code, wiring_deg, delay_s, mixer_deg, follower_deg):
-    """Trim code whose self-loop phase error is nearest zero.
+def pick_code(f_out, f_filter_by_code, wiring_deg, delay_s, mixer_deg, follower_deg, S=None, P=None):
+    """Trim code for the loop, and the signed phase error D it leaves.
 
-    f_filter_by_code holds f_F in Hz for codes 0 to 15. Errors within TIE_DEG
-    of each other count as a tie, and a tie goes to the lower code (higher f_F,
-    so more loop gain). Returns (code, residual_deg), the residual being the
-    signed error D of that code.
+    f_filter_by_code holds f_F in Hz for codes 0 to 15. Without S and P this is
+    the code whose error is nearest zero. With them, it is the code of largest
+    growth among those within RESIDUAL_BUDGET_DEG, with the filter's own
+    magnitude at f_out scaling both terms. Near zero error the growth hardly
+    changes with D, while each code of lag costs a few percent of loop gain, so
+    the phase alone would spend gain for no margin. If no code is within the
+    budget, the nearest one is taken. Errors or growths within a hair of each
+    other count as a tie, and a tie goes to the lower code (higher f_F, so more
+    loop gain). Returns (code, residual_deg).
     """
     f_filter = np.asarray(f_filter_by_code, dtype=float)
     if f_filter.shape != (CODES,):
@@ -129,8 +137,17 @@ def pick_code(f_out, f_filter_by_code, wiring_deg, delay_s, mixer_deg, follower_
     total = self_loop_phase_deg(f_out, wiring_deg, delay_s, mixer_deg, f_filter, follower_deg)
     error = phase_error_deg(total)
     distance = np.abs(error)
-    code = int(np.flatnonzero(distance <= distance.min() + TIE_DEG)[0])
-    return code, float(error[code])
+    nearest = int(np.flatnonzero(distance <= distance.min() + TIE_DEG)[0])
+    if S is None or P is None:
+        return nearest, float(error[nearest])
+
+    gain = 1.0 / np.sqrt(1.0 + (f_out / f_filter) ** 2)
+    best, best_growth = nearest, None
+    for code in np.flatnonzero(distance <= RESIDUAL_BUDGET_DEG):
+        lam, locked = growth(S * gain[code], P * gain[code], error[code])
+        if locked and (best_growth is None or lam > best_growth * (1.0 + 1e-12)):
+            best, best_growth = int(code), lam
+    return best, float(error[best])
 
 
 def pole_shift_hz(n, f_in, delta_t_d):
@@ -192,7 +209,8 @@ def main(argv=None):
     try:
         blocks = read_blocks(args[0])
         code, residual = pick_code(blocks["f_in"] / 2.0, blocks["f_filter"], blocks["wiring_deg"],
-                                   blocks["delay_s"], blocks["mixer_deg"], blocks["follower_deg"])
+                                   blocks["delay_s"], blocks["mixer_deg"], blocks["follower_deg"],
+                                   blocks.get("S"), blocks.get("P"))
         window = lock_window_deg(blocks["S"], blocks["P"]) if "S" in blocks else None
     except (OSError, ValueError) as error:
         print(f"slate.model: {args[0]}: {error}", file=sys.stderr)

@@ -160,6 +160,33 @@ def test_pick_code_tie_goes_low(nudge):
     assert residual == pytest.approx(2.0, abs=1e-9)
 
 
+def test_pick_code_growth_by_hand():
+    # errors 19.04 - 4k; codes 2 to 8 are within 15 degrees, |H| = cos(15 + 4k)
+    #   code 2: cos 23 (cos 11.04 + sqrt(0.77^2 - sin^2 11.04)) = 1.5900
+    #   code 5: cos 35 (cos 0.96 + sqrt(0.77^2 - sin^2 0.96)) = 1.4497
+    code, residual = pick_code(F_OUT, F_FILTER, 180.0, 24e-12, -20.0, -5.0, S=1.0, P=RATIO)
+    assert code == 2
+    assert residual == pytest.approx(11.04, abs=1e-9)
+    gains = [math.cos(math.radians(15.0 + 4.0 * k)) for k in range(16)]
+    growths = {k: growth(gains[k], RATIO * gains[k], 19.04 - 4.0 * k)[0] for k in range(2, 9)}
+    assert max(growths, key=growths.get) == 2
+    assert growths[2] == pytest.approx(1.5900, abs=1e-4)
+
+
+def test_pick_code_narrow_window_keeps_phase():
+    # with P at 0.05 S the window is 2.9 degrees, so only code 5 (-0.96) locks
+    code, residual = pick_code(F_OUT, F_FILTER, 180.0, 24e-12, -20.0, -5.0, S=1.0, P=0.05)
+    assert code == 5
+    assert residual == pytest.approx(-0.96, abs=1e-9)
+
+
+def test_pick_code_outside_budget_takes_nearest():
+    # mixer +60 leaves 79.04 - 4k: code 15 (19.04) is the nearest, outside the budget
+    code, residual = pick_code(F_OUT, F_FILTER, 180.0, 24e-12, 40.0, -5.0, S=1.0, P=RATIO)
+    assert code == 15
+    assert residual == pytest.approx(19.04, abs=1e-9)
+
+
 def test_pick_code_needs_sixteen():
     with pytest.raises(ValueError):
         pick_code(F_OUT, F_FILTER[:15], 180.0, 24e-12, -20.0, -5.0)
@@ -196,7 +223,7 @@ def test_cli_good(tmp_path):
     path.write_text(json.dumps(blocks()))
     result = run_cli(path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["code = 5", "residual_deg = -0.960",
+    assert result.stdout.splitlines() == ["code = 2", "residual_deg = 11.040",
                                           "lock_window_deg = 50.354"]
 
 
