@@ -131,10 +131,12 @@ Three crossings miss a row, and each is listed in signoff/pending.
   degrees left over, and the swing is 281 mV against 300 mV. With slow npn
   devices as well (slow_devices_fast_passives_hot) the model picks code 12,
   where ``|H_F|`` is about 0.6, and the -5 dBm run does not lock (108 mV).
-  Both were read here as the trim's span. Later runs by hand at tt and
-  fast_cold found the model's code, not the span, at fault there (design
-  notes, the model's code against the transistors); these crossings were
-  not run again with other codes.
+  Both were read here as the trim's span. Later runs at tt and fast_cold
+  found two other causes: the drawn mixer cell broke the loop's symmetry at
+  the upper codes, and the code nearest zero phase spent loop gain for no
+  margin. The cell was redrawn and the model now picks the code of largest
+  growth within the 15 degree budget (design notes). These crossings were
+  not run again after either change.
 - At ss_bcs_hot the bank's smallest step was 0.467 of the mean step against
   the 0.5 of trim_bank_monotonic. The switches are slowest there (ss MOS with
   fast passives). The LSB was the weak bit (design notes, the LSB's step at

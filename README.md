@@ -30,33 +30,29 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 
 | Configuration | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| slate | divide_tt | 1.9996 or more and 2.0004 or less | 2.000006, extracted core |  |  |  |
-| slate | divide_28g_m5dbm | 1.9996 or more and 2.0004 or less | 2.000006, extracted core | 2.000001, extracted core | 1.999988, extracted core | 2.000135, extracted core |
-| slate | min_input_28g | -8 or less dBm | -9.5 dBm, extracted core | -13.25 dBm, extracted core | -8.75 dBm, extracted core | -5.0 dBm, extracted core |
-| slate | swing_28g | 300 or more mV | 378.2 mV, extracted core | 456.3 mV, extracted core | 322.2 mV, extracted core | 178.7 mV, extracted core |
-| slate | quiet | 10 or less mV | 2.5361 mV, extracted core | 2.8197 mV, extracted core | 2.5357 mV, extracted core | 2.215 mV, extracted core |
-| slate | power_tt | 55 or less mW | 23.99 mW, extracted core |  |  |  |
+| slate | divide_tt | 1.9996 or more and 2.0004 or less | 2.000003, extracted core |  |  |  |
+| slate | divide_28g_m5dbm | 1.9996 or more and 2.0004 or less | 2.000003, extracted core | 2.000001, extracted core | 1.999995, extracted core | 2.000062, extracted core |
+| slate | min_input_28g | -8 or less dBm | -12.0 dBm, extracted core | -13.25 dBm, extracted core | -8.75 dBm, extracted core | -13.0 dBm, extracted core |
+| slate | swing_28g | 300 or more mV | 491.4 mV, extracted core | 452.7 mV, extracted core | 319.4 mV, extracted core | 313.9 mV, extracted core |
+| slate | quiet | 10 or less mV | 2.6832 mV, extracted core | 2.832 mV, extracted core | 2.548 mV, extracted core | 2.9303 mV, extracted core |
+| slate | power_tt | 55 or less mW | 24.52 mW, extracted core |  |  |  |
 | slate | budget_mixer | 6 or less mA | 0.3248088 mA, schematic |  |  |  |
 | slate | budget_follower | 4 or less mA | 3.112153 mA, schematic |  |  |  |
 | slate | budget_bias | 0.5 or less mA | 0.4541451 mA, schematic |  |  |  |
-| slate | vce_max | 1.5 or less V | 1.841 V (vdd=2.625), extracted core | 1.816 V (vdd=2.625), extracted core | 1.74 V (vdd=2.625), extracted core | 1.981 V (vdd=2.625), extracted core |
 | slate | bias_loop | 45 or more deg | 70.0 deg, schematic | 69.6 deg, schematic | 67.9 deg, schematic | 72.6 deg, schematic |
 | slate | divide_mismatch | 1.9996 or more and 2.0004 or less | 1.99999 to 2.00002 , 8 samples, extracted core |  |  |  |
-| slate | quiet_mismatch | 10 or less mV | 2.5349 to 6.9143 mV, 8 samples, extracted core |  |  | 2.3212 to 5.2508 mV, 8 samples, extracted core |
+| slate | quiet_mismatch | 10 or less mV | 2.6428 to 7.0622 mV, 8 samples, extracted core |  |  | 3.1602 to 5.6715 mV, 8 samples, extracted core |
 | slate | switch_vds | 1.2 or less V | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core |
-| slate | loop_gain_a0 | 0.9 or less | 0.4597, extracted core | 0.6218, extracted core | 0.3943, extracted core | 0.5595, extracted core |
-| slate | mixer_ma | 6 or less mA | 2.77 mA, extracted core |  |  |  |
-| slate | vbc_max_25g | 0.4 or less V | 0.743 V, extracted core | 0.819 V, extracted core | 0.653 V, extracted core | 0.781 V, extracted core |
-| slate | vbc_max_28g | 0.4 or less V | 0.772 V, extracted core | 0.851 V, extracted core | 0.684 V, extracted core | 0.866 V, extracted core |
-| slate | v_tail_shift_28g | 5 or less mV | 1.2 mV, extracted core | 0.82 mV, extracted core | 1.67 mV, extracted core | 1.0 mV, extracted core |
-| slate | code_margin_28g | 1 or more | 7.0, extracted core | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core |
-| slate | code_margin_25g | 1 or more | 0.0, extracted core | 4.0, extracted core | 3.0, extracted core | 0.0, extracted core |
-| slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 2.000006, layout | 2.000001, layout | 1.999988, layout | 2.000135, layout |
+| slate | loop_gain_a0 | 0.9 or less | 0.4619, extracted core | 0.6208, extracted core | 0.3962, extracted core | 0.562, extracted core |
+| slate | vce_max_25g | 1.5 or less V | 1.798 V (vdd=2.625), extracted core | 1.742 V (vdd=2.625), extracted core | 1.648 V (vdd=2.625), extracted core | 2.005 V (vdd=2.625), extracted core |
+| slate | mixer_ma | 6 or less mA | 2.864 mA, extracted core |  |  |  |
+| slate | code_margin_28g | 1 or more | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core | 7.0, extracted core |
+| slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 2.000003, layout | 2.000001, layout | 1.999995, layout | 2.000062, layout |
 | slate_core | trim_bank_monotonic | 0.5 or more | 0.6855, layout | 0.6759, layout | 0.5835, layout | 0.6926, layout |
 
-Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows: 25 GHz locks at tt (2.000015), slow_hot (2.000003) and fast_cold (2.000032) and does not lock at slow_cold; 28 GHz locks at slow_cold (2.000002) and slow_hot (1.999980) and does not lock at tt or fast_cold; 31 GHz locks at tt (2.000011), slow_cold (2.000012) and slow_hot (2.000002), and its fast_cold run stops with "timestep too small" at 5.47 ns, in a saturated switch. vce_max_25g is 1.486 to 1.966 V and vce_max_31g 1.743 to 1.840 V where their 2.625 V runs completed, and vbc_max_31g 0.642 to 0.814 V. code_margin_31g is 0 at tt, slow_cold and slow_hot. v_tail_shift_31g, the largest 1 ns mean shift of v_tail while dividing 31 GHz at 0 dBm, is 0.60 to 1.56 mV, and bias_loop_driven, the helper loop's phase margin from a 5% step of iref in the same run, is 73.3 degrees at tt, 63.1 at slow_cold and 71.7 at slow_hot; both have no figure at fast_cold, where that run stops.
+Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows: 25 GHz locks at tt (2.000014), slow_cold (2.000011) and fast_cold (2.000022), and its slow_hot run stops with "timestep too small" at 8.31 ns in a saturated switch; 28 GHz locks at slow_hot (1.999972), does not lock at tt or slow_cold and stops at fast_cold at 2.57 ns; 31 GHz locks at tt (2.000006) and slow_hot (2.000000) and stops at slow_cold and fast_cold. Where their runs completed, vce_max is 1.75 to 1.87 V, vce_max_31g 1.81 to 1.86 V (both at 2.625 V), vbc_max_25g 0.751 to 0.833 V, vbc_max_28g 0.691 to 0.856 V and vbc_max_31g 0.643 to 0.786 V. v_tail_shift_28g, the largest 1 ns mean shift of v_tail while dividing 28 GHz at 0 dBm, is 0.83 to 1.67 mV and v_tail_shift_31g 0.88 to 1.53 mV. bias_loop_driven, the helper loop's phase margin from a 5% step of iref while dividing 31 GHz at 0 dBm, is 72.8 degrees at tt, 71.5 at slow_hot and 70.8 at fast_cold. code_margin_25g is 4 at tt, 3 at slow_cold and 0 at fast_cold, and code_margin_31g is 0 at every corner.
 
-At the worst corner for sensitivity, slow_hot, the divider locks at -8.75 dBm, and at tt at -9.50 dBm. fast_cold is the weak corner: the model picks end code 15 there at 28 GHz, which costs the swing (179 mV) and the sensitivity (-5.00 dBm), but runs by hand with other codes lock there at -6.5 dBm with 407 mV at code 0 and at -8 dBm at code 3, and at tt code 2 locks 1 dB below the model's code 8, so the model's code, not the bank's span, is what fails (design notes). The model's code at 28 GHz is 8 at tt (residual -0.5 degrees) and 0 at both slow corners. The 0 dBm runs leave V_BC at 0.63 to 0.87 V and V_CE at 1.5 to 2.0 V, which the design notes trace to the crest current's 28 to 56 GHz content at the IF taps; which of these runs completes and which stops changes with small changes to the circuit (design notes). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run. The stretch lock range finds no lock at its 28 GHz, 0 dBm centre at tt, so it has no figure.
+The divider locks at -8.75 dBm at slow_hot, the worst corner for sensitivity, at -12.0 dBm at tt, -13.25 dBm at slow_cold and -13.0 dBm at fast_cold. The model picks, among the trim codes whose residual phase error is within 15 degrees, the one of largest loop growth, because each code of filter lag costs about 3% of the loop gain while the growth hardly moves with the phase near zero (design notes, choosing the code for growth). At 28 GHz this is code 0 at tt (residual 13.5 degrees), slow_cold and slow_hot, and code 8 at fast_cold (14.1 degrees), so code_margin_28g misses at three corners. At fast_cold the drawn mixer cell still lets the loop leave its symmetric state at the upper codes, which puts a mean of about 110 mV on the differential output at code 8 and -5 dBm; the cell was redrawn to take half the wiring off the common-emitter node, and the remaining margin is an open item (design notes). The 0 dBm runs leave V_BC at 0.64 to 0.86 V and V_CE at 1.6 to 2.0 V, which the design notes trace to the crest current's 28 to 56 GHz content at the IF taps; which of these runs completes and which stops changes with small changes to the circuit (design notes). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run. The stretch lock range finds no lock at its 28 GHz, 0 dBm centre at tt, so it has no figure.
 
 ## Set-up and use
 
