@@ -457,9 +457,9 @@ and code 7, with a 300 mV LO in quadrature with the input, the mean of the IF
 difference is -124 mV with the extracted cell, 0 mV with the schematic cell and
 0 mV with the extracted cell stripped of its wiring capacitance. Removing one
 capacitor at a time showed that the total on the common-emitter node p decides
-it. Without the 6.4 fF from p to the tail's emitter the mean is 5 mV, without
-the 4.2 fF from p to ground 31 mV, and without the 2.1 fF from each collector
-to p 41 mV. Evening out the small differences between the two sides changed
+it. Without the 6.4 fF from p to the tail's emitter the mean is -5 mV, without
+the 4.2 fF from p to ground -31 mV, and without the 2.1 fF from each collector
+to p -41 mV. Evening out the small differences between the two sides changed
 nothing, so this is a symmetric circuit leaving its symmetric solution, not a
 mismatch. In the closed loop it grows out of the locked state: at code 15 the
 output's mean is 5, 33, 116 and 155 mV in successive 1.5 ns windows, and then
@@ -470,10 +470,16 @@ um, beside the emitter's stack, and stacked both switch emitters along their
 bars. The collector now rises on Metal1 clear of the emitter and reaches
 Metal3 on one 3 um stack, the switches' emitters are joined at their inner ends
 only, and their collectors leave on Metal1 and change to Metal2 above the
-devices. The wiring on p falls from 16.1 to 8.1 fF, and the open-loop mean from
--124 to -7 mV (at 9.3 fF, an intermediate drawing). In the closed loop, code 3
-at -6.5 dBm now locks with 447 mV and a 4 mV mean (304 mV and 118 mV before),
-but codes 7, 11 and 15 still settle with 77 to 158 mV of mean. Base resistors
+devices. The wiring on p falls from 16.1 to 8.1 fF. An intermediate drawing
+with 9.3 fF on p already took the open-loop mean from -124 to -7 mV, and with
+it code 3 at -6.5 dBm locks with 447 mV and a 4 mV mean (304 mV and 118 mV
+before). With the final drawing, codes 7, 11 and 15 still settle with 77 to
+158 mV of mean in the closed loop. In the closed loop at code 15, the schematic
+cell with 8 fF added from p to ground still locks with no mean, and so does the
+drawn cell stripped of every capacitance but those on p. p's capacitances
+together with the tail emitter's, or together with those of the IF and LO ports
+to ground, break it again. No one capacitance is the cause, and the schematic
+may itself sit close to the edge. Base resistors
 of 19 ohm in series with each switch, tried in a copy of the mixer, left 113
 and 137 mV at codes 7 and 15, so they were not kept. Most of the remaining 8 fF
 is the PCells' own metal. On the drawn cell the upper codes at fast_cold
@@ -514,6 +520,17 @@ residual at code 0 runs from -0.9 degrees at slow_hot to 27.3 degrees at
 fast_cold (the model's figures at 28 GHz), 28 degrees apart, while codes 1 to
 14 span about 20 degrees. Code 0 would have to be outside the budget at
 slow_hot, and fast_cold would then be outside it at every code.
+
+In the whole run that followed (``make ci``), min_input_28g reads -12.0,
+-13.25, -8.75 and -13.0 dBm at tt, slow_cold, slow_hot and fast_cold, and the
+swing 491, 453, 319 and 314 mV, so both rows are met at every corner. The
+fast_cold output at code 8 still carries a mean of about 110 mV at -5 dBm,
+from the symmetry break above. The 0 dBm runs moved with the codes, as runs
+through a saturated switch do. 25 GHz now locks at slow_cold and stops at
+slow_hot, 28 GHz no longer locks at slow_cold, and 28 GHz at fast_cold (code 8
+instead of 15) stops at 2.57 ns, which takes away v_tail_shift_28g's figure
+there. bias_loop_driven gained its fast_cold figure (70.8 degrees) and lost
+slow_cold's. These rows are listed with their figures.
 
 The followers' offset
 ---------------------

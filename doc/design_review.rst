@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
+Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, not by a reviewer. Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - A fixed delay of about 15 ps (four sections at the LO impedance) is placed ahead of the LO line, so that a mid code centres 28 GHz at tt. The trim moves f_F from about 38 GHz down to 6 GHz.
      - code and residual_deg of divide_28g, lock_25g, lock_28g and lock_31g at every corner (no end code at tt), and the lock rows
-     - Partly fixed. Three delay sections (10.5 ps) centre 28 GHz at code 8 at tt. The trim range is too narrow for the corners' band edges (see F4).
+     - Partly fixed. Three delay sections (10.5 ps) put the phase-zero code of 28 GHz at 8 at tt. The model now takes the lowest code within the 15 degree budget for loop gain, which is code 0 there, and the trim range is too narrow for the corners' band edges (see F4).
    * - R3. Lock window near 50 degrees
      - The single-balanced cell's self term S outweighs the injected term P (P/S near 0.77), so lock holds only while the self-loop phase error is within asin(P/S), about 50 degrees. A residual of 55 to 85 degrees at fast_cold would free-run. The common-emitter pole, which moves from about 55 to 200 GHz under drive, had also been counted in the self-loop phase, where it does not belong.
      - Serious
@@ -36,7 +36,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - Total emitter resistance is 8 to 10 ohm with r_e included. The swing is budgeted from (4/pi) I0 + (4/3 pi) I1 at the code actually used, and power at 0 dBm comes to about 46 mW.
      - swing_mv of divide_28g at every corner, and power_mw of lock_28g at tt
-     - Met at tt (378 mV), slow_cold (456 mV) and slow_hot (322 mV) on the extracted core. Open at fast_cold (179 mV at the model's end code 15; code 0 gives 407 mV there at -6.5 dBm in a run by hand). Power at 0 dBm and tt is 24.0 mW.
+     - Met at every corner on the extracted core: 491 mV at tt, 453 at slow_cold, 319 at slow_hot and 314 at fast_cold. Power at 0 dBm and tt is 24.5 mW.
    * - R5. Quiescent loop gain reaches 1
      - At fast_cold with code 0, f_F near 31 GHz gives ``|H_F|`` of 0.93 at 12.5 GHz, and 0.5 mA per cell makes a0 = 1.02. A loop at a0 = 1.01 grows so slowly that it stays under 10 mV for 5 ns, and quiet alone would pass it.
      - Serious
@@ -108,7 +108,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The tail's emitter resistor is split into 5 ohm for the RF current and 50 ohm under a bypass for the mean, and the input is matched onto a 100 ohm RF line for more drive at small input (design notes).
      - swing_28g, vce_max, vce_max_25g, vce_max_31g, vbc_max_25g, vbc_max_28g, vbc_max_31g, lock_25g_0dbm, lock_28g_0dbm, lock_31g_0dbm and mixer_ma
-     - Partly fixed. The 0 dBm mean at tt is 6.1 mA against 8.1 mA. At 0 dBm 25 GHz locks at tt, slow_hot and fast_cold, 28 GHz at both slow corners and 31 GHz at tt and both slow corners; the other runs do not lock or stop in a saturated switch, and which of them stops changes with small changes to the circuit (design notes). The swing is met at three corners (fast_cold 179 mV at end code 15). The V_CE and V_BC rows stay open (listed in signoff/pending).
+     - Partly fixed. The 0 dBm mean at tt is 6.1 mA against 8.1 mA. At 0 dBm 25 GHz locks at tt, slow_cold and fast_cold, 28 GHz at slow_hot and 31 GHz at tt and slow_hot; the other runs do not lock or stop in a saturated switch, and which of them stops changes with small changes to the circuit, this time the code choice (design notes). The swing is met at every corner. The V_CE and V_BC rows stay open (listed in signoff/pending).
    * - F2. Budget rows read the idle mixer
      - budget_mixer reads 0.2 mA with no input, while the mixer draws about 8 mA at 0 dBm.
      - Moderate
@@ -120,13 +120,13 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The search starts at -5 dBm and bisects below it if that locks, above it if not. A stopped run counts as no lock, and the best level and its bracket are always printed.
      - sensitivity_28g at every corner, and the search's pytest tests
-     - Fixed. The search prints at every corner: -9.50 dBm at tt, -8.75 at slow_hot, -13.25 at slow_cold and -5.00 at fast_cold.
+     - Fixed. The search prints at every corner: -12.0 dBm at tt, -8.75 at slow_hot, -13.25 at slow_cold and -13.0 at fast_cold.
    * - F4. The trim runs out
      - 25 GHz took end code 15 at tt and 31 GHz end code 0 at the slow corners, with about 27 degrees of filter phase in the bank.
      - Serious
      - The need is about 53 degrees. An sg13_lv-switched bank cannot span more than about 31 (R_on C_off near 0.43 ps), and a larger bank sat lower in frequency, so the first cut's bank stays, with its switches under their plates, and the delay line centres the codes.
      - code_margin_25g, code_margin_28g and code_margin_31g, and residual_deg
-     - Open (listed). 28 GHz takes code 8 at tt and end codes elsewhere, and the worst model residual over corners and band is about 20 degrees (21.5 at fast_cold and 25 GHz). The bank's LSB now takes bit 1's switch, which keeps every step at 0.58 of the mean or more (trim_bank_monotonic) without widening the span. Runs by hand with other codes found that the divider wants less lag than the model gives at tt and fast_cold (code 0 locks at fast_cold at -6.5 dBm with 407 mV), so the need of 53 degrees and the delay line come from the model's phases, which are in error (design notes).
+     - Open (listed). The model now takes the lowest code within the 15 degree budget, for loop gain: at 28 GHz code 0 at tt and both slow corners and code 8 at fast_cold, with code 15 at 25 GHz and fast_cold and code 0 at 31 GHz everywhere. The residual at code 0 runs from -0.9 to 27.3 degrees over the corners at 28 GHz, more than codes 1 to 14 span, so no fixed delay brings every corner onto them (design notes). The bank's LSB takes bit 1's switch, which keeps every step at 0.58 of the mean or more (trim_bank_monotonic). With the loop opened at the LO input, the model's phase is within 2 degrees at tt and 3.4 at fast_cold, so the runs by hand that favoured low codes were read wrongly as an error of the model's phase (design notes).
    * - F5. The followers' offset
      - 10.89 and 10.73 mV at two tt samples, an 8.2 mV DC offset with 6.3 mV from the follower pair.
      - Moderate
@@ -150,7 +150,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The drive at the tail bases rises by 1.7 to 2.8 dB through the input match, and the mean is bounded in proportion rather than capped.
      - swing_28g at every corner, and make compare at tt and slow_hot
-     - Met at slow_hot (322 mV). Open at fast_cold (listed), where the model's code is at fault: code 0 gives 407 mV there at -6.5 dBm.
+     - Met at slow_hot (319 mV) and at fast_cold (314 mV at code 8), extracted core.
    * - T2. No series limiter in the emitter
      - A series sg13_lv limiter adds about 11.5 ohm in strong inversion, or carries the crest through 0.65 pF of drain capacitance in weak inversion.
      - Serious
@@ -162,7 +162,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The input match raises the drive at small input without raising the idle. The residual is budgeted at 15 degrees and printed with the code.
      - min_input_28g at every corner, and residual_deg
-     - Met at the worst corner, slow_hot (-8.75 dBm), extracted core. fast_cold reads -5.00 dBm at the model's code 15 (listed); code 3 locks there at -8 dBm in a run by hand.
+     - Met at every corner on the extracted core: -8.75 dBm at slow_hot, the worst, and -12.0, -13.25 and -13.0 dBm at tt, slow_cold and fast_cold.
    * - T5. The idle range and a0
      - a0 scales with the idle, so 0.25 mA a cell gives 0.75 to 1.13 and fast_cold free-runs.
      - Moderate
@@ -174,7 +174,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The search runs seven 14 ns transients in four rounds of concurrent runs (it was six 20 ns runs in a row, and 14 and 12 ns were shown to give the same verdicts), because signoff starts it only after the benches of the limits' first five rows. The two configurations run side by side, the noise is held for 8 ps, and the stretch lock range runs at tt only. A coarser maximum step gave nothing, since the error control sets the step, and the KLU solver, 12% faster, made four runs stop (design notes).
      - the CI wall time printed at the end of every run
-     - Open (listed as ci_time). bash .ci/run on a clean clone took 2102 s on 8 cores (2414 s before this round); the run is now CPU-bound rather than held by the search.
+     - Open (listed as ci_time). bash .ci/run on a clean clone took 2109 s on 8 cores (2102 and 1912 s in the previous round, 2414 s before it); the run is CPU-bound rather than held by the search.
    * - T7. V_CE over 1.5 V
      - The changed plan's own figures give 1.57 V at tt and -5 dBm, 1.83 V at tt and 0 dBm and 2.10 V on the tail at fast_cold and 2.625 V. The mean limit is not what sets V_CE: the 28 and 56 GHz tail current leaves the IF in common mode, passes the followers and the LO line and moves P.
      - Serious
@@ -184,7 +184,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
    * - T8. No lock at fast_cold and 0 dBm
      - fast_cold, 2.625 V, 28 GHz, 0 dBm took end code 15 and did not lock, with 7.73 mA in the mixer and V_BC 0.84 V.
      - Serious
-     - Still open. The saturation moves the phase away from the model's block runs, and the trim has no code left there. A forced sweep of all 16 codes at fast_cold was not run.
+     - Still open. fast_cold now takes code 8 at 28 GHz, and its 0 dBm run stops at 2.57 ns in a saturated switch. A forced sweep of all 16 codes at fast_cold and 0 dBm was not run.
      - lock_28g_0dbm at fast_cold
      - Open (listed).
    * - T9. The passive limit cannot meet both ends
@@ -198,10 +198,16 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The lock benches print the largest shift of v_tail's 1 ns running mean at 0 dBm, held at 5 mV by project rows. A bench divides 31 GHz at 0 dBm twice with the same noise, once with a 5% step of iref, and reads the helper loop's margin from the difference, as bias_loop does at rest. The step response settles in about 1 ns, so 100 ns runs were not needed.
      - v_tail_shift_28g and v_tail_shift_31g at every corner, and bias_loop_driven (bias_drive) at every corner
-     - Fixed where the runs complete. v_tail moves by 0.60 to 1.87 mV at 0 dBm and is back within 0.3 to 0.8 mV by 12 ns; the margin under drive is 73.3 degrees at tt, 63.1 at slow_cold and 71.7 at slow_hot. At fast_cold the 31 GHz run stops before the step (listed under bias_loop_driven and v_tail_shift_31g).
+     - Fixed where the runs complete. v_tail moves by 0.83 to 1.67 mV at 28 GHz and 0.88 to 1.53 mV at 31 GHz and 0 dBm; the margin under drive is 72.8 degrees at tt, 71.5 at slow_hot and 70.8 at fast_cold. The 0 dBm runs at 28 GHz and fast_cold and at 31 GHz and slow_cold and fast_cold stop before a figure (listed under v_tail_shift_28g, v_tail_shift_31g and bias_loop_driven).
    * - T11. Reference resistor
      - 1.6 x 55 ohm is 88 ohm, not the 84 ohm drawn, which leaves the idle 1.5% low.
      - Minor
      - The reference emitter resistors are 88 ohm.
      - budget_mixer and loop_gain
      - Fixed.
+   * - D1. The drawn mixer cell breaks the loop's symmetry
+     - At fast_cold the extracted cell let the locked loop leave its symmetric state at the upper codes. The differential output took a mean of 65 to 187 mV and a common-mode tone at f_out, and the smallest cycle peak fell under 150 mV at codes 7 to 15 at -6.5 dBm. The schematic cell locked at the same codes with no mean.
+     - Serious
+     - The wiring on the common-emitter node p was cut from 16.1 to 8.1 fF (the tail's collector and the switches' emitters on short stacks). The open-loop mean fell from -124 to -7 mV already at 9.3 fF, an intermediate drawing. Base resistors of 19 ohm were tried and did not help. The model's choice of the lowest code within the budget keeps fast_cold at code 8 at 28 GHz.
+     - swing_28g and min_input_28g at fast_cold, and the by-hand runs in the design notes
+     - Open. The rows are met at fast_cold (314 mV, -13.0 dBm), but the output still carries a mean of about 110 mV at code 8 and -5 dBm, and codes 7 to 15 still break the symmetry at -6.5 dBm on the drawn cell. The schematic with 8 fF added from p to ground does not, so the cause is not yet pinned to one capacitance.

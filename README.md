@@ -105,4 +105,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient takes 100 to 217 s of CPU in a whole run with every core loaded, and 130 s at tt on an otherwise idle machine, against a 60 s budget (the command logs of divide_28g and lock_28g). `make ci`, which runs the tests, the extraction and the two configurations side by side, made the table in 2021 s of wall time on 8 cores, with single-bench runs sharing the machine for part of it; the transients alone took 11,200 s of CPU. signoff starts the benches in the order of the specification's rows, so the sensitivity search starts about 6 minutes in, and it runs its levels in four rounds of concurrent transients so that it is no longer the longest path. `bash .ci/run` on a clean clone with an empty HOME then took 2102 s on 8 cores and gave the same figures, over the 30 minute aim (listed in `signoff/pending`). The wall time of `.ci/run` is printed at the end of every CI run.
+One 12 ns divider transient takes 109 to 170 s of CPU in a whole run with every core loaded, and 130 s at tt on an otherwise idle machine, against a 60 s budget (the command logs of divide_28g). `make ci`, which runs the tests, the extraction and the two configurations side by side, made the table in 1741 s of wall time on 8 cores; its transients took 9,980 s of CPU. Several 0 dBm runs stop early in that run, which shortens it. signoff starts the benches in the order of the specification's rows, so the sensitivity search starts about 6 minutes in, and it runs its levels in four rounds of concurrent transients so that it is no longer the longest path. `bash .ci/run` on a clean clone with an empty HOME then took 2109 s on 8 cores and gave the same figures, over the 30 minute aim (listed in `signoff/pending`). The wall time of `.ci/run` is printed at the end of every CI run.
