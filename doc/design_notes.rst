@@ -481,7 +481,25 @@ together with the tail emitter's, or together with those of the IF and LO ports
 to ground, break it again. No one capacitance is the cause, and the schematic
 may itself sit close to the edge. Base resistors
 of 19 ohm in series with each switch, tried in a copy of the mixer, left 113
-and 137 mV at codes 7 and 15, so they were not kept. Most of the remaining 8 fF
+and 137 mV at codes 7 and 15, so they were not kept. Five more changes were
+tried in copies of the mixer, each alone, at fast_cold, -6.5 dBm and code 15,
+where the final drawing gives a 98.6 mV smallest peak and a 158 mV mean:
+
+=====================================  ==================  =========
+Change                                 Smallest peak       Mean
+=====================================  ==================  =========
+LO coupling capacitors halved          172 mV              117 mV
+Base resistors of 50 ohm               157 mV              113 mV
+v_lo decoupling halved                 64.6 mV             173 mV
+v_tail decoupling halved               120 mV              141 mV
+IF back termination 229 ohm (681)      244 mV              31 mV
+=====================================  ==================  =========
+
+Only the near-matched IF back termination helps much, and it costs the
+backward wave's gain and moves the loop's phase. With it, ``signoff sim
+signoff/slate.toml divide_28g`` gives 296.7 mV at slow_hot (code 0) against
+the 300 mV row, and fast_cold moves to code 15 with 210.9 mV, so it was not
+kept either. Most of the remaining 8 fF
 is the PCells' own metal. On the drawn cell the upper codes at fast_cold
 therefore stay unsafe, and the margin of the cell against this mode is an open
 item of the design review.

@@ -208,6 +208,6 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
    * - D1. The drawn mixer cell breaks the loop's symmetry
      - At fast_cold the extracted cell let the locked loop leave its symmetric state at the upper codes. The differential output took a mean of 65 to 187 mV and a common-mode tone at f_out, and the smallest cycle peak fell under 150 mV at codes 7 to 15 at -6.5 dBm. The schematic cell locked at the same codes with no mean.
      - Serious
-     - The wiring on the common-emitter node p was cut from 16.1 to 8.1 fF (the tail's collector and the switches' emitters on short stacks). The open-loop mean fell from -124 to -7 mV already at 9.3 fF, an intermediate drawing. Base resistors of 19 ohm were tried and did not help. The model's choice of the lowest code within the budget keeps fast_cold at code 8 at 28 GHz.
+     - The wiring on the common-emitter node p was cut from 16.1 to 8.1 fF (the tail's collector and the switches' emitters on short stacks). The open-loop mean fell from -124 to -7 mV already at 9.3 fF, an intermediate drawing. Base resistors of 19 ohm, smaller LO coupling capacitors and smaller v_lo and v_tail decoupling were tried and did not help. A near-matched IF back termination cut the mean but cost the swing at slow_hot (design notes). The model's choice of the lowest code within the budget keeps fast_cold at code 8 at 28 GHz.
      - swing_28g and min_input_28g at fast_cold, and the by-hand runs in the design notes
      - Open. The rows are met at fast_cold (314 mV, -13.0 dBm), but the output still carries a mean of about 110 mV at code 8 and -5 dBm, and codes 7 to 15 still break the symmetry at -6.5 dBm on the drawn cell. The schematic with 8 fF added from p to ground does not, so the cause is not yet pinned to one capacitance.

@@ -86,7 +86,7 @@ The commands:
 
 ## How the benches work
 
-Every divider testbench first runs the blocks at its own corner: the mixer cell driven at -5 dBm with an LO test tone, AC runs of the lines, the filter at all 16 codes and the follower. The model sums the self-loop phase from these and picks the code whose phase error is nearest zero. The code comes from the nominal blocks at this one stated level, so the lock, divide, sensitivity, quiet and mismatch runs at a corner and frequency share it. The testbench then sizes a noise current at each output from `.noise` and the closed-loop output impedance, and runs the whole divider from rest with a 50 ohm source whose envelope starts at 0.5 ns and ramps over 100 ps. The noise is held for 8 ps (4 ps in the quiet bench, whose figure is a peak that includes it). The waveform reader (`slate/measure.py`) calls a run locked only if both of the last two 3 ns windows are within 200 ppm of a ratio of 2 and every cycle there reaches 150 mV peak differential.
+Every divider testbench first runs the blocks at its own corner: the mixer cell driven at -5 dBm with an LO test tone, AC runs of the lines, the filter at all 16 codes and the follower. The model sums the self-loop phase from these and, among the codes whose phase error is within 15 degrees, picks the one with the largest loop growth, the filter's magnitude included; if none is within 15 degrees, it takes the code nearest zero. The code comes from the nominal blocks at this one stated level, so the lock, divide, sensitivity, quiet and mismatch runs at a corner and frequency share it. The testbench then sizes a noise current at each output from `.noise` and the closed-loop output impedance, and runs the whole divider from rest with a 50 ohm source whose envelope starts at 0.5 ns and ramps over 100 ps. The noise is held for 8 ps (4 ps in the quiet bench, whose figure is a peak that includes it). The waveform reader (`slate/measure.py`) calls a run locked only if both of the last two 3 ns windows are within 200 ppm of a ratio of 2 and every cycle there reaches 150 mV peak differential.
 
 The sensitivity search runs 14 ns transients with the one code of its corner. It searches -14 to -5 dBm if -5 dBm locks, or -5 to 0 dBm if not, in four rounds of concurrent runs, because it is the longest serial path in CI: -5 dBm with -9.5 dBm, then two levels, two levels and one that split the bracket into equal parts. That is seven runs, and the bracket below -5 dBm is 0.25 dB wide (0.28 dB above it). A level that locks below one that does not is printed. A run that stops with "timestep too small" counts as no lock at its level. The bench always prints the best level and its bracket, and a top level that never locked is printed as such, so the row fails rather than the bench.
 
