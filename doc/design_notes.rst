@@ -452,7 +452,11 @@ peak). The same decks with the schematic mixer cell lock at codes 7 and 15
 (429 and 345 mV) with no mean, so the cause is in the extraction.
 
 We opened the loop at the LO input, driving the mixer from two sources and
-loading the follower with the latch and a second mixer. At fast_cold, -6.5 dBm
+loading the follower with the latch and a second mixer. These open-loop runs,
+here and in the next section, were decks written by hand around
+``slate.spice.preamble`` at the CI corner headers, with both cells from
+``build/extracted``, and judged by reading the phasors and means of their
+waveforms; they are not benches of the project. At fast_cold, -6.5 dBm
 and code 7, with a 300 mV LO in quadrature with the input, the mean of the IF
 difference is -124 mV with the extracted cell, 0 mV with the schematic cell and
 0 mV with the extracted cell stripped of its wiring capacitance. Removing one
@@ -482,8 +486,9 @@ to ground, break it again. No one capacitance is the cause, and the schematic
 may itself sit close to the edge. Base resistors
 of 19 ohm in series with each switch, tried in a copy of the mixer, left 113
 and 137 mV at codes 7 and 15, so they were not kept. Five more changes were
-tried in copies of the mixer, each alone, at fast_cold, -6.5 dBm and code 15,
-where the final drawing gives a 98.6 mV smallest peak and a 158 mV mean:
+tried in copies of the mixer, each alone, at fast_cold, -6.5 dBm and code 15
+(the search's -6.5 dBm deck from above, with the cell's and the mixer's
+includes changed and nothing else), where the final drawing gives a 98.6 mV smallest peak and a 158 mV mean:
 
 =====================================  ==================  =========
 Change                                 Smallest peak       Mean

@@ -123,8 +123,8 @@ def pick_code(f_out, f_filter_by_code, wiring_deg, delay_s, mixer_deg, follower_
     growth among those within RESIDUAL_BUDGET_DEG, with the filter's own
     magnitude at f_out scaling both terms. Near zero error the growth hardly
     changes with D, while each code of lag costs a few percent of loop gain, so
-    the phase alone would spend gain for no margin. If no code is within the
-    budget, the nearest one is taken. Errors or growths within a hair of each
+    the phase alone would spend gain for no margin. If no code within the
+    budget locks, the nearest one is taken. Errors or growths within a hair of each
     other count as a tie, and a tie goes to the lower code (higher f_F, so more
     loop gain). Returns (code, residual_deg).
     """

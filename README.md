@@ -52,7 +52,7 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 
 Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows: 25 GHz locks at tt (2.000014), slow_cold (2.000011) and fast_cold (2.000022), and its slow_hot run stops with "timestep too small" at 8.31 ns in a saturated switch; 28 GHz locks at slow_hot (1.999972), does not lock at tt or slow_cold and stops at fast_cold at 2.57 ns; 31 GHz locks at tt (2.000006) and slow_hot (2.000000) and stops at slow_cold and fast_cold. Where their runs completed, vce_max is 1.75 to 1.87 V, vce_max_31g 1.81 to 1.86 V (both at 2.625 V), vbc_max_25g 0.751 to 0.833 V, vbc_max_28g 0.691 to 0.856 V and vbc_max_31g 0.643 to 0.786 V. v_tail_shift_28g, the largest 1 ns mean shift of v_tail while dividing 28 GHz at 0 dBm, is 0.83 to 1.67 mV and v_tail_shift_31g 0.88 to 1.53 mV. bias_loop_driven, the helper loop's phase margin from a 5% step of iref while dividing 31 GHz at 0 dBm, is 72.8 degrees at tt, 71.5 at slow_hot and 70.8 at fast_cold. code_margin_25g is 4 at tt, 3 at slow_cold and 0 at fast_cold, and code_margin_31g is 0 at every corner.
 
-The divider locks at -8.75 dBm at slow_hot, the worst corner for sensitivity, at -12.0 dBm at tt, -13.25 dBm at slow_cold and -13.0 dBm at fast_cold. The model picks, among the trim codes whose residual phase error is within 15 degrees, the one of largest loop growth, because each code of filter lag costs about 3% of the loop gain while the growth hardly moves with the phase near zero (design notes, choosing the code for growth). At 28 GHz this is code 0 at tt (residual 13.5 degrees), slow_cold and slow_hot, and code 8 at fast_cold (14.1 degrees), so code_margin_28g misses at three corners. At fast_cold the drawn mixer cell still lets the loop leave its symmetric state at the upper codes, which puts a mean of about 110 mV on the differential output at code 8 and -5 dBm; the cell was redrawn to take half the wiring off the common-emitter node, and the remaining margin is an open item (design notes). The 0 dBm runs leave V_BC at 0.64 to 0.86 V and V_CE at 1.6 to 2.0 V, which the design notes trace to the crest current's 28 to 56 GHz content at the IF taps; which of these runs completes and which stops changes with small changes to the circuit (design notes). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run. The stretch lock range finds no lock at its 28 GHz, 0 dBm centre at tt, so it has no figure.
+The divider locks at -8.75 dBm at slow_hot, the worst corner for sensitivity, at -12.0 dBm at tt, -13.25 dBm at slow_cold and -13.0 dBm at fast_cold. The model picks, among the trim codes whose residual phase error is within 15 degrees, the one of largest loop growth, because each code of filter lag costs about 3% of the loop gain while the growth hardly moves with the phase near zero (design notes, choosing the code for growth). At 28 GHz this is code 0 at tt (residual 13.5 degrees), slow_cold and slow_hot, and code 8 at fast_cold (14.1 degrees), so code_margin_28g misses at three corners. At fast_cold the drawn mixer cell still lets the loop leave its symmetric state at the upper codes, which puts a mean of about 110 mV on the differential output at code 8 and -5 dBm (`signoff sim signoff/slate.toml divide_28g --corner fast_cold --samples 0`); the cell was redrawn to take half the wiring off the common-emitter node, and the remaining margin is an open item (design notes). The 0 dBm runs leave V_BC at 0.64 to 0.86 V and V_CE at 1.6 to 2.0 V, which the design notes trace to the crest current's 28 to 56 GHz content at the IF taps; which of these runs completes and which stops changes with small changes to the circuit (design notes). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run. The stretch lock range finds no lock at its 28 GHz, 0 dBm centre at tt, so it has no figure.
 
 ## Set-up and use
 
@@ -92,7 +92,7 @@ The sensitivity search runs 14 ns transients with the one code of its corner. It
 
 ## Drawn core
 
-`layout/slate_core.py` draws slate_mixer_cell and slate_trim_bank from the PDK's PCells into `build/layout/`. Every device size is in the table at the top of the script, so a change in a netlist is a one-line change there. In the mixer cell the two switching transistors sit side by side as mirror images, and their emitters are joined on Metal3 at their inner ends, straight above the tail's collector, so both see the same path to the common-emitter node p. The wiring on p is kept short, because its capacitance decides whether the closed loop keeps its symmetry (design notes). The tail's collector rises on Metal1 clear of the emitter and reaches Metal3 on one 3 um stack, and the switches' collectors leave on Metal1 and change to Metal2 above the devices, which leaves 8.1 fF of wiring on p against 16.1 fF in the first drawing. The tail, the RF part of the emitter resistor, its DC part and the 2.4 pF bypass are placed below the pair. Both heads of the 40 um RF resistor are strapped over their whole width, because its few ohms would otherwise be comparable with the resistance of its Metal1 heads. In the trim bank the n side is drawn once and the p side is its mirror image, so f_p and f_n see the same wiring. Each switch's width follows its unit's plate, except the LSB's, which is bit 1's two fingers on one shared drain, so that its R_on does not cost the LSB its step at slow_hot (design notes). Each unit's switch and the head of its bleed resistor are placed under the capacitor's bottom plate, and every drain strip goes straight up to the plate on its own via stack. The switches follow the kit's nmos geometry, but the sources are contacted over the lower half of each finger and the drains over the upper half, so no drain strip runs alongside a grounded source strip. This keeps the wiring on the four drains of one side at 8.7 fF. The bleed resistors run down to the gnd bus, and the trim lines cross below the switches on Metal3.
+`layout/slate_core.py` draws slate_mixer_cell and slate_trim_bank from the PDK's PCells into `build/layout/`. Every device size is in the table at the top of the script, so a change in a netlist is a one-line change there. In the mixer cell the two switching transistors sit side by side as mirror images, and their emitters are joined on Metal3 at their inner ends, straight above the tail's collector, so both see the same path to the common-emitter node p. The wiring on p is kept short, because its capacitance decides whether the closed loop keeps its symmetry (design notes). The tail's collector rises on Metal1 clear of the emitter and reaches Metal3 on one 3 um stack, and the switches' collectors leave on Metal1 and change to Metal2 above the devices, which leaves 8.1 fF of wiring on p against 16.1 fF in the first drawing (`make extract`). The tail, the RF part of the emitter resistor, its DC part and the 2.4 pF bypass are placed below the pair. Both heads of the 40 um RF resistor are strapped over their whole width, because its few ohms would otherwise be comparable with the resistance of its Metal1 heads. In the trim bank the n side is drawn once and the p side is its mirror image, so f_p and f_n see the same wiring. Each switch's width follows its unit's plate, except the LSB's, which is bit 1's two fingers on one shared drain, so that its R_on does not cost the LSB its step at slow_hot (design notes). Each unit's switch and the head of its bleed resistor are placed under the capacitor's bottom plate, and every drain strip goes straight up to the plate on its own via stack. The switches follow the kit's nmos geometry, but the sources are contacted over the lower half of each finger and the drains over the upper half, so no drain strip runs alongside a grounded source strip. This keeps the wiring on the four drains of one side at 8.7 fF. The bleed resistors run down to the gnd bus, and the trim lines cross below the switches on Metal3.
 
 | Cell | Size | DRC | LVS | Wiring capacitance |
 | --- | --- | --- | --- | --- |
