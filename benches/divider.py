@@ -27,12 +27,12 @@ MAX_STEP = 1e-12
 BENCH_FREQUENCIES = (25e9, 28e9, 31e9)
 
 # npn13G2 terminals (collector, base, emitter) for the stress figures
+MIXER = "xdut.xmix."
 DEVICES = {}
 for cell in (1, 2):
-    mixer = "xdut.xmix."
-    DEVICES["tail%d" % cell] = (mixer + "x%d.p" % cell, mixer + "rf%d" % cell, mixer + "x%d.emitter" % cell)
-    DEVICES["switch%dp" % cell] = (mixer + "ip%d" % cell, mixer + "lp%d" % cell, mixer + "x%d.p" % cell)
-    DEVICES["switch%dn" % cell] = (mixer + "in%d" % cell, mixer + "ln%d" % cell, mixer + "x%d.p" % cell)
+    DEVICES["tail%d" % cell] = (MIXER + "x%d.p" % cell, MIXER + "rf%d" % cell, MIXER + "x%d.emitter" % cell)
+    DEVICES["switch%dp" % cell] = (MIXER + "ip%d" % cell, MIXER + "lp%d" % cell, MIXER + "x%d.p" % cell)
+    DEVICES["switch%dn" % cell] = (MIXER + "in%d" % cell, MIXER + "ln%d" % cell, MIXER + "x%d.p" % cell)
 for side in "pn":
     DEVICES["follower_" + side] = ("vcc_buf", "xdut.f_" + side, "out_" + side)
     DEVICES["sink_" + side] = ("xdut.xbuf.s" + side, "xdut.v_sink", "xdut.xbuf.e" + side)
@@ -358,6 +358,16 @@ def main(argv=None):
             print("swing_mv = %.1f" % result.swing_mv)
     else:
         print("not locked: %s" % result.reason)
+
+    # the fundamental beside the smallest cycle peak, whose crest spike can stand well above it
+    fundamental, mean = measure.tone_amplitude(wave["time"], wave["out_p"] - wave["out_n"], args.fin / 2, args.stop)
+    print("swing_fundamental_mv = %.1f" % (fundamental * 1e3))
+    print("out_mean_mv = %.1f" % (mean * 1e3))
+    if args.stress:
+        taps = [(MIXER + "ip%d" % cell, MIXER + "in%d" % cell) for cell in (1, 2)]
+        common, (tap, _) = measure.largest_common_mode(wave, taps, args.fin, args.stop)
+        print("if_cm_mv = %.1f" % (common * 1e3))
+        print("if_cm worst: %s" % tap)
     if supply is None:
         return 0
 

@@ -247,6 +247,44 @@ def interval_mean(time, values, t0, t1):
     return float(np.trapezoid(v, t) / (t1 - t0))
 
 
+def tone_amplitude(time, values, frequency, stop, window=WINDOW):
+    """Amplitude of the tone at frequency over the last window before stop, and the mean there.
+
+    A least-squares fit of a cosine, a sine and a constant to the samples in
+    the window, so that other tones average out over the whole cycles it holds.
+    Returns (amplitude, mean) in the units of values.
+    """
+    time, values = record(time, values, stop)
+    start = stop - window
+    if time[0] > start:
+        raise MeasureError(f"record starts at {time[0] * 1e9:.4f} ns, after the window opens")
+    if not frequency > 0 or frequency * window < 2:
+        raise MeasureError(f"a {window * 1e9:g} ns window holds under two cycles at {frequency:g} Hz")
+    inside = time >= start
+    t, v = time[inside], values[inside]
+    if len(t) < SAMPLES_PER_CYCLE * frequency * window:
+        raise MeasureError(f"too few samples for {frequency / 1e9:g} GHz in the last window")
+    angle = 2 * np.pi * frequency * t
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(t)])
+    a, b, _ = np.linalg.lstsq(basis, v, rcond=None)[0]
+    return float(math.hypot(a, b)), interval_mean(time, values, start, time[-1])
+
+
+def largest_common_mode(waveforms, pairs, frequency, stop):
+    """Largest amplitude at frequency of (p + n) / 2 over the node pairs, as (amplitude, pair)."""
+    worst = None
+    for p, n in pairs:
+        for name in (p, n):
+            if name not in waveforms:
+                raise MeasureError(f"node {name} is not among the saved vectors")
+        amplitude, _ = tone_amplitude(waveforms["time"], (waveforms[p] + waveforms[n]) / 2, frequency, stop)
+        if worst is None or amplitude > worst[0]:
+            worst = (amplitude, (p, n))
+    if worst is None:
+        raise MeasureError("no node pairs given")
+    return worst
+
+
 def largest_shift(time, values, window=1e-9):
     """Largest shift of a node's running mean from its value at rest, as (shift, time).
 

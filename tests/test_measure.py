@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from slate.measure import (MeasureError, code_margin, cycle_peaks, frequency, junction_extremes,
-                           largest_shift, lock, main, margin_from_overshoot, read_wrdata, step_overshoot,
-                           window_mean)
+                           largest_common_mode, largest_shift, lock, main, margin_from_overshoot, read_wrdata,
+                           step_overshoot, tone_amplitude, window_mean)
 
 F_IN = 28e9
 STOP = 12e-9
@@ -332,3 +332,58 @@ def test_cli_read_error_exits_2(tmp_path, capsys):
     path.write_text("")
     assert main([str(path), "--fin", "28e9", "--stop", "12e-9", "--names", "out_p", "out_n"]) == 2
     assert "empty file" in capsys.readouterr().err
+
+
+# tone amplitude and common mode
+
+
+def test_tone_amplitude_of_known_wave_with_crest_spike():
+    # a 14 GHz fundamental of 300 mV, a third harmonic of 120 mV and a 40 mV mean
+    wave = 0.3 * np.sin(2 * np.pi * 14e9 * TIME) + 0.12 * np.sin(2 * np.pi * 42e9 * TIME) + 0.04
+    amplitude, mean = tone_amplitude(TIME, wave, 14e9, STOP)
+    assert amplitude == pytest.approx(0.3, abs=1e-4)
+    assert mean == pytest.approx(0.04, abs=1e-4)
+
+
+def test_tone_amplitude_at_twice_the_frequency_misses_it():
+    wave = 0.3 * np.sin(2 * np.pi * 14e9 * TIME)
+    assert tone_amplitude(TIME, wave, 28e9, STOP)[0] < 1e-3
+    assert tone_amplitude(TIME, wave, 7e9, STOP)[0] < 1e-3
+
+
+def test_tone_amplitude_reads_the_last_window_only():
+    wave = np.where(TIME < STOP - 3.5e-9, 1.0, 0.2) * np.cos(2 * np.pi * 14e9 * TIME)
+    assert tone_amplitude(TIME, wave, 14e9, STOP)[0] == pytest.approx(0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("time, values, frequency, words", [
+    (TIME[:-100], np.zeros(len(TIME) - 100), 14e9, "not at the"),
+    (TIME[::80], np.zeros(len(TIME[::80])), 14e9, "too few samples"),
+    (TIME, np.zeros(len(TIME)), 0.5e9, "under two cycles"),
+    (TIME, np.full(len(TIME), np.nan), 14e9, "out of range"),
+])
+def test_tone_amplitude_bad_record_raises(time, values, frequency, words):
+    with pytest.raises(MeasureError, match=words):
+        tone_amplitude(time, values, frequency, STOP)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.05), (0.05, 0.02)])
+def test_largest_common_mode_picks_the_worst_pair(first, second):
+    tone_28 = np.sin(2 * np.pi * 28e9 * TIME)
+    waves = {"time": TIME, "a_p": 1.2 + first * tone_28, "a_n": 1.2 + first * tone_28,
+             "b_p": 1.2 + second * tone_28 + 0.3 * np.sin(2 * np.pi * 14e9 * TIME),
+             "b_n": 1.2 + second * tone_28 - 0.3 * np.sin(2 * np.pi * 14e9 * TIME)}
+    amplitude, pair = largest_common_mode(waves, [("a_p", "a_n"), ("b_p", "b_n")], 28e9, STOP)
+    assert amplitude == pytest.approx(0.05, abs=1e-4)
+    assert pair == (("a_p", "a_n") if first > second else ("b_p", "b_n"))
+
+
+def test_largest_common_mode_ignores_the_differential_tone():
+    differential = 0.4 * np.sin(2 * np.pi * 28e9 * TIME)
+    waves = {"time": TIME, "p": 1.0 + differential, "n": 1.0 - differential}
+    assert largest_common_mode(waves, [("p", "n")], 28e9, STOP)[0] < 1e-6
+
+
+def test_largest_common_mode_missing_node_raises():
+    with pytest.raises(MeasureError, match="not among"):
+        largest_common_mode({"time": TIME, "p": TIME}, [("p", "n")], 28e9, STOP)
