@@ -26,6 +26,14 @@ QUIET_NOISE_STEP = 4e-12
 MAX_STEP = 1e-12
 BENCH_FREQUENCIES = (25e9, 28e9, 31e9)
 
+# the model's curve over the band
+CURVE_FREQUENCIES = tuple(f * 1e9 for f in range(25, 32))
+
+# level searches: 14 ns runs, 0.25 dB, and the model's bracket
+SEARCH_STOP = 14e-9
+SEARCH_RESOLUTION_DB = 0.25
+MODEL_BRACKET_DB = 3.0
+
 # npn13G2 terminals (collector, base, emitter) for the stress figures
 MIXER = "xdut.xmix."
 DEVICES = {}
@@ -189,7 +197,43 @@ def locks(where, code, f_in, level_dbm, stop, current, name):
     return result.locked
 
 
-def sensitivity(where, code, f_in, current, start=-5.0, floor=-14.0, top=0.0, widths=(2, 2, 1), stop=14e-9):
+def run_levels(where, code, f_in, current, levels, stop):
+    """Verdicts of one round of concurrent runs, by level."""
+    with ThreadPoolExecutor(max_workers=len(levels)) as pool:
+        verdicts = list(pool.map(
+            lambda level: locks(where, code, f_in, level, stop, current, "level_%+.2f" % level), levels))
+    return dict(zip(levels, verdicts))
+
+
+def bisect_levels(where, code, f_in, current, tried, low, high, widths, stop):
+    """Narrow the bracket (low, high] on the lowest locking level, in rounds of concurrent runs.
+
+    tried holds the verdicts so far and gains every new one. Each round runs as
+    many levels as its width, splitting the bracket into equal parts. Returns
+    the bracket: the highest level below it that did not lock, and the lowest
+    that did (run once more at the end if it was never run).
+    """
+    for width in tuple(widths) + (None,):
+        high = min([level for level, locked in tried.items() if locked and low < level <= high], default=high)
+        low = max([level for level, locked in tried.items() if not locked and low <= level < high], default=low)
+        if width is None:
+            break
+        tried.update(run_levels(where, code, f_in, current, [low + (high - low) * k / (width + 1)
+                                                             for k in range(1, width + 1)], stop))
+    if high not in tried:
+        tried.update(run_levels(where, code, f_in, current, [high], stop))
+    return low, high
+
+
+def print_unordered(tried):
+    unordered = [level for level, locked in tried.items() if locked and any(
+        not other_locked and other > level for other, other_locked in tried.items())]
+    if unordered:
+        print("not monotonic: %s locked below a level that did not" %
+              ", ".join("%+.2f dBm" % level for level in sorted(unordered)))
+
+
+def sensitivity(where, code, f_in, current, start=-5.0, floor=-14.0, top=0.0, widths=(2, 2, 1), stop=SEARCH_STOP):
     """Smallest level that locks, with the one code the model picked.
 
     The search is the longest serial path in CI, so it runs its levels in
@@ -202,28 +246,9 @@ def sensitivity(where, code, f_in, current, start=-5.0, floor=-14.0, top=0.0, wi
     runs of a whole run at 20 ns gave the same verdict at every level when
     judged at 14 and at 12 ns (design notes, CPU time).
     """
-    tried = {}
-
-    def run(levels):
-        with ThreadPoolExecutor(max_workers=len(levels)) as pool:
-            verdicts = list(pool.map(
-                lambda level: locks(where, code, f_in, level, stop, current, "level_%+.2f" % level), levels))
-        tried.update(zip(levels, verdicts))
-
-    run([start, (floor + start) / 2])
-    if tried[start]:
-        low, high = floor, start
-    else:
-        low, high = start, top
-    for width in widths + (None,):
-        # the bracket: the lowest level that locked, over the highest below it that did not
-        high = min([level for level, locked in tried.items() if locked and low < level <= high], default=high)
-        low = max([level for level, locked in tried.items() if not locked and low <= level < high], default=low)
-        if width is None:
-            break
-        run([low + (high - low) * k / (width + 1) for k in range(1, width + 1)])
-    if high not in tried:
-        run([high])
+    tried = run_levels(where, code, f_in, current, [start, (floor + start) / 2], stop)
+    low, high = (floor, start) if tried[start] else (start, top)
+    low, high = bisect_levels(where, code, f_in, current, tried, low, high, widths, stop)
 
     print("code = %d" % code)
     print("transients = %d" % len(tried))
@@ -236,11 +261,52 @@ def sensitivity(where, code, f_in, current, start=-5.0, floor=-14.0, top=0.0, wi
         print("floor reached: every level down to %+.2f dBm locked, so the true minimum may be lower" % high)
     else:
         print("floor not reached: no lock at %+.2f dBm" % low)
-    unordered = [level for level, locked in tried.items() if locked and any(
-        not other_locked and other > level for other, other_locked in tried.items())]
-    if unordered:
-        print("not monotonic: %s locked below a level that did not" %
-              ", ".join("%+.2f dBm" % level for level in sorted(unordered)))
+    print_unordered(tried)
+    return 0
+
+
+def model_minimum(where, f_in, code, residual, found):
+    """The model's minimum input at f_in with the picked code, from the cell at every drive level."""
+    nominal = spice.nominal(where)
+    table = model.level_table(blocks.mixer_levels(nominal, f_in))
+    scale = blocks.loop_scale(nominal, f_in / 2, code, found["cell_idle"])
+    print("loop scale at code %d: %.3f; cell with a %.0f mV LO" % (code, scale, blocks.LOCK_AMPLITUDE * 1e3))
+    print("level (dBm)     S      P      R   mixer (deg)  third (deg)  loop gain")
+    for index, level in enumerate(table["level_dbm"]):
+        gain, locked = model.driven_gain(table, level, scale, residual, found["mixer_deg"])
+        print("%+9.1f  %6.3f  %5.3f  %5.3f  %11.1f  %11.1f  %s"
+              % (level, table["S"][index], table["P"][index], table["R"][index], table["mixer_deg"][index],
+                 table["third_deg"][index], "%.3f" % gain if locked else "no lock"))
+    return model.min_input_dbm(table, scale, residual, found["mixer_deg"])
+
+
+def model_against_transistors(where, code, f_in, current, model_dbm, stop=SEARCH_STOP):
+    """The transistors' minimum input in the model's figure plus or minus 3 dB, and the error.
+
+    The bracket's ends are one step of the resolution beyond 3 dB, so a figure
+    at either end is a bound outside the row's limit: a lock at both ends prints
+    the error as at least +3.25 dB, a lock at neither as below -3.25 dB, so the
+    row fails rather than the bench.
+    """
+    reach = MODEL_BRACKET_DB + SEARCH_RESOLUTION_DB
+    low, high = model_dbm - reach, model_dbm + reach
+    tried = run_levels(where, code, f_in, current, [low, high], stop)
+    if tried[low]:
+        transistors = low
+        print("bound: the transistors lock at %+.2f dBm, the bracket's bottom, so error_db is at least %.2f"
+              % (low, reach))
+    elif not tried[high]:
+        transistors = high
+        print("bound: no lock at %+.2f dBm, the bracket's top, so error_db is below %.2f" % (high, -reach))
+    else:
+        low, high = bisect_levels(where, code, f_in, current, tried, low, high, (2, 2, 2), stop)
+        transistors = high
+        print("bracket_low_dbm = %.2f" % low)
+        print("bracket_high_dbm = %.2f" % high)
+    print("transients = %d" % len(tried))
+    print_unordered(tried)
+    print("transistors_dbm = %.2f" % transistors)
+    print("error_db = %.2f" % (model_dbm - transistors))
     return 0
 
 
@@ -296,6 +362,18 @@ def bias_drive(where, code, f_in, level_dbm, stop, current):
     return 0
 
 
+def model_curve(where, frequencies=CURVE_FREQUENCIES):
+    """The model's minimum input over the band at this corner, each frequency with its own code."""
+    print("f_in (GHz)  code  residual (deg)  model (dBm)")
+    for f_in in frequencies:
+        code, residual, found = choose_code(where, f_in)
+        level, bound = model_minimum(where, f_in, code, residual, found)
+        figure = "no lock up to %+.1f" % blocks.LEVELS_DBM[-1] if level is None else "%+.2f" % level
+        note = {"below": " (at or below)", "none": ""}.get(bound, "")
+        print("curve: %.1f GHz, code %d, residual %.1f deg, %s dBm%s" % (f_in / 1e9, code, residual, figure, note))
+    return 0
+
+
 def choose_code(where, f_in):
     found = blocks.characterise(spice.nominal(where), f_in)
     code, residual = model.pick_code(f_in / 2, found["f_filter"], found["wiring_deg"], found["delay_s"],
@@ -305,13 +383,16 @@ def choose_code(where, f_in):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["divide", "lock", "quiet", "sensitivity", "lock_range", "bias_drive"])
+    parser.add_argument("mode", choices=["divide", "lock", "quiet", "sensitivity", "lock_range", "bias_drive", "model",
+                                         "model_curve"])
     parser.add_argument("--fin", type=float, default=28e9)
     parser.add_argument("--dbm", type=float, default=-5.0)
     parser.add_argument("--stop", type=float, default=12e-9)
     parser.add_argument("--stress", action="store_true", help="print power, V_CE and V_BC too")
     args = parser.parse_args(argv)
     where = spice.corner()
+    if args.mode == "model_curve":
+        return model_curve(where)
 
     # quiet runs every code the model picks in the band
     frequencies = BENCH_FREQUENCIES if args.mode == "quiet" else (args.fin,)
@@ -335,12 +416,23 @@ def main(argv=None):
         return 0
 
     code, (_, residual) = next(iter(codes.items()))
+    if args.mode == "model":
+        model_dbm, bound = model_minimum(where, args.fin, code, residual, found)
+        if model_dbm is None:
+            model_dbm = blocks.LEVELS_DBM[-1]
+            print("the model does not lock up to %+.1f dBm, which stands as its figure" % model_dbm)
+        elif bound:
+            print("the model locks already at %+.1f dBm, the lowest level of its table" % model_dbm)
+        print("model_dbm = %.2f" % model_dbm)
+
     current, noise = noise_current(where, code, args.fin / 2)
     sigma = noise_sigma(current, args.fin / 2)
     print("noise: %.3g V/rtHz over %.1f ohm, %.3g A/rtHz, sigma %.3g A" % (noise["vn"], noise["zout"], current, sigma))
 
     if args.mode == "sensitivity":
         return sensitivity(where, code, args.fin, current)
+    if args.mode == "model":
+        return model_against_transistors(where, code, args.fin, current, model_dbm)
     if args.mode == "lock_range":
         return lock_range(where, code, args.fin, args.dbm, args.stop, current)
     if args.mode == "bias_drive":
@@ -349,6 +441,11 @@ def main(argv=None):
     print("code = %d" % code)
     print("code_margin = %d" % measure.code_margin(code))
     print("residual_deg = %.2f" % residual)
+    if args.mode == "divide":
+        slow, fast = model.delay_error_codes(code, found["f_filter"], args.fin, blocks.DELAY_SECTIONS,
+                                             blocks.DELAY_SECTION_S)
+        print("delay line 5%% slow: code %d, 5%% fast: code %d (equation 13)" % (code + slow, code + fast))
+        print("delay_error_codes = %d" % max(abs(slow), abs(fast)))
     wave, supply = transient(where, code, args.fin, args.dbm, args.stop, current, args.mode, args.stress,
                              mixer=args.mode == "divide")
     result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], args.fin, args.stop)

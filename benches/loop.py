@@ -86,19 +86,7 @@ print drain
 def return_ratio(where, code):
     """Return ratio with the loop broken at the LO input, a second mixer as the follower's load."""
     deck = f"""* return ratio at code {code}
-{spice.preamble(where)}
-{blocks.bias(second=True)}{blocks.trim_sources(code)}
-RS rf_in 0 50
-RS2 rf_in2 0 50
-VCM lo_cm 0 {{vdd-0.9}}
-VLP lo_p lo_cm dc 0 ac 0.5
-VLN lo_n lo_cm dc 0 ac -0.5
-XMIX rf_in lo_p lo_n if_p if_n v_tail v_lo vcc 0 slate_mixer
-XFIL if_p if_n f_p f_n trim0 trim1 trim2 trim3 0 slate_filter
-XBUF f_p f_n out_p out_n v_sink vcc 0 slate_buffer
-XLOAD rf_in2 out_p out_n if2_p if2_n v_tail2 v_lo2 vcc 0 slate_mixer
-XL out_p out_n vcc 0 latch_input
-.control
+{blocks.return_fixture(where, code)}.control
 ac lin 351 5e9 40e9
 let t = v(out_p)-v(out_n)
 wrdata return_{code}.txt mag(t) cph(t)

@@ -1,13 +1,22 @@
 """Block runs that feed the loop model, at the bench's own corner."""
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from slate import spice
-from slate.measure import read_wrdata
+from slate.measure import MIN_PEAK, read_wrdata
 
 # One stated input level for the code, whatever level the bench then runs at
 MODEL_LEVEL_DBM = -5.0
+
+# slate_mixer's delay line: three 525 pH / 23.3 fF sections
+DELAY_SECTIONS = 3
+DELAY_SECTION_S = 3.5e-12
+
+# drive levels and LO swing of the cell runs behind the model's minimum input
+LEVELS_DBM = tuple(range(-20, 1, 2))
+LOCK_AMPLITUDE = MIN_PEAK
 CODES = range(16)
 TEST_LO = 0.01
 
@@ -39,24 +48,36 @@ def phasor(time, signal, frequency, start):
     return complex(a, -b)
 
 
-def mixer_cell(where, f_in, level_dbm=MODEL_LEVEL_DBM):
+def mixer_cell(where, f_in, level_dbm=MODEL_LEVEL_DBM, tag="", amplitude=TEST_LO, phases=2):
     """Self term S, injected term P, LO-to-IF phase, I0 and I1 of one cell at drive.
 
     The cell sees its taps as the lines do: the RF tap as the incident wave behind
     25 ohm, the LO taps behind 75 ohm and the IF taps as 100 ohm to the supply.
     S and P are referred to the LO source, as is the quiescent cell in lines().
+    The LO test tone has the given amplitude (differential, at the source) and
+    runs at 0 and 90 degrees, or at phases equal steps round the circle. With
+    five phases or more the third term R of a hard-switched pair is fitted too,
+    and third_deg is arg P + arg R - 2 arg S (slate.model.loop_gain).
     """
     f_out = f_in / 2
-    results = {}
-    for name, theta in (("cos", 0.0), ("sin", math.pi / 2)):
+    if phases == 2:
+        thetas = (0.0, math.pi / 2)
+    elif phases >= 5:
+        thetas = tuple(2 * math.pi * k / phases for k in range(phases))
+    else:
+        raise ValueError("the cell runs at 2 phases, or at 5 or more for the third term")
+
+    replies = []
+    for index, theta in enumerate(thetas):
+        run = "cell_%d%s" % (index, tag)
         deck = f"""* mixer cell at drive
 {spice.preamble(where)}
 {bias()}CT v_tail 0 20p
 CL v_lo 0 20p
 BRF rfs v_tail V={{{source_peak(level_dbm) / 2}*sin({2 * math.pi * f_in}*time)*min(time/100p,1)}}
 RRF rfs rf 25
-BLP lps v_lo V={{{TEST_LO / 2}*cos({2 * math.pi * f_out}*time+{theta})}}
-BLN lns v_lo V={{{-TEST_LO / 2}*cos({2 * math.pi * f_out}*time+{theta})}}
+BLP lps v_lo V={{{amplitude / 2}*cos({2 * math.pi * f_out}*time+{theta})}}
+BLN lns v_lo V={{{-amplitude / 2}*cos({2 * math.pi * f_out}*time+{theta})}}
 RLP lps lo_p 75
 RLN lns lo_n 75
 RIP vcc if_p 100
@@ -67,29 +88,32 @@ XCELL rf lo_p lo_n if_p if_n 0 slate_mixer_cell
 save v(if_p) v(if_n) v(vcc)
 tran 0.25p 2n 0 0.5p
 linearize
-wrdata cell_{name}.txt v(if_p) v(if_n) v(vcc)
+wrdata {run}.txt v(if_p) v(if_n) v(vcc)
 .endc
 .end
 """
-        spice.run(deck, "cell_" + name, where["dir"])
-        wave = read_wrdata(where["dir"] / ("cell_%s.txt" % name), ["if_p", "if_n", "vcc"])
+        spice.run(deck, run, where["dir"])
+        wave = read_wrdata(where["dir"] / (run + ".txt"), ["if_p", "if_n", "vcc"])
         t = wave["time"]
-        out = phasor(t, wave["if_p"] - wave["if_n"], f_out, 1.0e-9)
-        tail = (2 * wave["vcc"] - wave["if_p"] - wave["if_n"]) / 100
-        results[name] = (out / TEST_LO, tail, t)
+        replies.append(phasor(t, wave["if_p"] - wave["if_n"], f_out, 1.0e-9) / amplitude)
+        if index == 0:
+            tail = (2 * wave["vcc"] - wave["if_p"] - wave["if_n"]) / 100
+            keep = t >= 1.0e-9
+            i0 = float(np.mean(tail[keep]))
+            i1 = abs(phasor(t, tail, f_in, 1.0e-9))
 
-    # y(theta) = S e^{j theta} + P e^{-j theta}, referred to the 75 ohm LO source
-    y_cos, tail, t = results["cos"]
-    y_sin, _, _ = results["sin"]
-    s_term = (y_cos - 1j * y_sin) / 2
-    p_term = (y_cos + 1j * y_sin) / 2
-    keep = t >= 1.0e-9
-    i0 = float(np.mean(tail[keep]))
-    i1 = abs(phasor(t, tail, f_in, 1.0e-9))
+    # y(theta) = S e^{j theta} + P e^{-j theta} (+ R e^{j 3 theta}), referred to the 75 ohm LO source
+    theta = np.array(thetas)
+    basis = [np.exp(1j * theta), np.exp(-1j * theta)] + ([np.exp(3j * theta)] if phases >= 5 else [])
+    terms = np.linalg.lstsq(np.column_stack(basis), np.array(replies), rcond=None)[0]
+    s_term, p_term = terms[0], terms[1]
+    r_term = terms[2] if phases >= 5 else 0j
 
     # the pair inverts, which the wiring term carries
     mixer_deg = math.degrees(np.angle(-s_term))
-    return {"S": abs(s_term), "P": abs(p_term), "mixer_deg": mixer_deg, "i0": i0, "i1": i1}
+    third_deg = math.degrees(np.angle(p_term) + np.angle(r_term) - 2 * np.angle(s_term))
+    return {"S": abs(s_term), "P": abs(p_term), "R": abs(r_term), "mixer_deg": mixer_deg, "third_deg": third_deg,
+            "i0": i0, "i1": i1}
 
 
 def lines(where, f_out):
@@ -129,14 +153,64 @@ XCELL rf lo_p lo_n if_p if_n 0 slate_mixer_cell
 .control
 ac lin 1 {f_out} {f_out}
 let g = -(v(if_p)-v(if_n))
-print cph(g)
+print cph(g) mag(g)
 .endc
 .end
 """
     whole = spice.values(spice.run(mixer_deck, "lines_mixer", where["dir"]), "cph(g)")["cph(g)"]
-    cell = spice.values(spice.run(cell_deck, "lines_cell", where["dir"]), "cph(g)")["cph(g)"]
-    phase = math.remainder(whole - math.pi - cell, 2 * math.pi)
-    return {"delay_s": -phase / (2 * math.pi * f_out)}
+    cell = spice.values(spice.run(cell_deck, "lines_cell", where["dir"]), "cph(g)", "mag(g)")
+    phase = math.remainder(whole - math.pi - cell["cph(g)"], 2 * math.pi)
+    return {"delay_s": -phase / (2 * math.pi * f_out), "cell_idle": cell["mag(g)"]}
+
+
+def mixer_levels(where, f_in, levels=LEVELS_DBM):
+    """The cell's terms at each drive level, with the LO at the lock's swing, for the model's minimum input.
+
+    The loop must hold an output of the lock criterion's peak against the pair's
+    own compression, so the LO test tone is that large (the LO taps see about
+    the output's amplitude) and runs at six phases for the third term.
+    """
+    def one(level):
+        cell = mixer_cell(where, f_in, level, tag="_%+.0f" % level, amplitude=LOCK_AMPLITUDE, phases=6)
+        return dict(level_dbm=level, **{key: cell[key] for key in ("S", "P", "R", "mixer_deg", "third_deg")})
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(one, levels))
+
+
+def return_fixture(where, code):
+    """The loop broken at the LO input, a second mixer and the latch as the follower's load."""
+    return f"""{spice.preamble(where)}
+{bias(second=True)}{trim_sources(code)}
+RS rf_in 0 50
+RS2 rf_in2 0 50
+VCM lo_cm 0 {{vdd-0.9}}
+VLP lo_p lo_cm dc 0 ac 0.5
+VLN lo_n lo_cm dc 0 ac -0.5
+XMIX rf_in lo_p lo_n if_p if_n v_tail v_lo vcc 0 slate_mixer
+XFIL if_p if_n f_p f_n trim0 trim1 trim2 trim3 0 slate_filter
+XBUF f_p f_n out_p out_n v_sink vcc 0 slate_buffer
+XLOAD rf_in2 out_p out_n if2_p if2_n v_tail2 v_lo2 vcc 0 slate_mixer
+XL out_p out_n vcc 0 latch_input
+"""
+
+
+def loop_scale(where, f_out, code, cell_idle):
+    """Quiescent return ratio at f_out and code over the lone cell's quiescent gain.
+
+    This carries the cell's S and P round the loop: the delay and LO lines, both
+    cells on the IF line, the filter and the follower with its loads.
+    """
+    deck = f"""* return ratio at code {code}, {f_out / 1e9:g} GHz
+{return_fixture(where, code)}.control
+ac lin 1 {f_out} {f_out}
+let t = v(out_p)-v(out_n)
+print mag(t)
+.endc
+.end
+"""
+    found = spice.values(spice.run(deck, "scale_%d" % code, where["dir"]), "mag(t)")
+    return found["mag(t)"] / cell_idle
 
 
 def filter_fixture(where, code):

@@ -5,6 +5,7 @@ import math
 import sys
 
 import numpy as np
+from scipy.optimize import brentq
 
 CODES = 16
 TIE_DEG = 1e-9
@@ -166,6 +167,146 @@ def pole_shift_hz(n, f_in, delta_t_d):
     """
     omega = math.pi * f_in
     return 2.0 * n * omega**2 * delta_t_d / (2.0 * math.pi)
+
+
+LEVEL_STEP_DB = 0.01
+TABLE_KEYS = ("level_dbm", "S", "P", "R", "mixer_deg", "third_deg")
+PHASE_POINTS = 3600
+
+
+def loop_gain(S, P, R, third_deg, error_deg):
+    """Real loop gain of the driven loop with all three terms, and whether it locks.
+
+    Safarian and Heydari, "Design and Analysis of a Distributed Regenerative
+    Frequency Divider Using a Distributed Mixer", Section 2.2, equation 8: at
+    an output phase theta the returned phasor is the self term (I_DC), the
+    injected term (I_RF e^{j theta}) and the injected current mixed with the
+    LO's third harmonic (I_RF e^{-j 3 theta} against the output). Here S, P
+    and R are those terms' magnitudes round the loop, and error_deg is the
+    self-loop phase error D. Divided by the output phasor, the return is
+
+        lambda(phi) = e^{jD} (S + P e^{j phi} + R e^{j third} e^{-j phi})
+
+    with phi twice the output phase, up to a constant. third_deg is arg P +
+    arg R - 2 arg S, the one phase among the terms that theta cannot take
+    out. The loop holds an output where lambda is real and positive, and we
+    solve for those phi numerically, as the reference does. Returns
+    (lambda, locked), lambda the largest such root (nan when there is none).
+    With R = 0 this is growth.
+    """
+    values = (S, P, R, third_deg, error_deg)
+    if not all(isinstance(v, (int, float, np.floating)) and math.isfinite(v) for v in values):
+        raise ValueError(f"loop gain needs finite S, P, R and phases, got {values!r}")
+    if min(S, P, R) < 0:
+        raise ValueError("S, P and R are magnitudes and must not be negative")
+
+    turn = np.exp(1j * math.radians(error_deg))
+    third = np.exp(1j * math.radians(third_deg))
+
+    def returned(phi):
+        return turn * (S + P * np.exp(1j * phi) + R * third * np.exp(-1j * phi))
+
+    # half a step off the grid, so that no root falls exactly on a grid point or on the wrap
+    phi = np.linspace(0.0, 2.0 * math.pi, PHASE_POINTS + 1) + math.pi / PHASE_POINTS
+    imaginary = returned(phi).imag
+    roots = []
+    for k in np.flatnonzero(np.sign(imaginary[:-1]) != np.sign(imaginary[1:])):
+        root = brentq(lambda x: returned(x).imag, phi[k], phi[k + 1]) if imaginary[k + 1] else phi[k + 1]
+        roots.append(returned(root).real)
+    roots += [returned(x).real for x in phi[:-1][imaginary[:-1] == 0.0]]
+    positive = [root for root in roots if root > 0.0]
+    if not positive:
+        return math.nan, False
+    return float(max(positive)), True
+
+
+def level_table(rows):
+    """The cell's terms against drive level, checked and sorted by level.
+
+    rows holds one mapping per level with the keys of TABLE_KEYS (S, P and R
+    as magnitudes, mixer_deg the cell's LO-to-IF phase and third_deg as in
+    loop_gain). Returns a dict of numpy arrays, levels rising, phases unwrapped
+    along the levels.
+    """
+    rows = list(rows)
+    if len(rows) < 2:
+        raise ValueError(f"need the cell at two levels or more, got {len(rows)}")
+    for index, row in enumerate(rows):
+        missing = [key for key in TABLE_KEYS if key not in row]
+        if missing:
+            raise ValueError(f"level row {index}: missing {', '.join(missing)}")
+        for key in TABLE_KEYS:
+            value = row[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+                raise ValueError(f"level row {index}: {key} must be a finite number, got {value!r}")
+        if min(row["S"], row["P"], row["R"]) < 0:
+            raise ValueError(f"level row {index}: S, P and R are magnitudes and must not be negative")
+
+    rows = sorted(rows, key=lambda row: row["level_dbm"])
+    table = {key: np.array([float(row[key]) for row in rows]) for key in TABLE_KEYS}
+    if np.any(np.diff(table["level_dbm"]) <= 0):
+        raise ValueError(f"levels repeat: {table['level_dbm'].tolist()}")
+    for key in ("mixer_deg", "third_deg"):
+        table[key] = np.degrees(np.unwrap(np.radians(table[key])))
+    return table
+
+
+def driven_gain(table, level_dbm, scale, residual_deg, code_phase_deg):
+    """Loop gain of the driven loop at one input level, and whether it locks (loop_gain).
+
+    The cell's terms at level_dbm are interpolated linearly in level, and scale
+    carries them round the loop at the picked code (lines, both cells, filter
+    and follower). residual_deg is the phase error that picked the code, when
+    the cell's phase was code_phase_deg, so the cell's phase change from there
+    is added to it.
+    """
+    levels = table["level_dbm"]
+    if not levels[0] <= level_dbm <= levels[-1]:
+        raise ValueError(f"{level_dbm:+.2f} dBm is outside the table's {levels[0]:+.1f} to {levels[-1]:+.1f} dBm")
+
+    def at(key):
+        return float(np.interp(level_dbm, levels, table[key]))
+
+    error = residual_deg + at("mixer_deg") - code_phase_deg
+    return loop_gain(scale * at("S"), scale * at("P"), scale * at("R"), at("third_deg"), error)
+
+
+def min_input_dbm(table, scale, residual_deg, code_phase_deg):
+    """Lowest input level at which the driven loop locks with a loop gain above 1.
+
+    The condition is solved on a 0.01 dB grid from the table's lowest level up.
+    Returns (level, bound): bound is "below" when the loop already holds at the
+    lowest level (the figure is then an upper bound), and "none" with level
+    None when it never holds up to the highest level.
+    """
+    if not (isinstance(scale, (int, float)) and math.isfinite(scale) and scale > 0):
+        raise ValueError(f"loop scale must be finite and positive, got {scale!r}")
+    if not (math.isfinite(residual_deg) and math.isfinite(code_phase_deg)):
+        raise ValueError(f"phases must be finite, got {residual_deg!r} and {code_phase_deg!r}")
+    low, high = table["level_dbm"][0], table["level_dbm"][-1]
+    steps = int(round((high - low) / LEVEL_STEP_DB))
+    for level in np.linspace(low, high, steps + 1):
+        gain, locked = driven_gain(table, level, scale, residual_deg, code_phase_deg)
+        if locked and gain > 1.0:
+            return float(level), ("below" if level == low else "")
+    return None, "none"
+
+
+def delay_error_codes(code, f_filter_by_code, f_in, sections, section_delay_s, error=0.05):
+    """Codes the model moves for a section-delay error of plus and minus error, as (slow, fast).
+
+    The pole shift of equation 13 (pole_shift_hz) moves f_F of the picked
+    code, and the code whose f_F is nearest the shifted pole is taken. A slow
+    line needs a higher pole, so a lower code.
+    """
+    f_filter = np.asarray(f_filter_by_code, dtype=float)
+    if f_filter.shape != (CODES,) or not np.all(np.isfinite(f_filter) & (f_filter > 0.0)):
+        raise ValueError(f"need {CODES} finite, positive f_F")
+    moves = []
+    for sign in (1.0, -1.0):
+        target = f_filter[code] + pole_shift_hz(sections, f_in, sign * error * section_delay_s)
+        moves.append(int(np.argmin(np.abs(f_filter - target))) - code)
+    return tuple(moves)
 
 
 def read_blocks(path):

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from slate.model import (growth, lock_window_deg, main, phase_error_deg, pick_code,
-                         pole_shift_hz, self_loop_phase_deg)
+from slate.model import (delay_error_codes, driven_gain, growth, level_table, lock_window_deg, loop_gain, main,
+                         min_input_dbm, phase_error_deg, pick_code, pole_shift_hz, self_loop_phase_deg)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -260,3 +260,123 @@ def test_cli_bad_input(tmp_path, capsys, text):
 def test_cli_missing_file(tmp_path, capsys):
     assert main([str(tmp_path / "absent.json")]) == 2
     assert main([]) == 2
+
+
+# equation 8 with its third term
+def test_loop_gain_square_wave_limit_by_hand():
+    # I_DC 1 mA, I_RF 1.5 mA, unit transimpedance, D = 0: the three terms of equation 8 are
+    # (4/pi) 1 = 1.2732395, (4/(2 pi)) 1.5 = 0.9549297 and (2/(3 pi)) 1.5 = 0.3183099, the third in
+    # opposition, so the largest real return is 1.2732395 + 0.9549297 - 0.3183099 = 1.9098593
+    gain, locked = loop_gain(4 / math.pi, 2 / math.pi * 1.5, 2 / (3 * math.pi) * 1.5, 180.0, 0.0)
+    assert locked
+    assert gain == pytest.approx(1.9098593171027443, abs=1e-9)
+
+
+@pytest.mark.parametrize("third_deg, expected", [(0.0, 0.85), (180.0, 0.75)])
+def test_loop_gain_third_term_adds_or_takes(third_deg, expected):
+    assert loop_gain(0.5, 0.3, 0.05, third_deg, 0.0) == (pytest.approx(expected, abs=1e-12), True)
+
+
+@pytest.mark.parametrize("error_deg", [0.0, 20.0, -35.0, 50.0])
+def test_loop_gain_without_third_term_is_growth(error_deg):
+    gain, locked = loop_gain(1.0, RATIO, 0.0, 0.0, error_deg)
+    assert (gain, locked) == (pytest.approx(growth(1.0, RATIO, error_deg)[0], abs=1e-9), True)
+
+
+def test_loop_gain_outside_window_does_not_lock():
+    gain, locked = loop_gain(1.0, 0.3, 0.0, 0.0, 40.0)
+    assert not locked and math.isnan(gain)
+
+
+@pytest.mark.parametrize("args", [(math.nan, 0.3, 0.0, 0.0, 0.0), (1.0, -0.3, 0.0, 0.0, 0.0),
+                                  (1.0, 0.3, 0.0, math.inf, 0.0), (1.0, 0.3, "0.1", 0.0, 0.0)])
+def test_loop_gain_bad_input_raises(args):
+    with pytest.raises(ValueError):
+        loop_gain(*args)
+
+
+# the model's minimum input from a made-up block table
+def made_up_table(S=0.5, P_slope=0.05, R=0.0, levels=range(-20, 1, 2)):
+    # S flat, P rising by P_slope a dB from zero at -20 dBm, the cell's phase flat at -20 degrees
+    return [{"level_dbm": float(level), "S": S, "P": P_slope * (level + 20), "R": R, "mixer_deg": -20.0,
+             "third_deg": 0.0} for level in levels]
+
+
+def test_min_input_of_made_up_table_in_phase():
+    # D = 0: 0.5 + 0.05 (L + 20) > 1 above -10 dBm, the grid's next point
+    level, bound = min_input_dbm(level_table(made_up_table()), 1.0, 0.0, -20.0)
+    assert level == pytest.approx(-9.99, abs=1e-9) and bound == ""
+
+
+def test_min_input_of_made_up_table_with_residual():
+    # D = 30: 0.5 cos 30 + sqrt(P^2 - 0.0625) > 1 needs P > 0.61966, so L > -7.6068
+    level, _ = min_input_dbm(level_table(made_up_table()), 1.0, 30.0, -20.0)
+    assert level == pytest.approx(-7.60, abs=0.011)
+
+
+def test_min_input_takes_the_cells_phase_change():
+    # the same residual at the code's level, but the cell lags 30 degrees more at every level
+    rows = made_up_table()
+    for row in rows:
+        row["mixer_deg"] = -50.0
+    assert min_input_dbm(level_table(rows), 1.0, 0.0, -20.0)[0] == pytest.approx(-7.60, abs=0.011)
+
+
+@pytest.mark.parametrize("change", ["swap", "double_S", "double_P"])
+def test_min_input_moves_with_S_and_P(change):
+    rows = made_up_table(S=0.3, P_slope=0.04)
+    before = min_input_dbm(level_table(rows), 1.0, 10.0, -20.0)[0]
+    for row in rows:
+        if change == "swap":
+            row["S"], row["P"] = row["P"], row["S"]
+        elif change == "double_S":
+            row["S"] *= 2
+        else:
+            row["P"] *= 2
+    after = min_input_dbm(level_table(rows), 1.0, 10.0, -20.0)[0]
+    assert after is None or abs(after - before) > 0.5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_min_input_does_not_depend_on_row_order(order):
+    # from -14 (S 0.5, P 0.3) to -9 dBm (S 0.6, P 0.55), S + P = 0.8 + 0.35 (L + 14) / 5 reaches 1 at -11.143
+    rows = made_up_table(levels=[-20, -14, -9, -3, 0])
+    rows[2]["S"] = 0.6
+    assert min_input_dbm(level_table(rows[::order]), 1.0, 0.0, -20.0)[0] == pytest.approx(-11.14, abs=1e-9)
+
+
+def test_min_input_bounds():
+    low = min_input_dbm(level_table(made_up_table(S=1.2)), 1.0, 0.0, -20.0)
+    none = min_input_dbm(level_table(made_up_table(S=0.1, P_slope=0.01)), 1.0, 0.0, -20.0)
+    assert low == (-20.0, "below") and none == (None, "none")
+
+
+@pytest.mark.parametrize("rows, words", [
+    ([], "two levels"),
+    (made_up_table()[:1], "two levels"),
+    ([{k: v for k, v in row.items() if k != "level_dbm"} for row in made_up_table()], "missing level_dbm"),
+    ([dict(row, P=math.nan) for row in made_up_table()], "finite"),
+    ([dict(row, S="0.5") for row in made_up_table()], "finite"),
+    ([dict(row, R=-0.1) for row in made_up_table()], "must not be negative"),
+    (made_up_table() + made_up_table()[:1], "repeat"),
+])
+def test_level_table_bad_rows_raise(rows, words):
+    with pytest.raises(ValueError, match=words):
+        level_table(rows)
+
+
+def test_driven_gain_outside_the_table_raises():
+    with pytest.raises(ValueError, match="outside"):
+        driven_gain(level_table(made_up_table()), 1.0, 1.0, 0.0, -20.0)
+
+
+def test_delay_error_codes_by_hand():
+    # 5% of 3.5 ps on three sections at 28 GHz shifts the pole by pi 3 28e9^2 0.175e-12 = 1.293 GHz.
+    # Code 8 sits at 13.055 GHz: 14.348 GHz is nearest code 7 (15.013), 11.762 GHz nearest code 9 (11.337).
+    assert delay_error_codes(8, F_FILTER, 28e9, 3, 3.5e-12) == (-1, 1)
+    assert delay_error_codes(0, F_FILTER, 28e9, 3, 3.5e-12)[0] == 0
+
+
+def test_delay_error_codes_bad_poles_raise():
+    with pytest.raises(ValueError):
+        delay_error_codes(8, F_FILTER[:15], 28e9, 3, 3.5e-12)
