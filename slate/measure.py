@@ -332,6 +332,21 @@ def margin_from_overshoot(overshoot):
     return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
 
 
+def additive_phase_noise(density, amplitude):
+    """Phase noise in dBc/Hz from additive noise on a tone.
+
+    density is the single-sided density of the additive noise in V^2/Hz and
+    amplitude the tone's peak in V. Half of the noise is counted as phase
+    noise, against the carrier power amplitude^2 / 2.
+    """
+    for name, value in (("density", density), ("amplitude", amplitude)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise MeasureError(f"{name} {value!r} is not a number")
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} {value!r} must be finite and above zero")
+    return 10 * math.log10((density / 2) / (amplitude ** 2 / 2))
+
+
 def code_margin(code, codes=16):
     """Distance of a trim code to the nearer end of 0 .. codes - 1."""
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < codes:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from slate.measure import (MeasureError, code_margin, cycle_peaks, frequency, junction_extremes,
+from slate.measure import (MeasureError, additive_phase_noise, code_margin, cycle_peaks, frequency, junction_extremes,
                            largest_common_mode, largest_shift, lock, main, margin_from_overshoot, read_wrdata,
                            step_overshoot, tone_amplitude, window_mean)
 
@@ -306,6 +306,33 @@ def test_code_margin_known_codes(code, margin):
 def test_code_margin_bad_code_raises(code):
     with pytest.raises(MeasureError, match="not one of 0 to 15"):
         code_margin(code)
+
+
+# additive phase noise
+
+def test_additive_phase_noise_known_answer():
+    # (1e-16 / 2) V^2/Hz against 0.1^2 / 2 V^2 is 1e-14, so -140 dBc/Hz
+    assert additive_phase_noise(1e-16, 0.1) == pytest.approx(-140.0, abs=1e-9)
+    # 4.5e-17 / 0.09 = 5e-16
+    assert additive_phase_noise(4.5e-17, 0.3) == pytest.approx(-153.0103, abs=1e-4)
+
+
+def test_additive_phase_noise_scales_with_density_and_amplitude():
+    base = additive_phase_noise(2e-17, 0.25)
+    assert additive_phase_noise(4e-17, 0.25) - base == pytest.approx(3.0103, abs=1e-4)
+    assert additive_phase_noise(1e-17, 0.25) - base == pytest.approx(-3.0103, abs=1e-4)
+    assert additive_phase_noise(2e-17, 0.5) - base == pytest.approx(-6.0206, abs=1e-4)
+    assert additive_phase_noise(2e-17, 0.125) - base == pytest.approx(6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("density, amplitude", [
+    (0.0, 0.1), (-1e-16, 0.1), (float("nan"), 0.1), (float("inf"), 0.1),
+    (1e-16, 0.0), (1e-16, -0.1), (1e-16, float("nan")), (1e-16, float("inf")),
+    (None, 0.1), (1e-16, "0.1"), (True, 0.1),
+])
+def test_additive_phase_noise_bad_input_raises(density, amplitude):
+    with pytest.raises(MeasureError):
+        additive_phase_noise(density, amplitude)
 
 
 # command line
