@@ -609,3 +609,43 @@ Two changes shorten the sensitivity search, the longest serial path:
   corners (195 against 184 mV at fast_cold, -5 dBm). The search now runs 14 ns
   a level, which keeps 8 ns of build-up before the first window, and saves 30%
   of each run's CPU.
+
+Additive noise estimate
+-----------------------
+
+The stretch row on additive phase noise is estimated by the noise testbench
+(``benches/noise.py``). ngspice has no periodic noise analysis, so we run
+.noise on the whole closed loop at its DC operating point with no input. The
+latch load is on and the trim holds the model's code for 28 GHz. The density of
+out_p - out_n is read at 14 GHz and at 14 GHz + 1 MHz. The carrier comes from
+a 12 ns transient at 28 GHz and -5 dBm with the same code and injected noise as
+the divide testbench. The run must lock, and its amplitude A is the peak of the
+14 GHz component of out_p - out_n over the last 3 ns. Half of the additive noise
+is counted as phase noise, so with S_v the single-sided density at the offset
+(V^2/Hz) the figure is 10 log10((S_v / 2) / (A^2 / 2)). If the carrier does not
+lock, the testbench prints the reason, gives no figure and exits with an error.
+
+The figure is an estimate and probably an optimistic one. Around the operating
+point the tails idle at 0.16 mA a cell, while under drive they run in class C,
+and the switching pair folds noise from around the harmonics onto the output,
+which .noise cannot see. Flicker noise that the carrier would carry up to a
+1 MHz offset is missing too, so the density at 14 GHz + 1 MHz equals the one at
+14 GHz to within 2e-6. How much the folding adds has not been found.
+
+The figures below come from
+``signoff sim signoff/slate.toml noise --corner tt --samples 0``, with the
+mixer cell and the trim bank extracted. The row is judged at tt only.
+
+=====================================  ==================================
+Quantity                               tt
+=====================================  ==================================
+Model's code at 28 GHz                 0 (residual 13.5 degrees)
+rppd density over sqrt(4kTR)           0.998
+Density of out_p - out_n, 14 GHz       3.601 nV/rtHz
+Density at 14 GHz + 1 MHz              3.601 nV/rtHz (1.297e-17 V^2/Hz)
+Carrier A, 14 GHz peak                 328.8 mV (locked, ratio 2.000003)
+additive_dbc_hz                        -159.2 dBc/Hz
+=====================================  ==================================
+
+The specification's limit is -140 dBc/Hz. The transient took 134.6 s of CPU and
+each .noise run about 1 s.

@@ -76,7 +76,7 @@ The commands:
 | Path | Contents |
 | --- | --- |
 | `circuits/` | One cell a file: slate, slate_mixer, slate_mixer_cell, slate_inductor, slate_filter, slate_trim_bank, slate_buffer, slate_bias |
-| `benches/` | Testbenches: `divider.py` (divide, lock, quiet, sensitivity, lock range, and the helper loop under drive), `loop.py` (filter, loop gain, bias loop), `quiescent.sp`, the latch load, and `tail_compare.py` with the first cut's tail in `first_cut/` |
+| `benches/` | Testbenches: `divider.py` (divide, lock, quiet, sensitivity, lock range, and the helper loop under drive), `loop.py` (filter, loop gain, bias loop), `noise.py` (the additive noise estimate from .noise), `quiescent.sp`, the latch load, and `tail_compare.py` with the first cut's tail in `first_cut/` |
 | `studies/`, `crossings/` | Configurations that run outside CI: the tail comparison and the corner crossings |
 | `slate/` | `model.py` (loop phase, lock window, code), `blocks.py` (block runs that feed the model), `measure.py` (frequency, lock and swing from waveforms), `spice.py` |
 | `layout/` | `slate_core.py`, which draws the two core cells from the kit's PCells, and `plot.py`, which renders them |
