@@ -276,7 +276,7 @@ def model_minimum(where, f_in, code, residual, found):
         gain, locked = model.driven_gain(table, level, scale, residual, found["mixer_deg"])
         print("%+9.1f  %6.3f  %5.3f  %5.3f  %11.1f  %11.1f  %s"
               % (level, table["S"][index], table["P"][index], table["R"][index], table["mixer_deg"][index],
-                 table["third_deg"][index], "%.3f" % gain if locked else "no lock"))
+                 model.phase_error_deg(table["third_deg"][index]), "%.3f" % gain if locked else "no lock"))
     return model.min_input_dbm(table, scale, residual, found["mixer_deg"])
 
 

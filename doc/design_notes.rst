@@ -649,3 +649,53 @@ additive_dbc_hz                        -159.2 dBc/Hz
 
 The specification's limit is -140 dBc/Hz. The transient took 134.6 s of CPU and
 each .noise run about 1 s.
+
+Integration settings against CPU time
+-------------------------------------
+
+One 12 ns divider transient takes about 130 s of CPU at reltol 1e-4 with gear
+integration, against a 60 s budget. We compared four looser settings and one
+tighter one with the baseline on the CI's own decks: ``signoff sim
+signoff/slate.toml divide_28g`` and ``lock_28g`` at tt and fast_cold
+(``--samples 0``), each setting in a copy of the tree with the options of the
+configuration's header, the divider transient and the cell runs changed
+together. Twelve to fourteen runs shared the 8 cores, so the CPU times are
+loaded ones, and they are given for the runs that reached 12 ns. A setting could be taken only if it moved no figure by more than
+20 ppm in ratio, 5 mV in swing or 10 mV in V_BC and V_CE.
+
+=================  ============  ===========  ==========  =================  ==========
+Setting            divide, tt    divide,      lock, tt:   lock, tt, 2.625 V  CPU of one
+                   (swing)       fast_cold    V_CE, V_BC  V_CE, V_BC         transient
+=================  ============  ===========  ==========  =================  ==========
+reltol 1e-4        491.4 mV      313.9 mV,    1.771,      1.869, 0.779 V     123 to
+(as is)                          2.000062     0.787 V                        162 s
+reltol 5e-5        490.2 mV      304.9 mV,    1.753,      1.853, 0.777 V     182 to
+                                 2.000065     0.786 V                        237 s
+trtol 20           493.6 mV      347.4 mV,    1.782,      1.884, 0.783 V     113 to
+                                 2.000055     0.789 V                        145 s
+reltol 3e-4        493.6 mV      350.2 mV,    1.790,      1.890, 0.783 V     91 to
+                                 2.000067     0.789 V                        134 s
+reltol 5e-4        495.1 mV      393.2 mV,    1.793,      1.893, 0.784 V     89 to
+                                 2.000048     0.788 V                        121 s
+reltol 1e-3        490.5 mV      499.0 mV,    1.783,      1.890, 0.777 V     58 to
+                                 1.999920     0.780 V                        85 s
+=================  ============  ===========  ==========  =================  ==========
+
+Every looser setting moves V_CE of the 0 dBm run at tt by 11 to 24 mV and the
+fast_cold swing by 33 to 185 mV, and reltol 1e-3 also moves the fast_cold ratio
+by 71 ppm, so none is taken. The tighter setting moves the same figures by 16
+to 18 mV and 9 mV, which says that these figures are not resolved to the
+comparison's bounds at reltol 1e-4 either. Both come from runs that are not in
+a clean steady state: at 0 dBm and tt the loop collapses into common mode and
+its differential output is noise (design review W1), and at fast_cold the
+output carries the drawn cell's mean, from which the smallest cycle peak is
+taken (design review W3). The well-behaved figure, the swing at tt and -5 dBm,
+moves by 2.2 mV or less under every setting. The lock_28g run at fast_cold
+stops with "timestep too small" at 2.57 ns in the baseline, at 2.74 ns with
+1e-3 and at 10.8 ns with 5e-4 and trtol 20, and completes with 3e-4, so which
+of these runs completes depends on the integration settings as well.
+
+The other candidates were already taken or give little: the injected noise is
+held for 8 ps (the section above), and the divide bench saves two nodes and one
+supply current. The transient budget stays listed in ``signoff/pending`` until
+revision 3's bounded crest gives the error control smoother edges.
