@@ -90,6 +90,8 @@ Every divider testbench first runs the blocks at its own corner: the mixer cell 
 
 The sensitivity search runs 14 ns transients with the one code of its corner. It searches -14 to -5 dBm if -5 dBm locks, or -5 to 0 dBm if not, in four rounds of concurrent runs, because it is the longest serial path in CI: -5 dBm with -9.5 dBm, then two levels, two levels and one that split the bracket into equal parts. That is seven runs, and the bracket below -5 dBm is 0.25 dB wide (0.28 dB above it). A level that locks below one that does not is printed. A run that stops with "timestep too small" counts as no lock at its level. The bench always prints the best level and its bracket, and a top level that never locked is printed as such, so the row fails rather than the bench.
 
+The planted circuit faults in `tests/faults/` are patches that signoff applies to a copy of the project, after which it reruns divide_tt at tt, and the row must fail (`signoff run signoff/slate.toml --only faults` runs both). In `crossed_lo_feedback.patch` the LO feedback is wired with the other polarity. The model does not see this slip, because its block runs never include the top cell and take the wiring as straight, so only the transient catches it. In `delay_line_sized_for_50_ohm.patch` the six shunt capacitors of the LO delay line are sized for a 50 ohm line (about 210 fF against 23.3 fF), which lengthens the line by about 20 ps. The model does see this one. At 28 GHz and tt it keeps code 0, but the residual moves from 13.5 to -88.6 degrees, outside the 15 degree budget at every code and outside the 42.4 degree lock window, and the divider gives no output at 14 GHz, so divide_tt gets no ratio (`signoff sim signoff/slate.toml divide_28g --corner tt --samples 0` on a patched copy after `make extract`, and on the unpatched tree for the figures before).
+
 ## Drawn core
 
 `layout/slate_core.py` draws slate_mixer_cell and slate_trim_bank from the PDK's PCells into `build/layout/`. Every device size is in the table at the top of the script, so a change in a netlist is a one-line change there. In the mixer cell the two switching transistors sit side by side as mirror images, and their emitters are joined on Metal3 at their inner ends, straight above the tail's collector, so both see the same path to the common-emitter node p. The wiring on p is kept short, because its capacitance decides whether the closed loop keeps its symmetry (design notes). The tail's collector rises on Metal1 clear of the emitter and reaches Metal3 on one 3 um stack, and the switches' collectors leave on Metal1 and change to Metal2 above the devices, which leaves 8.1 fF of wiring on p against 16.1 fF in the first drawing (`make extract`). The tail, the RF part of the emitter resistor, its DC part and the 2.4 pF bypass are placed below the pair. Both heads of the 40 um RF resistor are strapped over their whole width, because its few ohms would otherwise be comparable with the resistance of its Metal1 heads. In the trim bank the n side is drawn once and the p side is its mirror image, so f_p and f_n see the same wiring. Each switch's width follows its unit's plate, except the LSB's, which is bit 1's two fingers on one shared drain, so that its R_on does not cost the LSB its step at slow_hot (design notes). Each unit's switch and the head of its bleed resistor are placed under the capacitor's bottom plate, and every drain strip goes straight up to the plate on its own via stack. The switches follow the kit's nmos geometry, but the sources are contacted over the lower half of each finger and the drains over the upper half, so no drain strip runs alongside a grounded source strip. This keeps the wiring on the four drains of one side at 8.7 fF. The bleed resistors run down to the gnd bus, and the trim lines cross below the switches on Metal3.
