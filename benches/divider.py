@@ -266,18 +266,28 @@ def sensitivity(where, code, f_in, current, start=-5.0, floor=-14.0, top=0.0, wi
 
 
 def model_minimum(where, f_in, code, residual, found):
-    """The model's minimum input at f_in with the picked code, from the cell at every drive level."""
+    """The model's minimum input at f_in with the picked code, from the cell at every level and LO amplitude."""
     nominal = spice.nominal(where)
-    table = model.level_table(blocks.mixer_levels(nominal, f_in))
+    transfer = blocks.output_transfer(nominal, f_in / 2, code)
+    rows = []
+    for row in blocks.mixer_levels(nominal, f_in):
+        harmonics = row.pop("if_harmonics")
+        rows.append(dict(row, crest=model.crest_factor(harmonics, transfer)))
+    tables = model.level_tables(rows)
     scale = blocks.loop_scale(nominal, f_in / 2, code, found["cell_idle"])
-    print("loop scale at code %d: %.3f; cell with a %.0f mV LO" % (code, scale, blocks.LOCK_AMPLITUDE * 1e3))
-    print("level (dBm)     S      P      R   mixer (deg)  third (deg)  loop gain")
-    for index, level in enumerate(table["level_dbm"]):
-        gain, locked = model.driven_gain(table, level, scale, residual, found["mixer_deg"])
-        print("%+9.1f  %6.3f  %5.3f  %5.3f  %11.1f  %11.1f  %s"
-              % (level, table["S"][index], table["P"][index], table["R"][index], table["mixer_deg"][index],
-                 model.phase_error_deg(table["third_deg"][index]), "%.3f" % gain if locked else "no lock"))
-    return model.min_input_dbm(table, scale, residual, found["mixer_deg"])
+    amplitudes = sorted(tables)
+    print("loop scale at code %d: %.3f" % (code, scale))
+    print("level (dBm)  loop gain at LO %s mV  crest at %.0f mV  held peak (mV)"
+          % (", ".join("%.0f" % (amplitude * 1e3) for amplitude in amplitudes), amplitudes[-1] * 1e3))
+    for index, level in enumerate(tables[amplitudes[0]]["level_dbm"]):
+        gains = []
+        for amplitude in amplitudes:
+            gain, locked = model.driven_gain(tables[amplitude], level, scale, residual, found["mixer_deg"])
+            gains.append("%.3f" % gain if locked else "none")
+        peak = model.held_peak(tables, level, scale, residual, found["mixer_deg"])
+        print("%+9.1f  %s  %.2f  %.1f" % (level, " ".join("%6s" % gain for gain in gains),
+                                         tables[amplitudes[-1]]["crest"][index], peak * 1e3))
+    return model.min_input_dbm(tables, scale, residual, found["mixer_deg"], measure.MIN_PEAK)
 
 
 def model_against_transistors(where, code, f_in, current, model_dbm, stop=SEARCH_STOP):

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from slate import spice
-from slate.measure import MIN_PEAK, read_wrdata
+from slate.measure import read_wrdata
 
 # One stated input level for the code, whatever level the bench then runs at
 MODEL_LEVEL_DBM = -5.0
@@ -14,11 +14,14 @@ MODEL_LEVEL_DBM = -5.0
 DELAY_SECTIONS = 3
 DELAY_SECTION_S = 3.5e-12
 
-# drive levels and LO swing of the cell runs behind the model's minimum input
-LEVELS_DBM = tuple(range(-20, 1, 2))
-LOCK_AMPLITUDE = MIN_PEAK
-CODES = range(16)
 TEST_LO = 0.01
+
+# drive levels and LO amplitudes of the cell runs behind the model's minimum input, from start-up
+# to a little over the lock criterion's peak, and the harmonics of the output's crest
+LEVELS_DBM = tuple(range(-20, 1, 2))
+LO_AMPLITUDES = (TEST_LO, 0.05, 0.1, 0.15)
+ORDERS = (1, 3, 5)
+CODES = range(16)
 
 
 def bias(second=False):
@@ -48,6 +51,17 @@ def phasor(time, signal, frequency, start):
     return complex(a, -b)
 
 
+def harmonics(time, signal, frequency, orders, start):
+    """Phasors of the given harmonics of signal after start, fitted together with an offset and a slope."""
+    keep = time >= start
+    t = time[keep]
+    columns = [np.ones_like(t), t - t.mean()]
+    for order in orders:
+        columns += [np.cos(2 * np.pi * order * frequency * t), np.sin(2 * np.pi * order * frequency * t)]
+    fit = np.linalg.lstsq(np.column_stack(columns), signal[keep], rcond=None)[0]
+    return {order: complex(fit[2 + 2 * k], -fit[3 + 2 * k]) for k, order in enumerate(orders)}
+
+
 def mixer_cell(where, f_in, level_dbm=MODEL_LEVEL_DBM, tag="", amplitude=TEST_LO, phases=2):
     """Self term S, injected term P, LO-to-IF phase, I0 and I1 of one cell at drive.
 
@@ -67,7 +81,7 @@ def mixer_cell(where, f_in, level_dbm=MODEL_LEVEL_DBM, tag="", amplitude=TEST_LO
     else:
         raise ValueError("the cell runs at 2 phases, or at 5 or more for the third term")
 
-    replies = []
+    replies, waveforms = [], []
     for index, theta in enumerate(thetas):
         run = "cell_%d%s" % (index, tag)
         deck = f"""* mixer cell at drive
@@ -96,6 +110,7 @@ wrdata {run}.txt v(if_p) v(if_n) v(vcc)
         wave = read_wrdata(where["dir"] / (run + ".txt"), ["if_p", "if_n", "vcc"])
         t = wave["time"]
         replies.append(phasor(t, wave["if_p"] - wave["if_n"], f_out, 1.0e-9) / amplitude)
+        waveforms.append(harmonics(t, wave["if_p"] - wave["if_n"], f_out, ORDERS, 1.0e-9))
         if index == 0:
             tail = (2 * wave["vcc"] - wave["if_p"] - wave["if_n"]) / 100
             keep = t >= 1.0e-9
@@ -112,8 +127,10 @@ wrdata {run}.txt v(if_p) v(if_n) v(vcc)
     # the pair inverts, which the wiring term carries
     mixer_deg = math.degrees(np.angle(-s_term))
     third_deg = math.degrees(np.angle(p_term) + np.angle(r_term) - 2 * np.angle(s_term))
+    # the IF waveform of the phase with the largest fundamental, nearest the locked one
+    strongest = max(waveforms, key=lambda found: abs(found[1]))
     return {"S": abs(s_term), "P": abs(p_term), "R": abs(r_term), "mixer_deg": mixer_deg, "third_deg": third_deg,
-            "i0": i0, "i1": i1}
+            "i0": i0, "i1": i1, "if_harmonics": strongest}
 
 
 def lines(where, f_out):
@@ -163,19 +180,40 @@ print cph(g) mag(g)
     return {"delay_s": -phase / (2 * math.pi * f_out), "cell_idle": cell["mag(g)"]}
 
 
-def mixer_levels(where, f_in, levels=LEVELS_DBM):
-    """The cell's terms at each drive level, with the LO at the lock's swing, for the model's minimum input.
+def mixer_levels(where, f_in, levels=LEVELS_DBM, amplitudes=LO_AMPLITUDES):
+    """The cell's terms and IF harmonics at each drive level and LO amplitude, for the model's minimum input.
 
-    The loop must hold an output of the lock criterion's peak against the pair's
-    own compression, so the LO test tone is that large (the LO taps see about
-    the output's amplitude) and runs at six phases for the third term.
+    The smallest amplitude stands for start-up from noise. The larger ones give
+    the pair's compression at the output swings around the lock criterion.
+    Each runs at six phases for the third term. Returns rows for
+    slate.model.level_table, each with its amplitude.
     """
-    def one(level):
-        cell = mixer_cell(where, f_in, level, tag="_%+.0f" % level, amplitude=LOCK_AMPLITUDE, phases=6)
-        return dict(level_dbm=level, **{key: cell[key] for key in ("S", "P", "R", "mixer_deg", "third_deg")})
+    def one(job):
+        amplitude, level = job
+        cell = mixer_cell(where, f_in, level, tag="_%.0fmv_%+.0f" % (amplitude * 1e3, level), amplitude=amplitude,
+                          phases=6)
+        row = {key: cell[key] for key in ("S", "P", "R", "mixer_deg", "third_deg", "if_harmonics")}
+        return dict(row, level_dbm=level, amplitude=amplitude)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(one, levels))
+        return list(pool.map(one, [(amplitude, level) for amplitude in amplitudes for level in levels]))
+
+
+def output_transfer(where, f_out, code, orders=ORDERS):
+    """Complex transfer from the IF end's 100 ohm to out_p - out_n at each harmonic of f_out."""
+    transfer = {}
+    for order in orders:
+        deck = f"""* filter and follower at code {code}, harmonic {order}
+{filter_fixture(where, code)}.control
+ac lin 1 {order * f_out} {order * f_out}
+let h = v(out_p)-v(out_n)
+print mag(h) cph(h)
+.endc
+.end
+"""
+        found = spice.values(spice.run(deck, "transfer_%d_%d" % (code, order), where["dir"]), "mag(h)", "cph(h)")
+        transfer[order] = found["mag(h)"] * np.exp(1j * found["cph(h)"])
+    return transfer
 
 
 def return_fixture(where, code):

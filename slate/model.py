@@ -169,8 +169,8 @@ def pole_shift_hz(n, f_in, delta_t_d):
     return 2.0 * n * omega**2 * delta_t_d / (2.0 * math.pi)
 
 
-LEVEL_STEP_DB = 0.01
-TABLE_KEYS = ("level_dbm", "S", "P", "R", "mixer_deg", "third_deg")
+LEVEL_STEP_DB = 0.05
+TABLE_KEYS = ("level_dbm", "S", "P", "R", "mixer_deg", "third_deg", "crest")
 PHASE_POINTS = 3600
 
 
@@ -220,39 +220,65 @@ def loop_gain(S, P, R, third_deg, error_deg):
     return float(max(positive)), True
 
 
-def level_table(rows):
-    """The cell's terms against drive level, checked and sorted by level.
+def crest_factor(harmonics, transfer, points=720):
+    """The output's cycle peak over its fundamental, from the IF's harmonics and the path to the output.
 
-    rows holds one mapping per level with the keys of TABLE_KEYS (S, P and R
-    as magnitudes, mixer_deg the cell's LO-to-IF phase and third_deg as in
-    loop_gain). Returns a dict of numpy arrays, levels rising, phases unwrapped
-    along the levels.
+    harmonics maps each harmonic order of f_out to the IF phasor there, and
+    transfer to the complex transfer from the IF to the output. The peak is
+    the smaller of the positive and the negative one, as the lock criterion
+    reads it.
+    """
+    if 1 not in harmonics or not set(harmonics) <= set(transfer):
+        raise ValueError(f"need the fundamental and a transfer at every order, got {sorted(harmonics)} "
+                         f"and {sorted(transfer)}")
+    phases = np.linspace(0.0, 2.0 * math.pi, points, endpoint=False)
+    output = sum((harmonics[order] * transfer[order] * np.exp(1j * order * phases)).real for order in harmonics)
+    fundamental = abs(harmonics[1] * transfer[1])
+    if not (np.all(np.isfinite(output)) and fundamental > 0.0):
+        raise ValueError("the output's harmonics must be finite, with a fundamental")
+    return float(min(output.max(), -output.min()) / fundamental)
+
+
+def level_tables(rows):
+    """The cell's terms against drive level for each LO amplitude, checked, levels rising.
+
+    rows holds one mapping per level and amplitude with amplitude and the keys
+    of TABLE_KEYS (S, P and R as magnitudes, mixer_deg the cell's LO-to-IF
+    phase, third_deg as in loop_gain, crest as in crest_factor). Every
+    amplitude must have the same levels. Returns {amplitude: table}, each
+    table a dict of numpy arrays, phases unwrapped along the levels.
     """
     rows = list(rows)
-    if len(rows) < 2:
-        raise ValueError(f"need the cell at two levels or more, got {len(rows)}")
+    if len(rows) < 4:
+        raise ValueError(f"need the cell at two levels and two amplitudes or more, got {len(rows)} rows")
     for index, row in enumerate(rows):
-        missing = [key for key in TABLE_KEYS if key not in row]
+        missing = [key for key in TABLE_KEYS + ("amplitude",) if key not in row]
         if missing:
             raise ValueError(f"level row {index}: missing {', '.join(missing)}")
-        for key in TABLE_KEYS:
+        for key in TABLE_KEYS + ("amplitude",):
             value = row[key]
             if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
                 raise ValueError(f"level row {index}: {key} must be a finite number, got {value!r}")
-        if min(row["S"], row["P"], row["R"]) < 0:
-            raise ValueError(f"level row {index}: S, P and R are magnitudes and must not be negative")
+        if min(row["S"], row["P"], row["R"]) < 0 or row["amplitude"] <= 0 or row["crest"] <= 0:
+            raise ValueError(f"level row {index}: S, P and R must not be negative, amplitude and crest must be positive")
 
-    rows = sorted(rows, key=lambda row: row["level_dbm"])
-    table = {key: np.array([float(row[key]) for row in rows]) for key in TABLE_KEYS}
-    if np.any(np.diff(table["level_dbm"]) <= 0):
-        raise ValueError(f"levels repeat: {table['level_dbm'].tolist()}")
-    for key in ("mixer_deg", "third_deg"):
-        table[key] = np.degrees(np.unwrap(np.radians(table[key])))
-    return table
+    tables = {}
+    for amplitude in sorted({row["amplitude"] for row in rows}):
+        group = sorted((row for row in rows if row["amplitude"] == amplitude), key=lambda row: row["level_dbm"])
+        table = {key: np.array([float(row[key]) for row in group]) for key in TABLE_KEYS}
+        if len(group) < 2 or np.any(np.diff(table["level_dbm"]) <= 0):
+            raise ValueError(f"levels at {amplitude * 1e3:g} mV are too few or repeat: {table['level_dbm'].tolist()}")
+        for key in ("mixer_deg", "third_deg"):
+            table[key] = np.degrees(np.unwrap(np.radians(table[key])))
+        tables[amplitude] = table
+    first = next(iter(tables.values()))["level_dbm"]
+    if len(tables) < 2 or any(not np.array_equal(table["level_dbm"], first) for table in tables.values()):
+        raise ValueError("need two LO amplitudes or more, every one at the same levels")
+    return tables
 
 
 def driven_gain(table, level_dbm, scale, residual_deg, code_phase_deg):
-    """Loop gain of the driven loop at one input level, and whether it locks (loop_gain).
+    """Loop gain of the driven loop at one input level and LO amplitude, and whether it locks (loop_gain).
 
     The cell's terms at level_dbm are interpolated linearly in level, and scale
     carries them round the loop at the picked code (lines, both cells, filter
@@ -271,23 +297,52 @@ def driven_gain(table, level_dbm, scale, residual_deg, code_phase_deg):
     return loop_gain(scale * at("S"), scale * at("P"), scale * at("R"), at("third_deg"), error)
 
 
-def min_input_dbm(table, scale, residual_deg, code_phase_deg):
-    """Lowest input level at which the driven loop locks with a loop gain above 1.
+def held_peak(tables, level_dbm, scale, residual_deg, code_phase_deg):
+    """Output cycle peak that the driven loop holds at one level, in the units of the amplitudes.
 
-    The condition is solved on a 0.01 dB grid from the table's lowest level up.
+    The loop starts when its gain at the smallest amplitude is above 1, and it
+    settles where the pair's compression brings the gain down to 1, found by
+    interpolating the gain linearly between the amplitudes. The output's peak
+    is that amplitude times the crest factor there. Where the gain is still
+    above 1 at the largest amplitude, that amplitude's peak is returned, a
+    lower bound. A loop that does not start holds 0.
+    """
+    amplitudes = sorted(tables)
+    gains = []
+    for amplitude in amplitudes:
+        gain, locked = driven_gain(tables[amplitude], level_dbm, scale, residual_deg, code_phase_deg)
+        gains.append(gain if locked else 0.0)
+
+    def crest(amplitude):
+        return float(np.interp(level_dbm, tables[amplitude]["level_dbm"], tables[amplitude]["crest"]))
+
+    if gains[0] <= 1.0:
+        return 0.0
+    for k in range(1, len(amplitudes)):
+        if gains[k] <= 1.0:
+            share = (gains[k - 1] - 1.0) / (gains[k - 1] - gains[k])
+            amplitude = amplitudes[k - 1] + share * (amplitudes[k] - amplitudes[k - 1])
+            return amplitude * (crest(amplitudes[k - 1]) + share * (crest(amplitudes[k]) - crest(amplitudes[k - 1])))
+    return amplitudes[-1] * crest(amplitudes[-1])
+
+
+def min_input_dbm(tables, scale, residual_deg, code_phase_deg, criterion):
+    """Lowest input level at which the driven loop starts and holds an output peak of criterion.
+
+    The condition is solved on a 0.05 dB grid from the tables' lowest level up.
     Returns (level, bound): bound is "below" when the loop already holds at the
     lowest level (the figure is then an upper bound), and "none" with level
     None when it never holds up to the highest level.
     """
     if not (isinstance(scale, (int, float)) and math.isfinite(scale) and scale > 0):
         raise ValueError(f"loop scale must be finite and positive, got {scale!r}")
-    if not (math.isfinite(residual_deg) and math.isfinite(code_phase_deg)):
-        raise ValueError(f"phases must be finite, got {residual_deg!r} and {code_phase_deg!r}")
-    low, high = table["level_dbm"][0], table["level_dbm"][-1]
-    steps = int(round((high - low) / LEVEL_STEP_DB))
-    for level in np.linspace(low, high, steps + 1):
-        gain, locked = driven_gain(table, level, scale, residual_deg, code_phase_deg)
-        if locked and gain > 1.0:
+    if not (math.isfinite(residual_deg) and math.isfinite(code_phase_deg) and criterion > 0):
+        raise ValueError(f"phases must be finite and the criterion positive, got {residual_deg!r}, "
+                         f"{code_phase_deg!r} and {criterion!r}")
+    levels = next(iter(tables.values()))["level_dbm"]
+    low, high = levels[0], levels[-1]
+    for level in np.linspace(low, high, int(round((high - low) / LEVEL_STEP_DB)) + 1):
+        if held_peak(tables, level, scale, residual_deg, code_phase_deg) >= criterion:
             return float(level), ("below" if level == low else "")
     return None, "none"
 

@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -101,7 +102,16 @@ def write_spiceinit(folder):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     text = ["set num_threads=1", "set ng_nomodcheck"]
     text += ["osdi %s" % (pdk / name) for name in ("psp103.osdi", "r3_cmc.osdi")]
-    (Path(folder) / ".spiceinit").write_text("\n".join(text) + "\n")
+    text = "\n".join(text) + "\n"
+
+    # Runs of one bench start side by side in one folder, and an ngspice that read the file while
+    # another thread rewrote it lost the resistor model. The file is replaced whole, and only when it differs.
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return
+    spare = path.with_name(".spiceinit.%d.%d" % (os.getpid(), threading.get_ident()))
+    spare.write_text(text)
+    os.replace(spare, path)
 
 
 # CPU seconds of each finished run, by its name; runs of one bench may overlap

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from slate.model import (delay_error_codes, driven_gain, growth, level_table, lock_window_deg, loop_gain, main,
-                         min_input_dbm, phase_error_deg, pick_code, pole_shift_hz, self_loop_phase_deg)
+from slate.model import (crest_factor, delay_error_codes, driven_gain, growth, held_peak, level_tables,
+                         lock_window_deg, loop_gain, main, min_input_dbm, phase_error_deg, pick_code, pole_shift_hz,
+                         self_loop_phase_deg)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -296,36 +297,68 @@ def test_loop_gain_bad_input_raises(args):
 
 
 # the model's minimum input from a made-up block table
-def made_up_table(S=0.5, P_slope=0.05, R=0.0, levels=range(-20, 1, 2)):
-    # S flat, P rising by P_slope a dB from zero at -20 dBm, the cell's phase flat at -20 degrees
-    return [{"level_dbm": float(level), "S": S, "P": P_slope * (level + 20), "R": R, "mixer_deg": -20.0,
-             "third_deg": 0.0} for level in levels]
+CRITERION = 0.15
 
 
-def test_min_input_of_made_up_table_in_phase():
-    # D = 0: 0.5 + 0.05 (L + 20) > 1 above -10 dBm, the grid's next point
-    level, bound = min_input_dbm(level_table(made_up_table()), 1.0, 0.0, -20.0)
-    assert level == pytest.approx(-9.99, abs=1e-9) and bound == ""
+def made_up_rows(S=(0.5, 0.2), P_slope=0.05, crest=1.25, levels=range(-20, 1, 2), amplitudes=(0.01, 0.15)):
+    # at each amplitude S flat and P rising by P_slope a dB from zero at -20 dBm, no third term,
+    # the cell's phase flat at -20 degrees and a flat crest factor
+    return [{"amplitude": amplitude, "level_dbm": float(level), "S": s, "P": P_slope * (level + 20), "R": 0.0,
+             "mixer_deg": -20.0, "third_deg": 0.0, "crest": crest}
+            for amplitude, s in zip(amplitudes, S) for level in levels]
 
 
-def test_min_input_of_made_up_table_with_residual():
-    # D = 30: 0.5 cos 30 + sqrt(P^2 - 0.0625) > 1 needs P > 0.61966, so L > -7.6068
-    level, _ = min_input_dbm(level_table(made_up_table()), 1.0, 30.0, -20.0)
-    assert level == pytest.approx(-7.60, abs=0.011)
+def minimum(rows, residual=0.0, code_phase=-20.0):
+    return min_input_dbm(level_tables(rows), 1.0, residual, code_phase, CRITERION)
+
+
+def test_crest_factor_by_hand():
+    # cos x + a cos 3x peaks at 1 + a both ways; a third harmonic in quadrature, sin 3x, peaks lower
+    assert crest_factor({1: 1.0, 3: 0.33}, {1: 2.0, 3: 1.0}) == pytest.approx(1.165, abs=1e-9)
+    assert crest_factor({1: 1.0, 3: 0.33}, {1: 1.0, 3: 1.0}) == pytest.approx(1.33, abs=1e-9)
+    assert 1.0 < crest_factor({1: 1.0, 3: -0.33j}, {1: 1.0, 3: 1.0}) < 1.3
+
+
+def test_crest_factor_needs_the_fundamental_and_transfers():
+    with pytest.raises(ValueError):
+        crest_factor({3: 0.3}, {1: 1.0, 3: 1.0})
+    with pytest.raises(ValueError):
+        crest_factor({1: 1.0, 3: 0.3}, {1: 1.0})
+
+
+def test_held_peak_by_hand():
+    # at -8 dBm the gain is 0.5 + 0.6 = 1.1 at 10 mV and 0.8 at 150 mV, so it falls to 1 a third of
+    # the way: 10 + 140 / 3 = 56.67 mV, and a crest of 1.25 gives 70.83 mV
+    peak = held_peak(level_tables(made_up_rows()), -8.0, 1.0, 0.0, -20.0)
+    assert peak == pytest.approx(0.0708333, abs=1e-6)
+
+
+def test_min_input_of_made_up_table():
+    # The gain at 10 mV, 0.5 + 0.05 u with u = L + 20, is 0.3 above that at 150 mV, so the held
+    # amplitude is 10 mV + 140 mV (0.05 u - 0.5) / 0.3. A crest of 1.25 needs 120 mV, so
+    # 0.05 u - 0.5 >= 0.235714 and L >= -5.2857, the grid's -5.25; a crest of 2 needs 75 mV, so
+    # L >= -7.2143, the grid's -7.20.
+    assert minimum(made_up_rows()) == (pytest.approx(-5.25, abs=1e-9), "")
+    assert minimum(made_up_rows(crest=2.0))[0] == pytest.approx(-7.20, abs=1e-9)
+
+
+def test_min_input_with_residual():
+    # D = 30 at every amplitude: 0.5 cos 30 + sqrt(P^2 - 0.0625) and 0.2 cos 30 + sqrt(P^2 - 0.01)
+    # reach the held peak later than in phase
+    assert minimum(made_up_rows(), residual=30.0)[0] > -5.0
 
 
 def test_min_input_takes_the_cells_phase_change():
-    # the same residual at the code's level, but the cell lags 30 degrees more at every level
-    rows = made_up_table()
+    rows = made_up_rows()
     for row in rows:
         row["mixer_deg"] = -50.0
-    assert min_input_dbm(level_table(rows), 1.0, 0.0, -20.0)[0] == pytest.approx(-7.60, abs=0.011)
+    assert minimum(rows)[0] == minimum(made_up_rows(), residual=30.0)[0]
 
 
 @pytest.mark.parametrize("change", ["swap", "double_S", "double_P"])
 def test_min_input_moves_with_S_and_P(change):
-    rows = made_up_table(S=0.3, P_slope=0.04)
-    before = min_input_dbm(level_table(rows), 1.0, 10.0, -20.0)[0]
+    rows = made_up_rows()
+    before = minimum(rows, residual=10.0)[0]
     for row in rows:
         if change == "swap":
             row["S"], row["P"] = row["P"], row["S"]
@@ -333,41 +366,45 @@ def test_min_input_moves_with_S_and_P(change):
             row["S"] *= 2
         else:
             row["P"] *= 2
-    after = min_input_dbm(level_table(rows), 1.0, 10.0, -20.0)[0]
+    after = minimum(rows, residual=10.0)[0]
     assert after is None or abs(after - before) > 0.5
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_min_input_does_not_depend_on_row_order(order):
-    # from -14 (S 0.5, P 0.3) to -9 dBm (S 0.6, P 0.55), S + P = 0.8 + 0.35 (L + 14) / 5 reaches 1 at -11.143
-    rows = made_up_table(levels=[-20, -14, -9, -3, 0])
+    # unequal levels: between -9 and -3 dBm P rises by 0.3 / 6 a dB at both amplitudes, as on the
+    # regular grid, and only the -9 dBm row of 10 mV has a larger S (0.6), which moves the answer
+    rows = made_up_rows(levels=[-20, -14, -9, -3, 0])
     rows[2]["S"] = 0.6
-    assert min_input_dbm(level_table(rows[::order]), 1.0, 0.0, -20.0)[0] == pytest.approx(-11.14, abs=1e-9)
+    first = minimum(rows[::order])
+    assert first == minimum(rows[::-order])
+    assert first[0] != minimum(made_up_rows(levels=[-20, -14, -9, -3, 0]))[0]
 
 
 def test_min_input_bounds():
-    low = min_input_dbm(level_table(made_up_table(S=1.2)), 1.0, 0.0, -20.0)
-    none = min_input_dbm(level_table(made_up_table(S=0.1, P_slope=0.01)), 1.0, 0.0, -20.0)
-    assert low == (-20.0, "below") and none == (None, "none")
+    assert minimum(made_up_rows(S=(1.2, 1.1))) == (-20.0, "below")
+    assert minimum(made_up_rows(S=(0.1, 0.05), P_slope=0.01)) == (None, "none")
 
 
 @pytest.mark.parametrize("rows, words", [
-    ([], "two levels"),
-    (made_up_table()[:1], "two levels"),
-    ([{k: v for k, v in row.items() if k != "level_dbm"} for row in made_up_table()], "missing level_dbm"),
-    ([dict(row, P=math.nan) for row in made_up_table()], "finite"),
-    ([dict(row, S="0.5") for row in made_up_table()], "finite"),
-    ([dict(row, R=-0.1) for row in made_up_table()], "must not be negative"),
-    (made_up_table() + made_up_table()[:1], "repeat"),
+    ([], "two levels and two amplitudes"),
+    (made_up_rows()[:3], "two levels and two amplitudes"),
+    ([{k: v for k, v in row.items() if k != "level_dbm"} for row in made_up_rows()], "missing level_dbm"),
+    (made_up_rows()[:-1], "same levels"),
+    (made_up_rows(amplitudes=(0.15, 0.15)), "levels at 150 mV are too few or repeat"),
+    ([row for row in made_up_rows() if row["amplitude"] == 0.01], "two LO amplitudes"),
+    ([dict(row, P=math.nan) for row in made_up_rows()], "finite"),
+    ([dict(row, S="0.5") for row in made_up_rows()], "finite"),
+    ([dict(row, R=-0.1) for row in made_up_rows()], "must not be negative"),
 ])
-def test_level_table_bad_rows_raise(rows, words):
+def test_level_tables_bad_rows_raise(rows, words):
     with pytest.raises(ValueError, match=words):
-        level_table(rows)
+        level_tables(rows)
 
 
 def test_driven_gain_outside_the_table_raises():
     with pytest.raises(ValueError, match="outside"):
-        driven_gain(level_table(made_up_table()), 1.0, 1.0, 0.0, -20.0)
+        driven_gain(level_tables(made_up_rows())[0.01], 1.0, 1.0, 0.0, -20.0)
 
 
 def test_delay_error_codes_by_hand():
