@@ -699,3 +699,55 @@ The other candidates were already taken or give little: the injected noise is
 held for 8 ps (the section above), and the divide bench saves two nodes and one
 supply current. The transient budget stays listed in ``signoff/pending`` until
 revision 3's bounded crest gives the error control smoother edges.
+
+The model's minimum input
+-------------------------
+
+The model's minimum input at a frequency is the lowest level at which the
+driven loop, at the code picked from the -5 dBm blocks, starts from noise and
+holds an output whose cycle peak meets the lock criterion (150 mV). The loop
+gain is equation 8 of the reference with all three of its terms: the self term,
+the injected term and the injected current mixed with the LO's third harmonic.
+The cell is driven at 11 levels from -20 to 0 dBm, each with an LO test tone at
+six phases, which separates the three terms, and at four amplitudes (10, 50,
+100 and 150 mV). A quiescent AC run of the whole loop, broken at the LO input,
+divided by the lone cell's quiescent gain carries the cell's terms round the
+loop. At 10 mV a gain above 1 means the loop starts. Going up in amplitude,
+the pair compresses, and the loop settles where its gain falls to 1. The
+output's crest comes from the cell's IF harmonics (1, 3 and 5) passed through
+an AC run of the filter and follower at those frequencies, and the held peak is
+the settled amplitude times that crest.
+
+Three forms were compared with the transistors at tt, each with the bench's own
+transistor search (``signoff sim signoff/slate.toml model_NNg --corner tt
+--samples 0``, the search bracketed by the model's figure plus or minus 3.25
+dB, 0.25 dB wide):
+
+===============================================  =========  =========  =========
+Model (and its figure, against the transistors)  25 GHz     28 GHz     31 GHz
+===============================================  =========  =========  =========
+Transistors (min_input, lowest locking level)    -9.12 dBm  -12.04     -11.35
+Start-up: the cell at a 10 mV LO, two terms      not run    -15.13     not run
+                                                            (-3.1 dB)
+The cell at a 150 mV LO, three terms             -7.31      -9.27      -8.82
+                                                 (+1.8 dB)  (+2.8 dB)  (+2.5 dB)
+The held peak, with the output's crest           -7.80      -10.35     -9.70
+                                                 (+1.3 dB)  (+1.7 dB)  (+1.7 dB)
+===============================================  =========  =========  =========
+
+The start-up form is optimistic because near its threshold the loop divides
+with too little swing: at -14.05 dBm and 28 GHz the output locks in frequency
+but its smallest cycle peak is 74 mV. Taking the LO at the criterion's 150 mV
+is pessimistic because the output's crest lets the transistors reach 150 mV
+with a smaller fundamental. At -12.52 dBm the output's fundamental is 101 mV,
+its third harmonic 33 mV, and its cycle peak 133 mV. The third form models
+that crest, and it is the one used. It still reads high by 1.3 to 1.7 dB, and
+at 28 GHz it holds 101 mV at -12 dBm where the transistors hold 133 mV at
+-12.52 dBm. The model's figures came from the bench's own functions run on the
+tt header of the model_28g run, and the transistor figures from the three
+benches run with the second form, whose brackets held the transistors' levels.
+
+The code a line-delay error moves is printed by divide_28g as
+delay_error_codes: equation 13 gives the pole shift for a 5% error in the
+delay line's 3.5 ps section delay, each way, and the code nearest the shifted
+pole is taken.
