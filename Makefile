@@ -2,7 +2,7 @@ PYTHON = python3
 PYTHON_EXE ?= python3
 CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: test layout extract signoff ci divide crossings compare pending clean
+.PHONY: test layout extract signoff ci divide crossings compare sweeps pending clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -65,6 +65,28 @@ compare: extract
 			--out build/compare/run.$$corner > build/compare/$$corner.txt 2>&1 || status=$$?; \
 	done; \
 	cat build/compare/tt.txt build/compare/slow_hot.txt; \
+	exit $$status
+
+# The datasheet's sweeps and filter poles, outside CI, then its curves. Each log starts with the
+# command and ends with its exit status, which doc/sweep_tables.py reads into doc/*.csv. A failed
+# run becomes a failure row there, and the target fails at the end after every run.
+SWEEPS = power:tt power:slow_hot period:tt filter:tt filter:slow_cold filter:slow_hot filter:fast_cold
+
+sweeps: extract
+	@rm -rf build/sweeps; mkdir -p build/sweeps
+	@for run in $(SWEEPS); do \
+		bench=$${run%%:*}; corner=$${run#*:}; config=studies/sweeps.toml; \
+		if [ $$bench = filter ]; then config=signoff/slate.toml; fi; \
+		command="signoff sim $$config $$bench --corner $$corner --samples 0"; \
+		log=build/sweeps/$$bench.$$corner.txt; \
+		echo "command: $$command" > $$log; \
+		$$command --out build/sweeps/run.$$bench.$$corner >> $$log 2>&1; \
+		echo "exit: $$?" >> $$log; \
+		grep -E "^($$bench $$corner:|row |error)" $$log; \
+	done
+	@status=0; \
+	$(PYTHON) doc/sweep_tables.py build/sweeps doc || status=1; \
+	$(PYTHON) doc/curves.py doc || status=1; \
 	exit $$status
 
 pending:

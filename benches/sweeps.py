@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Datasheet sweeps at 28 GHz: output against input level, and one output period."""
+import argparse
+import csv
+import io
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE.parent), str(HERE)]
+
+import divider  # noqa: E402
+from slate import measure, spice  # noqa: E402
+
+F_IN = 28e9
+STOP = 12e-9
+LEVELS = tuple(float(level) for level in range(-14, 1, 2))
+PERIOD_LEVEL = -5.0
+WORKERS = 2
+
+POWER_FIELDS = ["corner", "level_dbm", "status", "swing_mv", "swing_fundamental_mv", "out_mean_mv", "reason"]
+PERIOD_FIELDS = ["corner", "time_ps", "out_p_mv", "out_n_mv", "out_diff_mv", "status"]
+
+
+def level_name(level):
+    return "power_%s%d" % ("m" if level < 0 else "p", abs(level))
+
+
+def power_row(wave, f_in, stop):
+    """Lock, smallest cycle peak, and the output fundamental and mean over the last 3 ns, as a CSV row."""
+    result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], f_in, stop)
+    fundamental, mean = measure.tone_amplitude(wave["time"], wave["out_p"] - wave["out_n"], f_in / 2, stop)
+    return {
+        "status": "locked" if result.locked else "no lock",
+        "swing_mv": "%.1f" % result.swing_mv if result.locked else "",
+        "swing_fundamental_mv": "%.1f" % (fundamental * 1e3),
+        "out_mean_mv": "%.1f" % (mean * 1e3),
+        "reason": "ratio %.6f" % result.ratio if result.locked else result.reason,
+    }
+
+
+def blank_row(status, reason):
+    return {"status": status, "swing_mv": "", "swing_fundamental_mv": "", "out_mean_mv": "", "reason": reason}
+
+
+def last_period(time, out_p, out_n):
+    """The last whole period of out_p - out_n, from rising crossing to rising crossing.
+
+    Returns (time from the period's start, out_p, out_n, out_p - out_n) over it, both
+    crossings included as interpolated end points.
+    """
+    time, out_p = measure.record(time, out_p)
+    _, out_n = measure.record(time, out_n)
+    difference = out_p - out_n
+    crossings = measure.rising_crossings(time, difference, time[0], time[-1])
+    if len(crossings) < 2:
+        raise measure.MeasureError("%d rising crossings of out_p - out_n, need 2 for a period" % len(crossings))
+    start, end = crossings[-2], crossings[-1]
+    inside = (time > start) & (time < end)
+    t = np.concatenate([[start], time[inside], [end]])
+    p = np.interp(t, time, out_p)
+    n = np.interp(t, time, out_n)
+    return t - start, p, n, p - n
+
+
+def write_csv(path, fields, rows):
+    text = io.StringIO()
+    writer = csv.DictWriter(text, fieldnames=fields, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+    Path(path).write_text(text.getvalue())
+    print(text.getvalue(), end="")
+
+
+def setup(where):
+    code, residual, found = divider.choose_code(where, F_IN)
+    print("model at %.0f GHz: code %d, residual %.1f deg" % (F_IN / 1e9, code, residual))
+    current, _ = divider.noise_current(where, code, F_IN / 2)
+    return code, current
+
+
+def power(where, corner):
+    code, current = setup(where)
+
+    def run(level):
+        name = level_name(level)
+        try:
+            wave, _ = divider.transient(where, code, F_IN, level, STOP, current, name)
+        except spice.SimulationError as error:
+            # the log's path names this run folder, which the CSV outlives
+            reason = str(error).split(" (see ")[0]
+            if "timestep too small" in reason.lower():
+                return blank_row("stopped", reason)
+            return blank_row("failed", reason)
+        try:
+            return power_row(wave, F_IN, STOP)
+        except measure.MeasureError as error:
+            return blank_row("failed", "%s: %s" % (name, error))
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = list(pool.map(run, LEVELS))
+    rows = [dict(corner=corner, level_dbm="%g" % level, **row) for level, row in zip(LEVELS, found)]
+    write_csv(where["dir"] / "output_power.csv", POWER_FIELDS, rows)
+
+    print("code = %d" % code)
+    print("levels_locked = %d" % sum(row["status"] == "locked" for row in rows))
+    failed = [row for row in rows if row["status"] == "failed"]
+    for row in failed:
+        print("error: %s dBm: %s" % (row["level_dbm"], row["reason"]), file=sys.stderr)
+    return 1 if failed else 0
+
+
+def period(where, corner):
+    code, current = setup(where)
+    wave, _ = divider.transient(where, code, F_IN, PERIOD_LEVEL, STOP, current, "period")
+    result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], F_IN, STOP)
+    status = "locked (ratio %.6f)" % result.ratio if result.locked else "no lock: " + result.reason
+    print("code = %d" % code)
+    print("locked = %d" % result.locked)
+    time, p, n, difference = last_period(wave["time"], wave["out_p"], wave["out_n"])
+    print("period_ps = %.2f" % (time[-1] * 1e12))
+    rows = [{"corner": corner, "time_ps": "%.2f" % (t * 1e12), "out_p_mv": "%.1f" % (vp * 1e3),
+             "out_n_mv": "%.1f" % (vn * 1e3), "out_diff_mv": "%.1f" % (vd * 1e3), "status": status}
+            for t, vp, vn, vd in zip(time, p, n, difference)]
+    write_csv(where["dir"] / "output_period.csv", PERIOD_FIELDS, rows)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["power", "period"])
+    args = parser.parse_args(argv)
+    where = spice.corner()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise spice.SimulationError("not run by signoff: SIGNOFF_CORNER unset")
+    return {"power": power, "period": period}[args.mode](where, corner)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+"""Collect the runs of make sweeps into the datasheet's CSV files in doc/."""
+import csv
+import io
+import re
+import sys
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CODES = range(16)
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
+
+TABLES = {
+    "output_power.csv": ("power", ["corner", "level_dbm", "status", "swing_mv", "swing_fundamental_mv",
+                                   "out_mean_mv", "reason"]),
+    "output_period.csv": ("period", ["corner", "time_ps", "out_p_mv", "out_n_mv", "out_diff_mv", "status"]),
+    "filter_poles.csv": ("filter", ["corner", "code", "f_f_ghz", "status"]),
+}
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def read_log(path):
+    """The command a run's log starts with, its exit status at the end, and the text between."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("command: "):
+        raise SweepError("%s: no command line at the top" % path)
+    command = lines[0][len("command: "):]
+    exit_status = None
+    if lines[-1].startswith("exit: ") and re.fullmatch(r"-?\d+", lines[-1][len("exit: "):]):
+        exit_status = int(lines[-1][len("exit: "):])
+    corner = re.search(r"--corner (\S+)", command)
+    if not corner:
+        raise SweepError("%s: the command names no corner" % path)
+    return command, corner.group(1), exit_status, "\n".join(lines[1:])
+
+
+def failure(fields, corner, text):
+    row = dict.fromkeys(fields, "")
+    row["corner"] = corner
+    row["status"] = "failed"
+    row["reason" if "reason" in fields else "status"] = text if "reason" in fields else "failed: " + text
+    return row
+
+
+def bench_rows(log, run, fields):
+    """The rows a sweep bench wrote into its run folder, or one failure row."""
+    command, corner, exit_status, _ = read_log(log)
+    found = sorted(Path(run).glob("spec/*/%s/*.csv" % corner))
+    rows = []
+    for path in found:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != fields:
+                raise SweepError("%s: columns %s, expected %s" % (path, reader.fieldnames, fields))
+            rows += list(reader)
+    if exit_status != 0:
+        text = "signoff sim exit %s (%s)" % ("missing" if exit_status is None else exit_status, log)
+        if not any(row["status"] == "failed" for row in rows):
+            rows.append(failure(fields, corner, text))
+    elif not rows:
+        rows.append(failure(fields, corner, "no CSV in %s" % run))
+    return command, rows
+
+
+def filter_rows(log, fields):
+    """f_F at each code from the filter bench's printed figures, or failure rows."""
+    command, corner, exit_status, text = read_log(log)
+    poles = dict(re.findall(r"^f_f_ghz_code(\d+) = (%s)\s*$" % NUMBER, text, re.M))
+    rows = []
+    for code in CODES:
+        if str(code) in poles:
+            rows.append({"corner": corner, "code": str(code), "f_f_ghz": poles[str(code)], "status": ""})
+        else:
+            rows.append(dict(failure(fields, corner, "no f_f_ghz_code%d in %s" % (code, log)), code=str(code)))
+    if exit_status != 0:
+        rows.append(failure(fields, corner, "signoff sim exit %s (%s)"
+                            % ("missing" if exit_status is None else exit_status, log)))
+    return command, rows
+
+
+def write_table(path, commands, fields, rows):
+    text = io.StringIO()
+    text.write("# Written by doc/sweep_tables.py (make sweeps) from the output of these commands:\n")
+    for command in commands:
+        text.write("# %s\n" % command)
+    writer = csv.DictWriter(text, fieldnames=fields, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+    Path(path).write_text(text.getvalue())
+
+
+def corner_order(log):
+    corner = log.stem.split(".", 1)[-1]
+    return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), log.name)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: sweep_tables.py RUNS_FOLDER DOC_FOLDER", file=sys.stderr)
+        return 2
+    runs, doc = Path(argv[0]), Path(argv[1])
+    logs = sorted(runs.glob("*.txt"), key=corner_order)
+    if not logs:
+        print("error: no run logs in %s" % runs, file=sys.stderr)
+        return 1
+
+    failed = 0
+    for name, (bench, fields) in TABLES.items():
+        commands, rows = [], []
+        for log in logs:
+            if not log.name.startswith(bench + "."):
+                continue
+            if bench == "filter":
+                command, found = filter_rows(log, fields)
+            else:
+                command, found = bench_rows(log, runs / ("run." + log.stem), fields)
+            commands.append(command)
+            rows += found
+        if not commands:
+            print("error: no %s runs in %s" % (bench, runs), file=sys.stderr)
+            failed += 1
+            continue
+        failures = [row for row in rows if row["status"].startswith("failed")]
+        for row in failures:
+            print("%s: %s, %s" % (name, row["corner"], row.get("reason") or row["status"]), file=sys.stderr)
+        failed += len(failures)
+        write_table(doc / name, commands, fields, rows)
+        print("%s: %d rows from %d runs" % (doc / name, len(rows), len(commands)))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,97 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from slate.measure import MeasureError  # noqa: E402
+from sweeps import last_period, power_row  # noqa: E402
+
+F_IN = 28e9
+STOP = 12e-9
+TIME = np.arange(24001) * 0.5e-12
+COMMON = 1.5
+
+
+def wave(half):
+    return {"time": TIME, "out_p": COMMON + half, "out_n": COMMON - half}
+
+
+# output against level
+
+def test_power_row_of_a_locked_tone_with_offset():
+    half = 0.2 * np.sin(2 * np.pi * 14e9 * TIME + 0.3) + 0.005
+    row = power_row(wave(half), F_IN, STOP)
+    assert row["status"] == "locked"
+    # v = 0.4 sin + 0.01: peak 400 mV less the 10 mV offset on the low side
+    assert float(row["swing_mv"]) == pytest.approx(390.0, abs=0.5)
+    assert float(row["swing_fundamental_mv"]) == pytest.approx(400.0, abs=0.5)
+    assert float(row["out_mean_mv"]) == pytest.approx(10.0, abs=0.2)
+    assert row["reason"].startswith("ratio 2.0000")
+
+
+def test_power_row_of_a_negative_offset_keeps_its_sign():
+    half = 0.2 * np.sin(2 * np.pi * 14e9 * TIME) - 0.02
+    row = power_row(wave(half), F_IN, STOP)
+    assert float(row["out_mean_mv"]) == pytest.approx(-40.0, abs=0.2)
+
+
+def test_power_row_without_lock_has_no_swing_but_a_fundamental():
+    half = 0.05 * np.sin(2 * np.pi * 14e9 * TIME)
+    row = power_row(wave(half), F_IN, STOP)
+    assert row["status"] == "no lock"
+    assert row["swing_mv"] == ""
+    assert "under 150 mV" in row["reason"]
+    assert float(row["swing_fundamental_mv"]) == pytest.approx(100.0, abs=0.5)
+
+
+def test_power_row_at_the_input_frequency_is_no_lock():
+    half = 0.2 * np.sin(2 * np.pi * 28e9 * TIME)
+    row = power_row(wave(half), F_IN, STOP)
+    assert row["status"] == "no lock"
+    assert float(row["swing_fundamental_mv"]) < 5
+
+
+def test_power_row_of_a_short_record_raises():
+    half = 0.2 * np.sin(2 * np.pi * 14e9 * TIME)
+    short = {name: values[:-2000] for name, values in wave(half).items()}
+    with pytest.raises(MeasureError, match="not at the"):
+        power_row(short, F_IN, STOP)
+
+
+# last output period
+
+def test_last_period_of_a_known_tone():
+    half = 0.2 * np.sin(2 * np.pi * 14e9 * TIME)
+    time, p, n, difference = last_period(TIME, COMMON + half, COMMON - half)
+    assert time[0] == 0
+    assert time[-1] == pytest.approx(1 / 14e9, rel=1e-4)
+    # the period starts on a rising crossing: out_p rises above out_n in its first half
+    quarter = np.argmin(abs(time - time[-1] / 4))
+    assert difference[quarter] == pytest.approx(0.4, abs=0.002)
+    assert p[quarter] == pytest.approx(COMMON + 0.2, abs=0.001)
+    assert n[quarter] == pytest.approx(COMMON - 0.2, abs=0.001)
+    assert np.allclose(difference, p - n)
+
+
+def test_last_period_of_exchanged_outputs_starts_on_the_other_edge():
+    half = 0.2 * np.sin(2 * np.pi * 14e9 * TIME)
+    time, p, n, difference = last_period(TIME, COMMON - half, COMMON + half)
+    quarter = np.argmin(abs(time - time[-1] / 4))
+    assert difference[quarter] == pytest.approx(0.4, abs=0.002)
+    assert p[quarter] == pytest.approx(COMMON + 0.2, abs=0.001)
+
+
+def test_last_period_of_a_flat_output_raises():
+    with pytest.raises(MeasureError, match="need 2"):
+        last_period(TIME, np.full_like(TIME, COMMON), np.full_like(TIME, COMMON))
+
+
+def test_last_period_of_a_garbled_record_raises():
+    half = 0.2 * np.sin(2 * np.pi * 14e9 * TIME)
+    bad = COMMON + half
+    bad[100] = np.nan
+    with pytest.raises(MeasureError, match="out of range"):
+        last_period(TIME, bad, COMMON - half)
