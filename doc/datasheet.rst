@@ -1,0 +1,186 @@
+SLATE datasheet
+===============
+
+SLATE is a regenerative (Miller) divide-by-two for the 28 GHz LO chain of a
+millimetre-wave transceiver, built on IHP SG13G2. It takes a single-ended
+input of 25 to 31 GHz from a 50 ohm source and gives a differential output at
+half the input frequency into the input stage of a CML latch. Two mixer cells
+multiply the input by the fed-back output, a loop filter and emitter followers
+close the loop, and a 4-bit trim sets the filter pole so that the loop phase
+is right at the corner and frequency in use. The code is not found on the
+chip. A model of the loop phase (``slate/model.py``) picks it from block runs
+at the corner, and the trim pins are set from outside.
+
+Pins
+----
+
+The ports are those of the ``slate`` subcircuit in ``circuits/slate.sp``, in
+this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Driven by, or drives
+   * - ``rf_in``
+     - input
+     - The RF input, 25 to 31 GHz, from a 50 ohm source. It is AC coupled
+       inside SLATE, so no DC path is needed outside.
+   * - ``out_p``, ``out_n``
+     - output
+     - The differential half-rate output from emitter followers, into the
+       input pair of a CML latch (``benches/latch_input.sp`` is the load in
+       every testbench). The polarity of a divider's output is arbitrary.
+   * - ``trim0`` to ``trim3``
+     - input
+     - The filter trim code, ``trim3`` the MSB. Static logic levels, 0 V or
+       vlogic, set from the model's code.
+   * - ``iref``
+     - input
+     - The bias reference, 0.2 mA sourced into the pin.
+   * - ``vcc_mix``
+     - supply
+     - The mixer cells, 2.5 V.
+   * - ``vcc_buf``
+     - supply
+     - The emitter followers, 2.5 V.
+   * - ``vcc_bias``
+     - supply
+     - The bias block and its beta-helper loop, 2.5 V.
+   * - ``gnd``
+     - ground
+     - Common ground of every block.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Supply (``vcc_mix``, ``vcc_buf``, ``vcc_bias``)
+     - 2.375
+     - 2.5
+     - 2.625
+     - V
+   * - Ambient temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Input frequency, from 50 ohm
+     - 25
+     - 28
+     - 31
+     - GHz
+   * - Input level, into a 50 ohm match
+     - -8
+     - -5
+     - 0
+     - dBm
+   * - Trim logic high level (vlogic)
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Reference current into ``iref``
+     -
+     - 0.2
+     -
+     - mA
+
+The lowest input level is the specification's minimum-input limit, and 0 dBm
+is the level at which it asks for lock. The trim code is whatever the model
+picks for the corner and input frequency. At 28 GHz it picked code 0 at tt,
+slow_cold and slow_hot and code 8 at fast_cold in the last whole run (README,
+Results). Note that code 0 leaves no spare code below it, which is the miss of
+``code_margin_28g``.
+
+The four corners that every figure below is taken at are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - vlogic
+   * - tt
+     - typical
+     - 2.5 V
+     - 27 C
+     - 1.2 V
+   * - slow_cold
+     - slow, worst-case passives
+     - 2.375 V
+     - -40 C
+     - 1.08 V
+   * - slow_hot
+     - slow, worst-case passives
+     - 2.375 V
+     - 85 C
+     - 1.08 V
+   * - fast_cold
+     - fast, best-case passives
+     - 2.625 V
+     - -40 C
+     - 1.32 V
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from one whole run of ``signoff run signoff/slate.toml``
+and ``signoff run signoff/slate_core.toml``. Minimum and maximum are taken
+over the four corners and name the corner. Typical is the tt figure. The view
+says what was simulated: "extracted core" means that slate_mixer_cell and
+slate_trim_bank were simulated as extracted from their layout and every other
+cell as a schematic. A row that misses its limit is marked as a miss, from
+signoff's own verdict, and ``signoff/pending`` gives its reason.
+
+.. include:: electrical.rst
+
+Curves
+------
+
+The curves are drawn by ``doc/curves.py`` from the CSV files beside it. Each
+CSV starts with the commands that wrote it, and a level that did not lock or a
+run that stopped or failed stays in it as a row. ``make sweeps`` reruns the
+sweeps and redraws every curve but the first.
+
+.. figure:: curve_min_input.png
+
+   Minimum input level for lock against input frequency. Lines are the model
+   at each corner, filled markers the extracted core's sensitivity search,
+   and open markers a level that is only a bound. From ``doc/min_input.csv``,
+   whose first lines name the runs that wrote it.
+
+.. figure:: curve_output_power.png
+
+   Differential output at 14 GHz against input level at 28 GHz, at the
+   model's code, at tt and slow_hot. The smallest cycle peak is drawn where
+   the divider locks, and the 14 GHz fundamental of out_p - out_n at every
+   level that completed. From ``signoff sim studies/sweeps.toml power
+   --corner tt --samples 0`` and the same at slow_hot (``doc/output_power.csv``).
+
+.. figure:: curve_output_period.png
+
+   The last whole output period of a 12 ns run at 28 GHz and -5 dBm, tt,
+   model's code, from a rising crossing of out_p - out_n. From ``signoff sim
+   studies/sweeps.toml period --corner tt --samples 0``
+   (``doc/output_period.csv``).
+
+.. figure:: curve_filter_poles.png
+
+   Loop-filter pole f_F against trim code with the extracted trim bank, at
+   every corner. From ``signoff sim signoff/slate.toml filter --corner C
+   --samples 0`` at each corner (``doc/filter_poles.csv``).
+
+Note that the output carries a narrow crest spike on top of its 14 GHz wave,
+so the smallest cycle peak can stand well above the fundamental. Both are
+given wherever a swing is given.

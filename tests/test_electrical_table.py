@@ -1,0 +1,90 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+import electrical_table  # noqa: E402
+
+VALUES = """row,where,value,unit,netlist
+min_input_28g,tt,-12.0,dBm,configured
+min_input_28g,slow_cold,-13.25,dBm,configured
+min_input_28g,slow_hot,-8.75,dBm,configured
+min_input_28g,fast_cold,-13.0,dBm,configured
+vce_max,tt vdd=2.625,1.75,V,configured
+vce_max,slow_hot vdd=2.625,1.87,V,configured
+divide_mismatch,tt,2.00002,,configured
+divide_mismatch,tt,1.99999,,configured
+power_tt,tt,24.52,mW,configured
+"""
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| minimum input at 28 GHz from 50 ohm, extracted core, held at every corner so that the worst one is included | at most -8 | -8.75 | dBm | slow_hot | -13.25 | -8.75 | met |
+| largest collector-emitter voltage of any npn13G2 in the IP at the highest supply, dividing 28 GHz at 0 dBm | at most 1.5 | 1.87 | V | slow_hot | 1.75 | 1.87 | missed |
+| every mismatch sample divides 28 GHz at -5 dBm | at least 1.9996, at most 2.0004 | 1.99999 | | tt | 1.99999 | 2.00002 | met |
+| power_tt | at most 55 | 24.52 | mW | tt | 24.52 | 24.52 | met |
+| lock range at 0 dBm with a single code, as a share of its centre frequency | at least 15 | | % | | | | no figure |
+"""
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folder = tmp_path / "slate"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(VALUES)
+    (folder / "spec" / "table.md").write_text(TABLE)
+    return folder
+
+
+def entry(text, row):
+    """The nine cells of one row of the list table."""
+    lines = text.splitlines()
+    start = [number for number, line in enumerate(lines) if line.startswith("   * - ``%s``" % row)][0]
+    return [line[7:] for line in lines[start:start + 9]]
+
+
+def test_known_run_gives_minimum_typical_and_maximum_with_corners(run):
+    text = electrical_table.table([run])
+    cells = entry(text, "min_input_28g")
+    assert cells[1:5] == ["-13.25 (slow_cold)", "-12.0", "-8.75 (slow_hot)", "dBm"]
+    assert cells[6:] == ["extracted core", "``sensitivity_28g``", "met"]
+
+
+def test_miss_is_marked_from_signoffs_verdict(run):
+    cells = entry(electrical_table.table([run]), "vce_max")
+    assert cells[0] == "``vce_max`` (vdd=2.625)"
+    assert cells[1:4] == ["1.75 (tt)", "1.75", "1.87 (slow_hot)"]
+    assert cells[8] == "miss (worst at slow_hot)"
+
+
+def test_samples_and_rows_without_figure(run):
+    text = electrical_table.table([run])
+    assert entry(text, "divide_mismatch")[1:4] == ["1.99999 (tt)", "2 samples a corner", "2.00002 (tt)"]
+    assert entry(text, "power_tt")[1:4] == ["", "24.52", ""]
+    assert entry(text, "lock_range")[2] == "no figure"
+    assert "``sensitivity_28g`` in ``signoff/slate.toml``: ``python3 benches/divider.py sensitivity" in text
+
+
+@pytest.mark.parametrize("name, old, new, words", [
+    ("values.csv", "-13.25", "-13.2.5", "not a number"),
+    ("values.csv", "row,where", "line,where", "columns"),
+    ("values.csv", "power_tt,tt", "power_typ,tt", "not in"),
+    ("table.md", "| power_tt |", "| power |", "names no rows"),
+    ("table.md", "| Row |", "| Name |", "no table"),
+    ("table.md", "| tt | 24.52 | 24.52 | met |", "| tt | 24.52 | met |", "columns"),
+])
+def test_garbled_run_fails(run, capsys, name, old, new, words):
+    path = run / "spec" / name
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    assert electrical_table.main([str(run)]) == 1
+    assert words in capsys.readouterr().err
+
+
+def test_missing_run_fails(run, capsys):
+    (run / "spec" / "table.md").unlink()
+    assert electrical_table.main([str(run)]) == 1
+    assert "table.md: cannot read" in capsys.readouterr().err

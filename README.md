@@ -26,6 +26,8 @@ The tails run in class C. Each tail's emitter resistor is split into 5 ohm, whic
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions, the electrical characteristics over the four corners and the curves.
+
 Every figure below comes from one whole run of `signoff run signoff/slate.toml` and `signoff run signoff/slate_core.toml` on the design as it stands, as CI makes them, at the corner named (`vdd=2.625` marks the rows held at the highest supply). "extracted core" means that slate_mixer_cell and slate_trim_bank were simulated as extracted from their layout and every other cell as a schematic; "schematic" rows come from benches whose own cell is not drawn. `doc/results_table.py` printed the table from the run's `spec/values.csv` files.
 
 | Configuration | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
@@ -62,10 +64,11 @@ The commands:
 
 | Command | What it does |
 | --- | --- |
-| `make divide` | The main job: characterises the blocks at tt, prints the model's code and residual, divides 28 GHz at -5 dBm and prints the ratio and swing |
+| `make divide` | The main job: characterises the blocks at tt, prints the model's code and residual, divides 28 GHz at -5 dBm and prints the ratio, the swing (smallest cycle peak and 14 GHz fundamental), the output's mean and the mixer current, then a line for each row it judges. It exits non-zero, and make ends in "Error 1", while a row it judges is missed. Today that row is code_margin_28g, one of the known misses listed in `signoff/pending` |
 | `make layout` | Draws slate_mixer_cell and slate_trim_bank into `build/layout/` (needs KLayout's Python, `$PYTHON_EXE`) |
 | `make extract` | Builds the layout, then writes the extracted cells to `build/extracted/`, which the divider decks include |
 | `make ci` | The tests: pytest on the waveform reader, the search and the model, then `make extract`, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make sweeps` | Outside CI: the datasheet's sweeps at 28 GHz (output against input level at tt and slow_hot, one output period at tt, `studies/sweeps.toml`) and the filter poles at the four corners, collected into `doc/*.csv` by `doc/sweep_tables.py`, then `doc/curves.py` draws the curves; about 17 transients, two at a time, logs in `build/sweeps/`. A failed run becomes a failure row, and the target exits non-zero at the end |
 | `make compare` | Outside CI: the first cut's tail against the passive mean limit at tt and slow_hot, at -8, -5 and 0 dBm (`studies/tail_compare.toml`) |
 | `make crossings` | Outside CI: each block's shortest bench at the corner crossings (`crossings/slate_crossings.toml`), logs in `build/crossings/`; `doc/crossings.rst` keeps the figures |
 
@@ -76,13 +79,13 @@ The commands:
 | Path | Contents |
 | --- | --- |
 | `circuits/` | One cell a file: slate, slate_mixer, slate_mixer_cell, slate_inductor, slate_filter, slate_trim_bank, slate_buffer, slate_bias |
-| `benches/` | Testbenches: `divider.py` (divide, lock, quiet, sensitivity, lock range, and the helper loop under drive), `loop.py` (filter, loop gain, bias loop), `quiescent.sp`, the latch load, and `tail_compare.py` with the first cut's tail in `first_cut/` |
-| `studies/`, `crossings/` | Configurations that run outside CI: the tail comparison and the corner crossings |
+| `benches/` | Testbenches: `divider.py` (divide, lock, quiet, sensitivity, lock range, and the helper loop under drive), `loop.py` (filter, loop gain, bias loop), `quiescent.sp`, the latch load, `tail_compare.py` with the first cut's tail in `first_cut/`, and `sweeps.py` (the datasheet's sweeps) |
+| `studies/`, `crossings/` | Configurations that run outside CI: the tail comparison, the datasheet's sweeps and the corner crossings |
 | `slate/` | `model.py` (loop phase, lock window, code), `blocks.py` (block runs that feed the model), `measure.py` (frequency, lock and swing from waveforms), `spice.py` |
 | `layout/` | `slate_core.py`, which draws the two core cells from the kit's PCells, and `plot.py`, which renders them |
 | `signoff/` | `slate.toml` (the divider), `slate_core.toml` (DRC, LVS and extraction of the drawn core), their locked limits, and `pending` |
 | `tests/` | pytest tests, and `faults/` with the planted circuit and layout faults |
-| `doc/` | `design_review.rst` (the review table), `design_notes.rst` (failures met and their fixes), `crossings.rst`, a picture of each drawn cell, and `results_table.py`, which prints the results table below from a whole run |
+| `doc/` | `design_review.rst` (the review table), `design_notes.rst` (failures met and their fixes), `crossings.rst`, a picture of each drawn cell, `results_table.py`, which prints the results table below from a whole run, and the datasheet (`datasheet.rst`) with its curves, their CSV files, `curves.py`, `sweep_tables.py` and `electrical_table.py` |
 
 ## How the benches work
 
