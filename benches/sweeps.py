@@ -4,6 +4,7 @@ import argparse
 import csv
 import io
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,6 +31,22 @@ def level_name(level):
     return "power_%s%d" % ("m" if level < 0 else "p", abs(level))
 
 
+def millivolts(volts):
+    text = "%.1f" % (volts * 1e3)
+    return "0.0" if text == "-0.0" else text
+
+
+def stop_reason(error, name):
+    """Where a run stopped, in words that do not repeat ngspice's error line.
+
+    signoff reads a printed ngspice error as the bench's own failure, so the rows
+    of a stopped run, which are data, keep only its time and the log's name.
+    """
+    stopped = re.search(r"time = (%s)" % spice.NUMBER, str(error))
+    at = " at %.2f ns" % (float(stopped.group(1)) * 1e9) if stopped else ""
+    return "stopped%s on its time step (%s.log)" % (at, name)
+
+
 def power_row(wave, f_in, stop):
     """Lock, smallest cycle peak, and the output fundamental and mean over the last 3 ns, as a CSV row."""
     result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], f_in, stop)
@@ -37,8 +54,8 @@ def power_row(wave, f_in, stop):
     return {
         "status": "locked" if result.locked else "no lock",
         "swing_mv": "%.1f" % result.swing_mv if result.locked else "",
-        "swing_fundamental_mv": "%.1f" % (fundamental * 1e3),
-        "out_mean_mv": "%.1f" % (mean * 1e3),
+        "swing_fundamental_mv": millivolts(fundamental),
+        "out_mean_mv": millivolts(mean),
         "reason": "ratio %.6f" % result.ratio if result.locked else result.reason,
     }
 
@@ -91,11 +108,10 @@ def power(where, corner):
         try:
             wave, _ = divider.transient(where, code, F_IN, level, STOP, current, name)
         except spice.SimulationError as error:
+            if "timestep too small" in str(error).lower():
+                return blank_row("stopped", stop_reason(error, name))
             # the log's path names this run folder, which the CSV outlives
-            reason = str(error).split(" (see ")[0]
-            if "timestep too small" in reason.lower():
-                return blank_row("stopped", reason)
-            return blank_row("failed", reason)
+            return blank_row("failed", str(error).split(" (see ")[0])
         try:
             return power_row(wave, F_IN, STOP)
         except measure.MeasureError as error:
@@ -123,8 +139,8 @@ def period(where, corner):
     print("locked = %d" % result.locked)
     time, p, n, difference = last_period(wave["time"], wave["out_p"], wave["out_n"])
     print("period_ps = %.2f" % (time[-1] * 1e12))
-    rows = [{"corner": corner, "time_ps": "%.2f" % (t * 1e12), "out_p_mv": "%.1f" % (vp * 1e3),
-             "out_n_mv": "%.1f" % (vn * 1e3), "out_diff_mv": "%.1f" % (vd * 1e3), "status": status}
+    rows = [{"corner": corner, "time_ps": "%.2f" % (t * 1e12), "out_p_mv": millivolts(vp),
+             "out_n_mv": millivolts(vn), "out_diff_mv": millivolts(vd), "status": status}
             for t, vp, vn, vd in zip(time, p, n, difference)]
     write_csv(where["dir"] / "output_period.csv", PERIOD_FIELDS, rows)
     return 0

@@ -134,7 +134,7 @@ def min_input(folder):
     axes.plot([], [], "o", color="grey", markerfacecolor="none", label="bound only")
     axes.set_xlabel("input frequency (GHz)")
     axes.set_ylabel("minimum input (dBm)")
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=7, ncol=2, loc="best")
     save(fig, folder / "curve_min_input.png")
 
 

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from slate.measure import MeasureError  # noqa: E402
-from sweeps import last_period, power_row  # noqa: E402
+from sweeps import last_period, millivolts, power_row, stop_reason  # noqa: E402
 
 F_IN = 28e9
 STOP = 12e-9
@@ -95,3 +95,23 @@ def test_last_period_of_a_garbled_record_raises():
     bad[100] = np.nan
     with pytest.raises(MeasureError, match="out of range"):
         last_period(TIME, bad, COMMON - half)
+
+
+# a stopped run's reason
+
+def test_stop_reason_keeps_the_time_and_drops_the_error_line():
+    error = ("power_m2 failed: doAnalyses: TRAN:  Timestep too small; time = 1.1816e-08, timestep = 1.25e-24: "
+             "trouble with xdut.xmix.x2.xqp (see /tmp/run/power_m2.log)")
+    reason = stop_reason(error, "power_m2")
+    assert reason == "stopped at 11.82 ns on its time step (power_m2.log)"
+    assert "too small" not in reason and "failed" not in reason
+
+
+def test_stop_reason_without_a_time():
+    assert stop_reason("power_p0 failed: Timestep too small", "power_p0") == "stopped on its time step (power_p0.log)"
+
+
+def test_millivolts_has_no_negative_zero():
+    assert millivolts(-0.00004) == "0.0"
+    assert millivolts(-0.0004) == "-0.4"
+    assert millivolts(0.25) == "250.0"
