@@ -68,8 +68,8 @@ compare: extract
 	exit $$status
 
 # The datasheet's sweeps and filter poles, outside CI, then its curves. Each log starts with the
-# command and ends with its exit status, which doc/sweep_tables.py reads into doc/*.csv. A failed
-# run becomes a failure row there, and the target fails at the end after every run.
+# command and ends with its exit status, and doc/sweep_tables.py reads them and the run folders
+# into doc/*.csv. A failed run becomes a failure row there, and the target fails at the end.
 SWEEPS = power:tt power:slow_hot period:tt filter:tt filter:slow_cold filter:slow_hot filter:fast_cold
 
 sweeps: extract

@@ -65,16 +65,25 @@ def bench_rows(log, run, fields):
     return command, rows
 
 
-def filter_rows(log, fields):
-    """f_F at each code from the filter bench's printed figures, or failure rows."""
-    command, corner, exit_status, text = read_log(log)
+def filter_rows(log, run, fields):
+    """f_F at each code as the filter bench printed it in its run folder, or failure rows.
+
+    signoff's own output rounds the figures, so they are read from the bench's
+    command.log.
+    """
+    command, corner, exit_status, _ = read_log(log)
+    printed = Path(run) / "spec" / "filter" / corner / "command.log"
+    try:
+        text = printed.read_text()
+    except OSError:
+        text = ""
     poles = dict(re.findall(r"^f_f_ghz_code(\d+) = (%s)\s*$" % NUMBER, text, re.M))
     rows = []
     for code in CODES:
         if str(code) in poles:
             rows.append({"corner": corner, "code": str(code), "f_f_ghz": poles[str(code)], "status": ""})
         else:
-            rows.append(dict(failure(fields, corner, "no f_f_ghz_code%d in %s" % (code, log)), code=str(code)))
+            rows.append(dict(failure(fields, corner, "no f_f_ghz_code%d in %s" % (code, printed)), code=str(code)))
     if exit_status != 0:
         rows.append(failure(fields, corner, "signoff sim exit %s (%s)"
                             % ("missing" if exit_status is None else exit_status, log)))
@@ -113,10 +122,11 @@ def main(argv):
         for log in logs:
             if not log.name.startswith(bench + "."):
                 continue
+            run = runs / ("run." + log.stem)
             if bench == "filter":
-                command, found = filter_rows(log, fields)
+                command, found = filter_rows(log, run, fields)
             else:
-                command, found = bench_rows(log, runs / ("run." + log.stem), fields)
+                command, found = bench_rows(log, run, fields)
             commands.append(command)
             rows += found
         if not commands:

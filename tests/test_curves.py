@@ -96,6 +96,12 @@ def log(runs, bench, corner, body, status, config="studies/sweeps.toml"):
     (runs / ("%s.%s.txt" % (bench, corner))).write_text(text)
 
 
+def filter_printed(runs, corner, text):
+    folder = runs / ("run.filter.%s" % corner) / "spec" / "filter" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
 def bench_csv(runs, bench, corner, text):
     folder = runs / ("run.%s.%s" % (bench, corner)) / "spec" / bench / corner
     folder.mkdir(parents=True)
@@ -114,8 +120,10 @@ def test_collected_tables_keep_failures_and_name_their_commands(tmp_path):
               "tt,0.00,1600.0,1600.0,0.0,locked (ratio 2.000003)\n")
     log(runs, "period", "tt", "", 0)
     poles = "".join("f_f_ghz_code%d = %.3f\n" % (code, 40 - code) for code in range(16))
-    log(runs, "filter", "tt", poles, 0, "signoff/slate.toml")
-    log(runs, "filter", "fast_cold", poles.replace("f_f_ghz_code7 = 33.000\n", ""), None, "signoff/slate.toml")
+    filter_printed(runs, "tt", poles)
+    log(runs, "filter", "tt", "filter tt: f_f_ghz_code0=40\n", 0, "signoff/slate.toml")
+    filter_printed(runs, "fast_cold", poles.replace("f_f_ghz_code7 = 33.000\n", ""))
+    log(runs, "filter", "fast_cold", "", None, "signoff/slate.toml")
 
     assert sweep_tables.main([str(runs), str(doc)]) == 1
     power = (doc / "output_power.csv").read_text().splitlines()
@@ -135,7 +143,8 @@ def test_collected_tables_of_clean_runs_pass(tmp_path):
     runs = tmp_path / "runs"
     runs.mkdir()
     poles = "".join("f_f_ghz_code%d = %.3f\n" % (code, 40 - code) for code in range(16))
-    log(runs, "filter", "tt", poles, 0, "signoff/slate.toml")
+    filter_printed(runs, "tt", poles)
+    log(runs, "filter", "tt", "", 0, "signoff/slate.toml")
     bench_csv(runs, "period", "tt", "corner,time_ps,out_p_mv,out_n_mv,out_diff_mv,status\n"
               "tt,0.00,1600.0,1600.0,0.0,locked (ratio 2.000003)\n")
     log(runs, "period", "tt", "", 0)
@@ -149,3 +158,12 @@ def test_log_without_command_fails(tmp_path):
     (tmp_path / "filter.tt.txt").write_text("f_f_ghz_code0 = 40.0\n")
     with pytest.raises(sweep_tables.SweepError, match="no command line"):
         sweep_tables.main([str(tmp_path), str(tmp_path)])
+
+
+def test_filter_run_without_its_folder_gives_a_failure_row_a_code(tmp_path):
+    log(tmp_path, "filter", "slow_cold", "", 0, "signoff/slate.toml")
+    command, rows = sweep_tables.filter_rows(tmp_path / "filter.slow_cold.txt", tmp_path / "run.filter.slow_cold",
+                                             sweep_tables.TABLES["filter_poles.csv"][1])
+    assert command == "signoff sim signoff/slate.toml filter --corner slow_cold --samples 0"
+    assert len(rows) == 16
+    assert all(row["status"].startswith("failed: no f_f_ghz_code") for row in rows)
