@@ -7,9 +7,9 @@ input of 25 to 31 GHz from a 50 ohm source and gives a differential output at
 half the input frequency into the input stage of a CML latch. Two mixer cells
 multiply the input by the fed-back output, a loop filter and emitter followers
 close the loop, and a 4-bit trim sets the filter pole so that the loop phase
-is right at the corner and frequency in use. The code is not found on the
-chip. A model of the loop phase (``slate/model.py``) picks it from block runs
-at the corner, and the trim pins are set from outside.
+is right at the corner and frequency in use. The chip does not search for the
+code itself. A model of the loop phase (``slate/model.py``) picks it from
+block runs at the corner, and the trim pins are set from outside.
 
 Pins
 ----
@@ -168,6 +168,16 @@ sweeps and redraws every curve but the first.
    level that completed. From ``signoff sim studies/sweeps.toml power
    --corner tt --samples 0`` and the same at slow_hot (``doc/output_power.csv``).
 
+At tt the divider locks from -12 to -4 dBm, with a smallest cycle peak of 154
+to 536 mV and a fundamental of 116 to 354 mV. At -14 dBm the smallest cycle
+peak is 76 mV, the -2 dBm run stopped on its time step at 11.82 ns, and at
+0 dBm the output runs at 43.04 GHz rather than 14 GHz, as in the 0 dBm lock
+row at tt (``signoff/pending``). At slow_hot it locks from -8 to 0 dBm, with a
+smallest cycle peak of 187 to 417 mV and a fundamental of 140 to 298 mV. Below
+-8 dBm it does not lock there, with a 102 mV smallest cycle peak at -10 dBm and
+no 14 GHz output at all at -12 and -14 dBm. The mean of out_p - out_n stays
+within 0.2 mV of zero wherever a run completed.
+
 .. figure:: curve_output_period.png
 
    The last whole output period of a 12 ns run at 28 GHz and -5 dBm, tt,
@@ -175,12 +185,25 @@ sweeps and redraws every curve but the first.
    studies/sweeps.toml period --corner tt --samples 0``
    (``doc/output_period.csv``).
 
+The period is 71.46 ps and its differential peaks are 494 and -493 mV. They
+come from the narrow dips of out_n and out_p, so the smallest cycle peak
+stands well above the 14 GHz fundamental at this level (491.4 and 328.8 mV
+from ``signoff sim signoff/slate.toml divide_28g --corner tt --samples 0``).
+
 .. figure:: curve_filter_poles.png
 
    Loop-filter pole f_F against trim code with the extracted trim bank, at
    every corner. From ``signoff sim signoff/slate.toml filter --corner C
    --samples 0`` at each corner (``doc/filter_poles.csv``).
 
+At tt the pole falls from 21.6 GHz at code 0 to 9.53 GHz at code 15. Over the
+four corners code 0 runs from 19.6 GHz (slow_hot) to 23.7 GHz (fast_cold) and
+code 15 from 8.79 GHz (slow_cold) to 10.5 GHz (fast_cold).
+
 Note that the output carries a narrow crest spike on top of its 14 GHz wave,
 so the smallest cycle peak can stand well above the fundamental. Both are
 given wherever a swing is given.
+
+The minimum-input curve needs ``doc/min_input.csv`` from the model benches.
+Until that file exists, ``doc/curves.py`` draws the other three curves and
+then fails on it, and so does ``make sweeps``.
