@@ -2,6 +2,7 @@
 """Divider testbench: block runs, the model's code, then the whole divider in transient."""
 import argparse
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -182,6 +183,17 @@ wrdata {name}.txt {vectors}
     return wave, supply
 
 
+def stop_reason(error, name):
+    """Where a run stopped, in words that do not repeat ngspice's error line.
+
+    signoff reads a printed ngspice error as the bench's own failure, so the rows
+    of a stopped run, which are data, keep only its time and the log's name.
+    """
+    stopped = re.search(r"time = (%s)" % spice.NUMBER, str(error))
+    at = " at %.2f ns" % (float(stopped.group(1)) * 1e9) if stopped else ""
+    return "stopped%s on its time step (%s.log)" % (at, name)
+
+
 def locks(where, code, f_in, level_dbm, stop, current, name):
     """Whether the divider locks at one level; a run that stops on its time step counts as no lock."""
     try:
@@ -189,7 +201,7 @@ def locks(where, code, f_in, level_dbm, stop, current, name):
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        print("%.2f GHz, %+.2f dBm: no lock, the run stopped (%s)" % (f_in / 1e9, level_dbm, error))
+        print("%.2f GHz, %+.2f dBm: no lock, %s" % (f_in / 1e9, level_dbm, stop_reason(error, name)))
         return False
     result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], f_in, stop)
     state = "locked, ratio %.6f" % result.ratio if result.locked else result.reason

@@ -4,7 +4,6 @@ import argparse
 import csv
 import io
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -34,17 +33,6 @@ def level_name(level):
 def millivolts(volts):
     text = "%.1f" % (volts * 1e3)
     return "0.0" if text == "-0.0" else text
-
-
-def stop_reason(error, name):
-    """Where a run stopped, in words that do not repeat ngspice's error line.
-
-    signoff reads a printed ngspice error as the bench's own failure, so the rows
-    of a stopped run, which are data, keep only its time and the log's name.
-    """
-    stopped = re.search(r"time = (%s)" % spice.NUMBER, str(error))
-    at = " at %.2f ns" % (float(stopped.group(1)) * 1e9) if stopped else ""
-    return "stopped%s on its time step (%s.log)" % (at, name)
 
 
 def power_row(wave, f_in, stop):
@@ -109,7 +97,7 @@ def power(where, corner):
             wave, _ = divider.transient(where, code, F_IN, level, STOP, current, name)
         except spice.SimulationError as error:
             if "timestep too small" in str(error).lower():
-                return blank_row("stopped", stop_reason(error, name))
+                return blank_row("stopped", divider.stop_reason(error, name))
             # the log's path names this run folder, which the CSV outlives
             return blank_row("failed", str(error).split(" (see ")[0])
         try:

@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from slate.measure import MeasureError  # noqa: E402
-from sweeps import last_period, millivolts, power_row, stop_reason  # noqa: E402
+from divider import stop_reason  # noqa: E402
+from sweeps import last_period, millivolts, power_row  # noqa: E402
 
 F_IN = 28e9
 STOP = 12e-9
