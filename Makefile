@@ -68,14 +68,17 @@ compare: extract
 	exit $$status
 
 # The datasheet's sweeps and filter poles, outside CI, then its curves. Each log starts with the
-# command and ends with its exit status, and doc/sweep_tables.py reads them and the run folders
-# into doc/*.csv. A failed run becomes a failure row there, and the target fails at the end.
+# command and ends with its exit status, and doc/sweep_tables.py reads them, the run folders and
+# the transistors' points of the last whole run (make ci) into doc/*.csv. The model's curves, the
+# longest, run side by side with the rest. A failed run becomes a failure row there, and the
+# target fails at the end.
 SWEEPS = power:tt power:slow_hot period:tt filter:tt filter:slow_cold filter:slow_hot filter:fast_cold
+CURVES = model_curve:tt model_curve:slow_cold model_curve:slow_hot model_curve:fast_cold
 
 sweeps: extract
 	@rm -rf build/sweeps; mkdir -p build/sweeps
-	@for run in $(SWEEPS); do \
-		bench=$${run%%:*}; corner=$${run#*:}; config=studies/sweeps.toml; \
+	@sweep() { \
+		bench=$${1%%:*}; corner=$${1#*:}; config=studies/sweeps.toml; \
 		if [ $$bench = filter ]; then config=signoff/slate.toml; fi; \
 		command="signoff sim $$config $$bench --corner $$corner --samples 0"; \
 		log=build/sweeps/$$bench.$$corner.txt; \
@@ -83,7 +86,11 @@ sweeps: extract
 		$$command --out build/sweeps/run.$$bench.$$corner >> $$log 2>&1; \
 		echo "exit: $$?" >> $$log; \
 		grep -E "^($$bench $$corner:|row |error)" $$log; \
-	done
+	}; \
+	pids=""; \
+	for run in $(CURVES); do sweep $$run & pids="$$pids $$!"; done; \
+	for run in $(SWEEPS); do sweep $$run; done; \
+	for pid in $$pids; do wait $$pid; done
 	@status=0; \
 	$(PYTHON) doc/sweep_tables.py build/sweeps doc || status=1; \
 	$(PYTHON) doc/curves.py doc || status=1; \

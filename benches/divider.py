@@ -27,9 +27,6 @@ QUIET_NOISE_STEP = 4e-12
 MAX_STEP = 1e-12
 BENCH_FREQUENCIES = (25e9, 28e9, 31e9)
 
-# the model's curve over the band
-CURVE_FREQUENCIES = tuple(f * 1e9 for f in range(25, 32))
-
 # level searches: 14 ns runs, 0.25 dB, and the model's bracket
 SEARCH_STOP = 14e-9
 SEARCH_RESOLUTION_DB = 0.25
@@ -384,18 +381,6 @@ def bias_drive(where, code, f_in, level_dbm, stop, current):
     return 0
 
 
-def model_curve(where, frequencies=CURVE_FREQUENCIES):
-    """The model's minimum input over the band at this corner, each frequency with its own code."""
-    print("f_in (GHz)  code  residual (deg)  model (dBm)")
-    for f_in in frequencies:
-        code, residual, found = choose_code(where, f_in)
-        level, bound = model_minimum(where, f_in, code, residual, found)
-        figure = "no lock up to %+.1f" % blocks.LEVELS_DBM[-1] if level is None else "%+.2f" % level
-        note = {"below": " (at or below)", "none": ""}.get(bound, "")
-        print("curve: %.1f GHz, code %d, residual %.1f deg, %s dBm%s" % (f_in / 1e9, code, residual, figure, note))
-    return 0
-
-
 def choose_code(where, f_in):
     found = blocks.characterise(spice.nominal(where), f_in)
     code, residual = model.pick_code(f_in / 2, found["f_filter"], found["wiring_deg"], found["delay_s"],
@@ -405,16 +390,13 @@ def choose_code(where, f_in):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["divide", "lock", "quiet", "sensitivity", "lock_range", "bias_drive", "model",
-                                         "model_curve"])
+    parser.add_argument("mode", choices=["divide", "lock", "quiet", "sensitivity", "lock_range", "bias_drive", "model"])
     parser.add_argument("--fin", type=float, default=28e9)
     parser.add_argument("--dbm", type=float, default=-5.0)
     parser.add_argument("--stop", type=float, default=12e-9)
     parser.add_argument("--stress", action="store_true", help="print power, V_CE and V_BC too")
     args = parser.parse_args(argv)
     where = spice.corner()
-    if args.mode == "model_curve":
-        return model_curve(where)
 
     # quiet runs every code the model picks in the band
     frequencies = BENCH_FREQUENCIES if args.mode == "quiet" else (args.fin,)

@@ -24,6 +24,10 @@ WORKERS = 2
 
 POWER_FIELDS = ["corner", "level_dbm", "status", "swing_mv", "swing_fundamental_mv", "out_mean_mv", "reason"]
 PERIOD_FIELDS = ["corner", "time_ps", "out_p_mv", "out_n_mv", "out_diff_mv", "status"]
+CURVE_FIELDS = ["corner", "f_in_ghz", "view", "min_input_dbm", "status"]
+
+# the model's curve: five frequencies over the band
+CURVE_FREQUENCIES = (25e9, 26.5e9, 28e9, 29.5e9, 31e9)
 
 
 def level_name(level):
@@ -134,15 +138,31 @@ def period(where, corner):
     return 0
 
 
+def model_curve(where, corner):
+    """The model's minimum input over the band, each frequency with its own code, and no transistor run."""
+    rows = []
+    for f_in in CURVE_FREQUENCIES:
+        code, residual, found = divider.choose_code(where, f_in)
+        level, bound = divider.model_minimum(where, f_in, code, residual, found)
+        status = {"below": "bound: at or below the table's lowest level",
+                  "none": "bound: no hold up to the table's highest level"}.get(bound, "")
+        figure = "" if level is None else "%.2f" % level
+        print("%.1f GHz: code %d, residual %.1f deg, model %s dBm %s" % (f_in / 1e9, code, residual, figure, status))
+        rows.append({"corner": corner, "f_in_ghz": "%g" % (f_in / 1e9), "view": "model", "min_input_dbm": figure,
+                     "status": status})
+    write_csv(where["dir"] / "min_input_model.csv", CURVE_FIELDS, rows)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["power", "period"])
+    parser.add_argument("mode", choices=["power", "period", "model_curve"])
     args = parser.parse_args(argv)
     where = spice.corner()
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise spice.SimulationError("not run by signoff: SIGNOFF_CORNER unset")
-    return {"power": power, "period": period}[args.mode](where, corner)
+    return {"power": power, "period": period, "model_curve": model_curve}[args.mode](where, corner)
 
 
 if __name__ == "__main__":

@@ -15,7 +15,13 @@ TABLES = {
                                    "out_mean_mv", "reason"]),
     "output_period.csv": ("period", ["corner", "time_ps", "out_p_mv", "out_n_mv", "out_diff_mv", "status"]),
     "filter_poles.csv": ("filter", ["corner", "code", "f_f_ghz", "status"]),
+    "min_input.csv": ("model_curve", ["corner", "f_in_ghz", "view", "min_input_dbm", "status"]),
 }
+
+# the transistors' points of the minimum-input curve, from a whole run of signoff/slate.toml
+WHOLE_RUN = Path("build/signoff/slate/spec")
+TRANSISTOR_POINTS = [("model_%dg" % f, "tt", f) for f in (25, 28, 31)] + \
+    [("sensitivity_28g", corner, 28) for corner in CORNERS]
 
 
 class SweepError(RuntimeError):
@@ -90,6 +96,31 @@ def filter_rows(log, run, fields):
     return command, rows
 
 
+def transistor_rows(folder, fields):
+    """The transistors' minimum input from the model and sensitivity benches of a whole run, or failure rows.
+
+    A point that is only a bound (a search whose bracket end locked, or never
+    locked) keeps the bench's own words as its status.
+    """
+    rows = []
+    for bench, corner, f_in in TRANSISTOR_POINTS:
+        log = Path(folder) / bench / corner / "command.log"
+        row = {"corner": corner, "f_in_ghz": str(f_in), "view": "extracted core", "min_input_dbm": "", "status": ""}
+        try:
+            text = log.read_text()
+        except OSError:
+            rows.append(dict(row, status="failed: no %s (run make ci first)" % log))
+            continue
+        name = "transistors_dbm" if bench.startswith("model") else "min_input_dbm"
+        figure = re.findall(r"^%s = (%s)\s*$" % (name, NUMBER), text, re.M)
+        if not figure:
+            rows.append(dict(row, status="failed: no %s in %s" % (name, log)))
+            continue
+        bound = re.search(r"^(bound: .*|no lock at .* the top of the range.*|floor reached: .*)$", text, re.M)
+        rows.append(dict(row, min_input_dbm=figure[-1], status=bound.group(1) if bound else ""))
+    return rows
+
+
 def write_table(path, commands, fields, rows):
     text = io.StringIO()
     text.write("# Written by doc/sweep_tables.py (make sweeps) from the output of these commands:\n")
@@ -107,10 +138,11 @@ def corner_order(log):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: sweep_tables.py RUNS_FOLDER DOC_FOLDER", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: sweep_tables.py RUNS_FOLDER DOC_FOLDER [WHOLE_RUN_SPEC_FOLDER]", file=sys.stderr)
         return 2
     runs, doc = Path(argv[0]), Path(argv[1])
+    whole = Path(argv[2]) if len(argv) == 3 else WHOLE_RUN
     logs = sorted(runs.glob("*.txt"), key=corner_order)
     if not logs:
         print("error: no run logs in %s" % runs, file=sys.stderr)
@@ -129,6 +161,9 @@ def main(argv):
                 command, found = bench_rows(log, run, fields)
             commands.append(command)
             rows += found
+        if bench == "model_curve" and commands:
+            commands.append("signoff run signoff/slate.toml (make ci): the transistors' points, read from %s" % whole)
+            rows += transistor_rows(whole, fields)
         if not commands:
             print("error: no %s runs in %s" % (bench, runs), file=sys.stderr)
             failed += 1
