@@ -151,7 +151,15 @@ def test_collected_tables_of_clean_runs_pass(tmp_path):
     fields = "corner,level_dbm,status,swing_mv,swing_fundamental_mv,out_mean_mv,reason\n"
     bench_csv(runs, "power", "tt", fields + "tt,-14,stopped,,,,power_m14 failed: Timestep too small\n")
     log(runs, "power", "tt", "", 0)
-    assert sweep_tables.main([str(runs), str(tmp_path)]) == 0
+    bench_csv(runs, "model_curve", "tt", "corner,f_in_ghz,view,min_input_dbm,status\ntt,28,model,-10.35,\n")
+    log(runs, "model_curve", "tt", "", 0)
+    whole = tmp_path / "whole"
+    for bench, corner, _ in sweep_tables.TRANSISTOR_POINTS:
+        figure = "transistors_dbm" if bench.startswith("model") else "min_input_dbm"
+        (whole / bench / corner).mkdir(parents=True)
+        (whole / bench / corner / "command.log").write_text("%s = -12.04\n" % figure)
+    assert sweep_tables.main([str(runs), str(tmp_path), str(whole)]) == 0
+    assert "-12.04" in (tmp_path / "min_input.csv").read_text()
 
 
 def test_log_without_command_fails(tmp_path):
