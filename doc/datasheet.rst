@@ -145,6 +145,12 @@ signoff's own verdict, and ``signoff/pending`` gives its reason.
 
 .. include:: electrical.rst
 
+The additive noise row is an estimate. ngspice has no periodic noise
+analysis, so it is the ``.noise`` density of out_p - out_n near 14 GHz with
+the loop at its operating point and no input, set against the carrier of a
+12 ns run at 28 GHz and -5 dBm, with half of the noise counted as phase noise.
+Noise that the switching folds in from the harmonics is not in it.
+
 Curves
 ------
 
@@ -199,6 +205,18 @@ from ``signoff sim signoff/slate.toml divide_28g --corner tt --samples 0``).
 At tt the pole falls from 21.6 GHz at code 0 to 9.53 GHz at code 15. Over the
 four corners code 0 runs from 19.6 GHz (slow_hot) to 23.7 GHz (fast_cold) and
 code 15 from 8.79 GHz (slow_cold) to 10.5 GHz (fast_cold).
+
+.. figure:: slate_mixer_cell.png
+
+   The drawn mixer cell, slate_mixer_cell: the switching pair above, mirrored
+   about the common-emitter node, the tail and its emitter resistors and
+   bypass below. From ``make layout`` and ``layout/plot.py``.
+
+.. figure:: slate_trim_bank.png
+
+   The drawn trim bank, slate_trim_bank: the n side and its mirror image, each
+   switch under its capacitor's plate. From ``make layout`` and
+   ``layout/plot.py``.
 
 Note that the output carries a narrow crest spike on top of its 14 GHz wave,
 so the smallest cycle peak can stand well above the fundamental. Both are

@@ -68,7 +68,7 @@ The commands:
 | `make layout` | Draws slate_mixer_cell and slate_trim_bank into `build/layout/` (needs KLayout's Python, `$PYTHON_EXE`) |
 | `make extract` | Builds the layout, then writes the extracted cells to `build/extracted/`, which the divider decks include |
 | `make ci` | The tests: pytest on the waveform reader, the search and the model, then `make extract`, then `signoff run` on every configuration in `signoff/`, then the pending list |
-| `make sweeps` | Outside CI: the datasheet's sweeps at 28 GHz (output against input level at tt and slow_hot, one output period at tt, `studies/sweeps.toml`) and the filter poles at the four corners, collected into `doc/*.csv` by `doc/sweep_tables.py`, then `doc/curves.py` draws the curves; about 17 transients, two at a time, logs in `build/sweeps/`. A failed run becomes a failure row, and the target exits non-zero at the end |
+| `make sweeps` | Outside CI, after `make ci`: the datasheet's sweeps (`studies/sweeps.toml`), which are the output against input level at 28 GHz at tt and slow_hot, one output period at tt, the model's minimum input over 25 to 31 GHz at the four corners and the filter poles at the four corners. `doc/sweep_tables.py` collects them, with the transistors' minimum-input points from the last whole run in `build/signoff/slate/spec`, into `doc/*.csv`, and `doc/curves.py` draws the curves. Logs go to `build/sweeps/`. A failed run becomes a failure row, and the target exits non-zero at the end |
 | `make compare` | Outside CI: the first cut's tail against the passive mean limit at tt and slow_hot, at -8, -5 and 0 dBm (`studies/tail_compare.toml`) |
 | `make crossings` | Outside CI: each block's shortest bench at the corner crossings (`crossings/slate_crossings.toml`), logs in `build/crossings/`; `doc/crossings.rst` keeps the figures |
 
@@ -92,6 +92,10 @@ The commands:
 Every divider testbench first runs the blocks at its own corner: the mixer cell driven at -5 dBm with an LO test tone, AC runs of the lines, the filter at all 16 codes and the follower. The model sums the self-loop phase from these and, among the codes whose phase error is within 15 degrees, picks the one with the largest loop growth, the filter's magnitude included; if none is within 15 degrees, it takes the code nearest zero. The code comes from the nominal blocks at this one stated level, so the lock, divide, sensitivity, quiet and mismatch runs at a corner and frequency share it. The testbench then sizes a noise current at each output from `.noise` and the closed-loop output impedance, and runs the whole divider from rest with a 50 ohm source whose envelope starts at 0.5 ns and ramps over 100 ps. The noise is held for 8 ps (4 ps in the quiet bench, whose figure is a peak that includes it). The waveform reader (`slate/measure.py`) calls a run locked only if both of the last two 3 ns windows are within 200 ppm of a ratio of 2 and every cycle there reaches 150 mV peak differential.
 
 The sensitivity search runs 14 ns transients with the one code of its corner. It searches -14 to -5 dBm if -5 dBm locks, or -5 to 0 dBm if not, in four rounds of concurrent runs, because it is the longest serial path in CI: -5 dBm with -9.5 dBm, then two levels, two levels and one that split the bracket into equal parts. That is seven runs, and the bracket below -5 dBm is 0.25 dB wide (0.28 dB above it). A level that locks below one that does not is printed. A run that stops with "timestep too small" counts as no lock at its level. The bench always prints the best level and its bracket, and a top level that never locked is printed as such, so the row fails rather than the bench.
+
+The model's minimum input (`slate/model.py`, design notes) asks, at each input level, whether the driven loop starts from noise and then holds an output whose cycle peak meets the 150 mV lock criterion. Its loop gain is equation 8 of Safarian and Heydari, "Design and Analysis of a Distributed Regenerative Frequency Divider Using a Distributed Mixer", Section 2.2, with all three terms, solved numerically over the output phase. Its inputs are the nominal cell at 11 levels from -20 to 0 dBm and four LO amplitudes (10 to 150 mV, six phases each), a quiescent AC run of the whole loop that carries the cell's terms round it, and the filter and follower at the first, third and fifth harmonics of f_out, which give the output's crest. The benches model_25g, model_28g and model_31g print the model's figure (model_dbm), then bisect the transistors in the model's figure plus or minus 3.25 dB to 0.25 dB with the sensitivity search's own functions (transistors_dbm), and print the difference (error_db). The extra 0.25 dB makes a lock at either end of the bracket a bound outside the row's 3 dB. divide_28g also prints delay_error_codes, the codes that the model moves for a 5% error in the delay line's section delay (equation 13 of the same reference).
+
+The divider benches print the output's 14 GHz fundamental (swing_fundamental_mv) and mean (out_mean_mv) in the last 3 ns beside the smallest cycle peak, and the lock benches the largest amplitude of the common mode at f_in at an IF tap (if_cm_mv). The noise bench prints additive_dbc_hz, the `.noise` density of out_p - out_n at 14 GHz plus 1 MHz, with the loop at its operating point and no input, against the fundamental of its own 12 ns run at 28 GHz and -5 dBm, with half of the noise counted as phase noise. ngspice has no periodic noise analysis, so this figure is an estimate.
 
 The planted circuit faults in `tests/faults/` are patches that signoff applies to a copy of the project, after which it reruns divide_tt at tt, and the row must fail (`signoff run signoff/slate.toml --only faults` runs both). In `crossed_lo_feedback.patch` the LO feedback is wired with the other polarity. The model does not see this slip, because its block runs never include the top cell and take the wiring as straight, so only the transient catches it. In `delay_line_sized_for_50_ohm.patch` the six shunt capacitors of the LO delay line are sized for a 50 ohm line (about 210 fF against 23.3 fF), which lengthens the line by about 20 ps. The model does see this one. At 28 GHz and tt it keeps code 0, but the residual moves from 13.5 to -88.6 degrees, outside the 15 degree budget at every code and outside the 42.4 degree lock window, and the divider gives no output at 14 GHz, so divide_tt gets no ratio (`signoff sim signoff/slate.toml divide_28g --corner tt --samples 0` on a patched copy after `make extract`, and on the unpatched tree for the figures before).
 
