@@ -18,6 +18,10 @@ class TableError(ValueError):
     pass
 
 
+# figures that are estimates, not simulated as such (ngspice has no periodic noise analysis)
+ESTIMATES = {"additive_noise"}
+
+
 def configuration(path, seen=()):
     """Specs and benches of a configuration and everything it includes, by name."""
     path = Path(path)
@@ -147,6 +151,8 @@ def table(runs):
             benches_used[bench, str(config)] = benches[bench].get("command") or benches[bench].get("deck")
             conditions = sorted({condition for _, condition, *_ in found} - {""})
             name = "``%s``" % row + (" (%s)" % ", ".join(conditions) if conditions else "")
+            if row in ESTIMATES:
+                name += ", an estimate"
             views = ", ".join(sorted({view for *_, view in found}))
             low, typical, high = spread(found)
             rows.append([name, low, typical, high, found[0][4], limit_text(spec), views,

@@ -42,8 +42,12 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 | slate | budget_follower | 4 or less mA | 3.112153 mA, schematic |  |  |  |
 | slate | budget_bias | 0.5 or less mA | 0.4541451 mA, schematic |  |  |  |
 | slate | bias_loop | 45 or more deg | 70.0 deg, schematic | 69.6 deg, schematic | 67.9 deg, schematic | 72.6 deg, schematic |
+| slate | model_25g | -3 or more and 3 or less dB | 1.32 dB, extracted core |  |  |  |
+| slate | model_28g | -3 or more and 3 or less dB | 1.56 dB, extracted core |  |  |  |
+| slate | model_31g | -3 or more and 3 or less dB | 1.81 dB, extracted core |  |  |  |
 | slate | divide_mismatch | 1.9996 or more and 2.0004 or less | 1.99999 to 2.00002 , 8 samples, extracted core |  |  |  |
 | slate | quiet_mismatch | 10 or less mV | 2.6428 to 7.0622 mV, 8 samples, extracted core |  |  | 3.1602 to 5.6715 mV, 8 samples, extracted core |
+| slate | additive_noise | -140 or less dBc/Hz | -159.2 dBc/Hz, extracted core |  |  |  |
 | slate | switch_vds | 1.2 or less V | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core |
 | slate | loop_gain_a0 | 0.9 or less | 0.4619, extracted core | 0.6208, extracted core | 0.3962, extracted core | 0.562, extracted core |
 | slate | vce_max_25g | 1.5 or less V | 1.798 V (vdd=2.625), extracted core | 1.742 V (vdd=2.625), extracted core | 1.648 V (vdd=2.625), extracted core | 2.005 V (vdd=2.625), extracted core |
@@ -55,6 +59,8 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows: 25 GHz locks at tt (2.000014), slow_cold (2.000011) and fast_cold (2.000022), and its slow_hot run stops with "timestep too small" at 8.31 ns in a saturated switch; 28 GHz locks at slow_hot (1.999972), does not lock at tt or slow_cold and stops at fast_cold at 2.57 ns; 31 GHz locks at tt (2.000006) and slow_hot (2.000000) and stops at slow_cold and fast_cold. Where their runs completed, vce_max is 1.75 to 1.87 V, vce_max_31g 1.81 to 1.86 V (both at 2.625 V), vbc_max_25g 0.751 to 0.833 V, vbc_max_28g 0.691 to 0.856 V and vbc_max_31g 0.643 to 0.786 V. v_tail_shift_28g, the largest 1 ns mean shift of v_tail while dividing 28 GHz at 0 dBm, is 0.83 to 1.67 mV and v_tail_shift_31g 0.88 to 1.53 mV. bias_loop_driven, the helper loop's phase margin from a 5% step of iref while dividing 31 GHz at 0 dBm, is 72.8 degrees at tt, 71.5 at slow_hot and 70.8 at fast_cold. code_margin_25g is 4 at tt, 3 at slow_cold and 0 at fast_cold, and code_margin_31g is 0 at every corner.
 
 The divider locks at -8.75 dBm at slow_hot, the worst corner for sensitivity, at -12.0 dBm at tt, -13.25 dBm at slow_cold and -13.0 dBm at fast_cold. The model picks, among the trim codes whose residual phase error is within 15 degrees, the one of largest loop growth, because each code of filter lag costs about 3% of the loop gain while the growth hardly moves with the phase near zero (design notes, choosing the code for growth). At 28 GHz this is code 0 at tt (residual 13.5 degrees), slow_cold and slow_hot, and code 8 at fast_cold (14.1 degrees), so code_margin_28g misses at three corners. At fast_cold the drawn mixer cell still lets the loop leave its symmetric state at the upper codes, which puts a mean of about 110 mV on the differential output at code 8 and -5 dBm (`signoff sim signoff/slate.toml divide_28g --corner fast_cold --samples 0`); the cell was redrawn to take half the wiring off the common-emitter node, and the remaining margin is an open item (design notes). The 0 dBm runs leave V_BC at 0.64 to 0.86 V and V_CE at 1.6 to 2.0 V, which the design notes trace to the crest current's 28 to 56 GHz content at the IF taps; which of these runs completes and which stops changes with small changes to the circuit (design notes). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run. The stretch lock range finds no lock at its 28 GHz, 0 dBm centre at tt, so it has no figure.
+
+The model's minimum input is within 1.32, 1.56 and 1.81 dB of the transistors' at 25, 28 and 31 GHz at tt (-7.80 against -9.12 dBm, -10.35 against -11.91 dBm and -9.70 against -11.51 dBm), so the model reads a little high at every frequency (design notes, the model's minimum input). Against the smallest cycle peak, the output's 14 GHz fundamental at -5 dBm is 328.8, 294.0, 220.5 and 355.4 mV at tt, slow_cold, slow_hot and fast_cold, and the output's mean is within 0.2 mV of zero except at fast_cold, where it is 107.1 mV. At 0 dBm the largest common mode at f_in at an IF tap (if_cm_mv) is 220 to 520 mV over the lock runs that complete, 352 mV at tt and 28 GHz, where the output does not divide. divide_28g's delay_error_codes is 1 at tt and both slow corners and 2 at fast_cold. The additive noise estimate is -159.2 dBc/Hz at 1 MHz from the 14 GHz carrier at tt (an estimate from `.noise`, see below).
 
 ## Set-up and use
 
@@ -114,4 +120,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient takes 109 to 170 s of CPU in a whole run with every core loaded, and 130 s at tt on an otherwise idle machine, against a 60 s budget (the command logs of divide_28g). `make ci`, which runs the tests, the extraction and the two configurations side by side, made the table in 1741 s of wall time on 8 cores; its transients took 9,980 s of CPU. Several 0 dBm runs stop early in that run, which shortens it. signoff starts the benches in the order of the specification's rows, so the sensitivity search starts about 6 minutes in, and it runs its levels in four rounds of concurrent transients so that it is no longer the longest path. `bash .ci/run` on a clean clone with an empty HOME then took 2109 s on 8 cores and gave the same figures, over the 30 minute aim (listed in `signoff/pending`). The wall time of `.ci/run` is printed at the end of every CI run.
+One 12 ns divider transient takes about 130 s of CPU at tt on a lightly loaded machine and 124 to 192 s in a whole run with every core loaded (the command logs of divide_28g and the lock benches), against a 60 s budget. Four looser integration settings would cut it to 58 to 145 s, but each moved a figure of the comparison past its bound, so none was taken (design notes, integration settings against CPU time). `bash .ci/run` on a clean clone with an empty HOME took 2769 s of wall time and 19,791 s of CPU on 8 cores, against the 30 minute and 9,000 s aims (listed in `signoff/pending`). The model benches added about 24 transients and 800 short cell runs to the previous round's 2109 s. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in four rounds of concurrent transients. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
