@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, not by a reviewer. Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
+Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, not by a reviewer. The second cut was read as a designer would, from a clean-clone CI run's logs and waveforms, and its faults (W1 to W3) and the CPU time of revision 3 (S5) are the last rows. Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The search runs seven 14 ns transients in four rounds of concurrent runs (it was six 20 ns runs in a row, and 14 and 12 ns were shown to give the same verdicts), because signoff starts it only after the benches of the limits' first five rows. The two configurations run side by side, the noise is held for 8 ps, and the stretch lock range runs at tt only. A coarser maximum step gave nothing, since the error control sets the step, and the KLU solver, 12% faster, made four runs stop (design notes).
      - the CI wall time printed at the end of every run
-     - Open (listed as ci_time). bash .ci/run on a clean clone took 2109 s on 8 cores (2102 and 1912 s in the previous round, 2414 s before it); the run is CPU-bound rather than held by the search.
+     - Open (listed as ci_time). bash .ci/run on a clean clone took 2769 s and 19,791 s of CPU on 8 cores with the model benches added (2109 s before them); the run is CPU-bound rather than held by the search.
    * - T7. V_CE over 1.5 V
      - The changed plan's own figures give 1.57 V at tt and -5 dBm, 1.83 V at tt and 0 dBm and 2.10 V on the tail at fast_cold and 2.625 V. The mean limit is not what sets V_CE: the 28 and 56 GHz tail current leaves the IF in common mode, passes the followers and the LO line and moves P.
      - Serious
@@ -210,4 +210,28 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The wiring on the common-emitter node p was cut from 16.1 to 8.1 fF (the tail's collector and the switches' emitters on short stacks). The open-loop mean fell from -124 to -7 mV already at 9.3 fF, an intermediate drawing. Base resistors of 19 ohm, smaller LO coupling capacitors and smaller v_lo and v_tail decoupling were tried and did not help. A near-matched IF back termination cut the mean but cost the swing at slow_hot (design notes). The model's choice of the lowest code within the budget keeps fast_cold at code 8 at 28 GHz.
      - swing_28g and min_input_28g at fast_cold, and the by-hand runs in the design notes
-     - Open. The rows are met at fast_cold (314 mV, -13.0 dBm), but the output still carries a mean of about 110 mV at code 8 and -5 dBm, and codes 7 to 15 still break the symmetry at -6.5 dBm on the drawn cell. The schematic with 8 fF added from p to ground does not, so the cause is not yet pinned to one capacitance.
+     - Open. The rows are met at fast_cold (314 mV, -13.0 dBm), but the output still carries a mean of 107.1 mV at code 8 and -5 dBm (out_mean_mv of divide_28g), and codes 7 to 15 still break the symmetry at -6.5 dBm on the drawn cell. The schematic with 8 fF added from p to ground does not, so the cause is not yet pinned to one capacitance.
+   * - W1. At 0 dBm the loop collapses into common mode at f_in
+     - lock_28g at tt and 0 dBm: out_p and out_n carry the same 28 GHz wave, the differential output is noise, and the LO taps reach 2.7 V. The lone tail's crest leaves the IF as common mode at f_in, passes the filter and the followers, and returns on the LO line.
+     - Serious
+     - Revision 3's steered tail and the common-mode traps at the IF taps (not built here). The lock benches now print the largest common mode at f_in at an IF tap.
+     - if_cm_mv of lock_25g, lock_28g and lock_31g at every corner, and the 0 dBm lock rows
+     - Open. if_cm_mv is 352.1 mV at tt and 28 GHz, where the 14 GHz fundamental of the output is 0.1 mV, and 220 to 520 mV over the 0 dBm runs that complete, against revision 3's 30 mV budget (listed under the 0 dBm lock rows).
+   * - W2. The swing figure is a narrow crest spike
+     - At -5 dBm the smallest cycle peak is 491 mV at tt and 319 mV at slow_hot, but the 14 GHz fundamental of out_p - out_n is 329 and 220 mV.
+     - Moderate
+     - swing_28g keeps the specification's peak figure. The divider benches print the fundamental beside it, and the datasheet's output curve gives both against input level.
+     - swing_fundamental_mv of divide_28g at every corner, and the datasheet's output curve (make sweeps)
+     - Fixed as a figure. The fundamental is 328.8, 294.0, 220.5 and 355.4 mV at tt, slow_cold, slow_hot and fast_cold, against smallest cycle peaks of 491.4, 452.7, 319.4 and 313.9 mV.
+   * - W3. The drawn cell's symmetry break is still there
+     - divide_28g at fast_cold and -5 dBm leaves a mean of 107 mV on the differential output (D1).
+     - Moderate
+     - The mixer cell is redrawn for revision 3 (not built here). divide_28g prints the output's mean, which revision 3 holds at 20 mV with a project row.
+     - out_mean_mv of divide_28g at every corner
+     - Open. out_mean_mv is 107.1 mV at fast_cold and within 0.2 mV of zero at the other corners.
+   * - S5. CPU time of one transient
+     - Revision 3 adds five or more VBIC devices, so a 12 ns run would take about 150 s, and the 0 dBm runs that stopped early will run to the end.
+     - Moderate
+     - Integration settings were compared at tt and fast_cold on divide_28g and lock_28g, and none moved every figure by less than the comparison's bounds, so none was taken (design notes). The CI run prints its CPU time, and each transient its own.
+     - the CPU time each transient prints, and the CI wall and CPU time
+     - Open (listed as transient_cpu and ci_time). One transient takes about 130 s at tt, 124 to 192 s loaded, and the whole CI run 2769 s and 19,791 s of CPU.
