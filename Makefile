@@ -71,17 +71,19 @@ compare: extract
 # command and ends with its exit status, and doc/sweep_tables.py reads them, the run folders and
 # the transistors' points of the last whole run (make ci) into doc/*.csv. The model's curves, the
 # longest, run side by side with the rest. A failed run becomes a failure row there, and the
-# target fails at the end.
+# target fails at the end. Each run replaces only its own log, so `make sweeps SWEEPS=` reruns the
+# model's curves and keeps the other logs.
 SWEEPS = power:tt power:slow_hot period:tt filter:tt filter:slow_cold filter:slow_hot filter:fast_cold
 CURVES = model_curve:tt model_curve:slow_cold model_curve:slow_hot model_curve:fast_cold
 
 sweeps: extract
-	@rm -rf build/sweeps; mkdir -p build/sweeps
+	@mkdir -p build/sweeps
 	@sweep() { \
 		bench=$${1%%:*}; corner=$${1#*:}; config=studies/sweeps.toml; \
 		if [ $$bench = filter ]; then config=signoff/slate.toml; fi; \
 		command="signoff sim $$config $$bench --corner $$corner --samples 0"; \
 		log=build/sweeps/$$bench.$$corner.txt; \
+		rm -rf $$log build/sweeps/run.$$bench.$$corner; \
 		echo "command: $$command" > $$log; \
 		$$command --out build/sweeps/run.$$bench.$$corner >> $$log 2>&1; \
 		echo "exit: $$?" >> $$log; \

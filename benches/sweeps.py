@@ -151,6 +151,10 @@ def model_curve(where, corner):
         rows.append({"corner": corner, "f_in_ghz": "%g" % (f_in / 1e9), "view": "model", "min_input_dbm": figure,
                      "status": status})
     write_csv(where["dir"] / "min_input_model.csv", CURVE_FIELDS, rows)
+
+    # signoff takes a bench that prints no figure as failed
+    print("frequencies = %d" % len(rows))
+    print("frequencies_held = %d" % sum(bool(row["min_input_dbm"]) for row in rows))
     return 0
 
 
