@@ -156,15 +156,30 @@ Curves
 
 The curves are drawn by ``doc/curves.py`` from the CSV files beside it. Each
 CSV starts with the commands that wrote it, and a level that did not lock or a
-run that stopped or failed stays in it as a row. ``make sweeps`` reruns the
-sweeps and redraws every curve but the first.
+run that stopped or failed stays in it as a row. ``make sweeps``, after a
+whole run (``make ci``), reruns the sweeps and redraws every curve.
 
 .. figure:: curve_min_input.png
 
    Minimum input level for lock against input frequency. Lines are the model
-   at each corner, filled markers the extracted core's sensitivity search,
-   and open markers a level that is only a bound. From ``doc/min_input.csv``,
-   whose first lines name the runs that wrote it.
+   at each corner, filled markers the extracted core's transistor searches,
+   and open markers a level that is only a bound. The model's curves come
+   from ``signoff sim studies/sweeps.toml model_curve --corner C --samples 0``
+   at each corner (``make sweeps``), and the transistors' points from the
+   whole run's model benches at tt and sensitivity search at every corner
+   (``doc/min_input.csv``).
+
+The model reads 0.9 to 2.3 dB above the transistors wherever both exist:
+-10.35 against -11.91 dBm at 28 GHz and tt (the model bench; the sensitivity
+search gives -12.0), -7.80 against -9.12 dBm at 25 GHz, -9.70 against
+-11.51 dBm at 31 GHz, and at 28 GHz -12.10 against -13.25 dBm at slow_cold,
+-7.85 against -8.75 dBm at slow_hot and -10.75 against -13.00 dBm at
+fast_cold. Over the band the model's worst corner is slow_hot, where its curve
+runs from -8.15 dBm at 26.5 GHz to -6.45 dBm at 31 GHz. The specification
+holds the minimum input at 28 GHz only, and no transistor search runs at
+slow_hot away from 28 GHz. The four model runs were made
+before the bench printed its counts, so signoff noted that they printed no
+figure. They exited 0 and wrote their rows.
 
 .. figure:: curve_output_power.png
 
@@ -221,7 +236,3 @@ code 15 from 8.79 GHz (slow_cold) to 10.5 GHz (fast_cold).
 Note that the output carries a narrow crest spike on top of its 14 GHz wave,
 so the smallest cycle peak can stand well above the fundamental. Both are
 given wherever a swing is given.
-
-The minimum-input curve needs ``doc/min_input.csv`` from the model benches.
-Until that file exists, ``doc/curves.py`` draws the other three curves and
-then fails on it, and so does ``make sweeps``.
