@@ -747,6 +747,12 @@ at 28 GHz it holds 101 mV at -12 dBm where the transistors hold 133 mV at
 tt header of the model_28g run, and the transistor figures from the three
 benches run with the second form, whose brackets held the transistors' levels.
 
+In the whole run that followed (``bash .ci/run`` on a clean clone), the model
+benches found the transistors at -9.12, -11.91 and -11.51 dBm at 25, 28 and 31
+GHz, so error_db is 1.32, 1.56 and 1.81 dB, all within the 3 dB rows. Their
+brackets differ from the comparison's runs above, which is why 28 and 31 GHz
+moved by 0.13 and 0.16 dB.
+
 The code a line-delay error moves is printed by divide_28g as
 delay_error_codes: equation 13 gives the pole shift for a 5% error in the
 delay line's 3.5 ps section delay, each way, and the code nearest the shifted
