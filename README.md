@@ -70,7 +70,7 @@ The commands:
 
 | Command | What it does |
 | --- | --- |
-| `make divide` | The main job: characterises the blocks at tt, prints the model's code and residual, divides 28 GHz at -5 dBm and prints the ratio, the swing (smallest cycle peak and 14 GHz fundamental), the output's mean and the mixer current, then a line for each row it judges. It exits non-zero, and make ends in "Error 1", while a row it judges is missed. Today that row is code_margin_28g, one of the known misses listed in `signoff/pending` |
+| `make divide` | The main job: characterises the blocks at tt, prints the model's code and residual and the codes that a 5% delay-line error moves, divides 28 GHz at -5 dBm and prints the ratio, the swing (smallest cycle peak and 14 GHz fundamental), the output's mean and the mixer current, then a line for each row it judges. It exits non-zero, and make ends in "Error 1", while a row it judges is missed. Today that row is code_margin_28g, one of the known misses listed in `signoff/pending` |
 | `make layout` | Draws slate_mixer_cell and slate_trim_bank into `build/layout/` (needs KLayout's Python, `$PYTHON_EXE`) |
 | `make extract` | Builds the layout, then writes the extracted cells to `build/extracted/`, which the divider decks include |
 | `make ci` | The tests: pytest on the waveform reader, the search and the model, then `make extract`, then `signoff run` on every configuration in `signoff/`, then the pending list |
