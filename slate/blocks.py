@@ -17,7 +17,7 @@ DELAY_SECTION_S = 3.5e-12
 TEST_LO = 0.01
 
 # drive levels and LO amplitudes of the cell runs behind the model's minimum input, from start-up
-# to a little over the lock criterion's peak, and the harmonics of the output's crest
+# up to the lock criterion's peak, and the harmonics of the output's crest
 LEVELS_DBM = tuple(range(-20, 1, 2))
 LO_AMPLITUDES = (TEST_LO, 0.05, 0.1, 0.15)
 ORDERS = (1, 3, 5)
@@ -42,24 +42,22 @@ def trim_sources(code):
     return "\n".join("VT%d trim%d 0 {%d*vlogic}" % (bit, bit, value) for bit, value in enumerate(bits))
 
 
-def phasor(time, signal, frequency, start):
-    keep = time >= start
-    t = time[keep]
-    # the slope term keeps a settling bias out of the tone
-    basis = np.column_stack([np.cos(2 * np.pi * frequency * t), np.sin(2 * np.pi * frequency * t), np.ones_like(t), t - t.mean()])
-    a, b, _, _ = np.linalg.lstsq(basis, signal[keep], rcond=None)[0]
-    return complex(a, -b)
-
-
 def harmonics(time, signal, frequency, orders, start):
     """Phasors of the given harmonics of signal after start, fitted together with an offset and a slope."""
     keep = time >= start
     t = time[keep]
-    columns = [np.ones_like(t), t - t.mean()]
+    columns = []
     for order in orders:
         columns += [np.cos(2 * np.pi * order * frequency * t), np.sin(2 * np.pi * order * frequency * t)]
+    # the slope term keeps a settling bias out of the tones
+    columns += [np.ones_like(t), t - t.mean()]
     fit = np.linalg.lstsq(np.column_stack(columns), signal[keep], rcond=None)[0]
-    return {order: complex(fit[2 + 2 * k], -fit[3 + 2 * k]) for k, order in enumerate(orders)}
+    return {order: complex(fit[2 * k], -fit[2 * k + 1]) for k, order in enumerate(orders)}
+
+
+def phasor(time, signal, frequency, start):
+    """Phasor of the tone at frequency after start (harmonics at one order)."""
+    return harmonics(time, signal, frequency, (1,), start)[1]
 
 
 def mixer_cell(where, f_in, level_dbm=MODEL_LEVEL_DBM, tag="", amplitude=TEST_LO, phases=2):
@@ -186,7 +184,7 @@ def mixer_levels(where, f_in, levels=LEVELS_DBM, amplitudes=LO_AMPLITUDES):
     The smallest amplitude stands for start-up from noise. The larger ones give
     the pair's compression at the output swings around the lock criterion.
     Each runs at six phases for the third term. Returns rows for
-    slate.model.level_table, each with its amplitude.
+    slate.model.level_tables, each with its amplitude.
     """
     def one(job):
         amplitude, level = job
