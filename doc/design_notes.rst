@@ -757,3 +757,38 @@ The code a line-delay error moves is printed by divide_28g as
 delay_error_codes: equation 13 gives the pole shift for a 5% error in the
 delay line's 3.5 ps section delay, each way, and the code nearest the shifted
 pole is taken.
+
+Side-by-side runs in one folder lost the resistor model
+-------------------------------------------------------
+
+One of the model's cell runs at 28 GHz and tt (``cell_2_150mv_-12``, with three
+model runs and their searches sharing the machine) stopped with "Unable to
+find definition of model xbias.xrc:res_rppd". The same deck ran at every other
+level. Cause: every run rewrote the folder's ``.spiceinit``, which loads the
+OSDI models, and the runs of one bench start side by side in one folder, so
+an ngspice could read the file while another thread had just truncated it.
+Fix: ``slate.spice.write_spiceinit`` leaves an identical file alone and
+otherwise writes a spare file and renames it over the old one, so a reader
+sees the whole file or the old one. The sensitivity search's concurrent
+levels had the same exposure.
+
+A stopped level read as a failed bench
+--------------------------------------
+
+The first ``make sweeps`` run at tt failed the power bench when its -2 dBm level
+stopped with "timestep too small", although the bench counts such a level as
+data. Cause: signoff reads an ngspice error line printed by a bench as the
+bench's own failure, and the level's message quoted the error whole. The
+sensitivity search and the model benches printed the same line for a stopped
+level. Fix: ``divider.stop_reason`` gives only the stop time and the log's
+name, and ``locks`` and the sweeps print that.
+
+The model's curve printed no figure
+-----------------------------------
+
+The four model-curve runs of ``make sweeps`` wrote their CSV rows and exited
+0, but signoff noted "no line 'name = number' was printed" for each. Cause:
+the sweep bench printed its curve as text and its table as CSV, and signoff
+asks every bench for at least one figure. Fix: the bench prints its counts
+(frequencies and frequencies_held). The committed curve comes from the runs
+before this fix, which wrote the same rows.
