@@ -120,4 +120,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient takes about 130 s of CPU at tt on a lightly loaded machine and 124 to 192 s in a whole run with every core loaded (the command logs of divide_28g and the lock benches), against a 60 s budget. Four looser integration settings would cut it to 58 to 145 s, but each moved a figure of the comparison past its bound, so none was taken (design notes, integration settings against CPU time). `bash .ci/run` on a clean clone with an empty HOME took 2769 s of wall time and 19,791 s of CPU on 8 cores (2930 s and 20,856 s in a second run on the final code, with the same figures), against the 30 minute and 9,000 s aims (listed in `signoff/pending`). The model benches added about 24 transients and 800 short cell runs to the previous round's 2109 s. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in four rounds of concurrent transients. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
+One 12 ns divider transient takes about 130 s of CPU at tt on a lightly loaded machine and 124 to 192 s in a whole run with every core loaded (the command logs of divide_28g and the lock benches), against a 60 s budget. Four looser integration settings would cut it to 58 to 145 s, but each moved a figure of the comparison past its bound, so none was taken (design notes, integration settings against CPU time). `bash .ci/run` on a clean clone with an empty HOME took 2769 s of wall time and 19,791 s of CPU on 8 cores (2930 s and 20,856 s, then 2394 s and 17,176 s, in two later runs on the final code, with the same figures), against the 30 minute and 9,000 s aims (listed in `signoff/pending`). The model benches added about 24 transients and 800 short cell runs to the previous round's 2109 s. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in four rounds of concurrent transients. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
