@@ -1,17 +1,21 @@
-* SLATE single-balanced mixer cell
-.subckt slate_mixer_cell rf lo_p lo_n if_p if_n gnd
+* SLATE single-balanced mixer cell with a steered tail
+.subckt slate_mixer_cell rf v_off v_dump lo_p lo_n if_p if_n gnd
 
-* tail
-* Nx=8 keeps the driven peak below ikf. R_E is split: 5 ohm carries the RF
-* current and sets the crest, and 50 ohm under the bypass carries only the
-* mean, so the emitter's DC level rises with the drive and holds the mean
-* current roughly in proportion to it. Without the DC part the 0 dBm mean
-* was 8 mA and the switches saturated; 100 ohm cost the -5 dBm swing.
-XQT p rf emitter gnd npn13G2 Nx=8
-XRE emitter mean gnd rppd w=40u l=0.5u
-XRD mean gnd gnd rppd w=4u l=0.5u
-* 2.4 pF, 2.4 ohm at 28 GHz, and 0.12 ns with R_D so the limit acts within a few RF cycles
-XCE mean gnd cap_cmim w=40u l=40u
+* steering pair, four Nx=1 instances a side
+* The kit draws one V_be spread per instance, and the idle share moves by about
+* 5% a mV at -40 C, so each side averages four draws. Nx=1 keeps the RF tap light,
+* and 1.2 mA an instance at the 0 dBm crest is still below the peak-fT current.
+XQR1 p rf e gnd npn13G2 Nx=1
+XQR2 p rf e gnd npn13G2 Nx=1
+XQR3 p rf e gnd npn13G2 Nx=1
+XQR4 p rf e gnd npn13G2 Nx=1
+XQD1 v_dump v_off e gnd npn13G2 Nx=1
+XQD2 v_dump v_off e gnd npn13G2 Nx=1
+XQD3 v_dump v_off e gnd npn13G2 Nx=1
+XQD4 v_dump v_off e gnd npn13G2 Nx=1
+
+* R_EE, 111 ohm: 2.7 mA with e near 0.3 V
+XREE e gnd gnd rppd w=4u l=1.44u
 
 * switching pair
 * Nx=4 fits the LO line's tap. Nx=8 loaded the taps and P and halved the driven gain.
