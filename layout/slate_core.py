@@ -6,11 +6,10 @@ from pathlib import Path
 
 # device sizes, um (they follow circuits/slate_mixer_cell.sp and circuits/slate_trim_bank.sp)
 MIXER = {
-    "tail_nx": 8,
+    "steer_nx": 1,
+    "steer_row": "RDDRRDDR",  # Q_R and Q_D instances, left to right
     "switch_nx": 4,
-    "emitter_rf": (40.0, 0.5),      # rppd w, l
-    "emitter_dc": (4.0, 0.5),       # rppd w, l
-    "emitter_bypass": (40.0, 40.0),  # cap_cmim w, l
+    "emitter": (4.0, 1.44),  # R_EE, rppd w, l
 }
 BANK = [
     # cap_cmim side, switch w, switch fingers, for trim0 to trim3
@@ -136,17 +135,30 @@ def mixer_cell(layout):
     draw = Drawing(layout, "slate_mixer_cell")
     gap = 1.0
 
-    # switching pair, QN mirrored
-    probe = layout.create_cell("npn13G2", "SG13_dev", {"Nx": MIXER["switch_nx"]}).dbbox()
-    qp = draw.device("npn13G2", {"Nx": MIXER["switch_nx"]}, -gap / 2 - probe.right, 0)
-    qn = draw.device("npn13G2", {"Nx": MIXER["switch_nx"]}, gap / 2 + probe.right, 0, mirror=True)
-    pair_box = qp.box() + qn.box()
+    # steering row, every instance the same way round
+    # The idle share follows the V_be difference of the two sides, so Q_R and Q_D share
+    # one row, one orientation and one centroid.
+    row = MIXER["steer_row"]
+    nx = MIXER["steer_nx"]
+    probe = layout.create_cell("npn13G2", "SG13_dev", {"Nx": nx}).dbbox()
+    start = -(len(row) - 1) * probe.width() / 2 - probe.center().x
+    steering = [draw.device("npn13G2", {"Nx": nx}, start + index * probe.width(), 0) for index in range(len(row))]
+    row_box = pya.DBox()
+    for device in steering:
+        row_box += device.box()
+    collector, base, emitter = npn_pins(steering[0])
+    collector_top, base_bottom = collector.top, base.bottom
+    steer_x = [device.box().center().x for kind, device in zip(row, steering) if kind == "R"]
+    dump_x = [device.box().center().x for kind, device in zip(row, steering) if kind == "D"]
 
-    # tail, centred below the pair
-    probe = layout.create_cell("npn13G2", "SG13_dev", {"Nx": MIXER["tail_nx"]}).dbbox()
-    tail_y = pair_box.bottom - gap - probe.top
-    qt = draw.device("npn13G2", {"Nx": MIXER["tail_nx"]}, -probe.center().x, tail_y)
-    tail_box = qt.box()
+    # switching pair above the row, QN mirrored
+    probe = layout.create_cell("npn13G2", "SG13_dev", {"Nx": MIXER["switch_nx"]}).dbbox()
+    pair_y = row_box.top + gap - probe.bottom
+    qp = draw.device("npn13G2", {"Nx": MIXER["switch_nx"]}, -gap / 2 - probe.right, pair_y)
+    qn = draw.device("npn13G2", {"Nx": MIXER["switch_nx"]}, gap / 2 + probe.right, pair_y, mirror=True)
+    pair_box = qp.box() + qn.box()
+    left = min(pair_box.left, row_box.left) - 2.0
+    right = max(pair_box.right, row_box.right) + 2.0
 
     # collectors up to if_p and if_n, on Metal1 past the device and Metal2 above it
     # The collector stays off Metal2 beside the emitter bar, because that coupling loads
@@ -159,71 +171,67 @@ def mixer_cell(layout):
         draw.label("Metal2", port, collector.center().x, top - 0.5)
 
     # bases out to the sides on Metal1
-    left = min(pair_box.left, tail_box.left) - 2.0
-    right = max(pair_box.right, tail_box.right) + 2.0
+    # A label's text runs to the right of its anchor, so lo_n sits further in to stay
+    # inside the cell in the picture.
     for device, port, edge in ((qp, "lo_p", left), (qn, "lo_n", right)):
         collector, base, emitter = npn_pins(device)
         draw.rect("Metal1", edge, base.bottom - 0.06, base.center().x, base.top)
-        draw.label("Metal1", port, edge + 0.5 if edge < 0 else edge - 0.5, base.center().y)
+        draw.label("Metal1", port, edge + 0.5 if edge < 0 else edge - 4.5, base.center().y)
 
-    # common-emitter node p on Metal3, the two emitters joined at their inner ends
-    # Every femtofarad on p counts. The first drawing stacked p and the tail's collector
-    # along their whole length and put 16 fF on p, and with it the cell broke its own
-    # symmetry at fast_cold (design notes), so p keeps to short stacks and one strap.
-    t_collector, t_base, t_emitter = npn_pins(qt)
+    # row collectors, Q_D to v_dump on Metal2
+    dump_y = collector_top + 0.35
+    strap_y = dump_y + 1.3
+    for x in dump_x:
+        draw.rect("Metal1", x - 0.5, collector_top - 0.24, x + 0.5, dump_y + 0.5)
+        draw.stack("Metal1", "Metal2", x - 0.5, dump_y, x + 0.5, dump_y + 0.5)
+    draw.rect("Metal2", dump_x[0] - 0.5, dump_y, dump_x[-1] + 0.5, dump_y + 0.5)
+    draw.label("Metal2", "v_dump", dump_x[-1], dump_y + 0.25)
+
+    # common-emitter node p on Metal3, one strap over the row and one drop to the pair
+    # Every femtofarad on p counts, so p keeps to short stacks and this one strap, and the
+    # pair's emitters are joined at their inner ends only. The first drawing stacked p
+    # along whole device bars and put 16 fF on it, and the cell then broke its own
+    # symmetry at fast_cold (design notes).
+    for x in steer_x:
+        draw.rect("Metal1", x - 0.3, collector_top - 0.24, x + 0.3, strap_y + 1.0)
+        draw.stack("Metal1", "Metal3", x - 0.3, strap_y, x + 0.3, strap_y + 1.0)
+    draw.rect("Metal3", steer_x[0] - 0.3, strap_y + 0.4, steer_x[-1] + 0.3, strap_y + 1.0)
     qp_emitter, qn_emitter = (npn_pins(device)[2] for device in (qp, qn))
     draw.stack("Metal2", "Metal3", qp_emitter.right - 1.5, qp_emitter.bottom, qp_emitter.right, qp_emitter.top)
     draw.stack("Metal2", "Metal3", qn_emitter.left, qn_emitter.bottom, qn_emitter.left + 1.5, qn_emitter.top)
     draw.rect("Metal3", qp_emitter.right - 1.5, qp_emitter.bottom, qn_emitter.left + 1.5, qp_emitter.top)
+    draw.rect("Metal3", -0.5, strap_y + 0.4, 0.5, qp_emitter.top)
 
-    # tail collector up on Metal1 clear of its emitter bar, then to the strap
-    riser = t_collector.top + 1.0
-    draw.rect("Metal1", -1.5, t_collector.bottom, 1.5, riser + 0.5)
-    draw.stack("Metal1", "Metal3", -1.5, riser - 0.5, 1.5, riser + 0.5)
-    draw.rect("Metal3", -1.5, riser - 0.5, 1.5, qp_emitter.top)
+    # row bases: Q_D to v_off on Metal2, Q_R down to rf on Metal1
+    off_y = base_bottom - 0.85
+    rf_y = off_y - 1.3
+    for x in dump_x:
+        draw.rect("Metal1", x - 0.5, off_y, x + 0.5, base_bottom + 0.24)
+        draw.stack("Metal1", "Metal2", x - 0.5, off_y, x + 0.5, off_y + 0.5)
+    draw.rect("Metal2", dump_x[0] - 0.5, off_y, dump_x[-1] + 0.5, off_y + 0.5)
+    draw.label("Metal2", "v_off", dump_x[-1], off_y + 0.25)
+    for x in steer_x:
+        draw.rect("Metal1", x - 0.5, rf_y, x + 0.5, base_bottom + 0.24)
+    draw.rect("Metal1", left, rf_y, steer_x[-1] + 0.5, rf_y + 0.5)
+    draw.label("Metal1", "rf", left + 0.5, rf_y + 0.25)
 
-    # tail base out to rf on the left
-    draw.rect("Metal1", left, t_base.bottom - 0.06, t_base.center().x, t_base.top)
-    draw.label("Metal1", "rf", left + 0.5, t_base.center().y)
-
-    # emitter resistor, RF part, below the tail
-    # Both heads are strapped over their whole width, because a 40 um head on Metal1
-    # alone would add ohms to an emitter resistance of a few ohms.
-    w, l = MIXER["emitter_rf"]
+    # emitters joined on Metal2 through the row, and down the middle on Metal3 to R_EE
+    first, last = npn_pins(steering[0])[2], npn_pins(steering[-1])[2]
+    draw.rect("Metal2", first.left, first.bottom, last.right, first.top)
+    w, l = MIXER["emitter"]
     probe = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
-    re = draw.device("rppd", {"w": um(w), "l": um(l)}, -w / 2, tail_box.bottom - 1.0 - probe.top)
-    re_bottom, re_top = re.shapes("Metal1", 2)
-    draw.stack("Metal2", "Metal3", t_emitter.left, t_emitter.bottom, t_emitter.right, t_emitter.top)
-    draw.stack("Metal1", "Metal3", re_top.left, re_top.bottom, re_top.right, re_top.top + 0.6)
-    draw.rect("Metal3", t_emitter.left, re_top.bottom, t_emitter.right, t_emitter.top)
-
-    # m on a stack under the lower head, down to the bypass's top plate on TopMetal1
-    m_stack = (re_bottom.left, re_bottom.top - 2.0, re_bottom.right, re_bottom.top)
-    draw.stack("Metal1", "TopMetal1", *m_stack)
-    w, l = MIXER["emitter_bypass"]
-    probe = layout.create_cell("cmim", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
-    ce = draw.device("cmim", {"w": um(w), "l": um(l)}, -w / 2, m_stack[1] - 0.6 - probe.top)
-    plate, = ce.shapes("TopMetal1")
-    bottom_plate, = ce.shapes("Metal5")
-    draw.rect("TopMetal1", plate.left, plate.top - 1.0, plate.right, m_stack[3])
-
-    # emitter resistor, DC part, left of the bypass, from m to gnd
-    w, l = MIXER["emitter_dc"]
-    probe = layout.create_cell("rppd", "SG13_dev", {"w": um(w), "l": um(l)}).dbbox()
-    rd = draw.device("rppd", {"w": um(w), "l": um(l)}, bottom_plate.left - 1.5 - probe.right, m_stack[1] - probe.top + 0.5)
-    rd_bottom, rd_top = rd.shapes("Metal1", 2)
-    draw.rect("Metal1", rd_top.left, rd_top.bottom, m_stack[0] + 1.0, rd_top.top)
+    ree = draw.device("rppd", {"w": um(w), "l": um(l)}, -w / 2, rf_y - 1.2 - probe.top)
+    ree_bottom, ree_top = ree.shapes("Metal1", 2)
+    draw.stack("Metal2", "Metal3", -0.75, first.bottom, 0.75, first.top)
+    draw.stack("Metal1", "Metal3", ree_top.left, ree_top.bottom, ree_top.right, ree_top.top + 0.6)
+    draw.rect("Metal3", -0.75, ree_top.bottom, 0.75, first.top)
 
     # gnd bus along the bottom, with the substrate tie under it
-    gnd_y = ce.box().bottom - 3.0
-    gnd_left = min(left, rd_bottom.left - 1.5)
-    draw.rect("Metal1", gnd_left, gnd_y, right, gnd_y + 1.0)
-    draw.label("Metal1", "gnd", gnd_left + 0.5, gnd_y + 0.5)
-    draw.device("ptap1", {"w": um(right - gnd_left - 1.0), "l": um(0.78)}, gnd_left + 0.5, gnd_y + 0.11)
-    draw.rect("Metal1", rd_bottom.left - 1.0, gnd_y, rd_bottom.left, rd_bottom.top)
-    draw.rect("Metal1", rd_bottom.left - 1.0, rd_bottom.bottom, rd_bottom.right, rd_bottom.top)
-    draw.rect("Metal5", bottom_plate.left, gnd_y, bottom_plate.right, bottom_plate.bottom + 0.1)
-    draw.stack("Metal1", "Metal5", bottom_plate.left, gnd_y, bottom_plate.right, gnd_y + 1.0)
+    gnd_y = ree.box().bottom - 2.0
+    draw.rect("Metal1", left, gnd_y, right, gnd_y + 1.0)
+    draw.label("Metal1", "gnd", left + 0.5, gnd_y + 0.5)
+    draw.device("ptap1", {"w": um(right - left - 1.0), "l": um(0.78)}, left + 0.5, gnd_y + 0.11)
+    draw.rect("Metal1", ree_bottom.left, gnd_y, ree_bottom.right, ree_bottom.top)
     return draw.cell
 
 

@@ -107,11 +107,11 @@ The planted circuit faults in `tests/faults/` are patches that signoff applies t
 
 ## Drawn core
 
-`layout/slate_core.py` draws slate_mixer_cell and slate_trim_bank from the PDK's PCells into `build/layout/`. Every device size is in the table at the top of the script, so a change in a netlist is a one-line change there. In the mixer cell the two switching transistors sit side by side as mirror images, and their emitters are joined on Metal3 at their inner ends, straight above the tail's collector, so both see the same path to the common-emitter node p. The wiring on p is kept short, because its capacitance decides whether the closed loop keeps its symmetry (design notes). The tail's collector rises on Metal1 clear of the emitter and reaches Metal3 on one 3 um stack, and the switches' collectors leave on Metal1 and change to Metal2 above the devices, which leaves 8.1 fF of wiring on p against 16.1 fF in the first drawing (`make extract`). The tail, the RF part of the emitter resistor, its DC part and the 2.4 pF bypass are placed below the pair. Both heads of the 40 um RF resistor are strapped over their whole width, because its few ohms would otherwise be comparable with the resistance of its Metal1 heads. In the trim bank the n side is drawn once and the p side is its mirror image, so f_p and f_n see the same wiring. Each switch's width follows its unit's plate, except the LSB's, which is bit 1's two fingers on one shared drain, so that its R_on does not cost the LSB its step at slow_hot (design notes). Each unit's switch and the head of its bleed resistor are placed under the capacitor's bottom plate, and every drain strip goes straight up to the plate on its own via stack. The switches follow the kit's nmos geometry, but the sources are contacted over the lower half of each finger and the drains over the upper half, so no drain strip runs alongside a grounded source strip. This keeps the wiring on the four drains of one side at 8.7 fF. The bleed resistors run down to the gnd bus, and the trim lines cross below the switches on Metal3.
+`layout/slate_core.py` draws slate_mixer_cell and slate_trim_bank from the PDK's PCells into `build/layout/`. Every device size is in the table at the top of the script, so a change in a netlist is a one-line change there. In the mixer cell the four Q_R and four Q_D instances (Nx=1) are placed in one row, all the same way round, in the order Q_R Q_D Q_D Q_R Q_R Q_D Q_D Q_R. Both sides then share one centroid, and their V_be difference, which sets the idle share, averages over the row. Their emitters are joined on Metal2 through the row and go down the middle on Metal3 to R_EE, which is placed below the row. The switching pair sits above the row as two mirror images, and its emitters are joined on Metal3 at their inner ends, so both see the same path to the common-emitter node p. The wiring on p is kept short, because its capacitance decides whether the closed loop keeps its symmetry (design notes). The Q_R collectors rise on Metal1 to one Metal3 strap over the row, and a single drop in the middle joins the strap to the pair. The Q_D collectors and bases go to v_dump and v_off on Metal2, and the Q_R bases go to rf on Metal1. The switches' collectors leave on Metal1 and change to Metal2 above the devices, away from p. This leaves 10.9 fF of wiring on p (`make extract`), against 8.1 fF with the former single tail and 16.1 fF in the first drawing, because the strap has to span the four Q_R instances over about 47 um. In the trim bank the n side is drawn once and the p side is its mirror image, so f_p and f_n see the same wiring. Each switch's width follows its unit's plate, except the LSB's, which is bit 1's two fingers on one shared drain, so that its R_on does not cost the LSB its step at slow_hot (design notes). Each unit's switch and the head of its bleed resistor are placed under the capacitor's bottom plate, and every drain strip goes straight up to the plate on its own via stack. The switches follow the kit's nmos geometry, but the sources are contacted over the lower half of each finger and the drains over the upper half, so no drain strip runs alongside a grounded source strip. This keeps the wiring on the four drains of one side at 8.7 fF. The bleed resistors run down to the gnd bus, and the trim lines cross below the switches on Metal3.
 
 | Cell | Size | DRC | LVS | Wiring capacitance |
 | --- | --- | --- | --- | --- |
-| slate_mixer_cell | 48.4 by 66.3 um | no violation | match, 6 devices and 6 ports | 68.5 fF |
+| slate_mixer_cell | 57.6 by 23.2 um | no violation | match, 11 devices and 8 ports | 41.7 fF |
 | slate_trim_bank | 52.2 by 31.0 um | no violation | match, 24 devices and 7 ports | 59.0 fF |
 
 These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extraction is capacitance only. `layout/plot.py` renders the pictures `doc/slate_mixer_cell.png` and `doc/slate_trim_bank.png`. The planted layout fault (`tests/faults/open_common_emitter.patch`) leaves the switching pair's emitters off p, and LVS must fail on it.
