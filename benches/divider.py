@@ -32,22 +32,32 @@ SEARCH_STOP = 14e-9
 SEARCH_RESOLUTION_DB = 0.25
 MODEL_BRACKET_DB = 3.0
 
-# npn13G2 terminals (collector, base, emitter) for the stress figures
+# npn13G2 terminals (collector, base, emitter) for the stress figures; instances that share all three count once
 MIXER = "xdut.xmix."
+BIAS = "xdut.xbias."
 DEVICES = {}
 for cell in (1, 2):
-    DEVICES["tail%d" % cell] = (MIXER + "x%d.p" % cell, MIXER + "rf%d" % cell, MIXER + "x%d.emitter" % cell)
-    DEVICES["switch%dp" % cell] = (MIXER + "ip%d" % cell, MIXER + "lp%d" % cell, MIXER + "x%d.p" % cell)
-    DEVICES["switch%dn" % cell] = (MIXER + "in%d" % cell, MIXER + "ln%d" % cell, MIXER + "x%d.p" % cell)
+    inside = MIXER + "x%d." % cell
+    DEVICES["rf%d" % cell] = (inside + "p", MIXER + "rf%d" % cell, inside + "e")
+    DEVICES["dump%d" % cell] = ("xdut.v_dump", "xdut.v_off", inside + "e")
+    DEVICES["switch%dp" % cell] = (MIXER + "ip%d" % cell, MIXER + "lp%d" % cell, inside + "p")
+    DEVICES["switch%dn" % cell] = (MIXER + "in%d" % cell, MIXER + "ln%d" % cell, inside + "p")
 for side in "pn":
     DEVICES["follower_" + side] = ("vcc_buf", "xdut.f_" + side, "out_" + side)
     DEVICES["sink_" + side] = ("xdut.xbuf.s" + side, "xdut.v_sink", "xdut.xbuf.e" + side)
 DEVICES.update({
-    "reference1": ("xdut.xbias.xref", "xdut.v_tail", "xdut.xbias.eref1"),
-    "reference2": ("xdut.xbias.xref", "xdut.v_tail", "xdut.xbias.eref2"),
-    "helper": ("xdut.xbias.hc", "iref", "xdut.v_tail"),
-    "sink_reference": ("xdut.v_sink", "xdut.v_sink", "xdut.xbias.esr"),
-    "lo_replica": ("xdut.v_lo", "xdut.v_lo", "xdut.xbias.c"),
+    "reference": (BIAS + "xref", "xdut.v_off", BIAS + "eref"),
+    "helper": (BIAS + "hc", "iref", "xdut.v_off"),
+    "delta_sink": (BIAS + "xs", "xdut.v_off", BIAS + "es1"),
+    "delta_mirror_drop": (BIAS + "pg", BIAS + "pg", BIAS + "xs"),
+    "delta_diode": (BIAS + "n", BIAS + "n", "xdut.v_off"),
+    "delta_follower": (BIAS + "ct", BIAS + "nt", "xdut.v_tail"),
+    "delta_drop": (BIAS + "nt", BIAS + "nt", BIAS + "ys"),
+    "delta_offset_sink": (BIAS + "ys", "xdut.v_off", BIAS + "es3"),
+    "delta_follower_sink": ("xdut.v_tail", "xdut.v_off", BIAS + "es2"),
+    "dump_rail": ("vcc_mix", BIAS + "vb", "xdut.v_dump"),
+    "sink_reference": ("xdut.v_sink", "xdut.v_sink", BIAS + "esr"),
+    "lo_replica": ("xdut.v_lo", "xdut.v_lo", BIAS + "c"),
 })
 
 
@@ -357,7 +367,7 @@ def bias_drive(where, code, f_in, level_dbm, stop, current):
     """Phase margin of the helper loop while dividing, from a 5% step of iref (design review T10).
 
     Two runs with the same noise differ only in the step, so their difference
-    is the step response of v_tail under drive. Its mean over each output
+    is the step response of v_off, the helper's output, under drive. Its mean over each output
     period takes out f_in and f_in/2, and its overshoot is read as in
     bias_loop, as that of a second-order loop. The step comes halfway through
     the record.
@@ -367,15 +377,15 @@ def bias_drive(where, code, f_in, level_dbm, stop, current):
     stepped = "pwl(0 200u %g 200u %g 210u)" % (step_at, step_at + 0.1e-9)
     for name, iref in (("drive_rest", "200u"), ("drive_step", stepped)):
         runs[name], _ = transient(where, code, f_in, level_dbm, stop, current, name, iref=iref,
-                                  extra=["xdut.v_tail"])
+                                  extra=["xdut.v_off"])
     rest = runs["drive_rest"]
     result = measure.lock(rest["time"], rest["out_p"], rest["out_n"], f_in, stop)
     print("without the step: %s" % ("locked, ratio %.6f" % result.ratio if result.locked else result.reason))
     if not np.array_equal(runs["drive_step"]["time"], rest["time"]):
         raise measure.MeasureError("the two runs do not share their time points after linearize")
-    response = runs["drive_step"]["xdut.v_tail"] - rest["xdut.v_tail"]
+    response = runs["drive_step"]["xdut.v_off"] - rest["xdut.v_off"]
     overshoot, size = measure.step_overshoot(rest["time"], response, step_at, 2 / f_in, stop)
-    print("v_tail_step_mv = %.3f" % (size * 1e3))
+    print("v_off_step_mv = %.3f" % (size * 1e3))
     print("overshoot_pct = %.2f" % (overshoot * 100))
     print("phase_margin_deg = %.1f" % measure.margin_from_overshoot(overshoot))
     return 0
@@ -463,7 +473,8 @@ def main(argv=None):
     # the fundamental beside the smallest cycle peak, whose crest spike can stand well above it
     fundamental, mean = measure.tone_amplitude(wave["time"], wave["out_p"] - wave["out_n"], args.fin / 2, args.stop)
     print("swing_fundamental_mv = %.1f" % (fundamental * 1e3))
-    print("out_mean_mv = %.1f" % (mean * 1e3))
+    print("output mean %+.1f mV" % (mean * 1e3))
+    print("out_mean_mv = %.1f" % abs(mean * 1e3))
     if args.stress:
         taps = [(MIXER + "ip%d" % cell, MIXER + "in%d" % cell) for cell in (1, 2)]
         common, (tap, _) = measure.largest_common_mode(wave, taps, args.fin, args.stop)

@@ -122,7 +122,7 @@ def bias_loop_bench(where):
     """Phase margin of the beta-helper loop, estimated from its closed-loop step response.
 
     The loop runs through nodes inside slate_bias only, so it is not broken. A 2.5%
-    step of iref is applied and the overshoot of v_tail is read as that of a
+    step of iref is applied and the overshoot of v_off, the helper's output, is read as that of a
     second-order loop, whose damping gives the phase margin.
     """
     deck = f"""* helper loop step
@@ -132,24 +132,24 @@ IREF 0 iref pwl(0 200u 10n 200u 10.1n 205u)
 RS rf_in 0 50
 VLP lo_p 0 {{vdd-0.9}}
 VLN lo_n 0 {{vdd-0.9}}
-XMIX rf_in lo_p lo_n if_p if_n v_tail v_lo vcc 0 slate_mixer
+XMIX rf_in lo_p lo_n if_p if_n v_tail v_off v_dump v_lo vcc 0 slate_mixer
 XBUF vcc vcc out_p out_n v_sink vcc 0 slate_buffer
-XBIAS iref v_tail v_sink v_lo vcc 0 slate_bias
+XBIAS iref v_tail v_off v_dump v_sink v_lo vcc vcc 0 slate_bias
 .options reltol=1e-5
 .control
 tran 0.05n 200n 0 0.05n
 linearize
-wrdata bias_step.txt v(v_tail)
+wrdata bias_step.txt v(v_off)
 .endc
 .end
 """
     spice.run(deck, "bias_step", where["dir"])
-    wave = measure.read_wrdata(where["dir"] / "bias_step.txt", ["v_tail"])
-    t, v = wave["time"], wave["v_tail"]
+    wave = measure.read_wrdata(where["dir"] / "bias_step.txt", ["v_off"])
+    t, v = wave["time"], wave["v_off"]
     before = v[(t > 8e-9) & (t < 10e-9)].mean()
     after = v[t > 150e-9].mean()
     if abs(after - before) < 1e-5:
-        raise spice.SimulationError("v_tail did not move with the iref step")
+        raise spice.SimulationError("v_off did not move with the iref step")
     overshoot = max((v[t > 10e-9].max() - after) / (after - before), 1e-6)
     print("overshoot_pct = %.2f" % (overshoot * 100))
     print("phase_margin_deg = %.1f" % measure.margin_from_overshoot(overshoot))

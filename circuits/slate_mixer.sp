@@ -1,47 +1,41 @@
 * SLATE two-stage distributed mixer with the fixed LO delay line
 * Inductors are Q 15 at their line's frequency.
-.subckt slate_mixer rf_in lo_in_p lo_in_n if_p if_n v_tail v_lo vcc_mix gnd
+.subckt slate_mixer rf_in lo_in_p lo_in_n if_p if_n v_tail v_off v_dump v_lo vcc_mix gnd
 
 * input coupling, 1.35 pF (4.7 ohm at 25 GHz)
 XCIN rf_in rf0 cap_cmim w=30u l=30u
 
-* input match, 50 to 100 ohm
-* An L section steps the source up onto a 100 ohm line, which raises the tap
-* voltage by 1.7 to 2.8 dB over a matched 50 ohm line. The return loss is
-* 16 to 19 dB from 25 to 31 GHz at tt.
-XLM rf0 rfm slate_inductor l=350p q=15 f_q=28e9
-XCM rfm gnd cap_cmim w=6.5u l=6.5u
-
-* RF line, 100 ohm: 500 pH a section, the tail's base is the tap capacitance
-XLR0 rfm rf1 slate_inductor l=250p q=15 f_q=28e9
-XLR1 rf1 rf2 slate_inductor l=500p q=15 f_q=28e9
-XLR2 rf2 rf3 slate_inductor l=250p q=15 f_q=28e9
-* termination, 100 ohm, to the decoupled tail bias
-XRT rf3 v_tail gnd rppd w=2u l=0.5u
+* RF line, 50 ohm: the tap is Q_R's input capacitance and a pad
+XLR0 rf0 rf1 slate_inductor l=60p q=15 f_q=28e9
+XLR1 rf1 rf2 slate_inductor l=120p q=15 f_q=28e9
+XLR2 rf2 rf3 slate_inductor l=60p q=15 f_q=28e9
+XCR1 rf1 gnd cap_cmim w=4u l=4u
+XCR2 rf2 gnd cap_cmim w=4u l=4u
+* termination, 50 ohm, to the decoupled v_tail
+XRT rf3 v_tail gnd rppd w=4u l=0.5u
 XCT v_tail gnd cap_cmim w=36u l=36u
+XCO v_off gnd cap_cmim w=36u l=36u
+XCD v_dump gnd cap_cmim w=36u l=36u
 
-* LO delay line, 150 ohm: three 525 pH / 23.3 fF sections, about 10.5 ps
-* This length puts the model's worst residual over corners and band at its smallest (20 degrees).
-XCLP lo_in_p dp0 cap_cmim w=26u l=26u
-XCLN lo_in_n dn0 cap_cmim w=26u l=26u
-XLDP1 dp0 dp1 slate_inductor l=525p q=15 f_q=14e9
-XCDP1 dp1 gnd cap_cmim w=3.92u l=3.92u
-XLDP2 dp1 dp2 slate_inductor l=525p q=15 f_q=14e9
-XCDP2 dp2 gnd cap_cmim w=3.92u l=3.92u
-XLDP3 dp2 dp3 slate_inductor l=525p q=15 f_q=14e9
-XCDP3 dp3 gnd cap_cmim w=3.92u l=3.92u
-XLDN1 dn0 dn1 slate_inductor l=525p q=15 f_q=14e9
-XCDN1 dn1 gnd cap_cmim w=3.92u l=3.92u
-XLDN2 dn1 dn2 slate_inductor l=525p q=15 f_q=14e9
-XCDN2 dn2 gnd cap_cmim w=3.92u l=3.92u
-XLDN3 dn2 dn3 slate_inductor l=525p q=15 f_q=14e9
-XCDN3 dn3 gnd cap_cmim w=3.92u l=3.92u
+* LO delay line, 150 ohm: two 600 pH / 26.7 fF sections, about 8 ps
+* The coupling caps are 0.35 pF so that the IF's mean step at the input's start, which reaches
+* out_p and out_n as common mode, shares less charge with v_lo. Their lead took one section out.
+XCLP lo_in_p dp0 cap_cmim w=15u l=15u
+XCLN lo_in_n dn0 cap_cmim w=15u l=15u
+XLDP1 dp0 dp1 slate_inductor l=600p q=15 f_q=14e9
+XCDP1 dp1 gnd cap_cmim w=4.2u l=4.2u
+XLDP2 dp1 dp2 slate_inductor l=600p q=15 f_q=14e9
+XCDP2 dp2 gnd cap_cmim w=4.2u l=4.2u
+XLDN1 dn0 dn1 slate_inductor l=600p q=15 f_q=14e9
+XCDN1 dn1 gnd cap_cmim w=4.2u l=4.2u
+XLDN2 dn1 dn2 slate_inductor l=600p q=15 f_q=14e9
+XCDN2 dn2 gnd cap_cmim w=4.2u l=4.2u
 
 * LO line, 150 ohm
-XLLP0 dp3 lp1 slate_inductor l=300p q=15 f_q=14e9
+XLLP0 dp2 lp1 slate_inductor l=300p q=15 f_q=14e9
 XLLP1 lp1 lp2 slate_inductor l=600p q=15 f_q=14e9
 XLLP2 lp2 lp3 slate_inductor l=300p q=15 f_q=14e9
-XLLN0 dn3 ln1 slate_inductor l=300p q=15 f_q=14e9
+XLLN0 dn2 ln1 slate_inductor l=300p q=15 f_q=14e9
 XLLN1 ln1 ln2 slate_inductor l=600p q=15 f_q=14e9
 XLLN2 ln2 ln3 slate_inductor l=300p q=15 f_q=14e9
 * tap padding: the switching pair gives the rest of the 26.7 fF
@@ -51,24 +45,38 @@ XCLN1 ln1 gnd cap_cmim w=2.6u l=2.6u
 XCLN2 ln2 gnd cap_cmim w=2.6u l=2.6u
 XRLP lp3 v_lo gnd rppd w=2u l=0.9u
 XRLN ln3 v_lo gnd rppd w=2u l=0.9u
-XCV v_lo gnd cap_cmim w=36u l=36u
+XCV v_lo gnd cap_cmim w=60u l=60u
 
 * IF line, 200 ohm
 * The back end is terminated in 685 ohm, not Z0, so the backward wave mostly returns.
 XRBP vcc_mix ip0 gnd rppd w=2u l=5u
 XRBN vcc_mix in0 gnd rppd w=2u l=5u
-XLIP0 ip0 ip1 slate_inductor l=400p q=15 f_q=14e9
-XLIP1 ip1 ip2 slate_inductor l=800p q=15 f_q=14e9
-XLIP2 ip2 if_p slate_inductor l=400p q=15 f_q=14e9
-XLIN0 in0 in1 slate_inductor l=400p q=15 f_q=14e9
-XLIN1 in1 in2 slate_inductor l=800p q=15 f_q=14e9
-XLIN2 in2 if_n slate_inductor l=400p q=15 f_q=14e9
-XROP vcc_mix if_p gnd rppd w=2u l=1.27u
-XRON vcc_mix if_n gnd rppd w=2u l=1.27u
+XLIP0 ip0 ip1 slate_inductor l=800p q=15 f_q=14e9
+XLIP1 ip1 ip2 slate_inductor l=1600p q=15 f_q=14e9
+XLIP2 ip2 if_p slate_inductor l=800p q=15 f_q=14e9
+XLIN0 in0 in1 slate_inductor l=800p q=15 f_q=14e9
+XLIN1 in1 in2 slate_inductor l=1600p q=15 f_q=14e9
+XLIN2 in2 if_n slate_inductor l=800p q=15 f_q=14e9
+* shunt peaking of the output load, 14% more loop gain at f_out for no DC drop
+XROP vcc_mix opk gnd rppd w=2u l=1.27u
+XLOP opk if_p slate_inductor l=2.4n q=15 f_q=14e9
+XRON vcc_mix onk gnd rppd w=2u l=1.27u
+XLON onk if_n slate_inductor l=2.4n q=15 f_q=14e9
+
+* common-mode traps at each IF tap pair, series-resonant near 28 GHz
+* The shared node is a virtual ground for the differential signal, where each 27 fF
+* capacitor still loads the tap. Twice the capacitance would hold the band edges as
+* well as the middle, but it cost 22% of the loop gain (design notes).
+XCTP1 ip1 t1 cap_cmim w=4u l=4u
+XCTN1 in1 t1 cap_cmim w=4u l=4u
+XLT1 t1 gnd slate_inductor l=640p q=15 f_q=28e9
+XCTP2 ip2 t2 cap_cmim w=4u l=4u
+XCTN2 in2 t2 cap_cmim w=4u l=4u
+XLT2 t2 gnd slate_inductor l=640p q=15 f_q=28e9
 
 * cells
-X1 rf1 lp1 ln1 ip1 in1 gnd slate_mixer_cell
-X2 rf2 lp2 ln2 ip2 in2 gnd slate_mixer_cell
+X1 rf1 v_off v_dump lp1 ln1 ip1 in1 gnd slate_mixer_cell
+X2 rf2 v_off v_dump lp2 ln2 ip2 in2 gnd slate_mixer_cell
 
 * estimated wire loads of the cell ports
 CW1 rf1 gnd 4f

@@ -10,9 +10,9 @@ from slate.measure import read_wrdata
 # One stated input level for the code, whatever level the bench then runs at
 MODEL_LEVEL_DBM = -5.0
 
-# slate_mixer's delay line: three 525 pH / 23.3 fF sections
-DELAY_SECTIONS = 3
-DELAY_SECTION_S = 3.5e-12
+# slate_mixer's delay line: two 600 pH / 26.7 fF sections
+DELAY_SECTIONS = 2
+DELAY_SECTION_S = 4.0e-12
 
 TEST_LO = 0.01
 
@@ -26,9 +26,10 @@ CODES = range(16)
 
 def bias(second=False):
     """Supply, bench reference current and bias block; a second copy for a dummy load."""
-    text = "VCC vcc 0 {vdd}\nIREF 0 iref 200u\nXBIAS iref v_tail v_sink v_lo vcc 0 slate_bias\n"
+    text = "VCC vcc 0 {vdd}\nIREF 0 iref 200u\nXBIAS iref v_tail v_off v_dump v_sink v_lo vcc vcc 0 slate_bias\n"
     if second:
-        text += "IREF2 0 iref2 200u\nXBIAS2 iref2 v_tail2 v_sink2 v_lo2 vcc 0 slate_bias\n"
+        text += ("IREF2 0 iref2 200u\n"
+                 "XBIAS2 iref2 v_tail2 v_off2 v_dump2 v_sink2 v_lo2 vcc vcc 0 slate_bias\n")
     return text
 
 
@@ -85,6 +86,8 @@ def mixer_cell(where, f_in, level_dbm=MODEL_LEVEL_DBM, tag="", amplitude=TEST_LO
         deck = f"""* mixer cell at drive
 {spice.preamble(where)}
 {bias()}CT v_tail 0 20p
+CO v_off 0 20p
+CD v_dump 0 20p
 CL v_lo 0 20p
 BRF rfs v_tail V={{{source_peak(level_dbm) / 2}*sin({2 * math.pi * f_in}*time)*min(time/100p,1)}}
 RRF rfs rf 25
@@ -94,7 +97,7 @@ RLP lps lo_p 75
 RLN lns lo_n 75
 RIP vcc if_p 100
 RIN vcc if_n 100
-XCELL rf lo_p lo_n if_p if_n 0 slate_mixer_cell
+XCELL rf v_off v_dump lo_p lo_n if_p if_n 0 slate_mixer_cell
 .options method=gear reltol=1e-4
 .control
 save v(if_p) v(if_n) v(vcc)
@@ -145,7 +148,7 @@ RS rf_in 0 50
 VCM lo_cm 0 {{vdd-0.9}}
 VLP lo_p lo_cm dc 0 ac 0.5
 VLN lo_n lo_cm dc 0 ac -0.5
-XMIX rf_in lo_p lo_n if_p if_n v_tail v_lo vcc 0 slate_mixer
+XMIX rf_in lo_p lo_n if_p if_n v_tail v_off v_dump v_lo vcc 0 slate_mixer
 .control
 ac lin 1 {f_out} {f_out}
 let g = v(if_p)-v(if_n)
@@ -156,6 +159,8 @@ print cph(g)
     cell_deck = f"""* cell, quiescent
 {common}
 CT v_tail 0 20p
+CO v_off 0 20p
+CD v_dump 0 20p
 CL v_lo 0 20p
 RRF v_tail rf 25
 VLP lps v_lo dc 0 ac 0.5
@@ -164,7 +169,7 @@ RLP lps lo_p 75
 RLN lns lo_n 75
 RIP vcc if_p 100
 RIN vcc if_n 100
-XCELL rf lo_p lo_n if_p if_n 0 slate_mixer_cell
+XCELL rf v_off v_dump lo_p lo_n if_p if_n 0 slate_mixer_cell
 .control
 ac lin 1 {f_out} {f_out}
 let g = -(v(if_p)-v(if_n))
@@ -223,10 +228,10 @@ RS2 rf_in2 0 50
 VCM lo_cm 0 {{vdd-0.9}}
 VLP lo_p lo_cm dc 0 ac 0.5
 VLN lo_n lo_cm dc 0 ac -0.5
-XMIX rf_in lo_p lo_n if_p if_n v_tail v_lo vcc 0 slate_mixer
+XMIX rf_in lo_p lo_n if_p if_n v_tail v_off v_dump v_lo vcc 0 slate_mixer
 XFIL if_p if_n f_p f_n trim0 trim1 trim2 trim3 0 slate_filter
 XBUF f_p f_n out_p out_n v_sink vcc 0 slate_buffer
-XLOAD rf_in2 out_p out_n if2_p if2_n v_tail2 v_lo2 vcc 0 slate_mixer
+XLOAD rf_in2 out_p out_n if2_p if2_n v_tail2 v_off2 v_dump2 v_lo2 vcc 0 slate_mixer
 XL out_p out_n vcc 0 latch_input
 """
 
@@ -291,7 +296,7 @@ VIP in_p in_cm dc 0 ac 0.5
 VIN in_n in_cm dc 0 ac -0.5
 XBUF in_p in_n out_p out_n v_sink vcc 0 slate_buffer
 RS rf_in 0 50
-XLOAD rf_in out_p out_n if_p if_n v_tail2 v_lo2 vcc 0 slate_mixer
+XLOAD rf_in out_p out_n if_p if_n v_tail2 v_off2 v_dump2 v_lo2 vcc 0 slate_mixer
 XL out_p out_n vcc 0 latch_input
 .control
 ac lin 1 {f_out} {f_out}
