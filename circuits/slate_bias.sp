@@ -17,10 +17,10 @@ XRBL v_off gnd gnd rppd w=0.5u l=30u
 XCC iref ccomp cap_cmim w=36u l=36u
 XRCC ccomp gnd gnd rppd w=0.5u l=3u
 
-* Delta V generator, v_tail = v_off - V_T ln 1.5 - 68 mV
+* Delta V generator, v_tail = v_off - V_T ln 1.5 - I_2 R_Y (66 mV at tt)
 * The quiescent loop gain a0 has a part that does not scale with the idle share and
-* grows at cold, so Delta V is mostly a fixed drop, which keeps a0 within 0.65 to 0.75
-* from slow_cold to slow_hot. The drop is I_2 in R_Y, ahead of Q_T's base, so v_tail
+* grows at cold, so Delta V is mostly a fixed drop, which keeps a0 within 0.73 to 0.80
+* over the four corners. The drop is I_2 in R_Y, ahead of Q_T's base, so v_tail
 * keeps Q_T's 1/gm against Q_R's base current. Q_U and Q_T are four instances each at
 * a density ratio of 1.5. Every current is a copy of the reference's through a sink on
 * v_off, and Q_U's comes down a PMOS mirror, because only a defined current into n keeps

@@ -17,19 +17,19 @@ XCT v_tail gnd cap_cmim w=36u l=36u
 XCO v_off gnd cap_cmim w=36u l=36u
 XCD v_dump gnd cap_cmim w=36u l=36u
 
-* LO delay line, 150 ohm: two 600 pH / 26.7 fF sections, about 8 ps
+* LO delay line, 150 ohm: two 660 pH / 29.3 fF sections, about 8.8 ps
 * The coupling caps are 0.35 pF so that the IF's mean step at the input's start, which reaches
 * out_p and out_n as common mode, shares less charge with v_lo. Their lead took one section out.
 XCLP lo_in_p dp0 cap_cmim w=15u l=15u
 XCLN lo_in_n dn0 cap_cmim w=15u l=15u
-XLDP1 dp0 dp1 slate_inductor l=600p q=15 f_q=14e9
-XCDP1 dp1 gnd cap_cmim w=4.2u l=4.2u
-XLDP2 dp1 dp2 slate_inductor l=600p q=15 f_q=14e9
-XCDP2 dp2 gnd cap_cmim w=4.2u l=4.2u
-XLDN1 dn0 dn1 slate_inductor l=600p q=15 f_q=14e9
-XCDN1 dn1 gnd cap_cmim w=4.2u l=4.2u
-XLDN2 dn1 dn2 slate_inductor l=600p q=15 f_q=14e9
-XCDN2 dn2 gnd cap_cmim w=4.2u l=4.2u
+XLDP1 dp0 dp1 slate_inductor l=660p q=15 f_q=14e9
+XCDP1 dp1 gnd cap_cmim w=4.4u l=4.4u
+XLDP2 dp1 dp2 slate_inductor l=660p q=15 f_q=14e9
+XCDP2 dp2 gnd cap_cmim w=4.4u l=4.4u
+XLDN1 dn0 dn1 slate_inductor l=660p q=15 f_q=14e9
+XCDN1 dn1 gnd cap_cmim w=4.4u l=4.4u
+XLDN2 dn1 dn2 slate_inductor l=660p q=15 f_q=14e9
+XCDN2 dn2 gnd cap_cmim w=4.4u l=4.4u
 
 * LO line, 150 ohm
 XLLP0 dp2 lp1 slate_inductor l=300p q=15 f_q=14e9
@@ -57,11 +57,11 @@ XLIP2 ip2 if_p slate_inductor l=800p q=15 f_q=14e9
 XLIN0 in0 in1 slate_inductor l=800p q=15 f_q=14e9
 XLIN1 in1 in2 slate_inductor l=1600p q=15 f_q=14e9
 XLIN2 in2 if_n slate_inductor l=800p q=15 f_q=14e9
-* shunt peaking of the output load, 14% more loop gain at f_out for no DC drop
+* shunt peaking of the output load, 16% more loop gain at f_out for no DC drop
 XROP vcc_mix opk gnd rppd w=2u l=1.27u
-XLOP opk if_p slate_inductor l=2.4n q=15 f_q=14e9
+XLOP opk if_p slate_inductor l=2.7n q=15 f_q=14e9
 XRON vcc_mix onk gnd rppd w=2u l=1.27u
-XLON onk if_n slate_inductor l=2.4n q=15 f_q=14e9
+XLON onk if_n slate_inductor l=2.7n q=15 f_q=14e9
 
 * common-mode traps at each IF tap pair, series-resonant near 28 GHz
 * The shared node is a virtual ground for the differential signal, where each 27 fF

@@ -792,3 +792,185 @@ the sweep bench printed its curve as text and its table as CSV, and signoff
 asks every bench for at least one figure. Fix: the bench prints its counts
 (frequencies and frequencies_held). The committed curve comes from the runs
 before this fix, which wrote the same rows.
+
+Revision 3: the steered tail
+----------------------------
+
+Revision 3 replaces each cell's driven tail with a current-steering pair. Q_R
+(four Nx=1 instances, base on the RF tap, collector on P) and Q_D (four Nx=1
+instances, base on v_off, collector on the v_dump rail) share the emitter node
+e, which goes to ground through R_EE (111 ohm, e near 0.3 V). slate_bias sets
+I_EE through a replica of one Q_D instance and a scaled R_EE with the beta
+helper as before, makes v_tail a fixed Delta V below v_off, and gives Q_D's
+collectors the v_dump rail, an emitter follower from vcc_mix. The RF line is a
+matched 50 ohm line again, and each IF tap pair has a common-mode trap. The
+notes below follow the order in which the problems were met. Unless a note
+says otherwise, its figures come from ``signoff sim signoff/slate.toml BENCH
+--corner CORNER --samples 0 --schematic`` on a copy of the working tree, at
+the corner named.
+
+The first build at tt divided at -5 dBm with a 305.5 mV swing (262.2 mV
+fundamental) and 5.78 mA in the mixer, at code 0 with a residual of -8.6
+degrees. A 50 ohm line with 120 pH sections and a 24 fF pad at each tap gave
+a return loss near 20 dB from 25 to 31 GHz and 0.47 of the source voltage at
+both taps (an AC run of slate_mixer at tt).
+
+The loop phase moved with the new cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With three 3.5 ps delay sections, the residual at code 0 was -23 degrees at
+both slow corners and 28 GHz and -39 to -41 degrees at 31 GHz, so every code
+was past the 15 degree budget there and the slow_hot search read -6.0 dBm.
+Cause: the trap capacitors and the new cell add lag on the IF side. Fix, in
+steps as the IF changed (the phase of every code from the model's block runs
+at each corner and frequency, 12 runs each time): LO coupling capacitors of
+0.35 pF (see below) brought about 10 degrees of lead at 28 GHz, one delay
+section came out, the IF line's inductors were doubled (10 degrees of lag) and
+the shunt peaking of the IF load gave 7 degrees of lead. The line now has two
+600 pH / 26.7 fF sections (8 ps). At 28 GHz the residual at code 0 is within
+4 degrees of zero at both slow corners, and fast_cold takes a code near the top
+of the bank.
+
+The steered tail's mean current is lower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The swing at -5 dBm fell to 273.9 mV at tt and 212.8 mV at slow_hot, against
+491 and 319 mV in the second cut, although the cell's S and P at -5 dBm were
+higher than the second cut's (1.158 and 0.773 at tt against 0.993 and 0.669).
+Cause: the steered pair passes I_EE to Q_R only over the part of the RF cycle
+where the tap is Delta V above v_off, so Q_R's mean at -5 dBm is 0.87 to 1.19
+mA a cell (the model's cell runs at slow_hot, tt and slow_cold) against about
+1.43 mA from the second cut's class C tail, and the saturated swing follows
+that mean times the loop's transimpedance. The quiescent return ratio at code
+0 and tt (``slate.blocks.loop_scale`` times the cell's idle gain) was checked
+for each change to the loop:
+
+=======================================  ===============
+Change (tt, code 0, 14 GHz)              Return ratio
+=======================================  ===============
+First build (27 fF traps, 800 pH IF)     0.67
+Traps removed (for comparison only)      0.81
+IF line inductors doubled                0.80
+IF output load shunt-peaked, 2.4 nH      0.91
+=======================================  ===============
+
+Each gain step also raises a0 by the same factor, so Delta V was raised with
+it to hold a0 (next note). The swing at slow_hot went from 212.8 mV (IF line
+doubled) to 223.5 mV (Delta V balanced over the corners) and 258 mV (shunt
+peaking), and to 300.9 mV once the longer delay line put its residual near
+zero (``signoff sim ... divide_28g`` at the four corners, schematic).
+
+a0 is not held by a PTAT Delta V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Delta V equal to V_T ln 16 (two replica groups at a density ratio of
+16), loop_gain read a0_max of 0.78 at tt, 1.00 at fast_cold, 1.36 at
+slow_cold and 0.62 at slow_hot. Cause: a0 follows the idle current over V_T,
+not the idle current, and it also has a part that does not scale with the idle
+share. Two Delta V settings per corner give that part as about 0.40 at
+slow_cold and 0.15 elsewhere, and the part that scales as 17 times the share at
+slow_cold, 14 at fast_cold, 11 at tt and 9 at slow_hot. A Delta V of
+V_T ln 8.2 plus 26 mV brought a0 to 0.65 to 0.95, still 0.95 at slow_cold.
+Fix: Delta V is mostly a fixed drop, V_T ln 1.5 plus 66 to 75 mV, which reads
+a0_max of 0.73 to 0.80 over the four corners in the current design. The fixed
+drop is 20 uA from a sink on v_off in a resistor ahead of the v_tail
+followers' bases, so v_tail keeps the followers' 1/gm (about 400 ohm at 64 uA)
+and v_tail_shift reads 0.3 to 2.9 mV at 0 dBm. An earlier form with the
+resistor in series with the followers' output gave 3.1 mV at slow_cold.
+
+The reference saturated when Q_U's current grew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Q_U at 64 uA the operating point put the reference's collector at 0.44 V
+and v_off at 1.37 V, and the self-heating model printed a NaN. Cause: Q_U
+returns its current into v_off, and the beta helper, an emitter follower,
+cannot sink it, while the 19 uA bleed could not either. Fix: the bleed takes
+about 40 uA and Q_U now returns 43 uA, so the helper keeps about 30 uA.
+bias_loop reads 72.2 to 73.0 degrees over the four corners.
+
+The input's start sagged v_lo and the LO line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow_cold and 0 dBm the largest V_BC was Q_R's, 0.756 V, 0.12 ns after the
+input started (``lock_28g``, its waveform read at every npn). At that instant
+v_lo had dropped by 85 mV and the LO taps by up to 0.11 V, and P dipped to
+0.75 V. Cause: when the input starts, the cells' mean current steps up, and the
+IF's mean drop reaches out_p and out_n as a 0.19 V common-mode step. It passes
+the 1 pF coupling capacitors into the LO line and shares charge with the 2 pF
+on v_lo, whose generator recovers over nanoseconds. Fix: 0.35 pF coupling
+capacitors and 5.4 pF on v_lo. v_lo now dips by 8 mV, while the LO line's
+common mode still dips by 85 mV for about 0.1 ns. With the LO not yet built
+up, both switches share Q_R's crest at that instant, so P sits 0.15 V lower
+than once the loop runs, and Q_R's V_BC at the start stays the largest at the
+slow corners (below).
+
+The IF common-mode trap
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each tap pair has a 27 fF capacitor from each tap to a shared node, which
+returns to ground through 640 pH with Q 15 at 28 GHz. The common mode at f_in
+reads 16.9 to 42.3 mV at 28 GHz and 0 dBm over the corners, but 33 to 94 mV at
+25 GHz and 26 to 64 mV at 31 GHz, against the 30 mV budget (lock_25g,
+lock_28g and lock_31g at the four corners). The trap's reactance rises by
+about 0.21 times its characteristic impedance at the band edges, and 30 mV
+there needs that impedance under about 55 ohm. Three forms were compared (an
+AC run with a common-mode current at the taps of cell 1, and the return ratio
+at tt and code 0):
+
+===============================================  ====================  ============
+Form                                             Tap voltage per amp   Return
+                                                 at 25 / 28 / 31 GHz   ratio
+===============================================  ====================  ============
+27 fF, 640 pH (kept)                             33 / 8 / 21 ohm       0.91
+56 fF, 300 pH                                    12 / 4 / 12 ohm       0.62 (1)
+56 fF, 300 pH, 8 nH from tap to tap              12 / 4 / 12 ohm       0.78 (1)
+===============================================  ====================  ============
+
+(1) Before the shunt peaking, against 0.80 for the 27 fF trap at that time.
+
+The inductor from the if_p tap to the if_n tap carries no common-mode
+current, and for the differential signal it resonates part of the larger
+capacitance. It took back the gain, but it widened the spread of the loop
+phase over the band at tt from 36 to 49 degrees, so that 25 GHz at fast_cold
+needed a residual of 44 degrees at end code 15, and the block runs at slow_hot
+failed to find an operating point. One reviewer who had only the
+specification and the changed plan read it and found the same dispersion by
+hand (design review). The narrow trap is kept, and the if_cm rows at the band
+edges are listed.
+
+Headroom at 0 dBm
+~~~~~~~~~~~~~~~~~
+
+c was raised by 0.15 V (1.18 V at slow_cold, 1.42 V at tt and 2.625 V),
+because Q_R's V_BC was the larger of the two at slow_cold. At slow_cold,
+28 GHz and 0 dBm the largest V_BC went from 0.756 V (Q_R, at the input's
+start) to 0.628 V with the higher c and the smaller LO coupling capacitors
+together, and to 0.504 V with the IF line doubled and the delay line retuned,
+at 2.375 V, and from 0.605 to 0.439 and 0.451 V at 2.625 V. Once the loop gain
+rose further (shunt peaking), the 0 dBm IF swing grew with it. At the four
+corners the largest V_BC is now the switches' of cell 2 once the loop runs (up
+to 0.75 V, at 31 GHz and slow_cold), and Q_R's at the input's start (up to
+0.67 V, at 25 GHz and slow_cold). The sum of the two grows with the 0 dBm swing,
+which R_EE lets grow with the drive, so no c meets 0.4 V on both (design
+review S1 and the revision's own review). vce_max at 2.625 V reads 1.42 to
+1.49 V over the four corners at 28 GHz. Lowering c to relieve the switches
+lowers P with it and raises every switch's V_CE by as much, so 50 mV less c
+would put vce_max near 1.54 V at fast_cold; that setting was not run. At 25 and 31 GHz V_CE reaches 1.57 and 1.59 V at fast_cold.
+
+The loop free-ran at the edge of the code budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first whole run of revision 3 (``bash .ci/run`` on a clean clone),
+divide_28g at fast_cold and -5 dBm did not divide on the extracted core. The
+model took code 4 with a residual of 14.8 degrees, the lowest code within the
+15 degree budget, and the output carried 14.75 and 13.25 GHz, the loop's own
+oscillation and its product with the input, 900 mV peak to peak. On the
+schematic cell the same corner had taken code 7 (14.0 degrees) and divided.
+Cause: with the steered tail S is 1.5 at fast_cold, and a residual at the
+budget's edge leaves the loop's own frequency far enough from f_in/2 that it
+does not pull in, although the residual is inside the window asin(P/S) of the
+model. Fix: the budget is 10 degrees. The model then took code 8 (8.3
+degrees), and the corner divided with a 418.2 mV swing
+(``signoff sim signoff/slate.toml divide_28g --corner fast_cold --samples 0``
+on a copy with the budget changed). The model's pytest cases that worked a
+code by hand were reworked for the 10 degree budget.

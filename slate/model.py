@@ -10,8 +10,8 @@ from scipy.optimize import brentq
 CODES = 16
 TIE_DEG = 1e-9
 
-# residual phase error that the code may leave, against a window of about 20 degrees near -8 dBm
-RESIDUAL_BUDGET_DEG = 15.0
+# residual phase error that the code may leave; at 15 degrees the loop free-ran at fast_cold (design notes)
+RESIDUAL_BUDGET_DEG = 10.0
 KEYS = ("f_in", "wiring_deg", "delay_s", "mixer_deg", "follower_deg", "f_filter")
 
 

@@ -162,16 +162,18 @@ def test_pick_code_tie_goes_low(nudge):
 
 
 def test_pick_code_growth_by_hand():
-    # errors 19.04 - 4k; codes 2 to 8 are within 15 degrees, |H| = cos(15 + 4k)
-    #   code 2: cos 23 (cos 11.04 + sqrt(0.77^2 - sin^2 11.04)) = 1.5900
-    #   code 5: cos 35 (cos 0.96 + sqrt(0.77^2 - sin^2 0.96)) = 1.4497
+    # errors 19.04 - 4k; codes 3 to 7 are within 10 degrees, |H| = cos(15 + 4k)
+    #   code 3: cos 27 (cos 7.04 + sqrt(0.77^2 - sin^2 7.04)) = 1.5616
+    #   code 7: cos 43 (cos 8.96 + sqrt(0.77^2 - sin^2 8.96)) = 1.2739
+    # code 2 (11.04 degrees, growth 1.5900) is outside the budget
     code, residual = pick_code(F_OUT, F_FILTER, 180.0, 24e-12, -20.0, -5.0, S=1.0, P=RATIO)
-    assert code == 2
-    assert residual == pytest.approx(11.04, abs=1e-9)
+    assert code == 3
+    assert residual == pytest.approx(7.04, abs=1e-9)
     gains = [math.cos(math.radians(15.0 + 4.0 * k)) for k in range(16)]
-    growths = {k: growth(gains[k], RATIO * gains[k], 19.04 - 4.0 * k)[0] for k in range(2, 9)}
-    assert max(growths, key=growths.get) == 2
-    assert growths[2] == pytest.approx(1.5900, abs=1e-4)
+    growths = {k: growth(gains[k], RATIO * gains[k], 19.04 - 4.0 * k)[0] for k in range(3, 8)}
+    assert max(growths, key=growths.get) == 3
+    assert growths[3] == pytest.approx(1.5616, abs=1e-4)
+    assert growths[7] == pytest.approx(1.2739, abs=1e-4)
 
 
 def test_pick_code_narrow_window_keeps_phase():
@@ -224,7 +226,7 @@ def test_cli_good(tmp_path):
     path.write_text(json.dumps(blocks()))
     result = run_cli(path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["code = 2", "residual_deg = 11.040",
+    assert result.stdout.splitlines() == ["code = 3", "residual_deg = 7.040",
                                           "lock_window_deg = 50.354"]
 
 

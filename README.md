@@ -5,24 +5,25 @@ SLATE is a regenerative (Miller) divide-by-two for the 28 GHz LO chain of a mill
 ## Block diagram
 
 ```
-rf_in --||-- L match -- RF line (100 ohm) --+---------+-- 100 ohm -- v_tail
-                                            |         |
-                                         cell 1    cell 2      slate_mixer_cell: tail, split R_E, switching pair
-                                          |  |      |  |
-out_p/n --||-- delay (3 x 3.5 ps) -- LO line (150 ohm) -- 150 ohm -- v_lo
-   ^                                      |  |      |  |
-   |                      685 ohm -- IF line (200 ohm) ------- if_p/n (200 ohm to vcc_mix)
-   |                                                              |
-   |                                              R_F -- f_p/n -- trim bank (trim3..trim0)
-   |                                                              |
-   +-------------------------------- slate_buffer (emitter followers) <--+
+rf_in --||-- RF line (50 ohm) --+---------+-- 50 ohm -- v_tail (Delta V below v_off)
+                                |         |
+                             cell 1    cell 2      slate_mixer_cell: Q_R on the tap and Q_D on v_off share e,
+                              |  |      |  |       R_EE to gnd, Q_D's collector on v_dump, switching pair on Q_R
+out_p/n --||-- delay (2 x 4 ps) -- LO line (150 ohm) -- 150 ohm -- v_lo
+   ^                              |  |      |  |
+   |               685 ohm -- IF line (200 ohm) ---------- if_p/n (200 ohm and 2.4 nH to vcc_mix)
+   |                         trap  |  |  trap  |  |       trap: 27 fF from each tap to a node, 640 pH to gnd
+   |                                                          |
+   |                                          R_F -- f_p/n -- trim bank (trim3..trim0)
+   |                                                          |
+   +---------------------------- slate_buffer (emitter followers) <--+
    |
    +--> CML latch input stage
 ```
 
-The input drives the tails of both cells, and each cell multiplies its tail current by the fed-back output at half the input frequency. The difference product travels forward on the IF line to the filter and the followers, and the followers close the loop through the delay line onto the LO line. The switching pair inverts, so the delay line, the lines, the cells and the filter must bring the other 180 degrees at f_in/2. The trim moves the filter pole so that this holds at every corner and frequency.
+The input drives the RF transistors of both cells, and each cell multiplies their current by the fed-back output at half the input frequency. The difference product travels forward on the IF line to the filter and the followers, and the followers close the loop through the delay line onto the LO line. The switching pair inverts, so the delay line, the lines, the cells and the filter must bring the other 180 degrees at f_in/2. The trim moves the filter pole so that this holds at every corner and frequency.
 
-The tails run in class C. Each tail's emitter resistor is split into 5 ohm, which carries the RF current and sets the crest, and 50 ohm under a 2.4 pF bypass, which carries only the mean. The emitter's DC level therefore rises with the drive, and the mean current grows in proportion to the drive rather than exponentially. A cell idles at 0.16 mA. An L section steps the 50 ohm source up onto the 100 ohm RF line, which raises the voltage at the tail bases by 1.7 to 2.8 dB over a matched 50 ohm line. The input return loss is 16 to 19 dB from 25 to 31 GHz at tt (an AC run of slate_mixer from a 50 ohm source); the specification does not bound it.
+Each cell steers a set current. Q_R (base on the RF line's tap) and Q_D (base on v_off) share the emitter node e, which returns to ground through R_EE (111 ohm, e near 0.3 V), so I_EE is about 2.65 mA a cell. At idle v_tail, the DC level of Q_R's base, sits Delta V (66 to 87 mV over the four corners) below v_off, and Q_R takes 0.06 mA at slow_cold to 0.16 mA at slow_hot. Under drive Q_R takes what Q_D gives up. R_EE is a resistor, so the cell's current rises with the drive, but only as the drive over R_EE, which bounds the crest that broke the second cut at 0 dBm. Q_D's current goes to the v_dump rail, an emitter follower from vcc_mix that holds its V_CE under 1.5 V. slate_bias sets I_EE through a replica of one Q_D instance and a scaled R_EE with the beta helper, and makes Delta V mostly from a fixed drop, because the quiescent loop gain a0 grows at cold faster than a drop proportional to absolute temperature would hold it (design notes, revision 3). The RF line is a matched 50 ohm line, with a return loss near 20 dB from 25 to 31 GHz at tt (an AC run of slate_mixer from a 50 ohm source); the specification does not bound it. Each pair of IF taps has a common-mode trap, a capacitor from each tap to a shared node that is resonated to ground near 28 GHz, because the cell's whole current leaves the IF as common mode at f_in.
 
 ## Results
 
