@@ -8,7 +8,7 @@ XQREF xref v_off eref gnd npn13G2 Nx=1
 XRREF eref gnd gnd rppd w=0.5u l=3.03u
 
 * beta helper with its bleed and collector resistor
-* The bleed also sinks Q_U's 43 uA, which flows into v_off, so the helper keeps about 30 uA.
+* The bleed also sinks Q_U's 43 uA, which flows into v_off, so the helper keeps 35 to 42 uA.
 XQH hc iref v_off gnd npn13G2 Nx=1
 XRHC vcc_bias hc gnd rppd w=0.5u l=19u
 XRBL v_off gnd gnd rppd w=0.5u l=30u

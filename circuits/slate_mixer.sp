@@ -17,19 +17,19 @@ XCT v_tail gnd cap_cmim w=36u l=36u
 XCO v_off gnd cap_cmim w=36u l=36u
 XCD v_dump gnd cap_cmim w=36u l=36u
 
-* LO delay line, 150 ohm: two 660 pH / 29.3 fF sections, about 8.8 ps
+* LO delay line, 150 ohm: two 630 pH / 28 fF sections, about 8.4 ps
 * The coupling caps are 0.35 pF so that the IF's mean step at the input's start, which reaches
 * out_p and out_n as common mode, shares less charge with v_lo. Their lead took one section out.
 XCLP lo_in_p dp0 cap_cmim w=15u l=15u
 XCLN lo_in_n dn0 cap_cmim w=15u l=15u
-XLDP1 dp0 dp1 slate_inductor l=660p q=15 f_q=14e9
-XCDP1 dp1 gnd cap_cmim w=4.4u l=4.4u
-XLDP2 dp1 dp2 slate_inductor l=660p q=15 f_q=14e9
-XCDP2 dp2 gnd cap_cmim w=4.4u l=4.4u
-XLDN1 dn0 dn1 slate_inductor l=660p q=15 f_q=14e9
-XCDN1 dn1 gnd cap_cmim w=4.4u l=4.4u
-XLDN2 dn1 dn2 slate_inductor l=660p q=15 f_q=14e9
-XCDN2 dn2 gnd cap_cmim w=4.4u l=4.4u
+XLDP1 dp0 dp1 slate_inductor l=630p q=15 f_q=14e9
+XCDP1 dp1 gnd cap_cmim w=4.3u l=4.3u
+XLDP2 dp1 dp2 slate_inductor l=630p q=15 f_q=14e9
+XCDP2 dp2 gnd cap_cmim w=4.3u l=4.3u
+XLDN1 dn0 dn1 slate_inductor l=630p q=15 f_q=14e9
+XCDN1 dn1 gnd cap_cmim w=4.3u l=4.3u
+XLDN2 dn1 dn2 slate_inductor l=630p q=15 f_q=14e9
+XCDN2 dn2 gnd cap_cmim w=4.3u l=4.3u
 
 * LO line, 150 ohm
 XLLP0 dp2 lp1 slate_inductor l=300p q=15 f_q=14e9

@@ -827,7 +827,7 @@ at each corner and frequency, 12 runs each time): LO coupling capacitors of
 0.35 pF (see below) brought about 10 degrees of lead at 28 GHz, one delay
 section came out, the IF line's inductors were doubled (10 degrees of lag) and
 the shunt peaking of the IF load gave 7 degrees of lead. The line now has two
-600 pH / 26.7 fF sections (8 ps). At 28 GHz the residual at code 0 is within
+630 pH / 28 fF sections (8.4 ps), chosen for the slow_hot swing below. At 28 GHz the residual at code 0 is within
 4 degrees of zero at both slow corners, and fast_cold takes a code near the top
 of the bank.
 
@@ -857,8 +857,23 @@ IF output load shunt-peaked, 2.4 nH      0.91
 Each gain step also raises a0 by the same factor, so Delta V was raised with
 it to hold a0 (next note). The swing at slow_hot went from 212.8 mV (IF line
 doubled) to 223.5 mV (Delta V balanced over the corners) and 258 mV (shunt
-peaking), and to 300.9 mV once the longer delay line put its residual near
-zero (``signoff sim ... divide_28g`` at the four corners, schematic).
+peaking, residual +9 degrees), and to 300.9 mV with 4 ps delay sections, which
+took its residual to -4.8 degrees (``signoff sim ... divide_28g`` at the four
+corners, schematic). On the extracted cell it read 288.2 mV at -8.0 degrees.
+The smallest cycle peak, which swing_28g reads, depends on where the third
+harmonic sits, so at slow_hot it rises as the residual goes negative while the
+fundamental stays near 206 mV: 3.5 ps sections gave -0.9 degrees and 260.4 mV,
+and 4.4 ps sections -13.6 degrees and 299.8 mV. With the peaking inductor at
+2.7 nH (16% over no peaking, return ratio at tt and code 0) the extracted
+slow_hot swing is 303.0 mV at -13.4 degrees, and 31 GHz at the slow corners
+locked at -27 to -30 degrees with the 4.4 ps sections and 2.4 nH (lock_31g).
+In the second whole run, though, lock_28g at 0 dBm read 42 GHz at both slow
+corners with 4.4 ps sections. The output divided, with 287 mV at 14 GHz, but
+its third harmonic was 151 mV, so the difference crossed zero three times
+each half-period and the waveform reader, rightly for a latch that would
+toggle on each crossing, did not call it locked. With 4.2 ps sections the
+slow_hot swing at -5 dBm is 309.7 mV at -10.6 degrees, and lock_28g locks at
+both slow corners at both supplies (runs on a copy with these sizes).
 
 a0 is not held by a PTAT Delta V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -885,7 +900,7 @@ With Q_U at 64 uA the operating point put the reference's collector at 0.44 V
 and v_off at 1.37 V, and the self-heating model printed a NaN. Cause: Q_U
 returns its current into v_off, and the beta helper, an emitter follower,
 cannot sink it, while the 19 uA bleed could not either. Fix: the bleed takes
-about 40 uA and Q_U now returns 43 uA, so the helper keeps about 30 uA.
+about 75 uA and Q_U now returns 43 uA, so the helper keeps 35 to 42 uA.
 bias_loop reads 72.2 to 73.0 degrees over the four corners.
 
 The input's start sagged v_lo and the LO line

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, not by a reviewer. The second cut was read as a designer would, from a clean-clone CI run's logs and waveforms, and its faults (W1 to W3) and the CPU time of revision 3 (S5) are the last rows. Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
+Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, not by a reviewer. The second cut was read as a designer would, from a clean-clone CI run's logs and waveforms, and its faults (W1 to W3) and revision 3's (S1 to S5) follow. Revision 3 as built departs from its plan in the Delta V generator, the LO coupling and c, and a proposed widening of the IF trap with a differential inductor, so the changed plan was read by one reviewer who had only the specification and the changed plan, by hand calculation (U1 to U13). The widened trap was not built. Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -229,9 +229,111 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - The mixer cell is redrawn for revision 3 (not built here). divide_28g prints the output's mean, which revision 3 holds at 20 mV with a project row.
      - out_mean_mv of divide_28g at every corner
      - Open. out_mean_mv is 107.1 mV at fast_cold and within 0.2 mV of zero at the other corners.
+   * - S1. The headroom sum at slow_cold
+     - With the residual within 15 degrees, Q_R and the on switch reach their largest V_BC together, and their sum (v_tail + A) + V_be - V_C,min comes to 0.85 V against 0.8 V at 2.375 V, -40 C and 0 dBm, with 0.147 V of common mode at f_in at the IF.
+     - Serious
+     - A common-mode trap at each IF tap pair and c near 0.95 to 1.04 V at 2.375 V and -40 C. As built, c is 1.18 V there, because Q_R's V_BC at the input's start was the larger (design notes, headroom at 0 dBm).
+     - vbc_max_25g, vbc_max_28g and vbc_max_31g at slow_cold, and if_cm_mv
+     - STATUS_S1
+   * - S2. The mixer current while dividing
+     - R_EE is not a current source, so at 2.9 mA a cell the mixer draws 6.3 mA at -5 dBm and tt.
+     - Serious
+     - I_EE of about 2.65 mA a cell (R_EE 111 ohm, e near 0.3 V).
+     - mixer_ma at tt, budget_mixer and power_tt
+     - STATUS_S2
+   * - S3. The idle share's mismatch
+     - At -40 C each mV of Q_R against Q_D moves the idle share by about 5%, so with one spread per instance one quiet sample in about 14 would free-run at an idle of 0.18 mA.
+     - Serious
+     - Q_R, Q_D, Q_U and Q_T are four instances each. As built, a0 at fast_cold is 0.72 on the extracted core, not the 0.65 planned, because the same a0 at slow_hot carries the -8 dBm sensitivity (design notes, a0 is not held by a PTAT Delta V).
+     - quiet_mismatch at tt and fast_cold, loop_gain at every corner
+     - STATUS_S3
+   * - S4. The bias budget and Q_D's base current
+     - The helper carries Q_D's base current, and a v_dump follower on the bias supply would take as much again, so bias reaches about 0.52 mA.
+     - Moderate
+     - The v_dump rail and the Delta V generator run from vcc_mix. The helper carries Q_D's base current and about 30 uA more.
+     - budget_bias
+     - STATUS_S4
    * - S5. CPU time of one transient
      - Revision 3 adds five or more VBIC devices, so a 12 ns run would take about 150 s, and the 0 dBm runs that stopped early will run to the end.
      - Moderate
      - Integration settings were compared at tt and fast_cold on divide_28g and lock_28g, and none moved every figure by less than the comparison's bounds, so none was taken (design notes). The CI run prints its CPU time, and each transient its own.
      - the CPU time each transient prints, and the CI wall and CPU time
      - Open (listed as transient_cpu and ci_time). One transient takes about 130 s at tt, 124 to 192 s loaded, and the whole CI run 2769 s and 19,791 s of CPU.
+   * - U1. The fixed drop follows the rppd's absolute value
+     - The drop is a ratio copy of iref in a resistor, so at -40 C a 10% low rppd lowers Delta V by about 7 mV and raises the idle share by 1.4 times, and a0 at fast_cold could reach 1.
+     - Serious
+     - Not changed. The corners' resistor spread is in every corner run, and a0 reads at most 0.77 over the four corners on the extracted core. The crossings set the resistors against the npn.
+     - loop_gain and quiet at every corner, and make crossings (loop_gain at the six crossings)
+     - STATUS_U1
+   * - U2. a0's margin under mismatch at the cold corners
+     - Q_U against Q_T adds about 3.1 mV rms of offset common to both cells, so at a nominal a0 near 0.75 a fixed-seed mismatch run could hold a sample above 0.9.
+     - Serious
+     - Not changed (see S3). quiet_mismatch at fast_cold runs the drawn Q_U and Q_T with their own draws.
+     - quiet_mismatch at tt and fast_cold
+     - STATUS_U2
+   * - U3. The differential inductor makes the IF dispersive
+     - With the inductor resonating the taps near 10 to 12 GHz and the delay added back, the loop phase drifts by 32 to 49 degrees over the band against 7 to 8 degrees without it.
+     - Moderate
+     - Not built. The runs found the same (the spread at tt grew from 36 to 49 degrees, design notes), and the narrow trap was kept with the if_cm rows at the band edges listed.
+     - residual_deg of lock_25g and lock_31g at every corner, if_cm_mv
+     - Not built.
+   * - U4. The raised c rests on an unmeasured drop under drive
+     - At slow_cold, 2.375 V and 0 dBm both V_BC stay under 0.4 V only if P at the crest is 1.12 to 1.19 V, which needs a driven c of 0.93 to 1.00 V against 1.18 V at idle.
+     - Moderate
+     - The lock benches print V_BC of every npn with its time, and the design notes give Q_R's and the switches' apart at every corner.
+     - vbc_max_v of lock_25g, lock_28g and lock_31g at slow_cold, and the design notes
+     - STATUS_U4
+   * - U5. The generator's PMOS headroom and a positive loop on v_off
+     - At slow_cold and 2.375 V the mirror's output has about 0.2 V, and a rise of v_off raises Q_U's return into v_off, which could latch v_off high if the helper cut off.
+     - Moderate
+     - The mirror's output sits at 2.06 V at slow_cold and 2.375 V (0.31 V of drop), and the helper keeps 35 to 42 uA with the larger bleed (DC operating point at the four corners). The helper loop's margin was read at rest and under drive.
+     - bias_loop and bias_loop_driven at every corner
+     - STATUS_U5
+   * - U6. Generator devices over 1.5 V of V_CE
+     - Q_T's collectors on vcc_mix reach 1.57 V at 2.625 V and 85 C, and the R_Y sink's collector about 1.73 V.
+     - Moderate
+     - Q_T's collectors sit under a 3.75 kohm resistor, and every sink whose collector is near the supply has a diode-connected npn in series. The stress figures read every npn in slate_bias.
+     - vce_max_v of the lock benches at 2.625 V (every npn13G2 instance group)
+     - STATUS_U6
+   * - U7. The sensitivity search measures build-up time too
+     - With 14 ns runs the loop must reach 150 mV in 5.4 ns, which reads the minimum about 0.7 dB high.
+     - Moderate
+     - Not changed. The search's 14 ns record was chosen on the 24 levels of a whole run, each given the same verdict at 20 ns (design notes, CPU time).
+     - min_input_28g
+     - Open as a known bias of the figure, not listed.
+   * - U8. The mixer current budget is spent
+     - The cells draw 5.80 to 5.85 mA at -5 dBm and tt, and the generator 0.14 mA more.
+     - Moderate
+     - The generator's follower runs at 64 uA with R_Y ahead of it, so the whole mixer supply reads within the 6 mA row.
+     - mixer_ma at tt
+     - STATUS_U8
+   * - U9. The LO coupling change adds lead
+     - 0.35 pF against about 170 ohm gives about 11 degrees of lead at 14 GHz.
+     - Minor
+     - The delay line was retuned with every change to the loop (design notes, the loop phase moved).
+     - residual_deg of the divider benches
+     - Fixed.
+   * - U10. The wide trap is centred low
+     - 2 x 56 fF with 0.30 nH resonates at 27.46 GHz.
+     - Minor
+     - Not built (U3). The narrow trap is tuned for about 28 GHz.
+     - if_cm_mv of lock_25g and lock_31g
+     - Not built.
+   * - U11. Q_R's V_CE rises with c
+     - At the RF trough Q_R's V_CE could reach 1.25 to 1.45 V with the raised c.
+     - Minor
+     - The stress figures read Q_R at every corner.
+     - vce_max_v of the lock benches at 2.625 V
+     - STATUS_U11
+   * - U12. Arithmetic slips in the plan
+     - The plan adds the IF drops to 0.71 V where they come to 0.57 V, and puts two cells at 2.9 mA at 6.3 mA.
+     - Minor
+     - The project's documents use the measured figures.
+     - none
+     - Noted.
+   * - U13. CPU time not measured since the change
+     - The revision adds about 13 npn13G2 instances and 10 passive nodes.
+     - Minor
+     - Every transient prints its CPU time, and CI its wall and CPU time.
+     - transient_cpu and ci_time
+     - STATUS_U13

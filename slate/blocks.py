@@ -10,9 +10,9 @@ from slate.measure import read_wrdata
 # One stated input level for the code, whatever level the bench then runs at
 MODEL_LEVEL_DBM = -5.0
 
-# slate_mixer's delay line: two 660 pH / 29.3 fF sections
+# slate_mixer's delay line: two 630 pH / 28 fF sections
 DELAY_SECTIONS = 2
-DELAY_SECTION_S = 4.4e-12
+DELAY_SECTION_S = 4.2e-12
 
 TEST_LO = 0.01
 

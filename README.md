@@ -9,7 +9,7 @@ rf_in --||-- RF line (50 ohm) --+---------+-- 50 ohm -- v_tail (Delta V below v_
                                 |         |
                              cell 1    cell 2      slate_mixer_cell: Q_R on the tap and Q_D on v_off share e,
                               |  |      |  |       R_EE to gnd, Q_D's collector on v_dump, switching pair on Q_R
-out_p/n --||-- delay (2 x 4 ps) -- LO line (150 ohm) -- 150 ohm -- v_lo
+out_p/n --||-- delay (2 x 4.2 ps) -- LO line (150 ohm) -- 150 ohm -- v_lo
    ^                              |  |      |  |
    |               685 ohm -- IF line (200 ohm) ---------- if_p/n (200 ohm and 2.4 nH to vcc_mix)
    |                         trap  |  |  trap  |  |       trap: 27 fF from each tap to a node, 640 pH to gnd
@@ -96,7 +96,7 @@ The commands:
 
 ## How the benches work
 
-Every divider testbench first runs the blocks at its own corner: the mixer cell driven at -5 dBm with an LO test tone, AC runs of the lines, the filter at all 16 codes and the follower. The model sums the self-loop phase from these and, among the codes whose phase error is within 15 degrees, picks the one with the largest loop growth, the filter's magnitude included; if none is within 15 degrees, it takes the code nearest zero. The code comes from the nominal blocks at this one stated level, so the lock, divide, sensitivity, quiet and mismatch runs at a corner and frequency share it. The testbench then sizes a noise current at each output from `.noise` and the closed-loop output impedance, and runs the whole divider from rest with a 50 ohm source whose envelope starts at 0.5 ns and ramps over 100 ps. The noise is held for 8 ps (4 ps in the quiet bench, whose figure is a peak that includes it). The waveform reader (`slate/measure.py`) calls a run locked only if both of the last two 3 ns windows are within 200 ppm of a ratio of 2 and every cycle there reaches 150 mV peak differential.
+Every divider testbench first runs the blocks at its own corner: the mixer cell driven at -5 dBm with an LO test tone, AC runs of the lines, the filter at all 16 codes and the follower. The model sums the self-loop phase from these and, among the codes whose phase error is within 10 degrees, picks the one with the largest loop growth, the filter's magnitude included; if none is within 10 degrees, it takes the code nearest zero. The budget was 15 degrees until the loop free-ran at fast_cold with a code at that edge (design notes). The code comes from the nominal blocks at this one stated level, so the lock, divide, sensitivity, quiet and mismatch runs at a corner and frequency share it. The testbench then sizes a noise current at each output from `.noise` and the closed-loop output impedance, and runs the whole divider from rest with a 50 ohm source whose envelope starts at 0.5 ns and ramps over 100 ps. The noise is held for 8 ps (4 ps in the quiet bench, whose figure is a peak that includes it). The waveform reader (`slate/measure.py`) calls a run locked only if both of the last two 3 ns windows are within 200 ppm of a ratio of 2 and every cycle there reaches 150 mV peak differential.
 
 The sensitivity search runs 14 ns transients with the one code of its corner. It searches -14 to -5 dBm if -5 dBm locks, or -5 to 0 dBm if not, in four rounds of concurrent runs, because it is the longest serial path in CI: -5 dBm with -9.5 dBm, then two levels, two levels and one that split the bracket into equal parts. That is seven runs, and the bracket below -5 dBm is 0.25 dB wide (0.28 dB above it). A level that locks below one that does not is printed. A run that stops with "timestep too small" counts as no lock at its level. The bench always prints the best level and its bracket, and a top level that never locked is printed as such, so the row fails rather than the bench.
 
@@ -104,7 +104,7 @@ The model's minimum input (`slate/model.py`, design notes) asks, at each input l
 
 The divider benches print the output's 14 GHz fundamental (swing_fundamental_mv) and mean (out_mean_mv) in the last 3 ns beside the smallest cycle peak, and the lock benches the largest amplitude of the common mode at f_in at an IF tap (if_cm_mv). The noise bench prints additive_dbc_hz, the `.noise` density of out_p - out_n at 14 GHz plus 1 MHz, with the loop at its operating point and no input, against the fundamental of its own 12 ns run at 28 GHz and -5 dBm, with half of the noise counted as phase noise. ngspice has no periodic noise analysis, so this figure is an estimate.
 
-The planted circuit faults in `tests/faults/` are patches that signoff applies to a copy of the project, after which it reruns divide_tt at tt, and the row must fail (`signoff run signoff/slate.toml --only faults` runs both). In `crossed_lo_feedback.patch` the LO feedback is wired with the other polarity. The model does not see this slip, because its block runs never include the top cell and take the wiring as straight, so only the transient catches it. In `delay_line_sized_for_50_ohm.patch` the six shunt capacitors of the LO delay line are sized for a 50 ohm line (about 210 fF against 23.3 fF), which lengthens the line by about 20 ps. The model does see this one. At 28 GHz and tt it keeps code 0, but the residual moves from 13.5 to -88.6 degrees, outside the 15 degree budget at every code and outside the 42.4 degree lock window, and the divider gives no output at 14 GHz, so divide_tt gets no ratio (`signoff sim signoff/slate.toml divide_28g --corner tt --samples 0` on a patched copy after `make extract`, and on the unpatched tree for the figures before).
+The planted circuit faults in `tests/faults/` are patches that signoff applies to a copy of the project, after which it reruns divide_tt at tt, and the row must fail (`signoff run signoff/slate.toml --only faults` runs both). In `crossed_lo_feedback.patch` the LO feedback is wired with the other polarity. The model does not see this slip, because its block runs never include the top cell and take the wiring as straight, so only the transient catches it. In `delay_line_sized_for_50_ohm.patch` the four shunt capacitors of the LO delay line are sized for a 50 ohm line (about 250 fF against 28 fF). The model does see this one. At 28 GHz and tt the model's block runs on the schematic cell move the residual at code 0 from 7.0 to -78.0 degrees, about 85 degrees of lag, outside the budget at every code and outside the 42 degree lock window (the model's block runs at tt on a patched copy, and on the unpatched tree for the figure before). Whether divide_tt then fails is decided by the whole run's fault check.
 
 ## Drawn core
 
