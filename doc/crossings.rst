@@ -7,10 +7,9 @@ ran each block's shortest bench once at those, outside CI, with
 
 .. code-block:: sh
 
-   make crossings CROSSINGS="slow_cold fast_hot_low ss_bcs_hot"
-   make crossings CROSSINGS="ff_wcs_cold slow_devices_fast_passives_hot fast_devices_slow_passives_cold"
+   make crossings
 
-on the design as it now stands (both cells extracted). The corners are in
+on revision 3 (both cells extracted). The corners are in
 ``crossings/slate_crossings.toml`` and each bench's log is in
 ``build/crossings/``. Almost every active device in SLATE is an npn13G2, so the
 two crossings that set the transistors against the passives are run twice:
@@ -66,10 +65,12 @@ groups them, and once with it on the transistors' side.
 Figures
 -------
 
-The bias loop's margin is estimated from the step response of v_tail. The
-filter figures are code 0 and code 15 poles, the span of filter lag at 14 GHz
-and the smallest step of the time constant as a share of the mean step. The
-divider runs 28 GHz at -5 dBm with the model's code.
+These are from one ``make crossings`` run on revision 3 (the steered tail),
+with both drawn cells extracted. The bias loop's margin is estimated from the
+step response of v_off, the helper's output. The filter figures are code 0
+and code 15 poles, the span of filter lag at 14 GHz and the smallest step of
+the time constant as a share of the mean step. The divider runs 28 GHz at -5
+dBm with the model's code.
 
 .. list-table::
    :header-rows: 1
@@ -81,69 +82,58 @@ divider runs 28 GHz at -5 dBm with the model's code.
      - Idle mixer, follower, bias
      - divide_28g
    * - slow_cold
-     - 69.6 deg
-     - 0.623
-     - 20.7 to 8.8 GHz, 23.7 deg, 0.523
-     - 0.32, 2.58, 0.41 mA
-     - divides, 457 mV, code 0
+     - 73.0 deg
+     - 0.735
+     - 20.5 to 8.8 GHz, 23.5 deg, 0.676
+     - 5.58, 2.58, 0.44 mA
+     - divides, 407.9 mV, code 0 (residual -7.5 deg)
    * - fast_hot_low
-     - 66.3 deg
-     - 0.358
-     - 23.3 to 11.1 GHz, 20.5 deg, 0.514
-     - 0.32, 3.21, 0.47 mA
-     - divides, 281 mV, code 15 (residual 7.3 deg)
+     - 71.5 deg
+     - 0.793
+     - 23.1 to 11.1 GHz, 20.3 deg, 0.669
+     - 5.46, 3.21, 0.49 mA
+     - divides, 367.2 mV, code 5 (residual 9.7 deg)
    * - ss_bcs_hot
-     - 66.3 deg
-     - 0.357
-     - 23.1 to 11.4 GHz, 19.6 deg, 0.467
-     - 0.32, 3.21, 0.47 mA
-     - divides, 282 mV, code 15 (residual 8.0 deg)
+     - 71.4 deg
+     - 0.793
+     - 22.9 to 11.3 GHz, 19.5 deg, 0.611
+     - 5.46, 3.21, 0.49 mA
+     - divides, 356.1 mV, code 6 (residual 8.7 deg)
    * - ff_wcs_cold
-     - 69.8 deg
-     - 0.639
-     - 20.8 to 8.4 GHz, 25.2 deg, 0.660
-     - 0.32, 3.07, 0.44 mA
-     - divides, 503 mV, code 0
+     - 73.0 deg
+     - 0.734
+     - 20.6 to 8.4 GHz, 24.9 deg, 0.703
+     - 5.61, 3.07, 0.47 mA
+     - divides, 423.1 mV, code 0 (residual -7.6 deg)
    * - slow_devices_fast_passives_hot
-     - 66.7 deg
-     - 0.333
-     - 21.3 to 10.9 GHz, 18.7 deg, 0.517
-     - 0.33, 2.92, 0.47 mA
-     - no lock, 108 mV, code 12
+     - 72.2 deg
+     - 0.811
+     - 21.1 to 10.9 GHz, 18.7 deg, 0.683
+     - 5.36, 2.91, 0.50 mA (0.503)
+     - no lock, read at 42.0 GHz, code 0 (residual 5.8 deg)
    * - fast_devices_slow_passives_cold
-     - 75.7 deg
-     - 0.685
-     - 22.2 to 8.6 GHz, 26.3 deg, 0.635
-     - 0.32, 3.24, 0.44 mA
-     - divides, 542 mV, code 5
+     - 72.7 deg
+     - 0.548
+     - 22.0 to 8.6 GHz, 26.1 deg, 0.693
+     - 5.73, 3.24, 0.47 mA
+     - divides, 447.8 mV, code 0 (residual 2.3 deg), mixer 6.04 mA
 
-The bias loop, the idle currents, the loop at rest (a0 at most 0.69 against the
-project's 0.9) and the bank switches (0 V across every open switch) hold at
-every crossing.
+The bias loop, the loop at rest (a0 at most 0.81 against the project's 0.9),
+the follower budget and the bank (0 V across every open switch, smallest step
+0.61 or more) hold at every crossing.
 
 Misses
 ------
 
 Three crossings miss a row, and each is listed in signoff/pending.
 
-- Hot with fast passives the lines are short, so the loop needs more filter
-  lag. At fast_hot_low and ss_bcs_hot 28 GHz takes end code 15 with 7 to 8
-  degrees left over, and the swing is 281 mV against 300 mV. With slow npn
-  devices as well (slow_devices_fast_passives_hot) the model picks code 12,
-  where ``|H_F|`` is about 0.6, and the -5 dBm run does not lock (108 mV).
-  Both were read here as the trim's span. Later runs at tt and fast_cold
-  found two other causes: the drawn mixer cell broke the loop's symmetry at
-  the upper codes, and the code nearest zero phase spent loop gain for no
-  margin. The cell was redrawn and the model now picks the code of largest
-  growth within the 15 degree budget (design notes). These crossings were
-  not run again after either change.
-- At ss_bcs_hot the bank's smallest step was 0.467 of the mean step against
-  the 0.5 of trim_bank_monotonic. The switches are slowest there (ss MOS with
-  fast passives). The LSB was the weak bit (design notes, the LSB's step at
-  slow_hot); with its switch on two fingers, ``signoff sim
-  crossings/slate_crossings.toml filter --corner ss_bcs_hot --samples 0`` gives
-  0.611, with a span of 19.5 degrees (code 0 at 22.9 GHz, code 15 at 11.3
-  GHz). Only the filter bench was run again at this crossing after the change;
-  the other figures on this page are from the bank before it.
-- 28 GHz takes code 0 or 15 at every crossing but fast_devices_slow_passives_cold,
-  as it does at CI's extreme corners, so code_margin_28g misses there too.
+- At slow_devices_fast_passives_hot the -5 dBm run divides, with 238.7 mV of
+  14 GHz fundamental, but its third harmonic is large enough that out_p -
+  out_n crosses zero three times each half-period, and the waveform reader
+  reads 42.0 GHz. The same shape stopped the 0 dBm runs at the slow corners
+  with longer delay sections (design notes, the steered tail's mean current).
+  The bias supply draws 0.503 mA there against the 0.5 mA budget.
+- At fast_devices_slow_passives_cold the mixer draws 6.04 mA at -5 dBm
+  against the project's 6 mA, which CI holds at tt only (5.85 mA).
+- 28 GHz takes code 0 at four crossings, as it does at CI's slow corners and
+  tt, so code_margin_28g misses there too.

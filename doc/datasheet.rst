@@ -4,7 +4,8 @@ SLATE datasheet
 SLATE is a regenerative (Miller) divide-by-two for the 28 GHz LO chain of a
 millimetre-wave transceiver, built on IHP SG13G2. It takes a single-ended
 input of 25 to 31 GHz from a 50 ohm source and gives a differential output at
-half the input frequency into the input stage of a CML latch. Two mixer cells
+half the input frequency into the input stage of a CML latch. Two mixer cells,
+each steering a set current between the RF transistors and a dump path,
 multiply the input by the fed-back output, a loop filter and emitter followers
 close the loop, and a 4-bit trim sets the filter pole so that the loop phase
 is right at the corner and frequency in use. The chip does not search for the
@@ -97,7 +98,7 @@ Operating conditions
 The lowest input level is the specification's minimum-input limit, and 0 dBm
 is the level at which it asks for lock. The trim code is whatever the model
 picks for the corner and input frequency. At 28 GHz it picked code 0 at tt,
-slow_cold and slow_hot and code 8 at fast_cold in the last whole run (README,
+slow_cold and slow_hot and code 6 at fast_cold in the last whole run (README,
 Results). Note that code 0 leaves no spare code below it, which is the miss of
 ``code_margin_28g``.
 
@@ -159,27 +160,12 @@ CSV starts with the commands that wrote it, and a level that did not lock or a
 run that stopped or failed stays in it as a row. ``make sweeps``, after a
 whole run (``make ci``), reruns the sweeps and redraws every curve.
 
-.. figure:: curve_min_input.png
-
-   Minimum input level for lock against input frequency. Lines are the model
-   at each corner, filled markers the extracted core's transistor searches,
-   and open markers a level that is only a bound. The model's curves come
-   from ``signoff sim studies/sweeps.toml model_curve --corner C --samples 0``
-   at each corner (``make sweeps``), and the transistors' points from the
-   whole run's model benches at tt and sensitivity search at every corner
-   (``doc/min_input.csv``).
-
-The model reads 0.9 to 2.3 dB above the transistors wherever both exist:
--10.35 against -11.91 dBm at 28 GHz and tt (the model bench; the sensitivity
-search gives -12.0), -7.80 against -9.12 dBm at 25 GHz, -9.70 against
--11.51 dBm at 31 GHz, and at 28 GHz -12.10 against -13.25 dBm at slow_cold,
--7.85 against -8.75 dBm at slow_hot and -10.75 against -13.00 dBm at
-fast_cold. Over the band the model's worst corner is slow_hot, where its curve
-runs from -8.15 dBm at 26.5 GHz to -6.45 dBm at 31 GHz. The specification
-holds the minimum input at 28 GHz only, and no transistor search runs at
-slow_hot away from 28 GHz. The four model runs were made
-before the bench printed its counts, so signoff noted that they printed no
-figure. They exited 0 and wrote their rows.
+The model's minimum input over 25 to 31 GHz at the four corners is not drawn
+for this design. ``make sweeps`` was run without its model curves
+(``make sweeps CURVES=``), because each corner's five frequencies take about
+an hour of the machine, and the curve of the previous design was removed. The
+model's figures at 25, 28 and 31 GHz at tt, against the transistors', are in
+the table above (rows model_25g, model_28g and model_31g).
 
 .. figure:: curve_output_power.png
 
@@ -189,15 +175,13 @@ figure. They exited 0 and wrote their rows.
    level that completed. From ``signoff sim studies/sweeps.toml power
    --corner tt --samples 0`` and the same at slow_hot (``doc/output_power.csv``).
 
-At tt the divider locks from -12 to -4 dBm, with a smallest cycle peak of 154
-to 536 mV and a fundamental of 116 to 354 mV. At -14 dBm the smallest cycle
-peak is 76 mV, the -2 dBm run stopped on its time step at 11.82 ns, and at
-0 dBm the output runs at 43.04 GHz rather than 14 GHz, as in the 0 dBm lock
-row at tt (``signoff/pending``). At slow_hot it locks from -8 to 0 dBm, with a
-smallest cycle peak of 187 to 417 mV and a fundamental of 140 to 298 mV. Below
--8 dBm it does not lock there, with a 102 mV smallest cycle peak at -10 dBm and
-no 14 GHz output at all at -12 and -14 dBm. The mean of out_p - out_n stays
-within 0.2 mV of zero wherever a run completed.
+At tt the divider locks from -12 to 0 dBm, with a smallest cycle peak of 161
+to 572 mV and a fundamental of 120 to 408 mV. At -14 dBm the smallest cycle
+peak is 115 mV. At slow_hot it locks from -10 to 0 dBm, with a smallest cycle
+peak of 153 to 470 mV and a fundamental of 118 to 283 mV, and at -12 and -14
+dBm the smallest cycle peak is 106 and 68 mV. The mean of out_p - out_n stays
+within 0.3 mV of zero at every level. The output grows with the drive at every
+level, because R_EE lets the cells' current rise with the input.
 
 .. figure:: curve_output_period.png
 
@@ -206,10 +190,9 @@ within 0.2 mV of zero wherever a run completed.
    studies/sweeps.toml period --corner tt --samples 0``
    (``doc/output_period.csv``).
 
-The period is 71.46 ps and its differential peaks are 494 and -493 mV. They
+The period is 71.36 ps and its differential peaks are 410 and -412 mV. They
 come from the narrow dips of out_n and out_p, so the smallest cycle peak
-stands well above the 14 GHz fundamental at this level (491.4 and 328.8 mV
-from ``signoff sim signoff/slate.toml divide_28g --corner tt --samples 0``).
+stands above the 14 GHz fundamental at this level.
 
 .. figure:: curve_filter_poles.png
 
@@ -224,8 +207,9 @@ code 15 from 8.79 GHz (slow_cold) to 10.5 GHz (fast_cold).
 .. figure:: slate_mixer_cell.png
 
    The drawn mixer cell, slate_mixer_cell: the switching pair above, mirrored
-   about the common-emitter node, the tail and its emitter resistors and
-   bypass below. From ``make layout`` and ``layout/plot.py``.
+   about the common-emitter node, the row of four Q_R and four Q_D instances
+   (Q_R Q_D Q_D Q_R twice) and R_EE below. From ``make layout`` and
+   ``layout/plot.py``.
 
 .. figure:: slate_trim_bank.png
 

@@ -989,3 +989,12 @@ degrees), and the corner divided with a 418.2 mV swing
 (``signoff sim signoff/slate.toml divide_28g --corner fast_cold --samples 0``
 on a copy with the budget changed). The model's pytest cases that worked a
 code by hand were reworked for the 10 degree budget.
+
+The crossed-feedback fault no longer applied
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The last whole run of this round (``bash .ci/run`` on a clean clone) ended in
+SIGNOFF FAIL on its fault check alone: ``crossed_lo_feedback.patch`` was
+written against the top cell's old XMIX and XBIAS lines, and revision 3 gave
+both new ports, so the patch did not apply. Fix: the patch swaps out_p and
+out_n on the new XMIX line, and ``git apply --check`` passes on the tree.

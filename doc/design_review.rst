@@ -214,63 +214,63 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
    * - W1. At 0 dBm the loop collapses into common mode at f_in
      - lock_28g at tt and 0 dBm: out_p and out_n carry the same 28 GHz wave, the differential output is noise, and the LO taps reach 2.7 V. The lone tail's crest leaves the IF as common mode at f_in, passes the filter and the followers, and returns on the LO line.
      - Serious
-     - Revision 3's steered tail and the common-mode traps at the IF taps (not built here). The lock benches now print the largest common mode at f_in at an IF tap.
+     - Revision 3's steered tail and the common-mode traps at the IF taps. The lock benches print the largest common mode at f_in at an IF tap.
      - if_cm_mv of lock_25g, lock_28g and lock_31g at every corner, and the 0 dBm lock rows
-     - Open. if_cm_mv is 352.1 mV at tt and 28 GHz, where the 14 GHz fundamental of the output is 0.1 mV, and 220 to 520 mV over the 0 dBm runs that complete, against revision 3's 30 mV budget (listed under the 0 dBm lock rows).
+     - Fixed in part. The 0 dBm runs lock at every corner at 25 and 28 GHz and at three corners at 31 GHz, where the fast_cold run stops in a saturated switch (listed as lock_31g_0dbm). if_cm_mv is 17 to 22 mV at 28 GHz except at fast_cold (42 mV), and 33 to 108 mV at 25 GHz and 53 to 73 mV at 31 GHz, because the trap is narrow (listed as the if_cm rows).
    * - W2. The swing figure is a narrow crest spike
      - At -5 dBm the smallest cycle peak is 491 mV at tt and 319 mV at slow_hot, but the 14 GHz fundamental of out_p - out_n is 329 and 220 mV.
      - Moderate
      - swing_28g keeps the specification's peak figure. The divider benches print the fundamental beside it, and the datasheet's output curve gives both against input level.
      - swing_fundamental_mv of divide_28g at every corner, and the datasheet's output curve (make sweeps)
-     - Fixed as a figure. The fundamental is 328.8, 294.0, 220.5 and 355.4 mV at tt, slow_cold, slow_hot and fast_cold, against smallest cycle peaks of 491.4, 452.7, 319.4 and 313.9 mV.
+     - Fixed as a figure. On revision 3 the fundamental is 299.7, 255.5, 207.5 and 357.4 mV at tt, slow_cold, slow_hot and fast_cold, against smallest cycle peaks of 408.5, 407.9, 309.7 and 452.8 mV.
    * - W3. The drawn cell's symmetry break is still there
      - divide_28g at fast_cold and -5 dBm leaves a mean of 107 mV on the differential output (D1).
      - Moderate
-     - The mixer cell is redrawn for revision 3 (not built here). divide_28g prints the output's mean, which revision 3 holds at 20 mV with a project row.
+     - The mixer cell is redrawn for revision 3, with the steering row in ABBA ABBA order and 10.9 fF on p. divide_28g prints the output's mean, which a project row (out_mean) holds at 20 mV on the extracted core.
      - out_mean_mv of divide_28g at every corner
-     - Open. out_mean_mv is 107.1 mV at fast_cold and within 0.2 mV of zero at the other corners.
+     - Fixed. out_mean_mv is 0.1 to 0.2 mV at the four corners on the extracted core.
    * - S1. The headroom sum at slow_cold
      - With the residual within 15 degrees, Q_R and the on switch reach their largest V_BC together, and their sum (v_tail + A) + V_be - V_C,min comes to 0.85 V against 0.8 V at 2.375 V, -40 C and 0 dBm, with 0.147 V of common mode at f_in at the IF.
      - Serious
      - A common-mode trap at each IF tap pair and c near 0.95 to 1.04 V at 2.375 V and -40 C. As built, c is 1.18 V there, because Q_R's V_BC at the input's start was the larger (design notes, headroom at 0 dBm).
      - vbc_max_25g, vbc_max_28g and vbc_max_31g at slow_cold, and if_cm_mv
-     - STATUS_S1
+     - Open (listed as the vbc rows). At slow_cold and 0 dBm the largest V_BC is 0.61 V at 25 GHz, 0.68 V at 28 GHz and 0.74 V at 31 GHz (2.375 V), the switches' of cell 2 once the loop runs and Q_R's at the input's start. if_cm_mv is 21 to 37 mV at 25 and 28 GHz and 73 mV at 31 GHz there.
    * - S2. The mixer current while dividing
      - R_EE is not a current source, so at 2.9 mA a cell the mixer draws 6.3 mA at -5 dBm and tt.
      - Serious
      - I_EE of about 2.65 mA a cell (R_EE 111 ohm, e near 0.3 V).
      - mixer_ma at tt, budget_mixer and power_tt
-     - STATUS_S2
+     - Fixed. mixer_ma is 5.85 mA at tt, and the idle mixer current 5.53 mA.
    * - S3. The idle share's mismatch
      - At -40 C each mV of Q_R against Q_D moves the idle share by about 5%, so with one spread per instance one quiet sample in about 14 would free-run at an idle of 0.18 mA.
      - Serious
      - Q_R, Q_D, Q_U and Q_T are four instances each. As built, a0 at fast_cold is 0.72 on the extracted core, not the 0.65 planned, because the same a0 at slow_hot carries the -8 dBm sensitivity (design notes, a0 is not held by a PTAT Delta V).
      - quiet_mismatch at tt and fast_cold, loop_gain at every corner
-     - STATUS_S3
+     - Open as a margin, met as rows. loop_gain's a0_max is 0.71 to 0.77 over the corners, and quiet_mismatch reads at most 9.5 mV at tt and 7.3 mV at fast_cold over 8 samples each (limit 10 mV).
    * - S4. The bias budget and Q_D's base current
      - The helper carries Q_D's base current, and a v_dump follower on the bias supply would take as much again, so bias reaches about 0.52 mA.
      - Moderate
-     - The v_dump rail and the Delta V generator run from vcc_mix. The helper carries Q_D's base current and about 30 uA more.
+     - The v_dump rail and the Delta V generator run from vcc_mix. The helper carries Q_D's base current, 35 to 42 uA in all with the bleed.
      - budget_bias
-     - STATUS_S4
+     - Fixed. budget_bias reads 0.48 mA at tt.
    * - S5. CPU time of one transient
      - Revision 3 adds five or more VBIC devices, so a 12 ns run would take about 150 s, and the 0 dBm runs that stopped early will run to the end.
      - Moderate
      - Integration settings were compared at tt and fast_cold on divide_28g and lock_28g, and none moved every figure by less than the comparison's bounds, so none was taken (design notes). The CI run prints its CPU time, and each transient its own.
      - the CPU time each transient prints, and the CI wall and CPU time
-     - Open (listed as transient_cpu and ci_time). One transient takes about 130 s at tt, 124 to 192 s loaded, and the whole CI run 2769 s and 19,791 s of CPU.
+     - Open (listed as transient_cpu and ci_time). On revision 3 one transient took 81 to 142 s of CPU in the last whole run, and the whole run's wall and CPU time are in the README.
    * - U1. The fixed drop follows the rppd's absolute value
      - The drop is a ratio copy of iref in a resistor, so at -40 C a 10% low rppd lowers Delta V by about 7 mV and raises the idle share by 1.4 times, and a0 at fast_cold could reach 1.
      - Serious
      - Not changed. The corners' resistor spread is in every corner run, and a0 reads at most 0.77 over the four corners on the extracted core. The crossings set the resistors against the npn.
      - loop_gain and quiet at every corner, and make crossings (loop_gain at the six crossings)
-     - STATUS_U1
+     - Open as a margin. a0_max is 0.71 to 0.77 at the four corners (extracted core).
    * - U2. a0's margin under mismatch at the cold corners
      - Q_U against Q_T adds about 3.1 mV rms of offset common to both cells, so at a nominal a0 near 0.75 a fixed-seed mismatch run could hold a sample above 0.9.
      - Serious
      - Not changed (see S3). quiet_mismatch at fast_cold runs the drawn Q_U and Q_T with their own draws.
      - quiet_mismatch at tt and fast_cold
-     - STATUS_U2
+     - Met as rows. quiet_mismatch reads at most 9.5 mV at tt and 7.3 mV at fast_cold.
    * - U3. The differential inductor makes the IF dispersive
      - With the inductor resonating the taps near 10 to 12 GHz and the delay added back, the loop phase drifts by 32 to 49 degrees over the band against 7 to 8 degrees without it.
      - Moderate
@@ -282,19 +282,19 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The lock benches print V_BC of every npn with its time, and the design notes give Q_R's and the switches' apart at every corner.
      - vbc_max_v of lock_25g, lock_28g and lock_31g at slow_cold, and the design notes
-     - STATUS_U4
+     - Open (listed as the vbc rows). Q_R and the switches are given apart in the design notes.
    * - U5. The generator's PMOS headroom and a positive loop on v_off
      - At slow_cold and 2.375 V the mirror's output has about 0.2 V, and a rise of v_off raises Q_U's return into v_off, which could latch v_off high if the helper cut off.
      - Moderate
      - The mirror's output sits at 2.06 V at slow_cold and 2.375 V (0.31 V of drop), and the helper keeps 35 to 42 uA with the larger bleed (DC operating point at the four corners). The helper loop's margin was read at rest and under drive.
      - bias_loop and bias_loop_driven at every corner
-     - STATUS_U5
+     - Fixed as far as run. bias_loop reads 72 to 73 degrees and bias_loop_driven 55.9 to 60.7 degrees over the corners. A supply-ramp run of slate_bias was not made, because the generator is not self-biased (its currents are copies of iref's).
    * - U6. Generator devices over 1.5 V of V_CE
      - Q_T's collectors on vcc_mix reach 1.57 V at 2.625 V and 85 C, and the R_Y sink's collector about 1.73 V.
      - Moderate
      - Q_T's collectors sit under a 3.75 kohm resistor, and every sink whose collector is near the supply has a diode-connected npn in series. The stress figures read every npn in slate_bias.
      - vce_max_v of the lock benches at 2.625 V (every npn13G2 instance group)
-     - STATUS_U6
+     - Open (listed as vce_max and vce_max_31g), where the largest V_CE is a switching transistor's, not a generator device's.
    * - U7. The sensitivity search measures build-up time too
      - With 14 ns runs the loop must reach 150 mV in 5.4 ns, which reads the minimum about 0.7 dB high.
      - Moderate
@@ -306,7 +306,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The generator's follower runs at 64 uA with R_Y ahead of it, so the whole mixer supply reads within the 6 mA row.
      - mixer_ma at tt
-     - STATUS_U8
+     - Fixed. mixer_ma is 5.85 mA at tt.
    * - U9. The LO coupling change adds lead
      - 0.35 pF against about 170 ohm gives about 11 degrees of lead at 14 GHz.
      - Minor
@@ -324,7 +324,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Minor
      - The stress figures read Q_R at every corner.
      - vce_max_v of the lock benches at 2.625 V
-     - STATUS_U11
+     - Open (listed with vce_max). The largest V_CE at 2.625 V is a switch's.
    * - U12. Arithmetic slips in the plan
      - The plan adds the IF drops to 0.71 V where they come to 0.57 V, and puts two cells at 2.9 mA at 6.3 mA.
      - Minor
@@ -336,4 +336,4 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Minor
      - Every transient prints its CPU time, and CI its wall and CPU time.
      - transient_cpu and ci_time
-     - STATUS_U13
+     - Open (listed as transient_cpu and ci_time). One transient takes about 130 to 220 s of CPU.

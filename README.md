@@ -33,35 +33,47 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 
 | Configuration | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| slate | divide_tt | 1.9996 or more and 2.0004 or less | 2.000003, extracted core |  |  |  |
-| slate | divide_28g_m5dbm | 1.9996 or more and 2.0004 or less | 2.000003, extracted core | 2.000001, extracted core | 1.999995, extracted core | 2.000062, extracted core |
-| slate | min_input_28g | -8 or less dBm | -12.0 dBm, extracted core | -13.25 dBm, extracted core | -8.75 dBm, extracted core | -13.0 dBm, extracted core |
-| slate | swing_28g | 300 or more mV | 491.4 mV, extracted core | 452.7 mV, extracted core | 319.4 mV, extracted core | 313.9 mV, extracted core |
-| slate | quiet | 10 or less mV | 2.6832 mV, extracted core | 2.832 mV, extracted core | 2.548 mV, extracted core | 2.9303 mV, extracted core |
-| slate | power_tt | 55 or less mW | 24.52 mW, extracted core |  |  |  |
-| slate | budget_mixer | 6 or less mA | 0.3248088 mA, schematic |  |  |  |
-| slate | budget_follower | 4 or less mA | 3.112153 mA, schematic |  |  |  |
-| slate | budget_bias | 0.5 or less mA | 0.4541451 mA, schematic |  |  |  |
-| slate | bias_loop | 45 or more deg | 70.0 deg, schematic | 69.6 deg, schematic | 67.9 deg, schematic | 72.6 deg, schematic |
-| slate | model_25g | -3 or more and 3 or less dB | 1.32 dB, extracted core |  |  |  |
-| slate | model_28g | -3 or more and 3 or less dB | 1.56 dB, extracted core |  |  |  |
-| slate | model_31g | -3 or more and 3 or less dB | 1.81 dB, extracted core |  |  |  |
-| slate | divide_mismatch | 1.9996 or more and 2.0004 or less | 1.99999 to 2.00002 , 8 samples, extracted core |  |  |  |
-| slate | quiet_mismatch | 10 or less mV | 2.6428 to 7.0622 mV, 8 samples, extracted core |  |  | 3.1602 to 5.6715 mV, 8 samples, extracted core |
-| slate | additive_noise | -140 or less dBc/Hz | -159.2 dBc/Hz, extracted core |  |  |  |
+| slate | divide_tt | 1.9996 or more and 2.0004 or less | 1.999982, extracted core |  |  |  |
+| slate | divide_28g_m5dbm | 1.9996 or more and 2.0004 or less | 1.999982, extracted core | 1.999981, extracted core | 1.999987, extracted core | 1.999983, extracted core |
+| slate | lock_25g_0dbm | 1.9996 or more and 2.0004 or less | 2.0, extracted core | 2.000004, extracted core | 2.000004, extracted core | 1.999999, extracted core |
+| slate | lock_28g_0dbm | 1.9996 or more and 2.0004 or less | 1.999982, extracted core | 1.999986, extracted core | 1.999983, extracted core | 1.999987, extracted core |
+| slate | min_input_28g | -8 or less dBm | -12.25 dBm, extracted core | -12.5 dBm, extracted core | -10.0 dBm, extracted core | -12.75 dBm, extracted core |
+| slate | swing_28g | 300 or more mV | 408.5 mV, extracted core | 407.9 mV, extracted core | 309.7 mV, extracted core | 452.8 mV, extracted core |
+| slate | quiet | 10 or less mV | 3.7972 mV, extracted core | 3.504 mV, extracted core | 3.8638 mV, extracted core | 3.7012 mV, extracted core |
+| slate | power_tt | 55 or less mW | 24.84 mW, extracted core |  |  |  |
+| slate | budget_mixer | 6 or less mA | 5.541432 mA, schematic |  |  |  |
+| slate | budget_follower | 4 or less mA | 3.110771 mA, schematic |  |  |  |
+| slate | budget_bias | 0.5 or less mA | 0.4811376 mA, schematic |  |  |  |
+| slate | vce_max | 1.5 or less V | 1.473 V (vdd=2.625), extracted core | 1.504 V (vdd=2.625), extracted core | 1.486 V (vdd=2.625), extracted core | 1.482 V (vdd=2.625), extracted core |
+| slate | bias_loop | 45 or more deg | 72.2 deg, schematic | 73.0 deg, schematic | 72.3 deg, schematic | 72.6 deg, schematic |
+| slate | model_25g | -3 or more and 3 or less dB | -1.81 dB, extracted core |  |  |  |
+| slate | model_28g | -3 or more and 3 or less dB | -1.56 dB, extracted core |  |  |  |
+| slate | model_31g | -3 or more and 3 or less dB | -0.84 dB, extracted core |  |  |  |
+| slate | divide_mismatch | 1.9996 or more and 2.0004 or less | 1.99997 to 2.00002 , 8 samples, extracted core |  |  |  |
+| slate | quiet_mismatch | 10 or less mV | 5.0683 to 9.5146 mV, 8 samples, extracted core |  |  | 4.478 to 7.2341 mV, 8 samples, extracted core |
+| slate | lock_range | 15 or more % | 32.52 %, extracted core |  |  |  |
+| slate | additive_noise | -140 or less dBc/Hz | -151.1 dBc/Hz, extracted core |  |  |  |
 | slate | switch_vds | 1.2 or less V | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core |
-| slate | loop_gain_a0 | 0.9 or less | 0.4619, extracted core | 0.6208, extracted core | 0.3962, extracted core | 0.562, extracted core |
-| slate | vce_max_25g | 1.5 or less V | 1.798 V (vdd=2.625), extracted core | 1.742 V (vdd=2.625), extracted core | 1.648 V (vdd=2.625), extracted core | 2.005 V (vdd=2.625), extracted core |
-| slate | mixer_ma | 6 or less mA | 2.864 mA, extracted core |  |  |  |
-| slate | code_margin_28g | 1 or more | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core | 7.0, extracted core |
-| slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 2.000003, layout | 2.000001, layout | 1.999995, layout | 2.000062, layout |
+| slate | loop_gain_a0 | 0.9 or less | 0.7698, extracted core | 0.7349, extracted core | 0.7095, extracted core | 0.7246, extracted core |
+| slate | vce_max_25g | 1.5 or less V | 1.472 V (vdd=2.625), extracted core | 1.422 V (vdd=2.625), extracted core | 1.448 V (vdd=2.625), extracted core | 1.486 V (vdd=2.625), extracted core |
+| slate | mixer_ma | 6 or less mA | 5.851 mA, extracted core |  |  |  |
+| slate | vbc_max_25g | 0.4 or less V | 0.552 V, extracted core | 0.612 V, extracted core | 0.382 V, extracted core | 0.746 V, extracted core |
+| slate | vbc_max_28g | 0.4 or less V | 0.39 V, extracted core | 0.684 V, extracted core | 0.543 V, extracted core | 0.555 V, extracted core |
+| slate | bias_loop_driven | 45 or more deg | 58.2 deg, extracted core | 60.7 deg, extracted core | 55.9 deg, extracted core | 60.4 deg, extracted core |
+| slate | v_tail_shift_28g | 5 or less mV | 1.11 mV, extracted core | 0.81 mV, extracted core | 2.87 mV, extracted core | 0.48 mV, extracted core |
+| slate | code_margin_28g | 1 or more | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core | 6.0, extracted core |
+| slate | code_margin_25g | 1 or more | 7.0, extracted core | 1.0, extracted core | 0.0, extracted core | 0.0, extracted core |
+| slate | if_cm_25g | 30 or less mV | 70.4 mV, extracted core | 37.1 mV, extracted core | 32.7 mV, extracted core | 107.9 mV, extracted core |
+| slate | if_cm_28g | 30 or less mV | 17.3 mV, extracted core | 21.4 mV, extracted core | 21.5 mV, extracted core | 41.9 mV, extracted core |
+| slate | out_mean | 20 or less mV | 0.1 mV, extracted core | 0.2 mV, extracted core | 0.1 mV, extracted core | 0.1 mV, extracted core |
+| slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 1.999982, layout | 1.999981, layout | 1.999987, layout | 1.999983, layout |
 | slate_core | trim_bank_monotonic | 0.5 or more | 0.6855, layout | 0.6759, layout | 0.5835, layout | 0.6926, layout |
 
-Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows: 25 GHz locks at tt (2.000014), slow_cold (2.000011) and fast_cold (2.000022), and its slow_hot run stops with "timestep too small" at 8.31 ns in a saturated switch; 28 GHz locks at slow_hot (1.999972), does not lock at tt or slow_cold and stops at fast_cold at 2.57 ns; 31 GHz locks at tt (2.000006) and slow_hot (2.000000) and stops at slow_cold and fast_cold. Where their runs completed, vce_max is 1.75 to 1.87 V, vce_max_31g 1.81 to 1.86 V (both at 2.625 V), vbc_max_25g 0.751 to 0.833 V, vbc_max_28g 0.691 to 0.856 V and vbc_max_31g 0.643 to 0.786 V. v_tail_shift_28g, the largest 1 ns mean shift of v_tail while dividing 28 GHz at 0 dBm, is 0.83 to 1.67 mV and v_tail_shift_31g 0.88 to 1.53 mV. bias_loop_driven, the helper loop's phase margin from a 5% step of iref while dividing 31 GHz at 0 dBm, is 72.8 degrees at tt, 71.5 at slow_hot and 70.8 at fast_cold. code_margin_25g is 4 at tt, 3 at slow_cold and 0 at fast_cold, and code_margin_31g is 0 at every corner.
+Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows lock at every corner at 25 and 28 GHz, and at 31 GHz at tt, slow_cold and slow_hot; at fast_cold the 31 GHz run stops with "timestep too small" at 9.29 ns in a saturated switching transistor. vce_max_31g reads 1.535 and 1.557 V at slow_cold and slow_hot (2.625 V), and its tt and fast_cold runs at 2.625 V stop the same way. v_tail_shift_31g reads 0.84 to 2.89 mV where its run completes. code_margin_31g is 0 at every corner where it has a figure.
 
-The divider locks at -8.75 dBm at slow_hot, the worst corner for sensitivity, at -12.0 dBm at tt, -13.25 dBm at slow_cold and -13.0 dBm at fast_cold. The model picks, among the trim codes whose residual phase error is within 15 degrees, the one of largest loop growth, because each code of filter lag costs about 3% of the loop gain while the growth hardly moves with the phase near zero (design notes, choosing the code for growth). At 28 GHz this is code 0 at tt (residual 13.5 degrees), slow_cold and slow_hot, and code 8 at fast_cold (14.1 degrees), so code_margin_28g misses at three corners. At fast_cold the drawn mixer cell still lets the loop leave its symmetric state at the upper codes, which puts a mean of about 110 mV on the differential output at code 8 and -5 dBm (`signoff sim signoff/slate.toml divide_28g --corner fast_cold --samples 0`); the cell was redrawn to take half the wiring off the common-emitter node, and the remaining margin is an open item (design notes). The 0 dBm runs leave V_BC at 0.64 to 0.86 V and V_CE at 1.6 to 2.0 V, which the design notes trace to the crest current's 28 to 56 GHz content at the IF taps; which of these runs completes and which stops changes with small changes to the circuit (design notes). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run. The stretch lock range finds no lock at its 28 GHz, 0 dBm centre at tt, so it has no figure.
+The divider locks at -10.0 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.75 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). At 28 GHz this is code 0 at tt, slow_cold and slow_hot and code 6 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.75 V at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.504 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 22 mV at 28 GHz except at fast_cold (42 mV), but it is narrow: 33 to 108 mV at 25 GHz and 53 to 73 mV at 31 GHz (design notes, the IF common-mode trap). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
 
-The model's minimum input is within 1.32, 1.56 and 1.81 dB of the transistors' at 25, 28 and 31 GHz at tt (-7.80 against -9.12 dBm, -10.35 against -11.91 dBm and -9.70 against -11.51 dBm), so the model reads a little high at every frequency (design notes, the model's minimum input). Against the smallest cycle peak, the output's 14 GHz fundamental at -5 dBm is 328.8, 294.0, 220.5 and 355.4 mV at tt, slow_cold, slow_hot and fast_cold, and the output's mean is within 0.2 mV of zero except at fast_cold, where it is 107.1 mV. At 0 dBm the largest common mode at f_in at an IF tap (if_cm_mv) is 220 to 520 mV over the lock runs that complete, 352 mV at tt and 28 GHz, where the output does not divide. divide_28g's delay_error_codes is 1 at tt and both slow corners and 2 at fast_cold. The additive noise estimate is -159.2 dBc/Hz at 1 MHz from the 14 GHz carrier at tt (an estimate from `.noise`, see below).
+The model's minimum input is within 1.81, 1.56 and 0.84 dB of the transistors' at 25, 28 and 31 GHz at tt (-11.90 against -10.09 dBm, -13.75 against -12.19 dBm and -13.00 against -12.16 dBm), so on revision 3 the model reads a little low at every frequency. Against the smallest cycle peak, the output's 14 GHz fundamental at -5 dBm is 299.7, 255.5, 207.5 and 357.4 mV at tt, slow_cold, slow_hot and fast_cold, and the output's mean is 0.1 to 0.2 mV. divide_28g's delay_error_codes is 1 at every corner. The additive noise estimate is -151.1 dBc/Hz at 1 MHz from the 14 GHz carrier at tt (an estimate from `.noise`, see below). The stretch lock range at tt, 0 dBm and code 0 (the code for 28 GHz) runs from 25.75 to 35.75 GHz, 32.5%.
 
 ## Set-up and use
 
@@ -121,4 +133,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient takes about 130 s of CPU at tt on a lightly loaded machine and 124 to 192 s in a whole run with every core loaded (the command logs of divide_28g and the lock benches), against a 60 s budget. Four looser integration settings would cut it to 58 to 145 s, but each moved a figure of the comparison past its bound, so none was taken (design notes, integration settings against CPU time). `bash .ci/run` on a clean clone with an empty HOME took 2769 s of wall time and 19,791 s of CPU on 8 cores (2930 s and 20,856 s, then 2394 s and 17,176 s, in two later runs on the final code, with the same figures), against the 30 minute and 9,000 s aims (listed in `signoff/pending`). The model benches added about 24 transients and 800 short cell runs to the previous round's 2109 s. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in four rounds of concurrent transients. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
+One 12 ns divider transient took 81 to 142 s of CPU in the last whole run (the command logs of divide_28g and the lock benches), against a 60 s budget. Four looser integration settings were compared in an earlier round and each moved a figure of the comparison past its bound, so none was taken (design notes, integration settings against CPU time). `bash .ci/run` on a clean clone with an empty HOME took 3726 s of wall time and 19,252 s of CPU on 8 cores, against the 30 minute and 9,000 s aims (listed in `signoff/pending`), with `make crossings` and the short sweeps of `make sweeps` running beside it for about 20 minutes. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in four rounds of concurrent transients. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
