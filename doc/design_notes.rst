@@ -997,4 +997,9 @@ The last whole run of this round (``bash .ci/run`` on a clean clone) ended in
 SIGNOFF FAIL on its fault check alone: ``crossed_lo_feedback.patch`` was
 written against the top cell's old XMIX and XBIAS lines, and revision 3 gave
 both new ports, so the patch did not apply. Fix: the patch swaps out_p and
-out_n on the new XMIX line, and ``git apply --check`` passes on the tree.
+out_n on the new XMIX line, and ``git apply --check`` passes on the tree. In
+``signoff run signoff/slate.toml --only faults`` afterwards, both patched
+copies failed divide_tt at tt with no ratio printed. The check's clean
+reference run of the whole specification was stopped before it ended, so
+signoff gave no verdict on the faults group, and the whole CI run was not
+repeated.

@@ -116,7 +116,7 @@ The model's minimum input (`slate/model.py`, design notes) asks, at each input l
 
 The divider benches print the output's 14 GHz fundamental (swing_fundamental_mv) and mean (out_mean_mv) in the last 3 ns beside the smallest cycle peak, and the lock benches the largest amplitude of the common mode at f_in at an IF tap (if_cm_mv). The noise bench prints additive_dbc_hz, the `.noise` density of out_p - out_n at 14 GHz plus 1 MHz, with the loop at its operating point and no input, against the fundamental of its own 12 ns run at 28 GHz and -5 dBm, with half of the noise counted as phase noise. ngspice has no periodic noise analysis, so this figure is an estimate.
 
-The planted circuit faults in `tests/faults/` are patches that signoff applies to a copy of the project, after which it reruns divide_tt at tt, and the row must fail (`signoff run signoff/slate.toml --only faults` runs both). In `crossed_lo_feedback.patch` the LO feedback is wired with the other polarity. The model does not see this slip, because its block runs never include the top cell and take the wiring as straight, so only the transient catches it. In `delay_line_sized_for_50_ohm.patch` the four shunt capacitors of the LO delay line are sized for a 50 ohm line (about 250 fF against 28 fF). The model does see this one. At 28 GHz and tt the model's block runs on the schematic cell move the residual at code 0 from 7.0 to -78.0 degrees, about 85 degrees of lag, outside the budget at every code and outside the 42 degree lock window (the model's block runs at tt on a patched copy, and on the unpatched tree for the figure before). Whether divide_tt then fails is decided by the whole run's fault check.
+The planted circuit faults in `tests/faults/` are patches that signoff applies to a copy of the project, after which it reruns divide_tt at tt, and the row must fail (`signoff run signoff/slate.toml --only faults` runs both). In `crossed_lo_feedback.patch` the LO feedback is wired with the other polarity. The model does not see this slip, because its block runs never include the top cell and take the wiring as straight, so only the transient catches it. In `delay_line_sized_for_50_ohm.patch` the four shunt capacitors of the LO delay line are sized for a 50 ohm line (about 250 fF against 28 fF). The model does see this one. At 28 GHz and tt the model's block runs on the schematic cell move the residual at code 0 from 7.0 to -78.0 degrees, about 85 degrees of lag, outside the budget at every code and outside the 42 degree lock window (the model's block runs at tt on a patched copy, and on the unpatched tree for the figure before). In the last whole run the delay-line fault was caught, while the crossed-feedback patch no longer applied to the top cell's new ports. It was rewritten after that run, and in a fault check run alone afterwards both patched copies failed divide_tt; that check was stopped before its clean reference run ended (design notes).
 
 ## Drawn core
 
