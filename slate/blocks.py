@@ -16,6 +16,9 @@ DELAY_SECTION_S = 4.2e-12
 
 TEST_LO = 0.01
 
+# the bias nodes of a lone cell, held at f_in and f_in/2 by ideal capacitors
+DECOUPLING = "CT v_tail 0 20p\nCO v_off 0 20p\nCD v_dump 0 20p\nCL v_lo 0 20p\n"
+
 # drive levels and LO amplitudes of the cell runs behind the model's minimum input, from start-up
 # up to the lock criterion's peak, and the harmonics of the output's crest
 LEVELS_DBM = tuple(range(-20, 1, 2))
@@ -85,11 +88,7 @@ def mixer_cell(where, f_in, level_dbm=MODEL_LEVEL_DBM, tag="", amplitude=TEST_LO
         run = "cell_%d%s" % (index, tag)
         deck = f"""* mixer cell at drive
 {spice.preamble(where)}
-{bias()}CT v_tail 0 20p
-CO v_off 0 20p
-CD v_dump 0 20p
-CL v_lo 0 20p
-BRF rfs v_tail V={{{source_peak(level_dbm) / 2}*sin({2 * math.pi * f_in}*time)*min(time/100p,1)}}
+{bias()}{DECOUPLING}BRF rfs v_tail V={{{source_peak(level_dbm) / 2}*sin({2 * math.pi * f_in}*time)*min(time/100p,1)}}
 RRF rfs rf 25
 BLP lps v_lo V={{{amplitude / 2}*cos({2 * math.pi * f_out}*time+{theta})}}
 BLN lns v_lo V={{{-amplitude / 2}*cos({2 * math.pi * f_out}*time+{theta})}}
@@ -158,11 +157,7 @@ print cph(g)
 """
     cell_deck = f"""* cell, quiescent
 {common}
-CT v_tail 0 20p
-CO v_off 0 20p
-CD v_dump 0 20p
-CL v_lo 0 20p
-RRF v_tail rf 25
+{DECOUPLING}RRF v_tail rf 25
 VLP lps v_lo dc 0 ac 0.5
 VLN lns v_lo dc 0 ac -0.5
 RLP lps lo_p 75
