@@ -970,7 +970,11 @@ which R_EE lets grow with the drive, so no c meets 0.4 V on both (design
 review S1 and the revision's own review). vce_max at 2.625 V reads 1.42 to
 1.49 V over the four corners at 28 GHz. Lowering c to relieve the switches
 lowers P with it and raises every switch's V_CE by as much, so 50 mV less c
-would put vce_max near 1.54 V at fast_cold; that setting was not run. At 25 and 31 GHz V_CE reaches 1.57 and 1.59 V at fast_cold.
+would put vce_max near 1.54 V at fast_cold; that setting was not run. At 25 and 31 GHz V_CE reaches 1.57 and 1.59 V at fast_cold. In the last
+whole run the 31 GHz runs at fast_cold and at tt and 2.625 V stopped with
+"timestep too small" in a switching transistor of cell 2 (at 9.29 and 6.70 ns),
+where the same switches' V_BC reaches 0.75 V in the runs that complete; the
+cause is the same 0 dBm swing, and no fix was found this round (listed).
 
 The loop free-ran at the edge of the code budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
