@@ -11,7 +11,7 @@ rf_in --||-- RF line (50 ohm) --+---------+-- 50 ohm -- v_tail (Delta V below v_
                               |  |      |  |       R_EE to gnd, Q_D's collector on v_dump, switching pair on Q_R
 out_p/n --||-- delay (2 x 4.2 ps) -- LO line (150 ohm) -- 150 ohm -- v_lo
    ^                              |  |      |  |
-   |               685 ohm -- IF line (200 ohm) ---------- if_p/n (200 ohm and 2.4 nH to vcc_mix)
+   |               685 ohm -- IF line (200 ohm) ---------- if_p/n (200 ohm and 2.7 nH to vcc_mix)
    |                         trap  |  |  trap  |  |       trap: 27 fF from each tap to a node, 640 pH to gnd
    |                                                          |
    |                                          R_F -- f_p/n -- trim bank (trim3..trim0)
