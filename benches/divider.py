@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -340,24 +341,40 @@ def model_against_transistors(where, code, f_in, current, model_dbm, stop=SEARCH
 
 
 def lock_range(where, code, f_centre, level_dbm, stop, current, span=8e9, resolution=0.25e9):
-    """Lock edges at one code, by bisection on each side of f_centre."""
+    """Lock edges at one code, by bisection on each side of f_centre.
+
+    The bench ran its eleven transients one after another, the longest serial
+    path of a whole run. The two sides' bisections do not depend on each other,
+    so they run side by side, and the centre runs beside their first steps:
+    the same eleven frequencies in six steps rather than eleven. A centre that
+    does not lock ends the bench with no figure, as before, and stops each side
+    before its next step.
+    """
+    centre_failed = threading.Event()
+
     def at(f_in):
         return locks(where, code, f_in, level_dbm, stop, current, "range_%.2f" % (f_in / 1e9))
 
-    if not at(f_centre):
-        print("no lock at the centre, %.2f GHz" % (f_centre / 1e9))
-        return 0
-    edges = []
-    for outside in (f_centre - span, f_centre + span):
+    def edge(outside):
         inside = f_centre
         while abs(outside - inside) > resolution:
+            if centre_failed.is_set():
+                return None
             middle = (inside + outside) / 2
             if at(middle):
                 inside = middle
             else:
                 outside = middle
-        edges.append(inside)
-    low, high = edges
+        return inside
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        centre = pool.submit(at, f_centre)
+        sides = [pool.submit(edge, outside) for outside in (f_centre - span, f_centre + span)]
+        if not centre.result():
+            centre_failed.set()
+            print("no lock at the centre, %.2f GHz" % (f_centre / 1e9))
+            return 0
+        low, high = [side.result() for side in sides]
     print("lock from %.2f to %.2f GHz at code %d" % (low / 1e9, high / 1e9, code))
     print("range_pct = %.2f" % (200 * (high - low) / (high + low)))
     return 0

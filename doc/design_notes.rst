@@ -1007,3 +1007,46 @@ copies failed divide_tt at tt with no ratio printed. The check's clean
 reference run of the whole specification was stopped before it ended, so
 signoff gave no verdict on the faults group, and the whole CI run was not
 repeated.
+
+Integration settings on revision 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The earlier comparison (integration settings against CPU time) was left until
+revision 3 gave steady 0 dBm runs, since at 0 dBm and tt the loop then sat in
+common mode. Revision 3 locks there, so the comparison was run again with the
+same bounds (20 ppm in ratio, 5 mV in swing, 10 mV in V_BC and V_CE) on the
+same decks: ``signoff sim signoff/slate.toml divide_28g`` and ``lock_28g`` at
+tt and fast_cold (``--samples 0``, extracted core), each setting in a copy of
+the tree with reltol changed in the configuration's header, the divider
+transient and the cell runs together. The eight runs of each setting shared
+the 8 cores with the others, so the CPU times are loaded ones.
+
+==================  ===========  ===========  ==============  ==============  ==========
+Setting             divide, tt   divide,      lock, tt:       lock, tt,       CPU of one
+                    (swing)      fast_cold    V_CE, V_BC      2.625 V: V_CE,  transient
+                                 (swing)                      V_BC
+==================  ===========  ===========  ==============  ==============  ==========
+reltol 1e-4 (as is) 408.5 mV     452.8 mV     1.426, 0.390 V  1.473, 0.368 V  118 to 168 s
+reltol 3e-4         412.3 mV     447.8 mV     1.444, 0.401 V  1.478, 0.380 V  80 to 123 s
+reltol 5e-4         414.7 mV     446.3 mV     1.445, 0.438 V  1.477, 0.427 V  66 to 104 s
+==================  ===========  ===========  ==============  ==============  ==========
+
+Every ratio stayed within 4 ppm of the baseline, if_cm_mv within 2.7 mV and
+the fundamental of the output within 1.9 mV. But reltol 3e-4 moves V_CE at tt
+by 18 mV and V_BC by 11 to 12 mV, and the fast_cold swing by 5.0 mV, and 5e-4
+moves V_BC by 48 mV and the tt swing by 6.2 mV. The crest figures (V_CE, V_BC
+and the smallest cycle peak) follow the time step at the crest, so neither
+setting is taken, and transient_cpu stays listed: 27 to 44% of the CPU of a
+transient would have been saved. These are the comparison's own runs, not a whole run.
+
+The lock range's two sides run side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the last whole run the stretch lock range took 1465 s of wall time, the
+longest bench, because its eleven 0 dBm transients (the centre, then five
+bisection steps on each side) ran one after another. The two sides do not
+depend on each other, so they now run side by side, and the centre runs beside
+their first steps: the same eleven frequencies in six steps. A centre that
+does not lock still ends the bench with no figure, and each side stops before
+its next step. The search's pytest cases check that both edges come out of the
+same eleven runs.

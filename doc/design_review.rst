@@ -18,31 +18,31 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - v_lo is one replica V_be above a stiff level c, which holds P at c over temperature. c stays between 1.13 and about 1.2 V at 2.625 V, the budget includes the LO swing and the rise of P at pinch-off, and the switching pairs' base current may move v_lo by less than 20 mV.
      - vce_max_v of lock_28g at 2.625 V and every corner, with the quiescent start in the window, and vbc_max_v of lock_28g
-     - Open. v_lo is a replica V_be above c (1.12 V at 2.5 V, from a supply divider). At 0 dBm and 2.625 V, V_CE reaches 1.74 to 1.98 V (listed in signoff/pending).
+     - Open (listed as vce_max and vce_max_31g). On revision 3 v_lo is still a replica V_be above c, with c 0.15 V higher than in the second cut. At 0 dBm and 2.625 V, V_CE reaches 1.473 to 1.504 V at 28 GHz (1.504 V at slow_cold, over the limit), 1.422 to 1.486 V at 25 GHz (met), and 1.535 and 1.557 V at 31 GHz at slow_cold and slow_hot; at tt and fast_cold the 31 GHz run at 2.625 V stops in a saturated switch.
    * - R2. Loop phase cannot be centred
      - At tt and 28 GHz the distributed lines give only 8 ps (40 degrees at 14 GHz) and the filter 29 to 57 degrees. Straight wiring is then 70 to 110 degrees off and crossed wiring at least 80 degrees off, so the model would pick an end code everywhere and ``|H_F|`` would drop to 0.47, which fails the swing.
      - Serious
      - A fixed delay of about 15 ps (four sections at the LO impedance) is placed ahead of the LO line, so that a mid code centres 28 GHz at tt. The trim moves f_F from about 38 GHz down to 6 GHz.
      - code and residual_deg of divide_28g, lock_25g, lock_28g and lock_31g at every corner (no end code at tt), and the lock rows
-     - Partly fixed. Three delay sections (10.5 ps) put the phase-zero code of 28 GHz at 8 at tt. The model now takes the lowest code within the 15 degree budget for loop gain, which is code 0 there, and the trim range is too narrow for the corners' band edges (see F4).
+     - Partly fixed. On revision 3 two delay sections (630 pH and 28 fF each) set the loop phase, and the model takes the lowest code within its 10 degree budget, for loop gain: at 28 GHz code 0 at tt and both slow corners and code 6 at fast_cold, at 25 GHz codes 8, 1, 0 and 15 at tt, slow_cold, slow_hot and fast_cold, and code 0 at 31 GHz everywhere. The code_margin rows stay listed (see F4).
    * - R3. Lock window near 50 degrees
      - The single-balanced cell's self term S outweighs the injected term P (P/S near 0.77), so lock holds only while the self-loop phase error is within asin(P/S), about 50 degrees. A residual of 55 to 85 degrees at fast_cold would free-run. The common-emitter pole, which moves from about 55 to 200 GHz under drive, had also been counted in the self-loop phase, where it does not belong.
      - Serious
      - The model uses the loop-gain condition with both terms (equation 8 of Safarian and Heydari, "Design and Analysis of a Distributed Regenerative Frequency Divider Using a Distributed Mixer"). It takes S, P and the LO-to-IF phase from a block run at the bench's drive and picks the code with the lowest predicted minimum input. The plus or minus pi/2 interval is kept as the bound that P-dominated division reaches.
      - lock_25g, lock_28g and lock_31g at every corner, model_25g, model_28g and model_31g, and a pytest test of slate/model.py against a hand-worked eigenvalue (lock for abs(D) below asin(P/S), none beyond)
-     - Fixed in the model (window 38 to 46 degrees over the corners at 28 GHz), with the pytest tests. The 0 dBm lock rows lock at three corners at 25 and 31 GHz and at two at 28 GHz, and stay open with the model rows.
+     - Fixed in the model (on revision 3 the window is 37 to 45 degrees over the corners and the band), with the pytest tests. The 0 dBm lock rows lock at every corner at 25 and 28 GHz and at three corners at 31 GHz, where the fast_cold run stops (listed as lock_31g_0dbm). The model rows are met: error_db is -1.81, -1.56 and -0.84 dB at 25, 28 and 31 GHz.
    * - R4. Swing budget does not close
      - At -5 dBm a 12 ohm tail averages 2.67 mA at most, and less once r_e is added. That gives 214 mV at tt and 134 to 180 mV at slow_hot, against 300 mV.
      - Serious
      - Total emitter resistance is 8 to 10 ohm with r_e included. The swing is budgeted from (4/pi) I0 + (4/3 pi) I1 at the code actually used, and power at 0 dBm comes to about 46 mW.
      - swing_mv of divide_28g at every corner, and power_mw of lock_28g at tt
-     - Met at every corner on the extracted core: 491 mV at tt, 453 at slow_cold, 319 at slow_hot and 314 at fast_cold. Power at 0 dBm and tt is 24.5 mW.
+     - Met at every corner on the extracted core (revision 3): 408.5 mV at tt, 407.9 at slow_cold, 309.7 at slow_hot and 452.8 at fast_cold. Power at 0 dBm and tt is 24.84 mW.
    * - R5. Quiescent loop gain reaches 1
      - At fast_cold with code 0, f_F near 31 GHz gives ``|H_F|`` of 0.93 at 12.5 GHz, and 0.5 mA per cell makes a0 = 1.02. A loop at a0 = 1.01 grows so slowly that it stays under 10 mV for 5 ns, and quiet alone would pass it.
      - Serious
      - The quiescent tail is set near 0.4 mA per cell. A separate bench reports the worst a0 over all 16 codes at every corner against a project limit of 0.9, and the mismatch run of quiet also covers fast_cold.
      - loop_gain, quiet and quiet_mismatch
-     - Fixed. The tail idles at 0.16 mA a cell, and a0 is 0.62 at most over all codes and corners. quiet reads 2.8 mV at most, and quiet_mismatch 6.2 mV at most.
+     - Fixed. On revision 3 the idle share into the mixer is about 0.16 mA a cell, and a0_max is 0.71 to 0.77 over all codes and corners on the extracted core. quiet reads 3.5 to 3.9 mV, and quiet_mismatch 9.5 mV at most.
    * - R6. Lock near threshold depends on seed and run length
      - At 0.25 dB above threshold the locked eigenvalue is about 1.03, and 40 uV of noise needs about 9 ns to reach 300 mV. A millivolt output that is still growing crosses zero on the f_in/2 grid and would read as a ratio of 2.0000.
      - Moderate
@@ -54,13 +54,13 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The tail's peak current is limited so that a conducting device keeps V_BC under 0.4 V at the 0 dBm peak. Block data is taken at the bench's drive.
      - vbc_max_v of lock_28g at every corner
-     - Open. V_BC reaches 0.64 to 0.89 V at 0 dBm, and the switch's saturation still stops the 0 dBm runs at 25 GHz at three corners.
+     - Open (listed as the vbc rows). On revision 3 V_BC at 0 dBm is 0.38 to 0.75 V at 25 GHz, 0.39 to 0.68 V at 28 GHz and 0.55 to 0.75 V at 31 GHz where the runs complete. The 31 GHz run at fast_cold stops in a saturated switch of cell 2 (lock_31g_0dbm); the other 0 dBm runs lock.
    * - R8. CI time under-counted
      - At 60 s a transient the plan needs about 107 to 130 CPU minutes, and trrandom breakpoints at a 1 ps step slow every transient further.
      - Moderate
      - The CPU time of one transient is measured before the benches are planned. The trrandom step is near 4 ps, searches are bracketed between -14 and -2 dBm, and the V_CE figure reuses the lock_28g run.
      - the measured CPU time of one 12 ns divider transient, and the wall time printed at the end of every CI run
-     - Measured. A 12 ns transient takes 100 to 217 s of CPU in a whole run with every core loaded, over the 60 s budget, and bash .ci/run took 2102 s (both listed in signoff/pending).
+     - Measured. On revision 3 a 12 ns divider transient that completed took 77 to 153 s of CPU in the last whole run, with every core loaded, over the 60 s budget, and bash .ci/run took 3726 s and 19,252 s of CPU (both listed in signoff/pending).
    * - Follower budget without margin
      - Two followers at exactly 2 mA each land on the 4.0 mA limit.
      - Minor
@@ -72,7 +72,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Minor
      - The helper gets a 20 to 30 uA bleed, and the loop is compensated at the reference collector.
      - phase_margin_deg of bias_loop
-     - Fixed. A 1.7 kohm zero with the compensation cap gives 68 to 73 degrees, estimated from the step response.
+     - Fixed. On revision 3 the compensated helper loop gives 72 to 73 degrees at rest, estimated from the step response, and 55.9 to 60.7 degrees under drive (bias_loop_driven).
    * - Trim-bank bleed placement
      - Bleed resistors across the bank capacitors would put about 2.6 V on a 1.2 V switch.
      - Minor
@@ -102,43 +102,43 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - lock_25g and lock_31g print vce_max_v as well, run at 2.625 V at every corner, with project rows at the same 1.5 V limit.
      - vce_max_v of lock_25g, lock_28g and lock_31g at 2.625 V and every corner
-     - Fixed in the benches, with rows vce_max_25g and vce_max_31g. The rows are not met yet (listed in signoff/pending).
+     - Fixed in the benches, with rows vce_max_25g and vce_max_31g. On revision 3 vce_max_25g is met (1.422 to 1.486 V). vce_max_31g is listed: 1.535 and 1.557 V at slow_cold and slow_hot, and no figure at tt and fast_cold, where the 2.625 V run stops in a saturated switch.
    * - F1. The loop swing follows the drive
      - With the tail idling at 0.1 mA and nothing to bound it, S ran from 0.91 (slow_hot) to 1.96 (fast_cold) at -5 dBm and the swing from 234 to 641 mV. At 0 dBm and tt the IF taps swung from 0.74 to 3.05 V, V_BC reached 0.81 V and most 0 dBm runs stopped.
      - Serious
      - The tail's emitter resistor is split into 5 ohm for the RF current and 50 ohm under a bypass for the mean, and the input is matched onto a 100 ohm RF line for more drive at small input (design notes).
      - swing_28g, vce_max, vce_max_25g, vce_max_31g, vbc_max_25g, vbc_max_28g, vbc_max_31g, lock_25g_0dbm, lock_28g_0dbm, lock_31g_0dbm and mixer_ma
-     - Partly fixed. The 0 dBm mean at tt is 6.1 mA against 8.1 mA. At 0 dBm 25 GHz locks at tt, slow_cold and fast_cold, 28 GHz at slow_hot and 31 GHz at tt and slow_hot; the other runs do not lock or stop in a saturated switch, and which of them stops changes with small changes to the circuit, this time the code choice (design notes). The swing is met at every corner. The V_CE and V_BC rows stay open (listed in signoff/pending).
+     - Partly fixed by revision 3, whose steered tail bounds the crest. The swing is met at every corner, the 0 dBm runs lock at every corner at 25 and 28 GHz and at three corners at 31 GHz, and mixer_ma is 5.85 mA. The V_CE, V_BC and if_cm rows and lock_31g_0dbm stay open (listed in signoff/pending).
    * - F2. Budget rows read the idle mixer
      - budget_mixer reads 0.2 mA with no input, while the mixer draws about 8 mA at 0 dBm.
      - Moderate
      - A project row holds the mixer's mean current while dividing 28 GHz at -5 dBm to the 6 mA budget at tt, and power_tt holds 0 dBm.
      - mixer_ma of divide_28g
-     - Fixed. mixer_ma is 2.77 mA at tt.
+     - Fixed. mixer_ma is 5.85 mA at tt on revision 3.
    * - F3. The search dies at its start
      - sensitivity_28g started at -2 dBm, where a stopped run voided the figure at three corners.
      - Moderate
      - The search starts at -5 dBm and bisects below it if that locks, above it if not. A stopped run counts as no lock, and the best level and its bracket are always printed.
      - sensitivity_28g at every corner, and the search's pytest tests
-     - Fixed. The search prints at every corner: -12.0 dBm at tt, -8.75 at slow_hot, -13.25 at slow_cold and -13.0 at fast_cold.
+     - Fixed. On revision 3 the search prints at every corner: -12.25 dBm at tt, -12.5 at slow_cold, -10.0 at slow_hot and -12.75 at fast_cold.
    * - F4. The trim runs out
      - 25 GHz took end code 15 at tt and 31 GHz end code 0 at the slow corners, with about 27 degrees of filter phase in the bank.
      - Serious
      - The need is about 53 degrees. An sg13_lv-switched bank cannot span more than about 31 (R_on C_off near 0.43 ps), and a larger bank sat lower in frequency, so the first cut's bank stays, with its switches under their plates, and the delay line centres the codes.
      - code_margin_25g, code_margin_28g and code_margin_31g, and residual_deg
-     - Open (listed). The model now takes the lowest code within the 15 degree budget, for loop gain: at 28 GHz code 0 at tt and both slow corners and code 8 at fast_cold, with code 15 at 25 GHz and fast_cold and code 0 at 31 GHz everywhere. The residual at code 0 runs from -0.9 to 27.3 degrees over the corners at 28 GHz, more than codes 1 to 14 span, so no fixed delay brings every corner onto them (design notes). The bank's LSB takes bit 1's switch, which keeps every step at 0.58 of the mean or more (trim_bank_monotonic). With the loop opened at the LO input, the model's phase is within 2 degrees at tt and 3.4 at fast_cold, so the runs by hand that favoured low codes were read wrongly as an error of the model's phase (design notes).
+     - Open (listed as code_margin_25g, code_margin_28g and code_margin_31g). On revision 3 the model takes the lowest code within its 10 degree budget: at 28 GHz code 0 at tt and both slow corners and code 6 at fast_cold, at 25 GHz code 0 at slow_hot and code 15 at fast_cold, and code 0 at 31 GHz everywhere. The residual at code 0 spreads about 30 degrees over the corners at one frequency and about 35 degrees over the band, more than codes 1 to 14 span, so no fixed delay brings every corner onto them (design notes, choosing the code for growth).
    * - F5. The followers' offset
      - 10.89 and 10.73 mV at two tt samples, an 8.2 mV DC offset with 6.3 mV from the follower pair.
      - Moderate
      - Each follower is six Nx=1 devices and each sink two Nx=4 devices, since the kit draws one area spread per instance whatever its Nx.
      - quiet_mismatch at tt and fast_cold
-     - Fixed. quiet_mismatch reads 2.53 to 6.91 mV at tt and 2.32 to 5.25 mV at fast_cold.
+     - Fixed. On revision 3 quiet_mismatch reads 5.07 to 9.51 mV at tt and 4.48 to 7.23 mV at fast_cold, 8 samples each.
    * - F6 and T3. Headroom at 2.625 V and V_BC at 2.375 V
      - c was 1.265 V at 2.625 V, leaving the tail 0.17 V for the LO swing and the rise of P, while a stiff c would saturate the switches at 2.375 V.
      - Moderate
      - c keeps its divider from VCC, slope 0.69, inside the plan's window. At 0 dBm the crest's 28 to 56 GHz content, not c, sets V_BC and V_CE.
      - vce_max, vce_max_25g, vce_max_31g, vbc_max_25g, vbc_max_28g and vbc_max_31g
-     - Open (listed). V_CE is 1.74 to 1.98 V at 2.625 V and V_BC 0.63 to 0.87 V at 0 dBm.
+     - Open (listed). On revision 3 V_CE at 0 dBm and 2.625 V is 1.47 to 1.50 V at 28 GHz and up to 1.56 V at 31 GHz, and V_BC at 0 dBm is 0.38 to 0.75 V.
    * - F7. Extracted rows pass on schematic cells
      - divide_28g_m5dbm and min_input_28g passed on schematic cells.
      - Serious
@@ -150,25 +150,25 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The drive at the tail bases rises by 1.7 to 2.8 dB through the input match, and the mean is bounded in proportion rather than capped.
      - swing_28g at every corner, and make compare at tt and slow_hot
-     - Met at slow_hot (319 mV) and at fast_cold (314 mV at code 8), extracted core.
+     - Met at slow_hot (309.7 mV) and at fast_cold (452.8 mV at code 6), extracted core, revision 3.
    * - T2. No series limiter in the emitter
      - A series sg13_lv limiter adds about 11.5 ohm in strong inversion, or carries the crest through 0.65 pF of drain capacitance in weak inversion.
      - Serious
      - No series limiter. The mean is bounded by the bypassed DC part of R_E, and the crest is set by the 5 ohm RF part and the tail.
      - the comparison in the design notes, and the vbc rows
-     - Fixed.
+     - Fixed. Revision 3's steered tail has no series limiter either.
    * - T4. -8 dBm at slow_hot needs driven gain
      - At -8 dBm the first cut settled at 52 mV at slow_hot, a driven small-signal loop gain near 1.13 against about 1.9 needed, and the lock window narrows to about 20 degrees there.
      - Serious
      - The input match raises the drive at small input without raising the idle. The residual is budgeted at 15 degrees and printed with the code.
      - min_input_28g at every corner, and residual_deg
-     - Met at every corner on the extracted core: -8.75 dBm at slow_hot, the worst, and -12.0, -13.25 and -13.0 dBm at tt, slow_cold and fast_cold.
+     - Met at every corner on the extracted core (revision 3): -10.0 dBm at slow_hot, the worst, and -12.25, -12.5 and -12.75 dBm at tt, slow_cold and fast_cold. The residual budget is now 10 degrees, and the residual is printed with the code.
    * - T5. The idle range and a0
      - a0 scales with the idle, so 0.25 mA a cell gives 0.75 to 1.13 and fast_cold free-runs.
      - Moderate
      - The idle is 0.16 mA a cell (1.6 x 0.1 mA from the mirror ratio).
      - loop_gain at every corner and code, and quiet and quiet_mismatch
-     - Fixed. a0_max is 0.40 to 0.62 over the corners.
+     - Fixed. On revision 3 the idle share is about 0.16 mA a cell through the steering pair, and a0_max is 0.71 to 0.77 over the corners.
    * - T6. CI time once every run completes
      - With every 0 dBm run and search completing, the benches need about 200 CPU minutes, and the search is a serial path of about 13 minutes a corner.
      - Moderate
@@ -180,37 +180,37 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - Common-mode traps at the LO line's input and at the IF end, and a slower IF line, were tried and did not help (design notes). A collector resistor on the followers was not tried.
      - vce_max, vce_max_25g and vce_max_31g at 2.625 V
-     - Open (listed).
+     - Open (listed as vce_max and vce_max_31g). Revision 3's steered tail and IF traps bring V_CE at 0 dBm and 2.625 V to 1.47 to 1.50 V at 28 GHz, 4 mV over at slow_cold, and 1.54 to 1.56 V at 31 GHz where the runs complete.
    * - T8. No lock at fast_cold and 0 dBm
      - fast_cold, 2.625 V, 28 GHz, 0 dBm took end code 15 and did not lock, with 7.73 mA in the mixer and V_BC 0.84 V.
      - Serious
      - Still open. fast_cold now takes code 8 at 28 GHz, and its 0 dBm run stops at 2.57 ns in a saturated switch. A forced sweep of all 16 codes at fast_cold and 0 dBm was not run.
      - lock_28g_0dbm at fast_cold
-     - Open (listed).
+     - Fixed at 28 GHz. On revision 3 fast_cold takes code 6 at 28 GHz and locks at 0 dBm (V_BC 0.555 V, mixer 6.62 mA). At 31 GHz the fast_cold run stops in a saturated switch (listed as lock_31g_0dbm).
    * - T9. The passive limit cannot meet both ends
      - At slow_hot the swing is about 147 mV a mA, so 300 mV needs 2.04 mA against the 2.06 mA the plan had. A larger R_D that brings fast_cold's 0 dBm mean under 6 mA costs about 21% of the slow_hot mean.
      - Serious
      - No fix inside the passive limit. R_D stays at 50 ohm for the swing, which is a row of the specification, and the 0 dBm rows stay open.
      - swing_28g at slow_hot, and mixer_ma
-     - Partly. The swing is met at slow_hot (322 mV). The 0 dBm rows stay open.
+     - Partly. The swing is met at slow_hot (309.7 mV, revision 3), and the 0 dBm lock rows at 25 and 28 GHz are met. The 0 dBm stress rows and lock_31g_0dbm stay listed.
    * - T10. Bias settling under drive
      - At 7.7 mA the tails' base current is 15 to 26 uA against the helper's 28 uA bleed, so v_tail dips until the helper loop recovers, over a time longer than the 12 ns record.
      - Moderate
      - The lock benches print the largest shift of v_tail's 1 ns running mean at 0 dBm, held at 5 mV by project rows. A bench divides 31 GHz at 0 dBm twice with the same noise, once with a 5% step of iref, and reads the helper loop's margin from the difference, as bias_loop does at rest. The step response settles in about 1 ns, so 100 ns runs were not needed.
      - v_tail_shift_28g and v_tail_shift_31g at every corner, and bias_loop_driven (bias_drive) at every corner
-     - Fixed where the runs complete. v_tail moves by 0.83 to 1.67 mV at 28 GHz and 0.88 to 1.53 mV at 31 GHz and 0 dBm; the margin under drive is 72.8 degrees at tt, 71.5 at slow_hot and 70.8 at fast_cold. The 0 dBm runs at 28 GHz and fast_cold and at 31 GHz and slow_cold and fast_cold stop before a figure (listed under v_tail_shift_28g, v_tail_shift_31g and bias_loop_driven).
+     - Fixed where the runs complete. On revision 3 v_tail moves by 0.48 to 2.87 mV at 28 GHz and 0.84 to 2.89 mV at 31 GHz and 0 dBm, and the helper's margin under drive is 55.9 to 60.7 degrees. The 31 GHz run at fast_cold stops before a figure (listed under v_tail_shift_31g).
    * - T11. Reference resistor
      - 1.6 x 55 ohm is 88 ohm, not the 84 ohm drawn, which leaves the idle 1.5% low.
      - Minor
      - The reference emitter resistors are 88 ohm.
      - budget_mixer and loop_gain
-     - Fixed.
+     - Fixed in the second cut. Revision 3's reference replicates one Q_D instance with a scaled R_EE (budget_mixer reads 5.54 mA).
    * - D1. The drawn mixer cell breaks the loop's symmetry
      - At fast_cold the extracted cell let the locked loop leave its symmetric state at the upper codes. The differential output took a mean of 65 to 187 mV and a common-mode tone at f_out, and the smallest cycle peak fell under 150 mV at codes 7 to 15 at -6.5 dBm. The schematic cell locked at the same codes with no mean.
      - Serious
      - The wiring on the common-emitter node p was cut from 16.1 to 8.1 fF (the tail's collector and the switches' emitters on short stacks). The open-loop mean fell from -124 to -7 mV already at 9.3 fF, an intermediate drawing. Base resistors of 19 ohm, smaller LO coupling capacitors and smaller v_lo and v_tail decoupling were tried and did not help. A near-matched IF back termination cut the mean but cost the swing at slow_hot (design notes). The model's choice of the lowest code within the budget keeps fast_cold at code 8 at 28 GHz.
      - swing_28g and min_input_28g at fast_cold, and the by-hand runs in the design notes
-     - Open. The rows are met at fast_cold (314 mV, -13.0 dBm), but the output still carries a mean of 107.1 mV at code 8 and -5 dBm (out_mean_mv of divide_28g), and codes 7 to 15 still break the symmetry at -6.5 dBm on the drawn cell. The schematic with 8 fF added from p to ground does not, so the cause is not yet pinned to one capacitance.
+     - Fixed by the redraw (W3). On revision 3's drawn cell out_mean_mv is 0.1 to 0.2 mV at every corner, and divide_28g at fast_cold divides at code 6 with a 452.8 mV swing.
    * - W1. At 0 dBm the loop collapses into common mode at f_in
      - lock_28g at tt and 0 dBm: out_p and out_n carry the same 28 GHz wave, the differential output is noise, and the LO taps reach 2.7 V. The lone tail's crest leaves the IF as common mode at f_in, passes the filter and the followers, and returns on the LO line.
      - Serious
@@ -246,7 +246,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - Q_R, Q_D, Q_U and Q_T are four instances each. As built, a0 at fast_cold is 0.72 on the extracted core, not the 0.65 planned, because the same a0 at slow_hot carries the -8 dBm sensitivity (design notes, a0 is not held by a PTAT Delta V).
      - quiet_mismatch at tt and fast_cold, loop_gain at every corner
-     - Open as a margin, met as rows. loop_gain's a0_max is 0.71 to 0.77 over the corners, and quiet_mismatch reads at most 9.5 mV at tt and 7.3 mV at fast_cold over 8 samples each (limit 10 mV).
+     - Open as a margin, met as rows. loop_gain's a0_max is 0.71 to 0.77 over the corners, and quiet_mismatch reads at most 9.5 mV at tt and 7.2 mV at fast_cold over 8 samples each (limit 10 mV).
    * - S4. The bias budget and Q_D's base current
      - The helper carries Q_D's base current, and a v_dump follower on the bias supply would take as much again, so bias reaches about 0.52 mA.
      - Moderate
@@ -270,7 +270,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - Not changed (see S3). quiet_mismatch at fast_cold runs the drawn Q_U and Q_T with their own draws.
      - quiet_mismatch at tt and fast_cold
-     - Met as rows. quiet_mismatch reads at most 9.5 mV at tt and 7.3 mV at fast_cold.
+     - Met as rows. quiet_mismatch reads at most 9.5 mV at tt and 7.2 mV at fast_cold.
    * - U3. The differential inductor makes the IF dispersive
      - With the inductor resonating the taps near 10 to 12 GHz and the delay added back, the loop phase drifts by 32 to 49 degrees over the band against 7 to 8 degrees without it.
      - Moderate

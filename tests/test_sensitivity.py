@@ -90,3 +90,36 @@ def test_other_simulation_error_is_fatal(monkeypatch):
     monkeypatch.setattr(divider, "transient", transient)
     with pytest.raises(spice.SimulationError, match="unknown subckt"):
         divider.locks(None, 9, 28e9, -5.0, 20e-9, 5e-11, "level")
+
+
+def lock_range(monkeypatch, capsys, low_edge, high_edge):
+    """Run the lock-range search against a divider that locks from low_edge to high_edge."""
+    tried = []
+
+    def locks(where, code, f_in, level, stop, current, name):
+        tried.append(f_in)
+        return low_edge <= f_in <= high_edge
+
+    monkeypatch.setattr(divider, "locks", locks)
+    assert divider.lock_range(None, 0, 28e9, 0.0, 12e-9, 5e-11) == 0
+    return tried, capsys.readouterr().out
+
+
+@pytest.mark.parametrize("low_edge, high_edge", [(25.8e9, 35.8e9), (20.1e9, 35.9e9), (27.9e9, 28.1e9)])
+def test_lock_range_finds_both_edges_with_the_same_eleven_runs(monkeypatch, capsys, low_edge, high_edge):
+    tried, out = lock_range(monkeypatch, capsys, low_edge, high_edge)
+    assert len(tried) == len(set(tried)) == 11
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    low, high = [float(word) * 1e9 for word in out.split("lock from ")[1].split(" GHz")[0].split(" to ")]
+    assert low_edge <= low < low_edge + 0.25e9
+    assert high_edge - 0.25e9 < high <= high_edge
+    assert float(figures["range_pct"]) == pytest.approx(200 * (high - low) / (high + low), abs=0.01)
+
+
+def test_lock_range_without_a_lock_at_the_centre_prints_no_figure(monkeypatch, capsys):
+    tried, out = lock_range(monkeypatch, capsys, 29e9, 30e9)
+    assert "no lock at the centre, 28.00 GHz" in out
+    assert "range_pct" not in out
+    # each side stops before its next step once the centre is known; how many
+    # steps it took first depends on the threads, never more than the eleven
+    assert tried.count(28e9) == 1 and len(tried) <= 11
