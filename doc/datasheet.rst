@@ -160,12 +160,29 @@ CSV starts with the commands that wrote it, and a level that did not lock or a
 run that stopped or failed stays in it as a row. ``make sweeps``, after a
 whole run (``make ci``), reruns the sweeps and redraws every curve.
 
-The model's minimum input over 25 to 31 GHz at the four corners is not drawn
-for this design. ``make sweeps`` was run without its model curves
-(``make sweeps CURVES=``), because each corner's five frequencies take about
-an hour of the machine, and the curve of the previous design was removed. The
-model's figures at 25, 28 and 31 GHz at tt, against the transistors', are in
-the table above (rows model_25g, model_28g and model_31g).
+.. figure:: curve_min_input.png
+
+   Minimum input level for lock against input frequency. Lines are the model
+   at each corner, filled markers the extracted core's transistor searches,
+   and open markers a level that is only a bound. The model's curves come
+   from ``signoff sim studies/sweeps.toml model_curve --corner C --samples 0``
+   at each corner (``make sweeps`` with its model curves only, ``make sweeps
+   SWEEPS=``), and the transistors' points from the last whole run's model
+   benches at tt and sensitivity search at every corner
+   (``doc/min_input.csv``).
+
+The model reads 0.84 to 1.81 dB below the transistors wherever both exist:
+-11.90 against -10.09 dBm at 25 GHz and tt, -13.75 against -12.19 dBm at
+28 GHz (the model bench; the sensitivity search gives -12.25), -13.00 against
+-12.16 dBm at 31 GHz, and at 28 GHz -13.45 against -12.50 dBm at slow_cold,
+-11.15 against -10.00 dBm at slow_hot and -13.80 against -12.75 dBm at
+fast_cold. Over the band the model's worst corner is slow_hot, where its curve
+runs from -12.00 dBm at 25 GHz to -9.35 dBm at 31 GHz. If the model read
+1.15 dB low there as it does at 28 GHz, the transistors would need about
+-8.2 dBm at 31 GHz and slow_hot. The specification holds the minimum input
+at 28 GHz only, and no transistor search runs at slow_hot away from 28 GHz.
+Each corner's curve takes its own code at each frequency, as the model picks
+it (codes 8, 2, 0, 0 and 0 at tt from 25 to 31 GHz).
 
 .. figure:: curve_output_power.png
 
