@@ -1005,8 +1005,9 @@ out_n on the new XMIX line, and ``git apply --check`` passes on the tree. In
 ``signoff run signoff/slate.toml --only faults`` afterwards, both patched
 copies failed divide_tt at tt with no ratio printed. The check's clean
 reference run of the whole specification was stopped before it ended, so
-signoff gave no verdict on the faults group, and the whole CI run was not
-repeated.
+signoff gave no verdict on the faults group then. The next whole run
+(``bash .ci/run`` on a clean clone) passed the faults group, 2 of 2: both
+patched copies fail divide_tt.
 
 Integration settings on revision 3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1049,4 +1050,8 @@ depend on each other, so they now run side by side, and the centre runs beside
 their first steps: the same eleven frequencies in six steps. A centre that
 does not lock still ends the bench with no figure, and each side stops before
 its next step. The search's pytest cases check that both edges come out of the
-same eleven runs.
+same eleven runs. In the next whole run (``bash .ci/run`` on a clean clone,
+nothing else running) the bench took 738 s of wall time, read the same eleven
+verdicts and the same 32.52%, and the whole run took 2753 s of wall time and
+19,637 s of CPU, against 3726 s and 19,252 s in the run before it, which had
+make crossings and the short sweeps beside it for about 20 minutes.

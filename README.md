@@ -116,7 +116,7 @@ The model's minimum input (`slate/model.py`, design notes) asks, at each input l
 
 The divider benches print the output's 14 GHz fundamental (swing_fundamental_mv) and mean (out_mean_mv) in the last 3 ns beside the smallest cycle peak, and the lock benches the largest amplitude of the common mode at f_in at an IF tap (if_cm_mv). The noise bench prints additive_dbc_hz, the `.noise` density of out_p - out_n at 14 GHz plus 1 MHz, with the loop at its operating point and no input, against the fundamental of its own 12 ns run at 28 GHz and -5 dBm, with half of the noise counted as phase noise. ngspice has no periodic noise analysis, so this figure is an estimate.
 
-The planted circuit faults in `tests/faults/` are patches that signoff applies to a copy of the project, after which it reruns divide_tt at tt, and the row must fail (`signoff run signoff/slate.toml --only faults` runs both). In `crossed_lo_feedback.patch` the LO feedback is wired with the other polarity. The model does not see this slip, because its block runs never include the top cell and take the wiring as straight, so only the transient catches it. In `delay_line_sized_for_50_ohm.patch` the four shunt capacitors of the LO delay line are sized for a 50 ohm line (about 250 fF against 28 fF). The model does see this one. At 28 GHz and tt the model's block runs on the schematic cell move the residual at code 0 from 7.0 to -78.0 degrees, about 85 degrees of lag, outside the budget at every code and outside the 42 degree lock window (the model's block runs at tt on a patched copy, and on the unpatched tree for the figure before). In the last whole run the delay-line fault was caught, while the crossed-feedback patch no longer applied to the top cell's new ports. It was rewritten after that run, and in a fault check run alone afterwards both patched copies failed divide_tt; that check was stopped before its clean reference run ended (design notes).
+The planted circuit faults in `tests/faults/` are patches that signoff applies to a copy of the project, after which it reruns divide_tt at tt, and the row must fail (`signoff run signoff/slate.toml --only faults` runs both). In `crossed_lo_feedback.patch` the LO feedback is wired with the other polarity. The model does not see this slip, because its block runs never include the top cell and take the wiring as straight, so only the transient catches it. In `delay_line_sized_for_50_ohm.patch` the four shunt capacitors of the LO delay line are sized for a 50 ohm line (about 250 fF against 28 fF). The model does see this one. At 28 GHz and tt the model's block runs on the schematic cell move the residual at code 0 from 7.0 to -78.0 degrees, about 85 degrees of lag, outside the budget at every code and outside the 42 degree lock window (the model's block runs at tt on a patched copy, and on the unpatched tree for the figure before). In the last whole run (`bash .ci/run` on a clean clone) both faults were caught: each patched copy printed no ratio at divide_tt. The crossed-feedback patch had been rewritten for the top cell's new ports after the run before it, where it no longer applied (design notes).
 
 ## Drawn core
 
@@ -133,4 +133,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient took 81 to 142 s of CPU in the last whole run (the command logs of divide_28g and the lock benches), against a 60 s budget. Four looser integration settings were compared in an earlier round and each moved a figure of the comparison past its bound, so none was taken (design notes, integration settings against CPU time). `bash .ci/run` on a clean clone with an empty HOME took 3726 s of wall time and 19,252 s of CPU on 8 cores, against the 30 minute and 9,000 s aims (listed in `signoff/pending`), with `make crossings` and the short sweeps of `make sweeps` running beside it for about 20 minutes. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in four rounds of concurrent transients. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
+One 12 ns divider transient that ran to its end took 82 to 144 s of CPU in the last whole run (the command logs of divide_28g, the lock benches and the lock range), against a 60 s budget. Four looser integration settings were compared on the second cut, and reltol 3e-4 and 5e-4 again on revision 3; each moved a figure of the comparison past its bound (on revision 3, V_CE and V_BC of the 0 dBm run at tt by 11 to 48 mV), so none was taken (design notes, integration settings on revision 3). `bash .ci/run` on a clean clone with an empty HOME, with nothing else running, took 2753 s of wall time and 19,637 s of CPU on 8 cores, against the 30 minute and 9,000 s aims (listed in `signoff/pending`). signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in rounds of concurrent transients. The stretch lock range runs its two sides side by side, which took it from 1465 to 738 s of wall time. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
