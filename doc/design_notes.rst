@@ -1022,15 +1022,15 @@ the tree with reltol changed in the configuration's header, the divider
 transient and the cell runs together. The eight runs of each setting shared
 the 8 cores with the others, so the CPU times are loaded ones.
 
-==================  ===========  ===========  ==============  ==============  ==========
-Setting             divide, tt   divide,      lock, tt:       lock, tt,       CPU of one
-                    (swing)      fast_cold    V_CE, V_BC      2.625 V: V_CE,  transient
-                                 (swing)                      V_BC
-==================  ===========  ===========  ==============  ==============  ==========
-reltol 1e-4 (as is) 408.5 mV     452.8 mV     1.426, 0.390 V  1.473, 0.368 V  118 to 168 s
-reltol 3e-4         412.3 mV     447.8 mV     1.444, 0.401 V  1.478, 0.380 V  80 to 123 s
-reltol 5e-4         414.7 mV     446.3 mV     1.445, 0.438 V  1.477, 0.427 V  66 to 104 s
-==================  ===========  ===========  ==============  ==============  ==========
+====================  ===========  ===========  ==============  ==============  ============
+Setting               divide, tt   divide,      lock, tt:       lock, tt,       CPU of one
+                      (swing)      fast_cold    V_CE, V_BC      2.625 V: V_CE,  transient
+                                   (swing)                      V_BC
+====================  ===========  ===========  ==============  ==============  ============
+reltol 1e-4 (as is)   408.5 mV     452.8 mV     1.426, 0.390 V  1.473, 0.368 V  118 to 168 s
+reltol 3e-4           412.3 mV     447.8 mV     1.444, 0.401 V  1.478, 0.380 V  80 to 123 s
+reltol 5e-4           414.7 mV     446.3 mV     1.445, 0.438 V  1.477, 0.427 V  66 to 104 s
+====================  ===========  ===========  ==============  ==============  ============
 
 Every ratio stayed within 4 ppm of the baseline, if_cm_mv within 2.7 mV and
 the fundamental of the output within 1.9 mV. But reltol 3e-4 moves V_CE at tt
