@@ -926,7 +926,10 @@ Each tap pair has a 27 fF capacitor from each tap to a shared node, which
 returns to ground through 640 pH with Q 15 at 28 GHz. The common mode at f_in
 reads 16.9 to 42.3 mV at 28 GHz and 0 dBm over the corners, but 33 to 94 mV at
 25 GHz and 26 to 64 mV at 31 GHz, against the 30 mV budget (lock_25g,
-lock_28g and lock_31g at the four corners). The trap's reactance rises by
+lock_28g and lock_31g at the four corners, runs made while the trap was
+chosen). In the last whole run, on the extracted core, they read 17.3 to
+41.9 mV at 28 GHz, 32.7 to 107.9 mV at 25 GHz and 53.2 to 74.1 mV at 31 GHz
+where the runs complete. The trap's reactance rises by
 about 0.21 times its characteristic impedance at the band edges, and 30 mV
 there needs that impedance under about 55 ohm. Three forms were compared (an
 AC run with a common-mode current at the taps of cell 1, and the return ratio
@@ -967,10 +970,12 @@ corners the largest V_BC is now the switches' of cell 2 once the loop runs (up
 to 0.75 V, at 31 GHz and slow_cold), and Q_R's at the input's start (up to
 0.67 V, at 25 GHz and slow_cold). The sum of the two grows with the 0 dBm swing,
 which R_EE lets grow with the drive, so no c meets 0.4 V on both (design
-review S1 and the revision's own review). vce_max at 2.625 V reads 1.42 to
-1.49 V over the four corners at 28 GHz. Lowering c to relieve the switches
+review S1 and the revision's own review). In the last whole run vce_max at
+2.625 V reads 1.473 to 1.504 V over the four corners at 28 GHz (1.504 V at
+slow_cold), 1.422 to 1.486 V at 25 GHz, and 1.535 and 1.557 V at 31 GHz at
+slow_cold and slow_hot. Lowering c to relieve the switches
 lowers P with it and raises every switch's V_CE by as much, so 50 mV less c
-would put vce_max near 1.54 V at fast_cold; that setting was not run. At 25 and 31 GHz V_CE reaches 1.57 and 1.59 V at fast_cold. In the last
+would put vce_max near 1.54 V at fast_cold; that setting was not run. In the last
 whole run the 31 GHz runs at fast_cold and at tt and 2.625 V stopped with
 "timestep too small" in a switching transistor of cell 2 (at 9.29 and 6.70 ns),
 where the same switches' V_BC reaches 0.75 V in the runs that complete; the
