@@ -1059,4 +1059,6 @@ same eleven runs. In the next whole run (``bash .ci/run`` on a clean clone,
 nothing else running) the bench took 738 s of wall time, read the same eleven
 verdicts and the same 32.52%, and the whole run took 2753 s of wall time and
 19,637 s of CPU, against 3726 s and 19,252 s in the run before it, which had
-make crossings and the short sweeps beside it for about 20 minutes.
+make crossings and the short sweeps beside it for about 20 minutes. The run
+after it, on docs-only changes, took 836 s for the bench and 3002 s and
+21,972 s of CPU in all, with every row's figure the same.

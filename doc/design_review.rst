@@ -60,7 +60,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The CPU time of one transient is measured before the benches are planned. The trrandom step is near 4 ps, searches are bracketed between -14 and -2 dBm, and the V_CE figure reuses the lock_28g run.
      - the measured CPU time of one 12 ns divider transient, and the wall time printed at the end of every CI run
-     - Measured. On revision 3 a 12 ns divider transient that ran to its end took 82 to 144 s of CPU in the last whole run, with every core loaded, over the 60 s budget, and bash .ci/run took 2753 s and 19,637 s of CPU (both listed in signoff/pending).
+     - Measured. On revision 3 a 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the last two whole runs, with every core loaded, over the 60 s budget, and bash .ci/run took 2753 and 3002 s and 19,637 and 21,972 s of CPU (both listed in signoff/pending).
    * - Follower budget without margin
      - Two followers at exactly 2 mA each land on the 4.0 mA limit.
      - Minor
@@ -174,7 +174,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The search runs seven 14 ns transients in four rounds of concurrent runs (it was six 20 ns runs in a row, and 14 and 12 ns were shown to give the same verdicts), because signoff starts it only after the benches of the limits' first five rows. The two configurations run side by side, the noise is held for 8 ps, and the stretch lock range runs at tt only. A coarser maximum step gave nothing, since the error control sets the step, and the KLU solver, 12% faster, made four runs stop (design notes).
      - the CI wall time printed at the end of every run
-     - Open (listed as ci_time). On revision 3 bash .ci/run on a clean clone took 2753 s and 19,637 s of CPU on 8 cores, with nothing else running; the run is CPU-bound rather than held by one search, and the lock range, once the longest bench at 1465 s, took 738 s with its two sides side by side.
+     - Open (listed as ci_time). On revision 3 bash .ci/run on a clean clone took 2753 and 3002 s and 19,637 and 21,972 s of CPU on 8 cores in two runs with nothing else running; the run is CPU-bound rather than held by one search, and the lock range, once the longest bench at 1465 s, took 738 and 836 s with its two sides side by side.
    * - T7. V_CE over 1.5 V
      - The changed plan's own figures give 1.57 V at tt and -5 dBm, 1.83 V at tt and 0 dBm and 2.10 V on the tail at fast_cold and 2.625 V. The mean limit is not what sets V_CE: the 28 and 56 GHz tail current leaves the IF in common mode, passes the followers and the LO line and moves P.
      - Serious
@@ -258,7 +258,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - Integration settings were compared at tt and fast_cold on divide_28g and lock_28g, and none moved every figure by less than the comparison's bounds, so none was taken (design notes). The CI run prints its CPU time, and each transient its own.
      - the CPU time each transient prints, and the CI wall and CPU time
-     - Open (listed as transient_cpu and ci_time). On revision 3 one 12 ns transient took 82 to 144 s of CPU in the last whole run, and bash .ci/run 2753 s and 19,637 s of CPU. reltol 3e-4 and 5e-4 were compared again on revision 3 and moved V_CE and V_BC at 0 dBm past the comparison's bounds, so none was taken (design notes).
+     - Open (listed as transient_cpu and ci_time). On revision 3 one 12 ns transient took 82 to 144 s and 71 to 183 s of CPU in the last two whole runs, and bash .ci/run 2753 and 3002 s and 19,637 and 21,972 s of CPU. reltol 3e-4 and 5e-4 were compared again on revision 3 and moved V_CE and V_BC at 0 dBm past the comparison's bounds, so none was taken (design notes).
    * - U1. The fixed drop follows the rppd's absolute value
      - The drop is a ratio copy of iref in a resistor, so at -40 C a 10% low rppd lowers Delta V by about 7 mV and raises the idle share by 1.4 times, and a0 at fast_cold could reach 1.
      - Serious
@@ -336,4 +336,4 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Minor
      - Every transient prints its CPU time, and CI its wall and CPU time.
      - transient_cpu and ci_time
-     - Open (listed as transient_cpu and ci_time). One 12 ns transient took 82 to 144 s of CPU in the last whole run.
+     - Open (listed as transient_cpu and ci_time). One 12 ns transient took 82 to 144 s and 71 to 183 s of CPU in the last two whole runs.
