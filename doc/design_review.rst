@@ -60,7 +60,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The CPU time of one transient is measured before the benches are planned. The trrandom step is near 4 ps, searches are bracketed between -14 and -2 dBm, and the V_CE figure reuses the lock_28g run.
      - the measured CPU time of one 12 ns divider transient, and the wall time printed at the end of every CI run
-     - Measured. On revision 3 a 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the last two whole runs, with every core loaded, over the 60 s budget, and bash .ci/run took 2753 and 3002 s and 19,637 and 21,972 s of CPU (both listed in signoff/pending).
+     - Measured. On revision 3 a 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845, with every core loaded, over the 60 s budget, and bash .ci/run took 2753 and 3002 s and 19,637 and 21,972 s of CPU (both listed in signoff/pending).
    * - Follower budget without margin
      - Two followers at exactly 2 mA each land on the 4.0 mA limit.
      - Minor
@@ -258,7 +258,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - Integration settings were compared at tt and fast_cold on divide_28g and lock_28g, and none moved every figure by less than the comparison's bounds, so none was taken (design notes). The CI run prints its CPU time, and each transient its own.
      - the CPU time each transient prints, and the CI wall and CPU time
-     - Open (listed as transient_cpu and ci_time). On revision 3 one 12 ns transient took 82 to 144 s and 71 to 183 s of CPU in the last two whole runs, and bash .ci/run 2753 and 3002 s and 19,637 and 21,972 s of CPU. reltol 3e-4 and 5e-4 were compared again on revision 3 and moved V_CE and V_BC at 0 dBm past the comparison's bounds, so none was taken (design notes).
+     - Open (listed as transient_cpu and ci_time). On revision 3 one 12 ns transient took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845, and bash .ci/run 2753 and 3002 s and 19,637 and 21,972 s of CPU. reltol 3e-4 and 5e-4 were compared again on revision 3 and moved V_CE and V_BC at 0 dBm past the comparison's bounds, so none was taken (design notes).
    * - U1. The fixed drop follows the rppd's absolute value
      - The drop is a ratio copy of iref in a resistor, so at -40 C a 10% low rppd lowers Delta V by about 7 mV and raises the idle share by 1.4 times, and a0 at fast_cold could reach 1.
      - Serious
@@ -336,4 +336,4 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Minor
      - Every transient prints its CPU time, and CI its wall and CPU time.
      - transient_cpu and ci_time
-     - Open (listed as transient_cpu and ci_time). One 12 ns transient took 82 to 144 s and 71 to 183 s of CPU in the last two whole runs.
+     - Open (listed as transient_cpu and ci_time). One 12 ns transient took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845.
