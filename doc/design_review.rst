@@ -174,7 +174,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The search runs seven 14 ns transients in four rounds of concurrent runs (it was six 20 ns runs in a row, and 14 and 12 ns were shown to give the same verdicts), because signoff starts it only after the benches of the limits' first five rows. The two configurations run side by side, the noise is held for 8 ps, and the stretch lock range runs at tt only. A coarser maximum step gave nothing, since the error control sets the step, and the KLU solver, 12% faster, made four runs stop (design notes).
      - the CI wall time printed at the end of every run
-     - Open (listed as ci_time). On revision 3 bash .ci/run on a clean clone took 2753 and 3002 s and 19,637 and 21,972 s of CPU on 8 cores in two runs with nothing else running; the run is CPU-bound rather than held by one search, and the lock range, once the longest bench at 1465 s, took 738 and 836 s with its two sides side by side.
+     - Open (listed as ci_time). On revision 3 bash .ci/run on a clean clone took 2753, 3002 and 2399 s and 19,637, 21,972 and 17,480 s of CPU on 8 cores in three runs with nothing else running; the run is CPU-bound rather than held by one search, and the lock range, once the longest bench at 1465 s, took 738 and 836 s with its two sides side by side.
    * - T7. V_CE over 1.5 V
      - The changed plan's own figures give 1.57 V at tt and -5 dBm, 1.83 V at tt and 0 dBm and 2.10 V on the tail at fast_cold and 2.625 V. The mean limit is not what sets V_CE: the 28 and 56 GHz tail current leaves the IF in common mode, passes the followers and the LO line and moves P.
      - Serious
