@@ -346,9 +346,9 @@ def lock_range(where, code, f_centre, level_dbm, stop, current, span=8e9, resolu
     The bench ran its eleven transients one after another, the longest serial
     path of a whole run. The two sides' bisections do not depend on each other,
     so they run side by side, and the centre runs beside their first steps:
-    the same eleven frequencies in six steps rather than eleven. A centre that
-    does not lock ends the bench with no figure, as before, and stops each side
-    before its next step.
+    the same eleven frequencies in five steps rather than eleven. A centre that
+    does not lock ends the bench with no figure, as before, and a centre that
+    does not lock or whose run fails stops each side before its next step.
     """
     centre_failed = threading.Event()
 
@@ -370,7 +370,12 @@ def lock_range(where, code, f_centre, level_dbm, stop, current, span=8e9, resolu
     with ThreadPoolExecutor(max_workers=3) as pool:
         centre = pool.submit(at, f_centre)
         sides = [pool.submit(edge, outside) for outside in (f_centre - span, f_centre + span)]
-        if not centre.result():
+        try:
+            centre_locks = centre.result()
+        except BaseException:
+            centre_failed.set()
+            raise
+        if not centre_locks:
             centre_failed.set()
             print("no lock at the centre, %.2f GHz" % (f_centre / 1e9))
             return 0

@@ -1052,7 +1052,7 @@ In the last whole run the stretch lock range took 1465 s of wall time, the
 longest bench, because its eleven 0 dBm transients (the centre, then five
 bisection steps on each side) ran one after another. The two sides do not
 depend on each other, so they now run side by side, and the centre runs beside
-their first steps: the same eleven frequencies in six steps. A centre that
+their first steps: the same eleven frequencies in five steps. A centre that
 does not lock still ends the bench with no figure, and each side stops before
 its next step. The search's pytest cases check that both edges come out of the
 same eleven runs. In the next whole run (``bash .ci/run`` on a clean clone,

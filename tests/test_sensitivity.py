@@ -123,3 +123,18 @@ def test_lock_range_without_a_lock_at_the_centre_prints_no_figure(monkeypatch, c
     # each side stops before its next step once the centre is known; how many
     # steps it took first depends on the threads, never more than the eleven
     assert tried.count(28e9) == 1 and len(tried) <= 11
+
+
+def test_lock_range_centre_that_fails_stops_the_sides(monkeypatch):
+    tried = []
+
+    def locks(where, code, f_in, level, stop, current, name):
+        tried.append(f_in)
+        if f_in == 28e9:
+            raise spice.SimulationError("unknown subckt")
+        return True
+
+    monkeypatch.setattr(divider, "locks", locks)
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        divider.lock_range(None, 0, 28e9, 0.0, 12e-9, 5e-11)
+    assert tried.count(28e9) == 1 and len(tried) <= 11
