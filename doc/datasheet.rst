@@ -98,8 +98,8 @@ Operating conditions
 The lowest input level is the specification's minimum-input limit, and 0 dBm
 is the level at which it asks for lock. The trim code is whatever the model
 picks for the corner and input frequency. At 28 GHz it picked code 0 at tt,
-slow_cold and slow_hot and code 6 at fast_cold in the last whole run (README,
-Results). Note that code 0 leaves no spare code below it, which is the miss of
+slow_cold and slow_hot and code 6 at fast_cold in the whole run on 814a337
+(README, Results). Note that code 0 leaves no spare code below it, which is the miss of
 ``code_margin_28g``.
 
 The four corners that every figure below is taken at are these.
@@ -137,7 +137,9 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from one whole run of ``signoff run signoff/slate.toml``
-and ``signoff run signoff/slate_core.toml``. Minimum and maximum are taken
+and ``signoff run signoff/slate_core.toml`` (``bash .ci/run`` on a clean clone
+of commit 814a337; the whole runs on 4bd468d, 0e74845 and c85262c gave the
+same values). Minimum and maximum are taken
 over the four corners and name the corner. Typical is the tt figure. The view
 says what was simulated: "extracted core" means that slate_mixer_cell and
 slate_trim_bank were simulated as extracted from their layout and every other
@@ -167,9 +169,10 @@ whole run (``make ci``), reruns the sweeps and redraws every curve.
    and open markers a level that is only a bound. The model's curves come
    from ``signoff sim studies/sweeps.toml model_curve --corner C --samples 0``
    at each corner (``make sweeps`` with its model curves only, ``make sweeps
-   SWEEPS=``), and the transistors' points from the last whole run's model
-   benches at tt and sensitivity search at every corner
-   (``doc/min_input.csv``).
+   SWEEPS=``), and the transistors' points from the model benches at tt and
+   the sensitivity search at every corner of the whole run (``bash .ci/run``)
+   on commit 814a337, whose values the later whole runs on 4bd468d, 0e74845
+   and c85262c repeat exactly (``doc/min_input.csv``).
 
 The model reads 0.84 to 1.81 dB below the transistors wherever both exist:
 -11.90 against -10.09 dBm at 25 GHz and tt, -13.75 against -12.19 dBm at
