@@ -28,6 +28,9 @@ QUIET_NOISE_STEP = 4e-12
 MAX_STEP = 1e-12
 BENCH_FREQUENCIES = (25e9, 28e9, 31e9)
 
+# the input's envelope opens here and ramps up over 100 ps
+INPUT_START = 0.5e-9
+
 # level searches: 14 ns runs, 0.25 dB, and the model's bracket
 SEARCH_STOP = 14e-9
 SEARCH_RESOLUTION_DB = 0.25
@@ -60,6 +63,18 @@ DEVICES.update({
     "sink_reference": ("xdut.v_sink", "xdut.v_sink", BIAS + "esr"),
     "lo_replica": ("xdut.v_lo", "xdut.v_lo", BIAS + "c"),
 })
+
+# The IF line's sections (slate_inductor instances in slate_mixer), p and n, from the back
+# termination to if_p and if_n. Cell k hangs on the taps between sections k - 1 and k.
+IF_SECTIONS = [("xlip0", "xlin0"), ("xlip1", "xlin1"), ("xlip2", "xlin2")]
+IF_TAP_PAIRS = [(MIXER + "ip%d" % cell, MIXER + "in%d" % cell) for cell in (1, 2)]
+IF_TAPS = [tap for pair in IF_TAP_PAIRS for tap in pair]
+LO_TAPS = [MIXER + "%s%d" % (side, cell) for cell in (1, 2) for side in ("lp", "ln")]
+
+
+def section_current(section):
+    """ngspice's vector for the branch current of a section's inductor, positive towards if_p and if_n."""
+    return "l.%s%s.l1#branch" % (MIXER, section)
 
 
 def top(code, source, iref="200u"):
@@ -151,7 +166,8 @@ def transient(where, code, f_in, level_dbm, stop, current, name, stress=False, m
         source = "VS src 0 0"
     else:
         peak = blocks.source_peak(level_dbm)
-        source = f"BS src 0 V={{{peak}*sin({2 * math.pi * f_in}*time)*min(max((time-0.5n)/100p,0),1)}}"
+        source = (f"BS src 0 V={{{peak}*sin({2 * math.pi * f_in}*time)"
+                  f"*min(max((time-{INPUT_START * 1e9:g}n)/100p,0),1)}}")
     nodes = ["out_p", "out_n"] + list(extra)
     if stress:
         for collector, base, emitter in DEVICES.values():
@@ -161,6 +177,7 @@ def transient(where, code, f_in, level_dbm, stop, current, name, stress=False, m
     supplies = {}
     if stress:
         supplies = {"i(VMIX)": "i_mix", "i(VBUF)": "i_buf", "i(VBIAS)": "i_bias", "v(iref)": "v_iref"}
+        supplies.update({section_current(section): section for pair in IF_SECTIONS for section in pair})
     elif mixer:
         supplies = {"i(VMIX)": "i_mix"}
     currents = " ".join(supplies)
@@ -420,6 +437,10 @@ def choose_code(where, f_in):
     return code, residual, found
 
 
+def cell_currents(currents):
+    return ", ".join("cell %d %.3f mA" % (cell, current * 1e3) for cell, current in enumerate(currents, 1))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["divide", "lock", "quiet", "sensitivity", "lock_range", "bias_drive", "model"])
@@ -497,11 +518,24 @@ def main(argv=None):
     print("swing_fundamental_mv = %.1f" % (fundamental * 1e3))
     print("output mean %+.1f mV" % (mean * 1e3))
     print("out_mean_mv = %.1f" % abs(mean * 1e3))
+    if args.mode == "divide":
+        third, phase = measure.third_harmonic(wave["time"], wave["out_p"] - wave["out_n"], args.fin / 2, args.stop)
+        print("third_harmonic_mv = %.1f" % (third * 1e3))
+        print("third_phase_deg = %.1f" % phase)
     if args.stress:
-        taps = [(MIXER + "ip%d" % cell, MIXER + "in%d" % cell) for cell in (1, 2)]
-        common, (tap, _) = measure.largest_common_mode(wave, taps, args.fin, args.stop)
+        common, (tap, _) = measure.largest_common_mode(wave, IF_TAP_PAIRS, args.fin, args.stop)
         print("if_cm_mv = %.1f" % (common * 1e3))
         print("if_cm worst: %s" % tap)
+
+        # IF and LO taps from the input's start
+        swing, tap = measure.largest_peak_to_peak(wave, IF_TAPS, INPUT_START, args.stop)
+        print("if_tap_pp_mv = %.1f" % (swing * 1e3))
+        print("if_tap_pp worst: %s" % tap)
+        swing, tap = measure.largest_peak_to_peak(wave, IF_TAPS, args.stop - 6e-9, args.stop)
+        print("if_tap_pp over the last 6 ns: %.1f mV at %s" % (swing * 1e3, tap))
+        excursion = measure.largest_excursion(wave, LO_TAPS, "xdut.v_lo", INPUT_START, args.stop)
+        print("lo_over_v_lo_mv = %.1f" % (excursion.value * 1e3))
+        print("lo_over_v_lo worst: %s at %.3f ns" % (excursion.device, excursion.time * 1e9))
     if supply is None:
         return 0
 
@@ -522,6 +556,13 @@ def main(argv=None):
         print("v_tail: largest 1 ns mean %+.2f mV from rest at %.2f ns, last 3 ns %+.2f mV"
               % (shift * 1e3, when * 1e9, end * 1e3))
         print("v_tail_shift_mv = %.2f" % (abs(shift) * 1e3))
+
+        # Q_R's mean in each cell, from the IF line's DC
+        late = measure.tap_currents(supply, IF_SECTIONS, args.stop - measure.WINDOW, args.stop)
+        early = measure.tap_currents(supply, IF_SECTIONS, INPUT_START + 1e-9, INPUT_START + 2e-9)
+        print("Q_R mean, last 3 ns: %s" % cell_currents(late))
+        print("qr_mean_ma = %.3f" % (max(late) * 1e3))
+        print("Q_R mean, 1 to 2 ns after the input's start: %s" % cell_currents(early))
     return 0
 
 

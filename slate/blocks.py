@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from slate import spice
-from slate.measure import read_wrdata
+from slate.measure import harmonics, read_wrdata
 
 # One stated input level for the code, whatever level the bench then runs at
 MODEL_LEVEL_DBM = -5.0
@@ -44,19 +44,6 @@ def source_peak(level_dbm):
 def trim_sources(code):
     bits = [(code >> bit) & 1 for bit in range(4)]
     return "\n".join("VT%d trim%d 0 {%d*vlogic}" % (bit, bit, value) for bit, value in enumerate(bits))
-
-
-def harmonics(time, signal, frequency, orders, start):
-    """Phasors of the given harmonics of signal after start, fitted together with an offset and a slope."""
-    keep = time >= start
-    t = time[keep]
-    columns = []
-    for order in orders:
-        columns += [np.cos(2 * np.pi * order * frequency * t), np.sin(2 * np.pi * order * frequency * t)]
-    # the slope term keeps a settling bias out of the tones
-    columns += [np.ones_like(t), t - t.mean()]
-    fit = np.linalg.lstsq(np.column_stack(columns), signal[keep], rcond=None)[0]
-    return {order: complex(fit[2 * k], -fit[2 * k + 1]) for k, order in enumerate(orders)}
 
 
 def phasor(time, signal, frequency, start):

@@ -13,6 +13,7 @@ RATIO_TOLERANCE = 200e-6
 MIN_PEAK = 0.150
 MIN_SHARE = 1 / 6
 SAMPLES_PER_CYCLE = 16
+MIN_FUNDAMENTAL = 1e-6
 
 # ngspice hits tstop exactly, but linearize may end a hair short of it
 END_TOLERANCE = 1e-12
@@ -188,6 +189,15 @@ def lock(time, out_p, out_n, f_in, stop):
     return Lock(True, ratio=ratios[-1], window_ratios=tuple(ratios), swing_mv=peaks.min() * 1e3)
 
 
+def vector(waveforms, name):
+    """A saved vector by name; node "0" is ground."""
+    if name == "0":
+        return np.zeros_like(waveforms["time"])
+    if name not in waveforms:
+        raise MeasureError(f"node {name} is not among the saved vectors")
+    return waveforms[name]
+
+
 def junction_extremes(waveforms, devices):
     """Largest V_CE and V_BC over the record, as (vce, vbc) Extremes.
 
@@ -195,18 +205,10 @@ def junction_extremes(waveforms, devices):
     waveforms. Node "0" is ground.
     """
     time = waveforms["time"]
-
-    def node(name):
-        if name == "0":
-            return np.zeros_like(time)
-        if name not in waveforms:
-            raise MeasureError(f"node {name} is not among the saved vectors")
-        return waveforms[name]
-
     worst = {}
     for device, (collector, base, emitter) in devices.items():
-        for key, difference in (("vce", node(collector) - node(emitter)),
-                                ("vbc", node(base) - node(collector))):
+        v_c, v_b, v_e = (vector(waveforms, name) for name in (collector, base, emitter))
+        for key, difference in (("vce", v_c - v_e), ("vbc", v_b - v_c)):
             index = int(np.argmax(difference))
             if key not in worst or difference[index] > worst[key].value:
                 worst[key] = Extreme(float(difference[index]), device, float(time[index]))
@@ -247,12 +249,11 @@ def interval_mean(time, values, t0, t1):
     return float(np.trapezoid(v, t) / (t1 - t0))
 
 
-def tone_amplitude(time, values, frequency, stop, window=WINDOW):
-    """Amplitude of the tone at frequency over the last window before stop, and the mean there.
+def last_window(time, values, frequency, stop, window=WINDOW, highest=1):
+    """Check a record for a fit at frequency over the last window before stop, as (time, values, start).
 
-    A least-squares fit of a cosine, a sine and a constant to the samples in
-    the window, so that other tones average out over the whole cycles it holds.
-    Returns (amplitude, mean) in the units of values.
+    The window must hold two cycles at frequency and enough samples for the
+    highest harmonic order fitted.
     """
     time, values = record(time, values, stop)
     start = stop - window
@@ -260,29 +261,131 @@ def tone_amplitude(time, values, frequency, stop, window=WINDOW):
         raise MeasureError(f"record starts at {time[0] * 1e9:.4f} ns, after the window opens")
     if not frequency > 0 or frequency * window < 2:
         raise MeasureError(f"a {window * 1e9:g} ns window holds under two cycles at {frequency:g} Hz")
+    if np.count_nonzero(time >= start) < SAMPLES_PER_CYCLE * highest * frequency * window:
+        raise MeasureError(f"too few samples for {highest * frequency / 1e9:g} GHz in the last window")
+    return time, values, start
+
+
+def harmonics(time, signal, frequency, orders, start):
+    """Phasors of the given harmonics of signal after start, fitted together with an offset and a slope."""
+    keep = time >= start
+    t = time[keep]
+    columns = []
+    for order in orders:
+        columns += [np.cos(2 * np.pi * order * frequency * t), np.sin(2 * np.pi * order * frequency * t)]
+    # the slope term keeps a settling bias out of the tones
+    columns += [np.ones_like(t), t - t.mean()]
+    fit = np.linalg.lstsq(np.column_stack(columns), signal[keep], rcond=None)[0]
+    return {order: complex(fit[2 * k], -fit[2 * k + 1]) for k, order in enumerate(orders)}
+
+
+def tone_amplitude(time, values, frequency, stop, window=WINDOW):
+    """Amplitude of the tone at frequency over the last window before stop, and the mean there.
+
+    A least-squares fit of a cosine, a sine and a constant to the samples in
+    the window, so that other tones average out over the whole cycles it holds.
+    Returns (amplitude, mean) in the units of values.
+    """
+    time, values, start = last_window(time, values, frequency, stop, window)
     inside = time >= start
     t, v = time[inside], values[inside]
-    if len(t) < SAMPLES_PER_CYCLE * frequency * window:
-        raise MeasureError(f"too few samples for {frequency / 1e9:g} GHz in the last window")
     angle = 2 * np.pi * frequency * t
     basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(t)])
     a, b, _ = np.linalg.lstsq(basis, v, rcond=None)[0]
     return float(math.hypot(a, b)), interval_mean(time, values, start, time[-1])
 
 
+def third_harmonic(time, values, frequency, stop, window=WINDOW):
+    """Third harmonic of the tone at frequency over the last window before stop, as (amplitude, phase).
+
+    The first three harmonics are fitted together (harmonics), and the amplitude
+    is the peak, as in tone_amplitude. The phase is arg H3 - 3 arg H1 in degrees
+    from -180 to 180, which holds whatever the time origin and polarity: at 0
+    the third's crest stands on the fundamental's (a peaked wave), at 180 it
+    flattens it.
+    """
+    time, values, start = last_window(time, values, frequency, stop, window, highest=3)
+    found = harmonics(time, values, frequency, (1, 2, 3), start)
+    if not abs(found[1]) >= MIN_FUNDAMENTAL:
+        raise MeasureError(f"fundamental of {abs(found[1]) * 1e6:.3g} uV, too small to refer the third's phase to")
+    phase = math.degrees(np.angle(found[3]) - 3 * np.angle(found[1]))
+    return abs(found[3]), math.remainder(phase, 360)
+
+
 def largest_common_mode(waveforms, pairs, frequency, stop):
     """Largest amplitude at frequency of (p + n) / 2 over the node pairs, as (amplitude, pair)."""
     worst = None
     for p, n in pairs:
-        for name in (p, n):
-            if name not in waveforms:
-                raise MeasureError(f"node {name} is not among the saved vectors")
-        amplitude, _ = tone_amplitude(waveforms["time"], (waveforms[p] + waveforms[n]) / 2, frequency, stop)
+        amplitude, _ = tone_amplitude(waveforms["time"], (vector(waveforms, p) + vector(waveforms, n)) / 2,
+                                      frequency, stop)
         if worst is None or amplitude > worst[0]:
             worst = (amplitude, (p, n))
     if worst is None:
         raise MeasureError("no node pairs given")
     return worst
+
+
+def span(time, t0, t1):
+    """Mask of the samples from t0 to t1, which the record must cover with two samples or more."""
+    if not t0 < t1:
+        raise MeasureError(f"empty span {t0 * 1e9:g} to {t1 * 1e9:g} ns")
+    if time[0] > t0 or time[-1] < t1 - END_TOLERANCE:
+        raise MeasureError(f"record of {time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns does not cover "
+                           f"{t0 * 1e9:g} to {t1 * 1e9:g} ns")
+    inside = (time >= t0) & (time <= t1)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"under two samples in {t0 * 1e9:g} to {t1 * 1e9:g} ns")
+    return inside
+
+
+def largest_peak_to_peak(waveforms, nodes, t0, t1):
+    """Largest peak-to-peak of any one node from t0 to t1, as (value, node)."""
+    worst = None
+    for name in nodes:
+        time, values = record(waveforms["time"], vector(waveforms, name))
+        inside = values[span(time, t0, t1)]
+        swing = float(inside.max() - inside.min())
+        if worst is None or swing > worst[0]:
+            worst = (swing, name)
+    if worst is None:
+        raise MeasureError("no nodes given")
+    return worst
+
+
+def largest_excursion(waveforms, nodes, reference, t0, t1):
+    """Largest excursion of any node above reference at the same instant from t0 to t1, as an Extreme."""
+    worst = None
+    for name in nodes:
+        time, difference = record(waveforms["time"], vector(waveforms, name) - vector(waveforms, reference))
+        inside = np.flatnonzero(span(time, t0, t1))
+        index = inside[np.argmax(difference[inside])]
+        if worst is None or difference[index] > worst.value:
+            worst = Extreme(float(difference[index]), name, float(time[index]))
+    if worst is None:
+        raise MeasureError("no nodes given")
+    return worst
+
+
+def tap_currents(waveforms, sections, t0, t1):
+    """Mean current drawn at each tap of a ladder from t0 to t1, from the branch currents of its sections.
+
+    sections lists the sections in order along the line, each as its branch
+    current vectors, one a side (p and n), positive towards the next tap. A
+    tap draws what the section before it brings in less what the section after
+    it carries on, and the sides add, so the result has one value a tap between
+    two sections. The shunt capacitors at the taps carry no mean current.
+    """
+    if len(sections) < 2 or len({len(section) for section in sections}) != 1 or not sections[0]:
+        raise MeasureError(f"need two sections or more with the same sides, got {sections}")
+    means = []
+    for section in sections:
+        total = 0.0
+        for name in section:
+            time, current = record(waveforms["time"], vector(waveforms, name))
+            span(time, t0, t1)
+            total += interval_mean(time, current, t0, t1)
+        means.append(total)
+    return [before - after for before, after in zip(means, means[1:])]
 
 
 def largest_shift(time, values, window=1e-9):

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from slate.measure import (MeasureError, additive_phase_noise, code_margin, cycle_peaks, frequency, junction_extremes,
-                           largest_common_mode, largest_shift, lock, main, margin_from_overshoot, read_wrdata,
-                           step_overshoot, tone_amplitude, window_mean)
+                           largest_common_mode, largest_excursion, largest_peak_to_peak, largest_shift, lock, main,
+                           margin_from_overshoot, read_wrdata, step_overshoot, tap_currents, third_harmonic,
+                           tone_amplitude, window_mean)
 
 F_IN = 28e9
 STOP = 12e-9
@@ -414,3 +415,196 @@ def test_largest_common_mode_ignores_the_differential_tone():
 def test_largest_common_mode_missing_node_raises():
     with pytest.raises(MeasureError, match="not among"):
         largest_common_mode({"time": TIME, "p": TIME}, [("p", "n")], 28e9, STOP)
+
+
+# third harmonic of the output
+
+def shaped(third_deg, origin=0.0, polarity=1.0):
+    """A 300 mV fundamental at 14 GHz with a 60 mV third at third_deg, f_in ripple and a mean."""
+    angle = 2 * np.pi * 14e9 * TIME + origin
+    wave = 0.3 * np.cos(angle) + 0.06 * np.cos(3 * angle + np.radians(third_deg))
+    return polarity * wave + 0.02 * np.cos(2 * angle + 1.1) + 0.04
+
+
+@pytest.mark.parametrize("third_deg", [60.0, -60.0, 170.0, -170.0])
+@pytest.mark.parametrize("origin, polarity", [(0.0, 1.0), (2.0, 1.0), (0.7, -1.0)])
+def test_third_harmonic_known_shape_whatever_the_origin_and_polarity(third_deg, origin, polarity):
+    amplitude, phase = third_harmonic(TIME, shaped(third_deg, origin, polarity), 14e9, STOP)
+    assert amplitude == pytest.approx(0.06, abs=1e-5)
+    assert phase == pytest.approx(third_deg, abs=0.05)
+
+
+def test_third_harmonic_phase_of_peaked_and_flat_waves():
+    angle = 2 * np.pi * 14e9 * TIME
+    assert third_harmonic(TIME, np.cos(angle) + 0.1 * np.cos(3 * angle), 14e9, STOP)[1] == pytest.approx(0, abs=0.01)
+    flat = third_harmonic(TIME, np.sin(angle) + 0.1 * np.sin(3 * angle), 14e9, STOP)[1]
+    assert abs(flat) == pytest.approx(180, abs=0.01)
+
+
+def test_third_harmonic_reads_the_last_window_only():
+    angle = 2 * np.pi * 14e9 * TIME
+    third = np.where(TIME < STOP - 3.5e-9, 0.2, 0.05)
+    amplitude, _ = third_harmonic(TIME, 0.3 * np.cos(angle) + third * np.cos(3 * angle), 14e9, STOP)
+    assert amplitude == pytest.approx(0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("time, values, words", [
+    (TIME[:-100], np.zeros(len(TIME) - 100), "not at the"),
+    # enough samples for the fundamental, too few for its third
+    (TIME[::3], shaped(60)[::3], "too few samples for 42 GHz"),
+    (TIME, np.where(TIME > 10e-9, np.nan, shaped(60)), "out of range"),
+    (TIME, np.full(len(TIME), 0.04), "too small"),
+])
+def test_third_harmonic_bad_record_raises(time, values, words):
+    with pytest.raises(MeasureError, match=words):
+        third_harmonic(time, values, 14e9, STOP)
+
+
+# IF and LO taps
+
+def taps(**waves):
+    return {"time": TIME, **waves}
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.6), (0.6, 0.4)])
+def test_largest_peak_to_peak_picks_the_worst_tap(first, second):
+    ripple = np.sin(2 * np.pi * 28e9 * TIME)
+    waves = taps(ip1=2.2 + first / 2 * ripple, ip2=2.1 + second / 2 * np.cos(2 * np.pi * 14e9 * TIME))
+    swing, tap = largest_peak_to_peak(waves, ["ip1", "ip2"], 0.5e-9, STOP)
+    assert swing == pytest.approx(0.6, abs=1e-3)
+    assert tap == ("ip1" if first > second else "ip2")
+
+
+@pytest.mark.parametrize("t0, expected", [(0.0, 1.0), (0.5e-9, 0.3), (6e-9, 0.3)])
+def test_largest_peak_to_peak_counts_its_span_only(t0, expected):
+    # a 1 V dip at 0.2 ns, before the input starts
+    dip = np.where(np.abs(TIME - 0.2e-9) < 5e-12, -0.7, 0.0)
+    waves = taps(ip1=2.2 + dip + 0.15 * np.sin(2 * np.pi * 14e9 * TIME))
+    assert largest_peak_to_peak(waves, ["ip1"], t0, STOP)[0] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("nodes, t0, t1, words", [
+    (["ip1", "absent"], 0.5e-9, STOP, "absent is not among"),
+    (["ip1"], 0.5e-9, STOP + 1e-9, "does not cover"),
+    (["ip1"], -1e-9, STOP, "does not cover"),
+    (["ip1"], 5e-9, 5e-9, "empty span"),
+    (["ip1"], 5e-9, 5.0001e-9, "under two samples"),
+    (["nan"], 0.5e-9, STOP, "out of range"),
+    ([], 0.5e-9, STOP, "no nodes"),
+])
+def test_largest_peak_to_peak_bad_input_raises(nodes, t0, t1, words):
+    waves = taps(ip1=np.ones(len(TIME)), nan=np.where(TIME > 3e-9, np.nan, 1.0))
+    with pytest.raises(MeasureError, match=words):
+        largest_peak_to_peak(waves, nodes, t0, t1)
+
+
+@pytest.mark.parametrize("high, low", [("lp1", "ln2"), ("ln2", "lp1")])
+def test_largest_excursion_takes_the_reference_at_the_same_instant(high, low):
+    # The reference rises by 0.3 V at 6 ns. A tap's own highest point (at 8 ns)
+    # stands only 0.15 V over it, and its 0.25 V excursion comes at 3 ns.
+    reference = 2.0 + np.where(TIME >= 6e-9, 0.3, 0.0)
+    pulse = lambda at, height: height * np.exp(-((TIME - at) / 20e-12) ** 2)  # noqa: E731
+    waves = taps(ref=reference,
+                 **{high: 2.0 + pulse(3e-9, 0.25) + pulse(8e-9, 0.45)},
+                 **{low: 2.0 + pulse(4e-9, 0.2) - 0.05})
+    found = largest_excursion(waves, ["lp1", "ln2"], "ref", 0.5e-9, STOP)
+    assert (found.device, found.value, found.time) == (high, pytest.approx(0.25, abs=1e-6), pytest.approx(3e-9))
+
+
+def test_largest_excursion_below_the_reference_is_negative():
+    waves = taps(ref=np.full(len(TIME), 2.0), lp1=1.9 + 0.05 * np.sin(2 * np.pi * 14e9 * TIME))
+    found = largest_excursion(waves, ["lp1"], "ref", 0.5e-9, STOP)
+    assert found.value == pytest.approx(-0.05, abs=1e-5)
+
+
+def test_largest_excursion_counts_its_span_only():
+    spike = np.where(np.abs(TIME - 0.3e-9) < 1e-12, 0.5, 0.0)
+    waves = taps(ref=np.full(len(TIME), 2.0), lp1=2.1 + spike)
+    found = largest_excursion(waves, ["lp1"], "ref", 0.5e-9, STOP)
+    assert found.value == pytest.approx(0.1) and found.time >= 0.5e-9
+
+
+@pytest.mark.parametrize("nodes, reference, time, words", [
+    (["lp1"], "absent", TIME, "absent is not among"),
+    (["absent"], "ref", TIME, "absent is not among"),
+    (["lp1"], "ref", TIME[:20000], "equal 1-D records"),
+    ([], "ref", TIME, "no nodes"),
+])
+def test_largest_excursion_bad_input_raises(nodes, reference, time, words):
+    waves = {"time": time, "ref": np.full(len(TIME), 2.0), "lp1": np.full(len(TIME), 2.1)}
+    with pytest.raises(MeasureError, match=words):
+        largest_excursion(waves, nodes, reference, 0.5e-9, STOP)
+
+
+def test_largest_excursion_truncated_record_raises():
+    waves = {"time": TIME[:16000], "ref": np.full(16000, 2.0), "lp1": np.full(16000, 2.1)}
+    with pytest.raises(MeasureError, match="does not cover"):
+        largest_excursion(waves, ["lp1"], "ref", 0.5e-9, STOP)
+
+
+# Q_R's mean from the IF line's section currents
+
+LADDER = [("p0", "n0"), ("p1", "n1"), ("p2", "n2")]
+
+
+def ladder(p, n, ripple=1e-3):
+    """Section currents of a three-section ladder in mA, with ripple at f_in on each."""
+    waves = {"time": TIME}
+    for index, (p_ma, n_ma) in enumerate(zip(p, n)):
+        wave = 1e-3 * ripple * np.sin(2 * np.pi * F_IN * TIME + index)
+        waves["p%d" % index] = p_ma * 1e-3 + wave
+        waves["n%d" % index] = n_ma * 1e-3 - wave
+    return waves
+
+
+def test_tap_currents_of_a_known_ladder():
+    # the output end's section carries current back from the peaking load, so it is negative
+    waves = ladder([3.0, 1.8, -0.4], [2.9, 1.9, -0.3], ripple=2.0)
+    currents = tap_currents(waves, LADDER, STOP - 3e-9, STOP)
+    assert currents == pytest.approx([2.2e-3, 4.4e-3], abs=1e-9)
+
+
+def test_tap_currents_keep_the_order_of_the_taps():
+    first = tap_currents(ladder([3.0, 2.0, 0.5], [3.0, 2.0, 0.5]), LADDER, STOP - 3e-9, STOP)
+    second = tap_currents(ladder([3.0, 2.5, 0.5], [3.0, 2.5, 0.5]), LADDER, STOP - 3e-9, STOP)
+    assert first == pytest.approx([2e-3, 3e-3], abs=1e-9)
+    assert second == pytest.approx([1e-3, 4e-3], abs=1e-9)
+
+
+def test_tap_currents_flip_sign_with_the_line_reversed():
+    waves = ladder([3.0, 1.8, -0.4], [2.9, 1.9, -0.3])
+    assert tap_currents(waves, LADDER[::-1], STOP - 3e-9, STOP) == pytest.approx([-4.4e-3, -2.2e-3], abs=1e-9)
+
+
+@pytest.mark.parametrize("t0, t1, expected", [(1.5e-9, 2.5e-9, 1e-3), (STOP - 3e-9, STOP, 3e-3), (2e-9, 3e-9, 2e-3)])
+def test_tap_currents_take_their_window_only(t0, t1, expected):
+    # the cell's current steps from 1 to 3 mA at 2.5 ns
+    waves = ladder([3.0, 2.0, 0.0], [0.0, 0.0, 0.0])
+    waves["p1"] = waves["p1"] - np.where(TIME >= 2.5e-9, 2e-3, 0.0)
+    assert tap_currents(waves, LADDER, t0, t1)[0] == pytest.approx(expected, abs=2e-6)
+
+
+@pytest.mark.parametrize("sections, t1, words", [
+    (LADDER[:1], STOP, "two sections or more"),
+    ([("p0", "n0"), ("p1",), ("p2", "n2")], STOP, "same sides"),
+    ([(), (), ()], STOP, "two sections or more"),
+    ([("p0", "n0"), ("p1", "absent"), ("p2", "n2")], STOP, "absent is not among"),
+    (LADDER, STOP + 0.5e-9, "does not cover"),
+    ([("p0", "n0"), ("p1", "nan"), ("p2", "n2")], STOP, "out of range"),
+])
+def test_tap_currents_bad_input_raises(sections, t1, words):
+    waves = ladder([3.0, 2.0, 0.5], [3.0, 2.0, 0.5])
+    waves["nan"] = np.where(TIME > 10e-9, np.nan, 1e-3)
+    with pytest.raises(MeasureError, match=words):
+        tap_currents(waves, sections, STOP - 3e-9, t1)
+
+
+def test_tap_currents_of_a_cut_wrdata_file_raise(tmp_path):
+    # the stress run's supply file, cut short: the last 3 ns are not all there
+    waves = ladder([3.0, 2.0, 0.5], [3.0, 2.0, 0.5])
+    names = [name for section in LADDER for name in section]
+    columns = [column for name in names for column in (TIME, waves[name])]
+    path = tmp_path / "supply.txt"
+    np.savetxt(path, np.column_stack(columns)[:22000], fmt="%.15e")
+    with pytest.raises(MeasureError, match="does not cover"):
+        tap_currents(read_wrdata(path, names), LADDER, STOP - 3e-9, STOP)
