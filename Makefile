@@ -2,7 +2,7 @@ PYTHON = python3
 PYTHON_EXE ?= python3
 CONFIGS = $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: test layout extract signoff ci divide crossings compare sweeps pending clean
+.PHONY: test layout extract signoff ci divide crossings compare sweeps taps pending clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -97,6 +97,10 @@ sweeps: extract
 	$(PYTHON) doc/sweep_tables.py build/sweeps doc || status=1; \
 	$(PYTHON) doc/curves.py doc || status=1; \
 	exit $$status
+
+# The IF taps' impedances and the quiescent return ratio at tt, outside CI
+taps: extract
+	signoff sim studies/if_taps.toml if_taps --corner tt --samples 0 --out build/taps
 
 pending:
 	cat signoff/pending
