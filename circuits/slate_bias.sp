@@ -69,9 +69,7 @@ XCS v_sink gnd cap_cmim w=20u l=20u
 
 * v_lo, one replica V_be above c
 * The replica runs at the switching pair's current density, so the common-emitter node sits at c.
-* R_1 is set so that the switches' V_CE at the 0 dBm input's start stays under 1.5 V at
-* slow_cold and 2.625 V, where it is the largest of the four corners.
-XRL1 vcc_bias v_lo gnd rppd w=0.5u l=4.6u
+XRL1 vcc_bias v_lo gnd rppd w=0.5u l=4.9u
 XQLR v_lo v_lo c gnd npn13G2 Nx=1
 XRL2 c gnd gnd rppd w=0.5u l=18.2u
 .ends slate_bias

@@ -19,9 +19,9 @@ XQFN4 vcc_buf in_n out_n gnd npn13G2 Nx=1
 XQFN5 vcc_buf in_n out_n gnd npn13G2 Nx=1
 XQFN6 vcc_buf in_n out_n gnd npn13G2 Nx=1
 
-* level shift, about 0.36 V, keeps the sink's V_CE under 1.5 V at 2.625 V
-XRLP out_p sp gnd rppd w=2u l=1.3u
-XRLN out_n sn gnd rppd w=2u l=1.3u
+* level shift, about 0.39 V, keeps the sink's V_CE under 1.5 V at 2.625 V
+XRLP out_p sp gnd rppd w=2.3u l=1.3u
+XRLN out_n sn gnd rppd w=2.3u l=1.3u
 
 * sinks, two Nx=4 devices a side on one emitter resistor
 * The pair averages two V_be draws, and the emitter drop stays near 0.1 V to match
