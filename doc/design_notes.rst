@@ -1062,3 +1062,272 @@ verdicts and the same 32.52%, and the whole run took 2753 s of wall time and
 make crossings and the short sweeps beside it for about 20 minutes. The run
 after it, on docs-only changes, took 836 s for the bench and 3002 s and
 21,972 s of CPU in all, with every row's figure the same.
+
+Revision 4: where the 0 dBm excursions come from
+------------------------------------------------
+
+Revision 4 is meant to make the loop hold its own amplitude at 0 dBm, so that
+the switches stay out of saturation. This round measured where the
+excursions come from and tried five of the revision's changes on copies of
+the tree or in whole runs. None was kept: the circuit is revision 3's. The other three moved the slow_hot swing below its row, and the mean
+cap is not yet stable at the cold corners. The figures below come from
+``signoff sim signoff/slate.toml BENCH --corner CORNER --samples 0`` with the
+extracted mixer cell, on a copy of the tree where a change is named.
+
+The lock benches now print four more figures. if_tap_pp_mv is the largest
+peak to peak of any IF tap from the input's start, lo_over_v_lo_mv the largest
+excursion of an LO tap above v_lo, and qr_mean_ma Q_R's mean in each cell over
+the last 3 ns. We take Q_R's mean from the branch currents of the IF line's
+section inductors, because the trap capacitors carry no DC, so each cell's
+current is the section current into its taps less the current out of them.
+divide_28g prints the output's third harmonic and its phase against three
+times the fundamental's. On revision 3 as landed, lock_31g at slow_cold reads:
+
+=================================  ======================  ======================
+Figure                             2.375 V                 2.625 V
+=================================  ======================  ======================
+if_tap_pp_mv                       1070.7 (in2)            1095.0 (in2)
+lo_over_v_lo_mv                    496.1 (ln2, 0.83 ns)    514.9 (ln2, 0.83 ns)
+qr_mean_ma, cell 1 and cell 2      1.492 and 1.572         1.498 and 1.576
+the same, 1 to 2 ns after start    1.479 and 1.561         1.481 and 1.561
+swing_fundamental_mv               338.0                   371.5
+vce_max_v                          1.324 (rf2)             1.535 (rf2)
+vbc_max_v                          0.741 (switch2p)        0.716 (switch2n)
+=================================  ======================  ======================
+
+Q_R's mean reaches its final value within 1 ns of the input's start, so a
+cap on the mean must act that fast (plan, Operation). divide_28g at tt reads
+a third harmonic of 114.3 mV at 54.2 degrees beside a 299.7 mV fundamental.
+
+The harmonics in that run (slate.measure.harmonics over the last 6 ns, the
+amplitude on each side, differential and common mode) show where the
+excursions sit. Cell 2's taps carry nearly as much third harmonic (0.178 V)
+and common mode at 2 f_in (0.176 V) as fundamental (0.239 V).
+
+=============  =========  =========  =========  =========
+Node pair      DM f_out   CM f_in    DM 3f_out  CM 2f_in
+=============  =========  =========  =========  =========
+IF tap 1       0.169 V    0.073 V    0.087 V    0.134 V
+IF tap 2       0.239 V    0.055 V    0.178 V    0.176 V
+filter node    0.292 V    0.076 V    0.054 V    0.033 V
+output         0.169 V    0.112 V    0.034 V    0.038 V
+LO tap 1       0.166 V    0.046 V    0.039 V    0.038 V
+LO tap 2       0.183 V    0.117 V    0.042 V    0.170 V
+=============  =========  =========  =========  =========
+
+Two things follow. The followers pass only 0.58 of the filter node's
+fundamental and add common mode at f_in, because they cut off on the falling edge (next
+note). And the LO taps of cell 2 carry 0.17 V of common mode at 2 f_in that
+the output does not, so it comes from the cell itself: the switches' base
+charge at Q_R's crest flows into the LO line, whose common-mode impedance at
+cell 2's taps is high at 56 to 62 GHz. The common-emitter node P follows the
+higher LO tap less one V_be, so it bounces with it (0.93 to 1.63 V at cell 2).
+At the instant of the largest V_BC (0.80 ns) the LO taps' common mode is
+0.31 V above v_lo while the IF tap dips to 1.85 V.
+
+The IF taps' impedances
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make taps`` runs ``benches/if_taps.py``: AC runs at the quiescent operating
+point (no input, the loop broken at the LO input, code 0) that give each tap
+pair's differential impedance at f_out and 3 f_out (+1 A into p, -1 A out of
+n), its common-mode impedance at f_in and 2 f_in (0.5 A into each tap), and
+the return ratio. They are small-signal figures at rest, not the 0 dBm state.
+On the design as it stands (``make taps``, tt):
+
+=====  ========  =============  ==============  ==============  ===============
+f_in   Return    Tap 2, diff    Tap 2, diff     Tap 2, CM f_in  Tap 2, CM
+       ratio     f_out          3 f_out                         2 f_in
+=====  ========  =============  ==============  ==============  ===============
+25     0.848     161 ohm        508 ohm         23.5 ohm        67.5 ohm
+28     0.808     127 ohm        432 ohm         6.9 ohm         137.5 ohm
+31     0.775     100 ohm        334 ohm         15.2 ohm        137.7 ohm
+=====  ========  =============  ==============  ==============  ===============
+
+Cell 1's taps read 212 to 270 ohm at 3 f_out. The same bench on 21 variants of
+the IF side (one worker's runs at tt, each on a copy of slate_mixer) showed
+that the load does not set cell 2's impedance at 3 f_out, the line does:
+
+======================================  ==========  ============  ==============
+IF side (at 25 / 28 / 31 GHz)           Return      Lead at       Tap 2, diff
+                                        ratio, 28   f_out         3 f_out
+======================================  ==========  ============  ==============
+as built                                0.792       0             510/432/334
+2.7 nH damped by 300 ohm                0.769       -2.8 deg      625/432/329
+no peaking                              0.695       -4.5 deg      702/418/321
+10 nH choke and 40 ohm, R_L 400 ohm     0.770       -3.0 deg      642/431/328
+AC-coupled
+line of 580/1160 pH, 16 fF traps with   0.833       +8.3 deg      168/257/362
+990 pH, peaking kept
+same with the choke, R_L 500 ohm        0.789       +5.2 deg      200/303/411
+======================================  ==========  ============  ==============
+
+Damping the peaking inductor, removing it or moving the DC path to a choke
+each cost return ratio and leave tap 2's 3 f_out impedance where it is or
+raise it. Only the faster line lowers it, and it does so at 25 and 28 GHz
+but not at 31 GHz. The smaller trap capacitors raise the trap's common-mode
+impedance by 1.55 times (8.0 to 12.6 ohm at 28 GHz).
+
+The followers cut off on the falling edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow_cold, 31 GHz and 0 dBm the followers' V_be falls to 0.675 V for about
+10 ps of each period, while the filter node falls at 29 mV/ps. At 1.55 mA a
+side the sink slews about 55 fF at that rate, and the output node, the latch
+and the LO coupling present about that much. We tried the sinks' emitter
+resistors at 4.9 um against 4 um (1.78 mA a side), which raised the slow_hot
+swing at -5 dBm from 309.7 to 323.1 mV and the 0 dBm fundamental at slow_cold
+and 31 GHz from 338 to 369 mV. The followers still cut off, for less time.
+Three side effects followed, each met in turn:
+
+* With the level shift widened to 2.3 um to hold its old drop, the sink's own
+  V_CE at the input's start reached 1.507 V at slow_hot and 2.625 V
+  (lock_28g). The level shift stays at 2 um, so its drop grows to about 0.36 V.
+* The larger LO swing raised the switches' V_CE at the input's start to 1.509 V
+  at slow_cold and 2.625 V, where vce_max already failed at 1.504 V. v_lo's R_1
+  is now 4.6 um against 4.9 um, which lifts v_lo and c by about 15 mV (4.75 um
+  left 1.501 V).
+* In the whole run on those sizes (``bash .ci/run`` on a clean clone of
+  a473749), vce_max was met at every corner, but bias_loop_driven had no figure
+  at fast_cold: its 31 GHz, 0 dBm run stopped at 7.42 ns in a saturated switch
+  of cell 2, inside its 8 ns record, where revision 3's stopped at 9.29 ns
+  (lock_31g_0dbm, listed). With the sinks at 4.5 um (1.68 mA a side,
+  budget_follower 3.36 mA) the run reaches 8 ns, and bias_drive reads
+  61.0 degrees at fast_cold.
+
+With the sinks 8% stronger and v_lo 15 mV higher, ``signoff sim`` on a copy,
+one bench at a time, gave:
+
+=================================  ==================  ==================
+Run                                Revision 3          Sinks and v_lo
+=================================  ==================  ==================
+divide_28g, slow_hot: swing_mv     309.7               317.2
+same, swing_fundamental_mv         207.5               213.7
+lock_28g at 2.625 V: vce_max_v     1.473 to 1.504 V    1.465 to 1.489 V
+lock_25g at 2.625 V: vce_max_v     1.422 to 1.486 V    1.407 to 1.481 V
+lock_28g: vbc_max_v                0.39 to 0.68 V      0.41 to 0.71 V
+bias_drive, fast_cold              60.4 deg            61.0 deg
+budget_follower                    3.11 mA             3.36 mA
+budget_bias                        0.481 mA            0.483 mA
+=================================  ==================  ==================
+
+The switches' V_BC rises with v_lo by about as much as their V_CE falls. But
+the whole run on these sizes (``bash .ci/run`` on a clean clone of 27ad888)
+met vce_max at every corner and lost bias_loop_driven at tt instead: the
+31 GHz, 0 dBm run at tt stopped at 6.47 ns in a saturated switch of cell 2,
+where revision 3's locks, and the fast_cold run completed without locking.
+Which 31 GHz run stops moves with every small change (Headroom at 0 dBm), so
+the sinks and v_lo were put back to revision 3's sizes, and vce_max stays
+listed. The sinks wait for the excursions to come down. The figures in the next two notes
+were taken with the 4.9 um sinks, on copies whose level shift was 2.3 or
+2.45 um.
+
+The slow_hot fundamental does not move
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan asks for 300 mV of fundamental at slow_hot and -5 dBm, 2.7 dB over
+the 219.0 mV that the 4.9 um sinks gave, so that the swing row no longer rests on
+the third harmonic. Six single changes, each on a copy of the tree with the
+4.9 um sinks (level shift 2.3 um), moved it by 5% at most (divide_28g at slow_hot):
+
+=============================================  ===========  ==========  ==========
+Change                                         Fundamental  swing_mv    Third
+=============================================  ===========  ==========  ==========
+none (4.9 um sinks)                            219.0 mV     323.1 mV    103.9 mV
+R_Y 10% shorter (Delta V about 6 mV less)      230.0 mV     342.2 mV    111.3 mV
+IF back termination 1 kohm against 685 ohm     220.8 mV     324.4 mV    106.0 mV
+R_F 25 ohm against 40 ohm                      222.3 mV     no lock     117.6 mV
+LO coupling 0.5 pF against 0.35 pF             221.2 mV     328.9 mV    107.2 mV
+sinks 1.95 mA a side                           225.1 mV     330.6 mV    106.1 mV
+IF line of 1.0/2.0/1.0 nH (224 ohm)            230.5 mV     299.9 mV    65.1 mV
+=============================================  ===========  ==========  ==========
+
+With R_F at 25 ohm the third harmonic sat in phase with the fundamental
+(9.9 degrees) and crossed zero three times a half-period, so the reader
+rightly found no lock. The loop is deep in saturation at -5 dBm, and the
+output follows Q_R's current at f_in more than the gain around the loop, so
+no small change of the transimpedance brings the 2.7 dB. A shorter R_Y would
+raise a0 with the idle share at every corner, not only at slow_hot.
+
+A trap at 2 f_in on the LO taps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The LO taps' padding capacitors (about 10 fF each) were tied to a shared node
+per tap pair with 330 pH to ground, a series resonance near 56 GHz for the
+common mode. The differential load of the LO line is unchanged, because the
+shared node is a virtual ground for it. lock_28g at slow_cold improved at both
+supplies: V_BC 0.713 and 0.692 V to 0.603 and 0.560 V, V_CE 1.454 and 1.509 V
+to 1.406 and 1.457 V, and lo_over_v_lo_mv 391 and 416 to 276 and 289. But at
+31 GHz (2 f_in of 62 GHz, above the trap) lock_31g at slow_cold got worse:
+V_CE 1.55 to 1.71 V at 2.625 V, V_BC 0.744 to 0.834 V and the IF taps'
+peak to peak 1.07 to 1.58 V. divide_28g at slow_hot fell from 323.1 to
+288.2 mV, again because the third harmonic moved (103.9 to 75.1 mV). Not taken.
+
+v_lo as vcc_mix less a drop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One worker built v_lo as a shunt regulator in a copy of slate_bias: a
+resistor from vcc_mix carries the drop, and a pair compares v_lo with a node
+one V_be below vcc_mix, with a PTAT offset from a 4:1 area ratio, and drives a
+sink on v_lo. The drop is 300 to 312 mV at every corner and supply (its own
+decks of the whole divider with no input), within 1.2 mV from 2.375 to 2.625 V,
+and it falls by 0.09 mV/K rather than rising. A 30 uA load moves v_lo by 4 to
+9 mV, and the regulator loop has 53 to 66 degrees of margin with 5.4 pF. It
+meets the Headroom windows for the resistive load (slow_cold 2.064 V at
+2.375 V, fast_cold 2.323 V at 2.625 V), draws 86 uA more from vcc_mix and
+frees about 0.1 mA of the bias budget. With today's 0 dBm excursions the
+higher v_lo raised Q_R's V_CE at 2.625 V from 1.528 to 1.599 V at slow_cold
+and from 1.626 to 1.701 V at fast_cold (lock_31g, on the faster IF line). The
+windows assume the plan's 0.65 V taps and 0.2 V of LO excess, so the
+regulator waits for the excursions to come down. Not taken.
+
+The mean cap
+~~~~~~~~~~~~
+
+A first cut was built in a copy of slate_bias (one worker's runs). Two rppd of
+40 kohm sense the IF's common-mode DC onto a decoupled node, which a diode and
+a 7.5 uA sink drop 150 mV. The replica is 10 uA from a sink on v_off in a
+resistor from vcc_mix, sized for 1.1 mA a cell in the IF's 162 ohm DC path
+plus the same 150 mV. A pair with a 12 uA tail compares the two, and its
+output drives, through a PMOS mirror and an expanding npn mirror, one sink
+that pulls from the Delta V generator's drop node and one that pulls v_tail
+directly. It adds 30 uA to the mixer's supply and moves Delta V at idle by
+under 0.02 mV.
+
+It lowers Q_R's mean, but it is neither fast nor stable enough yet:
+
+* lock_31g at slow_cold and 0 dBm: Q_R's mean falls from about 1.7 to about
+  1.3 mA a cell, the fundamental from 338 to 300 mV and the mixer's current
+  from 6.43 to 6.18 mA, while Delta V rises from 78 to 130 to 150 mV and rings
+  with a period near 4 ns. V_CE and V_BC do not move (1.536 and 0.737 V),
+  because their largest values come 0.3 to 0.4 ns after the input's start.
+* The cap acts 2 to 3 ns after the start, against the plan's 1 ns: the IF's DC
+  settles in about 0.5 ns, the mirror chain wakes in 1 to 1.5 ns, and v_tail
+  must then slew about 4 pF, the RF line's 1.35 pF coupling capacitor
+  included.
+* mean_cap (the loop's phase margin from a small step of the replica under
+  drive) read 26.3 degrees at slow_cold and 65.3 at slow_hot. At fast_cold the
+  31 GHz run no longer locks: it free-runs at 16.6 to 18.3 GHz.
+* divide_28g at slow_hot fell from 309.7 to 305.2 mV (fundamental 206.7 mV),
+  which the sense resistors' load on the IF may cause.
+* The cap moves v_tail by 48 to 89 mV by design, so it cannot meet the
+  v_tail_shift rows as they are written. Those rows were set for Q_R's base
+  current against the Delta V generator, and they need to read the
+  generator's error apart from the cap's intended shift before the cap lands.
+* The PMOS mirror's output device holds 1.4 to 1.6 V from source to drain
+  while the cap is off, over the sg13_lv rating.
+
+Not taken. The lone cell's fixture in the model's block runs has 20 pF on
+v_tail and a 2 ns record, so the cap would barely act there either.
+
+The extracted cell has one instance a side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff extract`` merges the four parallel Q_R instances, and the four Q_D
+instances, of the drawn mixer cell into one nx=4 device each
+(build/extracted/slate_mixer_cell.spice). The kit draws one area spread per
+instance whatever its Nx, so the extracted core draws one spread a side where
+the schematic draws four, and quiet_mismatch on the extracted core reads the
+idle share's spread about twice as wide as the drawn row gives. The row is met
+all the same (5.07 to 9.51 mV at tt in the last whole run), so the figure is
+pessimistic, not optimistic. It is listed in signoff/pending.

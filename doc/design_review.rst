@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, not by a reviewer. The second cut was read as a designer would, from a clean-clone CI run's logs and waveforms, and its faults (W1 to W3) and revision 3's (S1 to S5) follow. Revision 3 as built departs from its plan in the Delta V generator, the LO coupling and c, and a proposed widening of the IF trap with a differential inductor, so the changed plan was read by one reviewer who had only the specification and the changed plan, by hand calculation (U1 to U13). The widened trap was not built. Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
+Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, not by a reviewer. The second cut was read as a designer would, from a clean-clone CI run's logs and waveforms, and its faults (W1 to W3) and revision 3's (S1 to S5) follow. Revision 3 as built departs from its plan in the Delta V generator, the LO coupling and c, and a proposed widening of the IF trap with a differential inductor, so the changed plan was read by one reviewer who had only the specification and the changed plan, by hand calculation (U1 to U13). The widened trap was not built. Revision 3 as built was then read as a designer would, from a clean-clone whole run's logs and waveforms (X1 to X6), and revision 4 of the plan by one reviewer who had only the specification, the plan and the measured figures, by hand calculation (V1 to V5, M1 to M3). Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +337,75 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Every transient prints its CPU time, and CI its wall and CPU time.
      - transient_cpu and ci_time
      - Open (listed as transient_cpu and ci_time). One 12 ns transient took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845.
+   * - X1. The IF taps' extremes are harmonics
+     - lock_28g at tt and 0 dBm: cell 2's IF tap swings 1.89 to 2.74 V with 0.27 V at 14 GHz and 0.20 V at 42 GHz, against 0.013 V of third harmonic at cell 1's tap. The 2.7 nH peaking inductor is 712 ohm at 42 GHz, one half-section from cell 2's taps.
+     - Serious
+     - A load near R_L above f_out, with each tap's impedance at f_out, 3 f_out, f_in and 2 f_in from an AC run before and after each change.
+     - ``make taps`` (the tap impedance table in the design notes) and if_tap_pp_mv of lock_25g, lock_28g and lock_31g
+     - Open. The table shows that the line, not the load, sets cell 2's 3 f_out impedance (432 ohm at 28 GHz). if_tap_pp_mv reads 0.69 to 1.38 V at 0 dBm in the runs of this round. No IF-side change was taken (design notes, the IF taps' impedances).
+   * - X2. No placement of c meets V_BC and V_CE together
+     - lock_31g at slow_cold: the switch's largest V_CE plus its largest V_BC is the tap's 1.05 V peak to peak plus 0.48 V of LO excess plus 1.01 V, 2.54 V against 1.9 V.
+     - Serious
+     - Smaller excursions at 0 dBm: the mean cap, the IF side and the followers, with targets of 0.65 V at the taps and 0.2 V of LO excess.
+     - vbc_max_25g, vbc_max_28g and vbc_max_31g at the cold corners, and vce_max, vce_max_25g and vce_max_31g at 2.625 V
+     - Open (listed). The LO taps of cell 2 carry 0.17 V of common mode at 2 f_in from the cell itself, which a trap at the LO taps took down at 28 GHz but not at 31 GHz (design notes).
+   * - X3. The followers cut off at 0 dBm
+     - lock_31g at slow_cold: the filter node swings 1.82 to 2.52 V, but out_p sits near 1.07 to 1.2 V for part of each period, and the LO taps reach 0.48 V above v_lo.
+     - Moderate
+     - Sinks sized for the 0 dBm falling edge within the 4 mA budget.
+     - lo_over_v_lo_mv and swing_fundamental_mv of the lock benches
+     - Open. Sinks 8% and 15% stronger raised the 0 dBm fundamental, but the followers' V_be still falls to about 0.68 V for some 10 ps of each period, because the filter node's falling edge comes from the IF's harmonics, and in whole runs the 31 GHz 0 dBm run stopped at tt or fast_cold. The sinks are revision 3's (design notes).
+   * - X4. The output's spread over corners and levels
+     - At -5 dBm the fundamental is 207.5 mV at slow_hot and 357.4 mV at fast_cold, and the slow_hot swing row is met only through the third harmonic's spike.
+     - Serious
+     - A capped mean, and the swing planned on 300 mV of fundamental at slow_hot.
+     - swing_28g, swing_fundamental_mv and third_harmonic_mv with third_phase_deg of divide_28g
+     - Open. divide_28g prints the third harmonic. Every change of this round that cleaned the waves (the faster IF line, the LO trap) lowered the slow_hot swing under 300 mV, so the row still rests on the third harmonic (309.7 mV peak, 207.5 mV fundamental).
+   * - X5. No code within the budget at 31 GHz
+     - lock_31g at slow_cold: code 0 with a residual of -23.5 degrees against the 10 degree budget.
+     - Moderate
+     - The delay and the load's lead set so that the band falls inside the trim at the slow corners.
+     - residual_deg and the code_margin rows
+     - Open (listed as the code_margin rows). The faster IF line brings about 8 degrees of lead, which would help 31 GHz, but it was not taken (X4).
+   * - X6. The largest V_CE and V_BC at the input's start
+     - At 2.625 V, V_CE reaches 1.504 V in switch2p at 0.91 ns (lock_28g, slow_cold), with the input starting at 0.5 ns.
+     - Serious
+     - An IF load whose DC path does not step (a choke with a sense resistor), and the windows checked at the start as well.
+     - the device and time that vce_max_v and vbc_max_v print, at both supplies
+     - Open. In this round's runs the largest V_CE at 2.625 V still comes at 0.73 to 0.92 ns in a switch at 28 GHz. The choke alone raised cell 2's 3 f_out impedance and cost return ratio, and it needs v_lo and the mean cap's sense moved with it, so it was not built.
+   * - V1. 800 pH IF sections cost loop gain
+     - Each tap carries about 40 fF, so 800 pH sections make a 141 ohm line and cost 3.6 dB.
+     - Serious
+     - Section inductance and tap capacitance chosen together for 200 ohm, with the return-ratio table first.
+     - the return ratio and tap impedance table of ``make taps``
+     - Checked, not built. 580/1160 pH sections with 16 fF traps gave a return ratio of 0.833 against 0.792 at tt and 28 GHz, but the slow_hot swing fell under its row (X4).
+   * - V2. The slow_hot swing rests on the harmonic that revision 4 removes
+     - With a third harmonic of 0.2 of the fundamental, the smallest cycle peak lies between 0.87 and 1.2 of the fundamental.
+     - Serious
+     - 300 mV of fundamental at slow_hot, and divide_28g prints the third harmonic's magnitude and phase.
+     - swing_fundamental_mv and third_harmonic_mv of divide_28g at slow_hot
+     - Open. The fundamental is 207.5 mV at slow_hot (219.0 mV with 15% stronger sinks). An R_L of 230 ohm did not raise it (the filter's input loads the IF end).
+   * - V3. Holding the tail does not hold the swing
+     - Q_R's conduction duty against Delta V rises from 0.36 at -5 dBm to 0.42 at 0 dBm, so the swing still grows about 2.4 dB.
+     - Serious
+     - A slow one-sided loop on Delta V that caps Q_R's mean, off at no input and at -8 dBm, with its phase margin shown.
+     - qr_mean_ma of the lock benches, the mean_cap bench, quiet and loop_gain
+     - Open. qr_mean_ma prints 1.40 to 1.71 mA a cell at 0 dBm. A first cut of the cap was built in a copy and is not yet stable at the cold corners (design notes, the mean cap).
+   * - V4. A fixed v_lo drop puts Q_R's V_CE over 1.5 V at 85 C
+     - At 2.625 V and 85 C, P floats to the LO's peak less 0.77 V, and Q_R's V_CE reaches 1.555 V.
+     - Serious
+     - A drop that grows with temperature, sized from the Headroom windows.
+     - vce_max_v of the lock benches at slow_hot and 2.625 V
+     - Not built. A shunt regulator with a 300 to 312 mV drop meets the windows but raised Q_R's V_CE with today's excursions (design notes).
+   * - V5. The capacitance on e brings the crest back
+     - About 22 fF on e leaves a 0 dBm crest of 4.2 to 4.4 mA with an inductor in series with R_EE.
+     - Serious
+     - The plan no longer counts on the inductor.
+     - the design notes, if the inductor is tried
+     - Not tried.
+   * - M1 to M3. Mixer current, headroom arithmetic, choke size
+     - The tail's rise at -5 dBm gives about 6.09 mA against 6 mA, the plan's windows at 2.625 V were 25 mV optimistic, and a 5 nH choke adds 10 degrees of spread over the band.
+     - Moderate
+     - I_EE trimmed where needed, the Headroom windows redone for both loads, and a choke of about 10 nH.
+     - mixer_ma, the Headroom windows, and the residual over the band
+     - No circuit change was kept, so mixer_ma is 5.85 mA as before. The v_lo regulator was sized to the redone windows. The 10 nH choke was only run in the quiescent AC table.

@@ -98,8 +98,8 @@ The commands:
 | Path | Contents |
 | --- | --- |
 | `circuits/` | One cell a file: slate, slate_mixer, slate_mixer_cell, slate_inductor, slate_filter, slate_trim_bank, slate_buffer, slate_bias |
-| `benches/` | Testbenches: `divider.py` (divide, lock, quiet, sensitivity, lock range, the helper loop under drive, and the model against the transistors), `loop.py` (filter, loop gain, bias loop), `noise.py` (the additive noise estimate from .noise), `quiescent.sp`, the latch load, `tail_compare.py` with the first cut's tail in `first_cut/`, and `sweeps.py` (the datasheet's sweeps) |
-| `studies/`, `crossings/` | Configurations that run outside CI: the tail comparison, the datasheet's sweeps and the corner crossings |
+| `benches/` | Testbenches: `divider.py` (divide, lock, quiet, sensitivity, lock range, the helper loop under drive, and the model against the transistors), `loop.py` (filter, loop gain, bias loop), `noise.py` (the additive noise estimate from .noise), `quiescent.sp`, the latch load, `tail_compare.py` with the first cut's tail in `first_cut/`, `sweeps.py` (the datasheet's sweeps) and `if_taps.py` (the IF taps' impedances and the return ratio, `make taps`) |
+| `studies/`, `crossings/` | Configurations that run outside CI: the tail comparison, the datasheet's sweeps, the IF taps' impedances and the corner crossings |
 | `slate/` | `model.py` (loop phase, lock window, code), `blocks.py` (block runs that feed the model), `measure.py` (frequency, lock and swing from waveforms), `spice.py` |
 | `layout/` | `slate_core.py`, which draws the two core cells from the kit's PCells, and `plot.py`, which renders them |
 | `signoff/` | `slate.toml` (the divider), `slate_core.toml` (DRC, LVS and extraction of the drawn core), their locked limits, and `pending` |
@@ -114,7 +114,7 @@ The sensitivity search runs 14 ns transients with the one code of its corner. It
 
 The model's minimum input (`slate/model.py`, design notes) asks, at each input level, whether the driven loop starts from noise and then holds an output whose cycle peak meets the 150 mV lock criterion. Its loop gain is equation 8 of Safarian and Heydari, "Design and Analysis of a Distributed Regenerative Frequency Divider Using a Distributed Mixer", Section 2.2, with all three terms, solved numerically over the output phase. Its inputs are the nominal cell at 11 levels from -20 to 0 dBm and four LO amplitudes (10 to 150 mV, six phases each), a quiescent AC run of the whole loop that carries the cell's terms round it, and the filter and follower at the first, third and fifth harmonics of f_out, which give the output's crest. The benches model_25g, model_28g and model_31g print the model's figure (model_dbm), then bisect the transistors in the model's figure plus or minus 3.25 dB to 0.25 dB with the sensitivity search's own functions (transistors_dbm), and print the difference (error_db). The extra 0.25 dB makes a lock at either end of the bracket a bound outside the row's 3 dB. divide_28g also prints delay_error_codes, the codes that the model moves for a 5% error in the delay line's section delay (equation 13 of the same reference).
 
-The divider benches print the output's 14 GHz fundamental (swing_fundamental_mv) and mean (out_mean_mv) in the last 3 ns beside the smallest cycle peak, and the lock benches the largest amplitude of the common mode at f_in at an IF tap (if_cm_mv). The noise bench prints additive_dbc_hz, the `.noise` density of out_p - out_n at 14 GHz plus 1 MHz, with the loop at its operating point and no input, against the fundamental of its own 12 ns run at 28 GHz and -5 dBm, with half of the noise counted as phase noise. ngspice has no periodic noise analysis, so this figure is an estimate.
+The divider benches print the output's 14 GHz fundamental (swing_fundamental_mv) and mean (out_mean_mv) in the last 3 ns beside the smallest cycle peak, and the lock benches the largest amplitude of the common mode at f_in at an IF tap (if_cm_mv). The lock benches also print the largest peak to peak of any IF tap from the input's start (if_tap_pp_mv), the largest excursion of an LO tap above v_lo (lo_over_v_lo_mv), and Q_R's mean in each cell over the last 3 ns (qr_mean_ma, the larger of the two), which is taken from the branch currents of the IF line's section inductors, and divide_28g prints the output's third harmonic and its phase against three times the fundamental's (third_harmonic_mv, third_phase_deg). No row holds these yet. `make taps` gives each IF tap pair's differential impedance at f_out and 3 f_out, its common-mode impedance at f_in and 2 f_in, and the return ratio at code 0, from AC runs at the quiescent operating point at tt. The noise bench prints additive_dbc_hz, the `.noise` density of out_p - out_n at 14 GHz plus 1 MHz, with the loop at its operating point and no input, against the fundamental of its own 12 ns run at 28 GHz and -5 dBm, with half of the noise counted as phase noise. ngspice has no periodic noise analysis, so this figure is an estimate.
 
 The planted circuit faults in `tests/faults/` are patches that signoff applies to a copy of the project, after which it reruns divide_tt at tt, and the row must fail (`signoff run signoff/slate.toml --only faults` runs both). In `crossed_lo_feedback.patch` the LO feedback is wired with the other polarity. The model does not see this slip, because its block runs never include the top cell and take the wiring as straight, so only the transient catches it. In `delay_line_sized_for_50_ohm.patch` the four shunt capacitors of the LO delay line are sized for a 50 ohm line (about 250 fF against 28 fF). The model does see this one. At 28 GHz and tt the model's block runs on the schematic cell move the residual at code 0 from 7.0 to -78.0 degrees, about 85 degrees of lag, outside the budget at every code and outside the 42 degree lock window (the model's block runs at tt on a patched copy, and on the unpatched tree for the figure before). In the last whole run (`bash .ci/run` on a clean clone) both faults were caught: each patched copy printed no ratio at divide_tt. The crossed-feedback patch had been rewritten for the top cell's new ports after the run before it, where it no longer applied (design notes).
 
