@@ -1320,6 +1320,52 @@ It lowers Q_R's mean, but it is neither fast nor stable enough yet:
 Not taken. The lone cell's fixture in the model's block runs has 20 pF on
 v_tail and a 2 ns record, so the cap would barely act there either.
 
+The 31 GHz run at fast_cold free-runs at the model's code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+lock_31g at fast_cold and 0 dBm stops with "timestep too small" at 9.288 ns in
+switch2n of cell 2, with reltol 1e-4 as the benches run it. We ran the same
+bench on a copy of the tree with reltol 3e-5 in the divider transient
+(``signoff sim signoff/slate.toml lock_31g --corner fast_cold --samples 0``),
+and the run completed without a lock. From the input's start the output runs
+near 16.8 GHz rather than 15.5 GHz, with its third harmonic and a product near
+45 GHz, and the reader finds the crossings of 26.03 GHz in 6 to 9 ns. That
+run's excursions are the largest we have seen: 1849 mV of IF tap peak to peak,
+708 mV of LO above v_lo, V_CE of 2.087 V (switch2n, 6.70 ns) and V_BC of
+0.931 V. The stop at 9.288 ns is therefore this free-running loop's saturated
+switch, not a lock that the simulator lost.
+
+The model picks code 0 there (residual 3.3 degrees, lock window 43.9 degrees,
+from its -5 dBm blocks). A second copy of ``benches/divider.py`` overrode the
+model's code with a fixed one, and every forced code we tried locked:
+
+======  ========  =====================  =========  =========  ===============
+Code    reltol    swing_fundamental_mv   vce_max_v  vbc_max_v  if_tap_pp_mv
+======  ========  =====================  =========  =========  ===============
+0       3e-5      17.2 (no lock)         2.087      0.931      1848.9
+4       3e-5      464.5                  1.709      0.802      1564.8
+4       1e-4      444.1                  1.693      0.813      1585.0
+8       3e-5      410.6                  1.695      0.776      1528.4
+8       1e-4      394.8                  1.701      0.786      1556.5
+12      3e-5      361.5                  1.705      0.776      1491.0
+======  ========  =====================  =========  =========  ===============
+
+fast_cold is at 2.625 V, so these V_CE figures are vce_max_31g's. Their
+largest values come 0.2 to 0.45 ns after the input's start (switch2p, switch1n
+and rf1), as at the other corners. So lock_31g_0dbm at fast_cold is a code
+choice miss at 0 dBm (review X5) on top of the excursions: at 0 dBm the
+loop's phase at code 0 is far enough from the model's -5 dBm figure that the
+self term runs the loop at its own frequency. We did not change the pick in
+this round. A pick off code 0 moves the code of every bench at every corner,
+including slow_hot, where the swing row stands 9.7 mV above its limit at code
+0 and the sensitivity was found at code 0, so it needs the corners run again
+before it lands.
+
+The pairs at 1e-4 and 3e-5 also show that reltol 1e-4 does not resolve the
+0 dBm run to the run-time issue's bounds: V_CE moves by 6 and 16 mV, V_BC by
+10 and 11 mV and the fundamental by 16 to 20 mV. Each forced-code transient
+took 125 to 128 s of CPU at either setting.
+
 The extracted cell has one instance a side
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
