@@ -341,7 +341,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - lock_28g at tt and 0 dBm: cell 2's IF tap swings 1.89 to 2.74 V with 0.27 V at 14 GHz and 0.20 V at 42 GHz, against 0.013 V of third harmonic at cell 1's tap. The 2.7 nH peaking inductor is 712 ohm at 42 GHz, one half-section from cell 2's taps.
      - Serious
      - A load near R_L above f_out, with each tap's impedance at f_out, 3 f_out, f_in and 2 f_in from an AC run before and after each change.
-     - ``make taps`` (the tap impedance table in the design notes) and if_tap_pp_mv of lock_25g, lock_28g and lock_31g
+     - ``make taps`` (the tap impedance table in the design notes), and if_tap_pp_mv of lock_25g, lock_28g and lock_31g with the project rows if_tap_pp_25g, if_tap_pp_28g and if_tap_pp_31g (650 mV)
      - Open. The table shows that the line, not the load, sets cell 2's 3 f_out impedance (432 ohm at 28 GHz). if_tap_pp_mv reads 0.69 to 1.38 V at 0 dBm in the runs of this round. No IF-side change was taken (design notes, the IF taps' impedances).
    * - X2. No placement of c meets V_BC and V_CE together
      - lock_31g at slow_cold: the switch's largest V_CE plus its largest V_BC is the tap's 1.05 V peak to peak plus 0.48 V of LO excess plus 1.01 V, 2.54 V against 1.9 V.
@@ -353,7 +353,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - lock_31g at slow_cold: the filter node swings 1.82 to 2.52 V, but out_p sits near 1.07 to 1.2 V for part of each period, and the LO taps reach 0.48 V above v_lo.
      - Moderate
      - Sinks sized for the 0 dBm falling edge within the 4 mA budget.
-     - lo_over_v_lo_mv and swing_fundamental_mv of the lock benches
+     - lo_over_v_lo_mv of the lock benches with the project rows lo_over_v_lo_25g, lo_over_v_lo_28g and lo_over_v_lo_31g (200 mV), and swing_fundamental_mv
      - Open. Sinks 8% and 15% stronger raised the 0 dBm fundamental, but the followers' V_be still falls to about 0.68 V for some 10 ps of each period, because the filter node's falling edge comes from the IF's harmonics, and in whole runs the 31 GHz 0 dBm run stopped at tt or fast_cold. The sinks are revision 3's (design notes).
    * - X4. The output's spread over corners and levels
      - At -5 dBm the fundamental is 207.5 mV at slow_hot and 357.4 mV at fast_cold, and the slow_hot swing row is met only through the third harmonic's spike.
@@ -366,7 +366,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The delay and the load's lead set so that the band falls inside the trim at the slow corners.
      - residual_deg and the code_margin rows
-     - Open (listed as the code_margin rows). The faster IF line brings about 8 degrees of lead, which would help 31 GHz, but it was not taken (X4).
+     - Open (listed as the code_margin rows). The faster IF line brings about 8 degrees of lead, which would help 31 GHz, but it was not taken (X4). At fast_cold and 31 GHz the model's code 0 lets the loop free-run near 16.8 GHz at 0 dBm, which is why that run stops, and codes 4, 8 and 12, forced in a copy of the bench, lock (design notes). The pick was not changed in this round.
    * - X6. The largest V_CE and V_BC at the input's start
      - At 2.625 V, V_CE reaches 1.504 V in switch2p at 0.91 ns (lock_28g, slow_cold), with the input starting at 0.5 ns.
      - Serious

@@ -69,9 +69,9 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 | slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 1.999982, layout | 1.999981, layout | 1.999987, layout | 1.999983, layout |
 | slate_core | trim_bank_monotonic | 0.5 or more | 0.6855, layout | 0.6759, layout | 0.5835, layout | 0.6926, layout |
 
-Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows lock at every corner at 25 and 28 GHz, and at 31 GHz at tt, slow_cold and slow_hot; at fast_cold the 31 GHz run stops with "timestep too small" at 9.29 ns in a saturated switching transistor. vce_max_31g reads 1.535 and 1.557 V at slow_cold and slow_hot (2.625 V), and its tt and fast_cold runs at 2.625 V stop the same way. v_tail_shift_31g reads 0.84 to 2.89 mV where its run completes. code_margin_31g is 0 at every corner where it has a figure.
+Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows lock at every corner at 25 and 28 GHz, and at 31 GHz at tt, slow_cold and slow_hot; at fast_cold the 31 GHz run stops with "timestep too small" at 9.29 ns in a saturated switching transistor. Run with reltol 3e-5, that run completes and free-runs near 16.8 GHz at the model's code 0, while codes 4, 8 and 12 forced in a copy of the bench lock (design notes, the 31 GHz run at fast_cold free-runs at the model's code). vce_max_31g reads 1.535 and 1.557 V at slow_cold and slow_hot (2.625 V), and its tt and fast_cold runs at 2.625 V stop the same way. v_tail_shift_31g reads 0.84 to 2.89 mV where its run completes. code_margin_31g is 0 at every corner where it has a figure.
 
-The divider locks at -10.0 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.75 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). At 28 GHz this is code 0 at tt, slow_cold and slow_hot and code 6 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.75 V at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.504 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 22 mV at 28 GHz except at fast_cold (42 mV), but it is narrow: 33 to 108 mV at 25 GHz and 53 to 73 mV at 31 GHz (design notes, the IF common-mode trap). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
+The divider locks at -10.0 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.75 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). At 28 GHz this is code 0 at tt, slow_cold and slow_hot and code 6 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.75 V at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.504 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 22 mV at 28 GHz except at fast_cold (42 mV), but it is narrow: 33 to 108 mV at 25 GHz and 53 to 73 mV at 31 GHz (design notes, the IF common-mode trap). The project rows if_tap_pp_25g to if_tap_pp_31g (650 mV) and lo_over_v_lo_25g to lo_over_v_lo_31g (200 mV) hold revision 4's targets for the 0 dBm excursions; revision 3 misses them. Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
 
 The model's minimum input is within 1.81, 1.56 and 0.84 dB of the transistors' at 25, 28 and 31 GHz at tt (-11.90 against -10.09 dBm, -13.75 against -12.19 dBm and -13.00 against -12.16 dBm), so on revision 3 the model reads a little low at every frequency. Against the smallest cycle peak, the output's 14 GHz fundamental at -5 dBm is 299.7, 255.5, 207.5 and 357.4 mV at tt, slow_cold, slow_hot and fast_cold, and the output's mean is 0.1 to 0.2 mV. divide_28g's delay_error_codes is 1 at every corner. The additive noise estimate is -151.1 dBc/Hz at 1 MHz from the 14 GHz carrier at tt (an estimate from `.noise`, see below). The stretch lock range at tt, 0 dBm and code 0 (the code for 28 GHz) runs from 25.75 to 35.75 GHz, 32.5%.
 
@@ -133,4 +133,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845 (the command logs of divide_28g, the lock benches and the lock range), against a 60 s budget. Four looser integration settings were compared on the second cut, and reltol 3e-4 and 5e-4 again on revision 3; each moved a figure of the comparison past its bound (on revision 3, V_CE and V_BC of the 0 dBm run at tt by 11 to 48 mV), so none was taken (design notes, integration settings on revision 3). `bash .ci/run` on a clean clone with an empty HOME, with nothing else running, took 2753 and 3002 s of wall time and 19,637 and 21,972 s of CPU on 8 cores in those two runs, 2399 s and 17,480 s in a third on c85262c, and 2312 s and 16,670 s in a fourth on 7805e08, with the same figures in every row, against the 30 minute and 9,000 s aims (listed in `signoff/pending`). signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in rounds of concurrent transients. The stretch lock range runs its two sides side by side, which took it from 1465 s of wall time to 738 and 836 s. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
+One 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845 (the command logs of divide_28g, the lock benches and the lock range), against a 60 s budget. Four looser integration settings were compared on the second cut, and reltol 3e-4 and 5e-4 again on revision 3; each moved a figure of the comparison past its bound (on revision 3, V_CE and V_BC of the 0 dBm run at tt by 11 to 48 mV), so none was taken (design notes, integration settings on revision 3). `bash .ci/run` on a clean clone with an empty HOME, with nothing else running, took 2753 and 3002 s of wall time and 19,637 and 21,972 s of CPU on 8 cores in those two runs, 2399 s and 17,480 s in a third on c85262c, and 2312 s and 16,670 s in a fourth on 7805e08, with the same figures in every row, against the 30 minute and 9,000 s aims (listed in `signoff/pending`). A fifth, on 81784af (the same circuits with more printed figures), took 2357 s and 17,260 s. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in rounds of concurrent transients. The stretch lock range runs its two sides side by side, which took it from 1465 s of wall time to 738 and 836 s. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
