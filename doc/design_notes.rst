@@ -1337,12 +1337,15 @@ switch, not a lock that the simulator lost.
 
 The model picks code 0 there (residual 3.3 degrees, lock window 43.9 degrees,
 from its -5 dBm blocks). A second copy of ``benches/divider.py`` overrode the
-model's code with a fixed one, and every forced code we tried locked:
+model's code with a fixed one. Code 1 free-runs as code 0 does, and codes 2
+and above lock:
 
 ======  ========  =====================  =========  =========  ===============
 Code    reltol    swing_fundamental_mv   vce_max_v  vbc_max_v  if_tap_pp_mv
 ======  ========  =====================  =========  =========  ===============
 0       3e-5      17.2 (no lock)         2.087      0.931      1848.9
+1       1e-4      21.9 (no lock)         2.019      0.903      1785.6
+2       1e-4      461.1                  1.725      0.830      1611.3
 4       3e-5      464.5                  1.709      0.802      1564.8
 4       1e-4      444.1                  1.693      0.813      1585.0
 8       3e-5      410.6                  1.695      0.776      1528.4
@@ -1350,9 +1353,11 @@ Code    reltol    swing_fundamental_mv   vce_max_v  vbc_max_v  if_tap_pp_mv
 12      3e-5      361.5                  1.705      0.776      1491.0
 ======  ========  =====================  =========  =========  ===============
 
-fast_cold is at 2.625 V, so these V_CE figures are vce_max_31g's. Their
-largest values come 0.2 to 0.45 ns after the input's start (switch2p, switch1n
-and rf1), as at the other corners. So lock_31g_0dbm at fast_cold is a code
+fast_cold is at 2.625 V, so these V_CE figures are vce_max_31g's. With
+reltol 3e-5 the locked runs reach their largest values 0.2 to 0.46 ns after
+the input's start, as at the other corners. With 1e-4 some come there and some
+late in the record (V_BC of switch2n at 10.43 and 11.27 ns, V_CE of rf1 at
+11.31 ns), so the time that the benches print is itself not resolved at 1e-4. So lock_31g_0dbm at fast_cold is a code
 choice miss at 0 dBm (review X5) on top of the excursions: at 0 dBm the
 loop's phase at code 0 is far enough from the model's -5 dBm figure that the
 self term runs the loop at its own frequency. We did not change the pick in
