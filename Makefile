@@ -73,7 +73,7 @@ compare: extract
 # longest, run side by side with the rest. A failed run becomes a failure row there, and the
 # target fails at the end. Each run replaces only its own log, so `make sweeps SWEEPS=` reruns the
 # model's curves and keeps the other logs.
-SWEEPS = power:tt power:slow_hot period:tt filter:tt filter:slow_cold filter:slow_hot filter:fast_cold
+SWEEPS = power:tt power:slow_hot period:tt band:tt filter:tt filter:slow_cold filter:slow_hot filter:fast_cold
 CURVES = model_curve:tt model_curve:slow_cold model_curve:slow_hot model_curve:fast_cold
 
 sweeps: extract

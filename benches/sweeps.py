@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet sweeps at 28 GHz: output against input level, and one output period."""
+"""Datasheet sweeps: output against input level and one output period at 28 GHz, and 0 dBm lock over the band."""
 import argparse
 import csv
 import io
@@ -25,9 +25,16 @@ WORKERS = 2
 POWER_FIELDS = ["corner", "level_dbm", "status", "swing_mv", "swing_fundamental_mv", "out_mean_mv", "reason"]
 PERIOD_FIELDS = ["corner", "time_ps", "out_p_mv", "out_n_mv", "out_diff_mv", "status"]
 CURVE_FIELDS = ["corner", "f_in_ghz", "view", "min_input_dbm", "status"]
+BAND_FIELDS = ["corner", "f_in_ghz", "code", "status", "ratio", "vce_max_v", "vce_device", "vbc_max_v", "vbc_device",
+               "reason"]
 
 # the model's curve: five frequencies over the band
 CURVE_FREQUENCIES = (25e9, 26.5e9, 28e9, 29.5e9, 31e9)
+
+# the 0 dBm stress runs: 25 to 31 GHz in 0.5 GHz steps, four at a time
+BAND_FREQUENCIES = tuple(25e9 + 0.5e9 * step for step in range(13))
+BAND_LEVEL = 0.0
+BAND_WORKERS = 4
 
 
 def level_name(level):
@@ -54,6 +61,27 @@ def power_row(wave, f_in, stop):
 
 def blank_row(status, reason):
     return {"status": status, "swing_mv": "", "swing_fundamental_mv": "", "out_mean_mv": "", "reason": reason}
+
+
+def band_row(wave, f_in, stop, devices):
+    """Lock and the largest V_CE and V_BC of one stress run, as a CSV row; each device carries its time."""
+    result = measure.lock(wave["time"], wave["out_p"], wave["out_n"], f_in, stop)
+    vce, vbc = measure.junction_extremes(wave, devices)
+    return {
+        "status": "locked" if result.locked else "no lock",
+        "ratio": "%.6f" % result.ratio if result.locked else "",
+        "vce_max_v": "%.3f" % vce.value,
+        "vce_device": "%s at %.3f ns" % (vce.device, vce.time * 1e9),
+        "vbc_max_v": "%.3f" % vbc.value,
+        "vbc_device": "%s at %.3f ns" % (vbc.device, vbc.time * 1e9),
+        "reason": "" if result.locked else result.reason,
+    }
+
+
+def band_blank(status, reason):
+    row = dict.fromkeys(BAND_FIELDS[3:], "")
+    row.update(status=status, reason=reason)
+    return row
 
 
 def last_period(time, out_p, out_n):
@@ -158,15 +186,53 @@ def model_curve(where, corner):
     return 0
 
 
+def band(where, corner):
+    """0 dBm lock and junction stress over the band, each frequency with its own code."""
+    # the block runs and the noise deck reuse their file names, so they go one frequency at a time
+    setups = []
+    for f_in in BAND_FREQUENCIES:
+        code, residual, _ = divider.choose_code(where, f_in)
+        current, _ = divider.noise_current(where, code, f_in / 2)
+        print("model at %.1f GHz: code %d, residual %.1f deg" % (f_in / 1e9, code, residual))
+        setups.append((f_in, code, current))
+
+    def run(setup):
+        f_in, code, current = setup
+        name = "band_%s" % ("%g" % (f_in / 1e9)).replace(".", "p")
+        try:
+            wave, _ = divider.transient(where, code, f_in, BAND_LEVEL, STOP, current, name, stress=True)
+            return band_row(wave, f_in, STOP, divider.DEVICES)
+        except spice.SimulationError as error:
+            if "timestep too small" in str(error).lower():
+                return band_blank("stopped", divider.stop_reason(error, name))
+            # the log's path names this run folder, which the CSV outlives
+            return band_blank("failed", str(error).split(" (see ")[0])
+        except measure.MeasureError as error:
+            return band_blank("failed", "%s: %s" % (name, error))
+
+    with ThreadPoolExecutor(max_workers=BAND_WORKERS) as pool:
+        found = list(pool.map(run, setups))
+    rows = [dict(corner=corner, f_in_ghz="%g" % (f_in / 1e9), code=str(code), **row)
+            for (f_in, code, _), row in zip(setups, found)]
+    write_csv(where["dir"] / "band_lock.csv", BAND_FIELDS, rows)
+
+    print("frequencies = %d" % len(rows))
+    print("frequencies_locked = %d" % sum(row["status"] == "locked" for row in rows))
+    failed = [row for row in rows if row["status"] == "failed"]
+    for row in failed:
+        print("error: %s GHz: %s" % (row["f_in_ghz"], row["reason"]), file=sys.stderr)
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["power", "period", "model_curve"])
+    parser.add_argument("mode", choices=["power", "period", "model_curve", "band"])
     args = parser.parse_args(argv)
     where = spice.corner()
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise spice.SimulationError("not run by signoff: SIGNOFF_CORNER unset")
-    return {"power": power, "period": period, "model_curve": model_curve}[args.mode](where, corner)
+    return {"power": power, "period": period, "model_curve": model_curve, "band": band}[args.mode](where, corner)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from slate.measure import MeasureError  # noqa: E402
 from divider import stop_reason  # noqa: E402
-from sweeps import last_period, millivolts, power_row  # noqa: E402
+from sweeps import band_row, last_period, millivolts, power_row  # noqa: E402
 
 F_IN = 28e9
 STOP = 12e-9
@@ -60,6 +60,42 @@ def test_power_row_of_a_short_record_raises():
     short = {name: values[:-2000] for name, values in wave(half).items()}
     with pytest.raises(MeasureError, match="not at the"):
         power_row(short, F_IN, STOP)
+
+
+# lock and stress over the band
+
+DEVICES = {"switch": ("c1", "b1", "e1"), "follower": ("vcc", "b2", "out_p")}
+
+
+def stress_wave(half):
+    waves = wave(half)
+    bump = 0.4 * np.exp(-((TIME - 3e-9) / 50e-12) ** 2)
+    waves.update(c1=np.full_like(TIME, 2.5), b1=np.full_like(TIME, 1.0) + bump, e1=np.full_like(TIME, 0.8) - bump,
+                 vcc=np.full_like(TIME, 2.5), b2=waves["out_p"] + 0.9)
+    return waves
+
+
+def test_band_row_of_a_locked_tone_names_the_worst_devices():
+    row = band_row(stress_wave(0.2 * np.sin(2 * np.pi * 14e9 * TIME)), F_IN, STOP, DEVICES)
+    assert row["status"] == "locked" and row["reason"] == ""
+    assert float(row["ratio"]) == pytest.approx(2.0, abs=1e-5)
+    # V_CE 2.5 - (0.8 - 0.4) at the bump, and V_BC 1.5 + 0.2 + 0.9 - 2.5 at the follower's crest
+    assert (row["vce_max_v"], row["vce_device"]) == ("2.100", "switch at 3.000 ns")
+    assert row["vbc_max_v"] == "0.100" and row["vbc_device"].startswith("follower at ")
+
+
+def test_band_row_without_lock_keeps_the_stress():
+    row = band_row(stress_wave(0.05 * np.sin(2 * np.pi * 14e9 * TIME)), F_IN, STOP, DEVICES)
+    assert row["status"] == "no lock" and row["ratio"] == ""
+    assert "under 150 mV" in row["reason"]
+    assert row["vce_max_v"] == "2.100"
+
+
+def test_band_row_of_an_unsaved_node_raises():
+    waves = stress_wave(0.2 * np.sin(2 * np.pi * 14e9 * TIME))
+    del waves["e1"]
+    with pytest.raises(MeasureError, match="e1"):
+        band_row(waves, F_IN, STOP, DEVICES)
 
 
 # last output period
