@@ -69,10 +69,10 @@ compare: extract
 
 # The datasheet's sweeps and filter poles, outside CI, then its curves. Each log starts with the
 # command and ends with its exit status, and doc/sweep_tables.py reads them, the run folders and
-# the transistors' points of the last whole run (make ci) into doc/*.csv. The model's curves, the
-# longest, run side by side with the rest. A failed run becomes a failure row there, and the
-# target fails at the end. Each run replaces only its own log, so `make sweeps SWEEPS=` reruns the
-# model's curves and keeps the other logs.
+# the transistors' points of the last whole run (make ci) into doc/*.csv, and the band's lock also
+# into doc/band_lock.rst. The model's curves, the longest, run side by side with the rest. A failed
+# run becomes a failure row there, and the target fails at the end. Each run replaces only its own
+# log, so `make sweeps SWEEPS=` reruns the model's curves and keeps the other logs.
 SWEEPS = power:tt power:slow_hot period:tt band:tt filter:tt filter:slow_cold filter:slow_hot filter:fast_cold
 CURVES = model_curve:tt model_curve:slow_cold model_curve:slow_hot model_curve:fast_cold
 

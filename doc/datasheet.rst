@@ -154,6 +154,14 @@ the loop at its operating point and no input, set against the carrier of a
 12 ns run at 28 GHz and -5 dBm, with half of the noise counted as phase noise.
 Noise that the switching folds in from the harmonics is not in it.
 
+The table below is the 0 dBm lock over the band at tt, from 25 to 31 GHz in
+0.5 GHz steps at each frequency's own model code, with the largest V_CE and
+V_BC of any npn13G2 in the 12 ns run and where and when it occurs, run by
+``make sweeps`` as ``signoff sim studies/sweeps.toml band --corner tt
+--samples 0`` on commit 1c20bdb (``doc/band_lock.csv``).
+
+.. include:: band_lock.rst
+
 Curves
 ------
 

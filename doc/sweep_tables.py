@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Collect the runs of make sweeps into the datasheet's CSV files in doc/."""
+"""Collect the runs of make sweeps into the datasheet's CSV files in doc/, and the band's lock into an RST table."""
 import csv
 import io
 import re
@@ -16,6 +16,15 @@ TABLES = {
     "output_period.csv": ("period", ["corner", "time_ps", "out_p_mv", "out_n_mv", "out_diff_mv", "status"]),
     "filter_poles.csv": ("filter", ["corner", "code", "f_f_ghz", "status"]),
     "min_input.csv": ("model_curve", ["corner", "f_in_ghz", "view", "min_input_dbm", "status"]),
+    "band_lock.csv": ("band", ["corner", "f_in_ghz", "code", "status", "ratio", "vce_max_v", "vce_device",
+                               "vbc_max_v", "vbc_device", "reason"]),
+}
+
+# the tables the datasheet includes as they are, and their columns' headings
+LISTED = {
+    "band_lock.csv": ("0 dBm lock and junction stress over the band",
+                      ["Corner", "f_in (GHz)", "Code", "Status", "Ratio", "V_CE max (V)", "Device", "V_BC max (V)",
+                       "Device", "Reason"]),
 }
 
 # the transistors' points of the minimum-input curve, from a whole run of signoff/slate.toml
@@ -132,6 +141,18 @@ def write_table(path, commands, fields, rows):
     Path(path).write_text(text.getvalue())
 
 
+def write_listed(path, commands, title, headings, fields, rows):
+    """rows as an RST list-table for the datasheet to include, every cell as read."""
+    lines = [".. Written by doc/sweep_tables.py (make sweeps) from the output of these commands; regenerate it "
+             "rather than edit it."]
+    lines += ["   %s" % command for command in commands]
+    lines += ["", ".. list-table:: %s" % title, "   :header-rows: 1", ""]
+    for cells in [headings] + [[row[field] for field in fields] for row in rows]:
+        for column, cell in enumerate(cells):
+            lines.append(("   * -" if column == 0 else "     -") + (" " + cell if cell else ""))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def corner_order(log):
     corner = log.stem.split(".", 1)[-1]
     return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), log.name)
@@ -174,6 +195,10 @@ def main(argv):
         failed += len(failures)
         write_table(doc / name, commands, fields, rows)
         print("%s: %d rows from %d runs" % (doc / name, len(rows), len(commands)))
+        if name in LISTED:
+            listed = doc / (Path(name).stem + ".rst")
+            write_listed(listed, commands, *LISTED[name], fields, rows)
+            print("%s: %d rows" % (listed, len(rows)))
     return 1 if failed else 0
 
 

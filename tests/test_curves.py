@@ -158,8 +158,20 @@ def test_collected_tables_of_clean_runs_pass(tmp_path):
         figure = "transistors_dbm" if bench.startswith("model") else "min_input_dbm"
         (whole / bench / corner).mkdir(parents=True)
         (whole / bench / corner / "command.log").write_text("%s = -12.04\n" % figure)
+    band = "corner,f_in_ghz,code,status,ratio,vce_max_v,vce_device,vbc_max_v,vbc_device,reason\n"
+    bench_csv(runs, "band", "tt", band + "tt,25,8,locked,2.000001,1.812,switch1p at 0.612 ns,0.231,"
+                                         "follower_p at 11.5 ns,\n")
+    log(runs, "band", "tt", "", 0)
     assert sweep_tables.main([str(runs), str(tmp_path), str(whole)]) == 0
     assert "-12.04" in (tmp_path / "min_input.csv").read_text()
+    listed = (tmp_path / "band_lock.rst").read_text().splitlines()
+    assert listed[0].startswith(".. Written by doc/sweep_tables.py")
+    assert listed[1] == "   signoff sim studies/sweeps.toml band --corner tt --samples 0"
+    assert listed[-10:-7] == ["   * - tt", "     - 25", "     - 8"] and listed[-1] == "     -"
+
+    # a missing run fails as loudly as any other sweep's
+    (runs / "band.tt.txt").unlink()
+    assert sweep_tables.main([str(runs), str(tmp_path), str(whole)]) == 1
 
 
 def test_log_without_command_fails(tmp_path):

@@ -87,7 +87,7 @@ The commands:
 | `make layout` | Draws slate_mixer_cell and slate_trim_bank into `build/layout/` (needs KLayout's Python, `$PYTHON_EXE`) |
 | `make extract` | Builds the layout, then writes the extracted cells to `build/extracted/`, which the divider decks include |
 | `make ci` | The tests: pytest on the waveform reader, the search and the model, then `make extract`, then `signoff run` on every configuration in `signoff/`, then the pending list |
-| `make sweeps` | Outside CI, after `make ci`: the datasheet's sweeps (`studies/sweeps.toml`), which are the output against input level at 28 GHz at tt and slow_hot, one output period at tt, the model's minimum input over 25 to 31 GHz at the four corners and the filter poles at the four corners. `doc/sweep_tables.py` collects them, with the transistors' minimum-input points from the last whole run in `build/signoff/slate/spec`, into `doc/*.csv`, and `doc/curves.py` draws the curves. Logs go to `build/sweeps/`. A failed run becomes a failure row, and the target exits non-zero at the end |
+| `make sweeps` | Outside CI, after `make ci`: the datasheet's sweeps (`studies/sweeps.toml`), which are the output against input level at 28 GHz at tt and slow_hot, one output period at tt, the 0 dBm lock and junction stress from 25 to 31 GHz in 0.5 GHz steps at tt, the model's minimum input over 25 to 31 GHz at the four corners and the filter poles at the four corners. `doc/sweep_tables.py` collects them, with the transistors' minimum-input points from the last whole run in `build/signoff/slate/spec`, into `doc/*.csv` and the band's lock also into `doc/band_lock.rst`, and `doc/curves.py` draws the curves. Logs go to `build/sweeps/`. A failed run becomes a failure row, and the target exits non-zero at the end |
 | `make compare` | Outside CI: the first cut's tail against the passive mean limit at tt and slow_hot, at -8, -5 and 0 dBm (`studies/tail_compare.toml`) |
 | `make crossings` | Outside CI: each block's shortest bench at the corner crossings (`crossings/slate_crossings.toml`), logs in `build/crossings/`; `doc/crossings.rst` keeps the figures |
 
