@@ -158,7 +158,11 @@ The table below is the 0 dBm lock over the band at tt, from 25 to 31 GHz in
 0.5 GHz steps at each frequency's own model code, with the largest V_CE and
 V_BC of any npn13G2 in the 12 ns run and where and when it occurs, run by
 ``make sweeps`` as ``signoff sim studies/sweeps.toml band --corner tt
---samples 0`` on commit 1c20bdb (``doc/band_lock.csv``).
+--samples 0`` on commit 1c20bdb (``doc/band_lock.csv``), with revision 3's
+circuits. Twelve of the thirteen frequencies lock. The 30 GHz run stopped with
+"timestep too small" at 8.35 ns in a switch of cell 2 (xdut.xmix.x2.xqn), and
+is kept in the table as a failure. The 0 dBm excursions that set V_CE and V_BC
+are described in the design notes (revision 4).
 
 .. include:: band_lock.rst
 

@@ -1366,6 +1366,19 @@ including slow_hot, where the swing row stands 9.7 mV above its limit at code
 0 and the sensitivity was found at code 0, so it needs the corners run again
 before it lands.
 
+Off code 0 the slow_hot swing falls below its row. divide_28g at slow_hot,
+with the code forced in the same copy, read 294.4 mV (fundamental 203.9 mV,
+third harmonic 91.3 mV) at code 1 and 274.6 mV (195.6 and 82.9 mV) at code 2,
+against 309.7 mV at the model's code 0. So the pick cannot simply leave code 0
+at every corner while the slow_hot swing rests on code 0's loop gain (X4).
+
+The 0 dBm lock over the band at tt (``make sweeps``, band:tt, in the
+datasheet) locks at twelve of thirteen frequencies from 25 to 31 GHz. The
+30 GHz run stopped at 8.35 ns in switch2n, at code 0, between 29.5 and
+30.5 GHz runs that lock with V_BC of 0.724 and 0.757 V. V_CE at 2.5 V reaches
+1.689 V at 29.5 GHz. The model takes code 0 from 27 GHz up, with its residual
+at -12.0 degrees at 31 GHz, outside its 10 degree budget.
+
 The pairs at 1e-4 and 3e-5 also show that reltol 1e-4 does not resolve the
 0 dBm run to the run-time issue's bounds: V_CE moves by 6 and 16 mV, V_BC by
 10 and 11 mV and the fundamental by 16 to 20 mV. Each forced-code transient
