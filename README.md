@@ -29,7 +29,7 @@ Each cell steers a set current. Q_R (base on the RF line's tap) and Q_D (base on
 
 The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions, the electrical characteristics over the four corners and the curves.
 
-Every figure below comes from one whole run of `signoff run signoff/slate.toml` and `signoff run signoff/slate_core.toml` on the design as it stands, as CI makes them (`bash .ci/run` on a clean clone of commit 814a337; the whole runs on 4bd468d, 0e74845 and c85262c gave the same values.csv files byte for byte), at the corner named (`vdd=2.625` marks the rows held at the highest supply). "extracted core" means that slate_mixer_cell and slate_trim_bank were simulated as extracted from their layout and every other cell as a schematic; "schematic" rows come from benches whose own cell is not drawn. `doc/results_table.py` printed the table from the run's `spec/values.csv` files.
+Every figure below comes from one whole run of `signoff run signoff/slate.toml` and `signoff run signoff/slate_core.toml` on the design as it stands, as CI makes them (`bash .ci/run` on a clean clone of commit 814a337; the whole runs on 4bd468d, 0e74845 and c85262c gave the same values.csv files byte for byte, and the run on ef54818 gave the same figure in every one of these rows, with the six excursion rows added), at the corner named (`vdd=2.625` marks the rows held at the highest supply). "extracted core" means that slate_mixer_cell and slate_trim_bank were simulated as extracted from their layout and every other cell as a schematic; "schematic" rows come from benches whose own cell is not drawn. `doc/results_table.py` printed the table from the run's `spec/values.csv` files.
 
 | Configuration | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
@@ -66,10 +66,14 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 | slate | if_cm_25g | 30 or less mV | 70.4 mV, extracted core | 37.1 mV, extracted core | 32.7 mV, extracted core | 107.9 mV, extracted core |
 | slate | if_cm_28g | 30 or less mV | 17.3 mV, extracted core | 21.4 mV, extracted core | 21.5 mV, extracted core | 41.9 mV, extracted core |
 | slate | out_mean | 20 or less mV | 0.1 mV, extracted core | 0.2 mV, extracted core | 0.1 mV, extracted core | 0.1 mV, extracted core |
+| slate | if_tap_pp_25g | 650 or less mV | 1007.0 mV, extracted core | 839.9 mV, extracted core | 692.4 mV, extracted core | 1382.8 mV, extracted core |
+| slate | if_tap_pp_28g | 650 or less mV | 886.5 mV, extracted core | 1138.7 mV, extracted core | 1058.6 mV, extracted core | 1100.4 mV, extracted core |
+| slate | lo_over_v_lo_25g | 200 or less mV | 287.9 mV, extracted core | 324.3 mV, extracted core | 270.9 mV, extracted core | 325.3 mV, extracted core |
+| slate | lo_over_v_lo_28g | 200 or less mV | 376.6 mV, extracted core | 372.2 mV, extracted core | 282.2 mV, extracted core | 383.7 mV, extracted core |
 | slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 1.999982, layout | 1.999981, layout | 1.999987, layout | 1.999983, layout |
 | slate_core | trim_bank_monotonic | 0.5 or more | 0.6855, layout | 0.6759, layout | 0.5835, layout | 0.6926, layout |
 
-Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows lock at every corner at 25 and 28 GHz, and at 31 GHz at tt, slow_cold and slow_hot; at fast_cold the 31 GHz run stops with "timestep too small" at 9.29 ns in a saturated switching transistor. Run with reltol 3e-5, that run completes and free-runs near 16.8 GHz at the model's code 0, while codes 2, 4, 8 and 12 forced in a copy of the bench lock (design notes, the 31 GHz run at fast_cold free-runs at the model's code). vce_max_31g reads 1.535 and 1.557 V at slow_cold and slow_hot (2.625 V), and its tt and fast_cold runs at 2.625 V stop the same way. v_tail_shift_31g reads 0.84 to 2.89 mV where its run completes. code_margin_31g is 0 at every corner where it has a figure.
+Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows lock at every corner at 25 and 28 GHz, and at 31 GHz at tt, slow_cold and slow_hot; at fast_cold the 31 GHz run stops with "timestep too small" at 9.29 ns in a saturated switching transistor. Run with reltol 3e-5, that run completes and free-runs near 16.8 GHz at the model's code 0, while codes 2, 4, 8 and 12 forced in a copy of the bench lock (design notes, the 31 GHz run at fast_cold free-runs at the model's code). vce_max_31g reads 1.535 and 1.557 V at slow_cold and slow_hot (2.625 V), and its tt and fast_cold runs at 2.625 V stop the same way. v_tail_shift_31g reads 0.84 to 2.89 mV where its run completes. code_margin_31g is 0 at every corner where it has a figure. if_tap_pp_31g reads 857.3 to 1238.0 mV and lo_over_v_lo_31g 425.8 to 496.1 mV where the run completes (run on ef54818).
 
 The divider locks at -10.0 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.75 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). At 28 GHz this is code 0 at tt, slow_cold and slow_hot and code 6 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.75 V at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.504 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 22 mV at 28 GHz except at fast_cold (42 mV), but it is narrow: 33 to 108 mV at 25 GHz and 53 to 73 mV at 31 GHz (design notes, the IF common-mode trap). The project rows if_tap_pp_25g to if_tap_pp_31g (650 mV) and lo_over_v_lo_25g to lo_over_v_lo_31g (200 mV) hold revision 4's targets for the 0 dBm excursions; revision 3 misses them. Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
 
