@@ -84,6 +84,19 @@ def band_blank(status, reason):
     return row
 
 
+def guarded(name, simulate, blank):
+    """simulate()'s row, or blank(status, reason) where the run stopped or its figures failed."""
+    try:
+        return simulate()
+    except spice.SimulationError as error:
+        if "timestep too small" in str(error).lower():
+            return blank("stopped", divider.stop_reason(error, name))
+        # the log's path names this run folder, which the CSV outlives
+        return blank("failed", str(error).split(" (see ")[0])
+    except measure.MeasureError as error:
+        return blank("failed", "%s: %s" % (name, error))
+
+
 def last_period(time, out_p, out_n):
     """The last whole period of out_p - out_n, from rising crossing to rising crossing.
 
@@ -125,17 +138,12 @@ def power(where, corner):
 
     def run(level):
         name = level_name(level)
-        try:
+
+        def simulate():
             wave, _ = divider.transient(where, code, F_IN, level, STOP, current, name)
-        except spice.SimulationError as error:
-            if "timestep too small" in str(error).lower():
-                return blank_row("stopped", divider.stop_reason(error, name))
-            # the log's path names this run folder, which the CSV outlives
-            return blank_row("failed", str(error).split(" (see ")[0])
-        try:
             return power_row(wave, F_IN, STOP)
-        except measure.MeasureError as error:
-            return blank_row("failed", "%s: %s" % (name, error))
+
+        return guarded(name, simulate, blank_row)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = list(pool.map(run, LEVELS))
@@ -199,16 +207,12 @@ def band(where, corner):
     def run(setup):
         f_in, code, current = setup
         name = "band_%s" % ("%g" % (f_in / 1e9)).replace(".", "p")
-        try:
+
+        def simulate():
             wave, _ = divider.transient(where, code, f_in, BAND_LEVEL, STOP, current, name, stress=True)
             return band_row(wave, f_in, STOP, divider.DEVICES)
-        except spice.SimulationError as error:
-            if "timestep too small" in str(error).lower():
-                return band_blank("stopped", divider.stop_reason(error, name))
-            # the log's path names this run folder, which the CSV outlives
-            return band_blank("failed", str(error).split(" (see ")[0])
-        except measure.MeasureError as error:
-            return band_blank("failed", "%s: %s" % (name, error))
+
+        return guarded(name, simulate, band_blank)
 
     with ThreadPoolExecutor(max_workers=BAND_WORKERS) as pool:
         found = list(pool.map(run, setups))

@@ -7,8 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from slate.measure import MeasureError  # noqa: E402
+from slate.spice import SimulationError  # noqa: E402
 from divider import stop_reason  # noqa: E402
-from sweeps import band_row, last_period, millivolts, power_row  # noqa: E402
+from sweeps import band_row, guarded, last_period, millivolts, power_row  # noqa: E402
 
 F_IN = 28e9
 STOP = 12e-9
@@ -152,3 +153,22 @@ def test_millivolts_has_no_negative_zero():
     assert millivolts(-0.00004) == "0.0"
     assert millivolts(-0.0004) == "-0.4"
     assert millivolts(0.25) == "250.0"
+
+
+# a run that stops or fails becomes a row that says so
+
+def test_guarded_rows_of_a_stop_a_failure_and_a_bad_record():
+    def raising(error):
+        def simulate():
+            raise error
+        return simulate
+
+    def blank(status, reason):
+        return (status, reason)
+
+    stop = SimulationError("lock failed: doAnalyses: TRAN:  Timestep too small; time = 8.35e-09 (see x.log)")
+    assert guarded("band_30", raising(stop), blank) == ("stopped", "stopped at 8.35 ns on its time step (band_30.log)")
+    crash = SimulationError("band_30 failed: exit 1 (see /tmp/run/band_30.log)")
+    assert guarded("band_30", raising(crash), blank) == ("failed", "band_30 failed: exit 1")
+    assert guarded("band_30", raising(MeasureError("no out_p")), blank) == ("failed", "band_30: no out_p")
+    assert guarded("band_30", lambda: {"status": "locked"}, blank) == {"status": "locked"}
