@@ -1384,6 +1384,62 @@ The pairs at 1e-4 and 3e-5 also show that reltol 1e-4 does not resolve the
 10 and 11 mV and the fundamental by 16 to 20 mV. Each forced-code transient
 took 125 to 128 s of CPU at either setting.
 
+The free-run at fast_cold and 31 GHz follows neither the level nor the phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mean cap was meant to help here, on the idea that the 0 dBm level raises
+Q_R's mean and with it the self term S. That idea does not hold. We ran
+``python3 benches/divider.py lock --fin 31e9 --dbm LEVEL --stress`` in the
+environment that signoff gives lock_31g at fast_cold (2.625 V, extracted
+cell). At -5 and -2 dBm the loop free-runs at code 0 as well, with 22.1 and
+20.6 mV of fundamental at 15.5 GHz. At -5 dBm Q_R's mean is already 1.11 and
+1.05 mA a cell, which is the plan's ceiling. So a cap on the mean would not
+lock this run. It is a code miss at every level (review X5).
+
+We then compared the model's loop phase with the transistors. A short script
+outside the project called ``slate.blocks`` and ``slate.model`` in the same
+environments. For each code it printed the phase of the whole loop's return
+ratio at rest at f_out (``slate.blocks.return_fixture``, the fixture of the
+loop_gain bench) beside the model's block sum at rest (equation 10 with the
+lone cell at -40 dBm). At every corner and frequency we tried, the block sum
+lags the whole loop:
+
+=========  =====  ============  =============  =============
+Corner     f_in   Code 0        Code 8         Code 15
+=========  =====  ============  =============  =============
+fast_cold  25     +7.8 deg      +10.9 deg      +14.3 deg
+fast_cold  28     +9.5 deg      +11.3 deg      +13.5 deg
+fast_cold  31     +9.1 deg      +7.8 deg       +7.7 deg
+slow_hot   28     +11.7 deg     +10.4 deg      +12.1 deg
+tt         31     +9.4 deg      +5.5 deg       +4.4 deg
+=========  =====  ============  =============  =============
+
+The loop_gain bench shows the same thing as frequency. At code 0 the whole
+loop's zero-phase frequency at rest is 15.00, 14.00, 13.80 and 16.40 GHz at
+tt, slow_cold, slow_hot and fast_cold. The model's self loop at rest crosses
+zero at 14.03, 12.88, 12.72 and 15.60 GHz. The blocks are measured in
+fixtures that load each other differently from the loop. The lines' deck
+leaves the IF without the filter, and the filter is driven from 100 ohm a
+side. The model's minimum input still meets its 3 dB row, so the bias has not
+shown up there.
+
+The bias does not explain the free-run, though. With the cell at -5 dBm the
+whole loop's phase at fast_cold is about +20 degrees at 28 GHz and code 6,
+which locks at -5 and 0 dBm. At 31 GHz it is about +12 degrees at code 0, which
+free-runs at every level we ran, +10 at code 1, which free-runs at 0 dBm, and
++8 at code 2, which locks at 0 dBm. The cell's own
+phase also leads by a further 3.4 to 7.1 degrees at the LO amplitudes the
+locked loop holds (0.4 and 0.8 V), about equally at the three frequencies. So
+no phase budget separates the locked runs from the free-running ones. The
+31 GHz run differs in its loop gain. Code 0 has the largest quiescent a0 of
+the codes at fast_cold (0.725, loop_gain bench), against 0.666 at code 6 and
+0.566 at code 15, and the pick by largest growth takes exactly that code. Gain
+alone does not decide it either: code 0 at tt has an a0 of 0.770 and locks at
+31 GHz, but there the whole loop lags by about 3 degrees. We have not found a
+rule in the model's terms that moves the fast_cold pick off codes 0 and 1 at
+31 GHz while keeping code 0 at slow_hot and 28 GHz, where the swing needs it.
+The model is unchanged, and lock_31g_0dbm stays listed.
+
 The extracted cell has one instance a side
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
