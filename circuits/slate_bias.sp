@@ -67,9 +67,11 @@ XQSR v_sink v_sink esr gnd npn13G2 Nx=1
 XRESR esr gnd gnd rppd w=0.5u l=1.65u
 XCS v_sink gnd cap_cmim w=20u l=20u
 
-* v_lo, one replica V_be above c
-* The replica runs at the switching pair's current density, so the common-emitter node sits at c.
-XRL1 vcc_bias v_lo gnd rppd w=0.5u l=4.9u
+* v_lo, vcc_mix less a drop, with a replica V_be down to c
+* The sink's current is the reference's copy plus a Delta V_be at a density ratio of
+* about 8, so the drop grows with temperature (0.24 V at slow_cold, 0.26 V at slow_hot).
+XRL1 vcc_mix v_lo gnd rppd w=0.5u l=6.1u
 XQLR v_lo v_lo c gnd npn13G2 Nx=1
-XRL2 c gnd gnd rppd w=0.5u l=18.2u
+XQLS c v_off els gnd npn13G2 Nx=8
+XRLS els gnd gnd rppd w=0.5u l=11.2u
 .ends slate_bias

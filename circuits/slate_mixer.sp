@@ -57,11 +57,18 @@ XLIP2 ip2 if_p slate_inductor l=800p q=15 f_q=14e9
 XLIN0 in0 in1 slate_inductor l=800p q=15 f_q=14e9
 XLIN1 in1 in2 slate_inductor l=1600p q=15 f_q=14e9
 XLIN2 in2 if_n slate_inductor l=800p q=15 f_q=14e9
-* shunt peaking of the output load, 16% more loop gain at f_out for no DC drop
-XROP vcc_mix opk gnd rppd w=2u l=1.27u
-XLOP opk if_p slate_inductor l=2.7n q=15 f_q=14e9
-XRON vcc_mix onk gnd rppd w=2u l=1.27u
-XLON onk if_n slate_inductor l=2.7n q=15 f_q=14e9
+* output load: the DC comes through a choke and a 40 ohm sense resistor, R_L takes the signal
+* The choke's 10 nH keeps its lead near 13 degrees at f_out, and its DC path keeps the
+* IF near vcc_mix when the cells' mean current steps up at the input's start.
+XCKP vcc_mix kp slate_inductor l=10n q=15 f_q=14e9
+XRSP kp if_p gnd rppd w=10u l=1.3u
+XCKN vcc_mix kn slate_inductor l=10n q=15 f_q=14e9
+XRSN kn if_n gnd rppd w=10u l=1.3u
+* R_L, 500 ohm, AC-coupled through 2 pF (6 ohm at 12.5 GHz)
+XCCP if_p ap cap_cmim w=36u l=36u
+XROP vcc_mix ap gnd rppd w=2u l=3.6u
+XCCN if_n an cap_cmim w=36u l=36u
+XRON vcc_mix an gnd rppd w=2u l=3.6u
 
 * common-mode traps at each IF tap pair, series-resonant near 28 GHz
 * The shared node is a virtual ground for the differential signal, where each 27 fF
