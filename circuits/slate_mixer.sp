@@ -57,18 +57,14 @@ XLIP2 ip2 if_p slate_inductor l=800p q=15 f_q=14e9
 XLIN0 in0 in1 slate_inductor l=800p q=15 f_q=14e9
 XLIN1 in1 in2 slate_inductor l=1600p q=15 f_q=14e9
 XLIN2 in2 if_n slate_inductor l=800p q=15 f_q=14e9
-* output load: the DC comes through a choke and a 40 ohm sense resistor, R_L takes the signal
-* The choke's 10 nH keeps its lead near 13 degrees at f_out, and its DC path keeps the
-* IF near vcc_mix when the cells' mean current steps up at the input's start.
-XCKP vcc_mix kp slate_inductor l=10n q=15 f_q=14e9
-XRSP kp if_p gnd rppd w=10u l=1.3u
-XCKN vcc_mix kn slate_inductor l=10n q=15 f_q=14e9
-XRSN kn if_n gnd rppd w=10u l=1.3u
-* R_L, 500 ohm, AC-coupled through 2 pF (6 ohm at 12.5 GHz)
-XCCP if_p ap cap_cmim w=36u l=36u
-XROP vcc_mix ap gnd rppd w=2u l=3.6u
-XCCN if_n an cap_cmim w=36u l=36u
-XRON vcc_mix an gnd rppd w=2u l=3.6u
+* output load, R_L of 300 ohm with shunt peaking
+* R_L sets the IF's DC drop at 0 dBm, so the switches' V_CE at 2.625 V, while the line and
+* the 2.7 nH set the loop gain: 200 to 350 ohm moves the return ratio at 28 GHz by under 1%.
+* A choke with R_L AC-coupled kept the IF near vcc_mix and raised V_CE (design notes).
+XROP vcc_mix opk gnd rppd w=2u l=2.05u
+XLOP opk if_p slate_inductor l=2.7n q=15 f_q=14e9
+XRON vcc_mix onk gnd rppd w=2u l=2.05u
+XLON onk if_n slate_inductor l=2.7n q=15 f_q=14e9
 
 * common-mode traps at each IF tap pair, series-resonant near 28 GHz
 * The shared node is a virtual ground for the differential signal, where each 27 fF
