@@ -1069,7 +1069,8 @@ Revision 4: where the 0 dBm excursions come from
 Revision 4 is meant to make the loop hold its own amplitude at 0 dBm, so that
 the switches stay out of saturation. This round measured where the
 excursions come from and tried five of the revision's changes on copies of
-the tree or in whole runs. None was kept: the circuit is revision 3's. The other three moved the slow_hot swing below its row, and the mean
+the tree or in whole runs. None was kept, but the IF load and v_lo were
+changed afterwards (the IF load's DC path and v_lo, below). The other three moved the slow_hot swing below its row, and the mean
 cap is not yet stable at the cold corners. The figures below come from
 ``signoff sim signoff/slate.toml BENCH --corner CORNER --samples 0`` with the
 extracted mixer cell, on a copy of the tree where a change is named.
@@ -1395,3 +1396,112 @@ the schematic draws four, and quiet_mismatch on the extracted core reads the
 idle share's spread about twice as wide as the drawn row gives. The row is met
 all the same (5.07 to 9.51 mV at tt in the last whole run), so the figure is
 pessimistic, not optimistic. It is listed in signoff/pending.
+
+The IF load's DC path and v_lo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Review X6 put the largest V_CE and V_BC at 0 dBm down to the input's start, when
+the cells' mean current steps up and the IF's DC drop reaches the LO line. We
+measured how much of the excursion belongs to the start with short runs of the
+whole divider (2 to 3 ns, the bench's own transient and noise from
+``benches/divider.py`` on copies of the circuits, code as the model picks it).
+They give the bench's figures exactly where both exist (1.504 V in switch2p at
+0.914 ns, lock_28g at slow_cold and 2.625 V). The loop locks within about
+0.3 ns at 0 dBm, and the largest V_CE in the first 0.5 ns stands only 5 to
+20 mV above the largest once the loop runs (1.504 against 1.489 V, and 1.535
+against 1.524 V for Q_R at 31 GHz). So the rows are missed by the locked loop's
+own excursions, and the start adds little.
+
+The plan's load was tried first (commit 023f61a): a 10 nH choke (Q 15) and a
+40 ohm sense resistor from vcc_mix, R_L of 500 ohm AC-coupled through 2 pF, no
+peaking, and v_lo as vcc_mix less 0.24 V at slow_cold and 0.26 V at slow_hot,
+inside the Headroom windows. ``make taps`` read return ratios of 0.813, 0.788
+and 0.771 at 25, 28 and 31 GHz. ``signoff sim`` at 2.625 V gave:
+
+=====================================  ======================  ======================
+Run                                    Revision 3              Choke and 40 ohm
+=====================================  ======================  ======================
+lock_28g, slow_cold: vce_max_v         1.504 V (switch2p)      1.600 V (rf1, 0.81 ns)
+lock_31g, slow_cold: vce_max_v         1.535 V (rf2)           1.720 V (rf2, 0.80 ns)
+lock_31g, slow_hot: vce_max_v          1.557 V (rf2)           1.716 V (rf2, 0.86 ns)
+lock_28g, slow_cold, 2.375 V: V_BC     0.684 V                 0.644 V
+lock_31g, slow_cold, 2.375 V: V_BC     0.741 V                 0.703 V
+=====================================  ======================  ======================
+
+With the choke the IF sits about 0.13 V higher at 0 dBm. That lowers the
+switches' V_BC, but it raises their V_CE and, in the short runs, the follower
+sinks' V_CE by about 0.13 V, and the followers, with more headroom, drive a
+larger LO, which raises Q_R's V_CE at 31 GHz. The higher v_lo of the windows
+then adds to Q_R's V_CE. The windows assume the plan's 0.65 V taps and 0.2 V of
+LO excess, and today's excursions are about twice those. Not taken.
+
+The short runs show which way each V_CE moves at 2.625 V. The switches' V_CE
+at 28 GHz and slow_cold falls 1 to 1 as v_lo rises or the IF's DC level falls,
+and Q_R's V_CE at 31 GHz rises 1 to 1 with v_lo. With R_L at 200 ohm, no v_lo
+meets both at slow_cold (2.225 V or more against 2.185 V or less). A larger R_L
+lowers the IF by about 0.9 mV per ohm at 0 dBm, within 0.15 ns of the input's
+start, while the return ratio hardly moves, because the line and the 2.7 nH
+set it (``make taps``: 0.831, 0.792 and 0.760 at 200 ohm, 0.819, 0.790 and
+0.765 at 280 ohm). A choke with a large sense resistor gives the same DC drop,
+but its coupling capacitor lets the IF settle over about 1 ns, after the start.
+
+Fast_cold needs v_lo higher than slow_cold does, because the switches of cell 1
+reach their largest V_CE in the first crest at 25 GHz (0.61 ns), with the IF
+still at its idle level. The drop is therefore a copy of the reference's
+current in rppd, which scales with the sheet (about 65 mV more at slow than at
+fast), plus a Delta V_be for a small rise with temperature. v_lo now is:
+
+===========  ==============  ==============  ==============  ==============
+Supply       tt              slow_cold       slow_hot        fast_cold
+===========  ==============  ==============  ==============  ==============
+2.5/2.375 V  2.08 V (2.13)   1.94 V (2.04)   1.91 V (2.02)   none
+2.625 V      2.21 V (2.23)   2.19 V (2.24)   2.16 V (2.22)   2.26 V (2.24)
+===========  ==============  ==============  ==============  ==============
+
+Revision 3's figures are in parentheses. The generator draws 73 uA from
+vcc_bias. From vcc_mix it took the mixer to 6.03 mA at fast_cold and -5 dBm.
+Its 6.3 kohm source moves v_lo by 6 mV for each uA of load. Revision 3's v_lo
+showed about 5 uA of base current at 0 dBm, so v_lo should sag by about 30 mV
+over some tens of nanoseconds. The
+12 ns benches see part of it, and it lowers Q_R's V_CE and raises the
+switches'.
+
+R_L of 280 ohm is the balance between the switches at slow_cold and the
+followers at fast_cold. At 300 ohm the IF at fast_cold sat low enough that a
+follower reached 1.509 V at 8.46 ns, at code 4, which the model now picks there
+(code 6 before). ``signoff sim`` at 2.625 V, and the nominal supply for V_BC,
+on 0d2a53e where named, otherwise on ba23ab1 (R_L 300 ohm, v_lo 10 mV lower):
+
+=====================================  ===============  ==========================
+Row, corner                            Revision 3       After
+=====================================  ===============  ==========================
+vce_max, tt                            1.473 V          1.473 V (dump1, 11.9 ns)
+vce_max, slow_cold                     1.504 V          1.484 V (switch2n, 0.74 ns)
+vce_max, slow_hot                      1.486 V          1.410 V (sink_n, 0.97 ns)
+vce_max, fast_cold                     1.482 V          1.497 V (follower_p, 8.5 ns)
+vce_max_25g, tt/sc/sh/fc               1.422 to 1.486   1.395 to 1.481 V
+vce_max_31g, slow_cold                 1.535 V          1.482 V (rf2, 0.83 ns)
+vce_max_31g, slow_hot                  1.557 V          1.479 V (rf2, 0.86 ns)
+vbc_max_25g, tt/sc/sh/fc               0.55/0.61/       0.54/0.73/0.52/0.77 V
+                                       0.38/0.75 V
+vbc_max_28g, tt/sc/sh/fc               0.39/0.68/       0.43/0.74/0.54/0.60 V
+                                       0.54/0.56 V
+vbc_max_31g, slow_cold/slow_hot        0.74/0.55 V      0.76/0.53 V
+swing_28g, slow_hot                    309.7 mV         305.6 mV
+swing_28g, fast_cold                   452.8 mV         471.2 mV (code 4)
+min_input_28g, slow_hot                -10.0 dBm        -10.0 dBm
+loop_gain_a0, tt                       0.770            0.776
+mixer_ma, tt                           5.851 mA         5.851 mA
+budget_bias                            0.481 mA         0.410 mA
+=====================================  ===============  ==========================
+
+The rows at fast_cold and slow_cold for vce_max and both vce_max_31g figures
+are from 0d2a53e. The short runs on 0d2a53e give 306.3 mV of swing at slow_hot
+and 1.477 V for vce_max_25g at fast_cold. Every V_CE row with a figure is met,
+with 3 to 21 mV to spare at the corners that decide it. The V_BC rows stay
+missed and get worse at the slow corners at the nominal supply, by up to
+0.14 V (vbc_max_25g at slow_hot): v_lo is 0.1 V lower there, and Q_R's V_BC
+in the first crest after the start (0.62 to 0.66 ns) now sets the figure. A
+short run at tt and 2.625 V still gives Q_R 1.557 V at 31 GHz, the run that
+stops before a figure in the whole run, so vce_max_31g at tt waits for smaller
+excursions, like the V_BC rows.
