@@ -67,15 +67,9 @@ XQSR v_sink v_sink esr gnd npn13G2 Nx=1
 XRESR esr gnd gnd rppd w=0.5u l=1.65u
 XCS v_sink gnd cap_cmim w=20u l=20u
 
-* v_lo, the supply less a drop, with a replica V_be down to c
-* The sink copies the reference through R_LS with a Delta V_be at a density ratio of about 8,
-* so the drop is 0.43 V at slow_cold, 0.47 V at slow_hot and 0.37 V at fast_cold. The drop
-* scales with the rppd sheet on purpose: fast_cold needs v_lo high for the switches' V_CE at
-* the input's start, and the slow corners need it low for Q_R's V_CE at 31 GHz. R_1 is
-* 6.3 kohm, so a 10 uA load moves v_lo by 60 mV. Its 73 uA come from vcc_bias, because
-* from vcc_mix they took the mixer to 6.03 mA at fast_cold and -5 dBm.
-XRL1 vcc_bias v_lo gnd rppd w=0.5u l=11.8u
+* v_lo, one replica V_be above c
+* The replica runs at the switching pair's current density, so the common-emitter node sits at c.
+XRL1 vcc_bias v_lo gnd rppd w=0.5u l=4.9u
 XQLR v_lo v_lo c gnd npn13G2 Nx=1
-XQLS c v_off els gnd npn13G2 Nx=8
-XRLS els gnd gnd rppd w=0.5u l=11.97u
+XRL2 c gnd gnd rppd w=0.5u l=18.2u
 .ends slate_bias

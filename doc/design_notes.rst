@@ -1069,8 +1069,9 @@ Revision 4: where the 0 dBm excursions come from
 Revision 4 is meant to make the loop hold its own amplitude at 0 dBm, so that
 the switches stay out of saturation. This round measured where the
 excursions come from and tried five of the revision's changes on copies of
-the tree or in whole runs. None was kept, but the IF load and v_lo were
-changed afterwards (the IF load's DC path and v_lo, below). The other three moved the slow_hot swing below its row, and the mean
+the tree or in whole runs. None was kept: the circuit is revision 3's. A later
+change of the IF load and v_lo (the IF load's DC path and v_lo, below) was not
+kept either. The other three moved the slow_hot swing below its row, and the mean
 cap is not yet stable at the cold corners. The figures below come from
 ``signoff sim signoff/slate.toml BENCH --corner CORNER --samples 0`` with the
 extracted mixer cell, on a copy of the tree where a change is named.
@@ -1561,3 +1562,14 @@ in the first crest after the start (0.62 to 0.66 ns) now sets the figure. A
 short run at tt and 2.625 V still gives Q_R 1.557 V at 31 GHz, the run that
 stops before a figure in the whole run, so vce_max_31g at tt waits for smaller
 excursions, like the V_BC rows.
+
+The whole run on these sizes (``bash .ci/run`` on a clean clone of 8ab0a66,
+R_L 280 ohm and the new v_lo) met vce_max at every corner (1.423 to 1.497 V),
+and v_tail_shift_31g too (0.46 to 2.88 mV). swing_28g read 306.3 mV and
+min_input_28g -10.0 dBm at slow_hot, and budget_bias 0.408 mA. But
+quiet_mismatch failed: 10.67 mV at tt, sample 5, against its 10 mV row, where
+revision 3 reads 9.51 mV at most. R_L carries the idle share's offset to the
+output, so the larger load raises it. The row was met before, so the change was
+not kept and the circuit is revision 3's again. vce_max stays listed, and R_L
+against quiet_mismatch is the trade the next attempt must resolve, for example
+with v_lo alone placed for the slow_cold switches.
