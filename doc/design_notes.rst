@@ -1395,8 +1395,11 @@ Q_R's mean and with it the self term S. That idea does not hold. We ran
 environment that signoff gives lock_31g at fast_cold (2.625 V, extracted
 cell). At -5 and -2 dBm the loop free-runs at code 0 as well, with 22.1 and
 20.6 mV of fundamental at 15.5 GHz. At -5 dBm Q_R's mean is already 1.11 and
-1.05 mA a cell, which is the plan's ceiling. So a cap on the mean would not
-lock this run. It is a code miss at every level (review X5).
+1.05 mA a cell, which is the plan's ceiling. So the level alone does not make
+this run free-run. A second cut of the mean cap, on a branch that is not
+merged (one helper's runs), did make it complete and lock at 0 dBm (ratio
+2.000026), with V_CE of 1.966 V and V_BC of 0.865 V, so the cap acts there
+through Delta V and not only through the mean.
 
 We then compared the model's loop phase with the transistors. A short script
 outside the project called ``slate.blocks`` and ``slate.model`` in the same

@@ -366,7 +366,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The delay and the load's lead set so that the band falls inside the trim at the slow corners.
      - residual_deg and the code_margin rows
-     - Open (listed as the code_margin rows). The faster IF line brings about 8 degrees of lead, which would help 31 GHz, but it was not taken (X4). At fast_cold and 31 GHz the model's code 0 lets the loop free-run near 16.8 GHz at 0 dBm, which is why that run stops, code 1 does too, and codes 2, 4, 8 and 12, forced in a copy of the bench, lock (design notes). The same code free-runs at -5 and -2 dBm, where Q_R's mean is already at the plan's ceiling, so the mean cap would not lock it. The model's block sum lags the whole loop's return ratio by 4 to 14 degrees at rest, but no phase budget separates the runs that lock from the ones that free-run (design notes, the free-run at fast_cold and 31 GHz). The pick was not changed.
+     - Open (listed as the code_margin rows). The faster IF line brings about 8 degrees of lead, which would help 31 GHz, but it was not taken (X4). At fast_cold and 31 GHz the model's code 0 lets the loop free-run near 16.8 GHz at 0 dBm, which is why that run stops, code 1 does too, and codes 2, 4, 8 and 12, forced in a copy of the bench, lock (design notes). The same code free-runs at -5 and -2 dBm, where Q_R's mean is already at the plan's ceiling; a second cut of the mean cap on an unmerged branch made it lock at 0 dBm. The model's block sum lags the whole loop's return ratio by 4 to 14 degrees at rest, but no phase budget separates the runs that lock from the ones that free-run (design notes, the free-run at fast_cold and 31 GHz). The pick was not changed.
    * - X6. The largest V_CE and V_BC at the input's start
      - At 2.625 V, V_CE reaches 1.504 V in switch2p at 0.91 ns (lock_28g, slow_cold), with the input starting at 0.5 ns.
      - Serious
