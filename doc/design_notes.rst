@@ -1390,16 +1390,17 @@ The free-run at fast_cold and 31 GHz follows neither the level nor the phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The mean cap was meant to help here, on the idea that the 0 dBm level raises
-Q_R's mean and with it the self term S. That idea does not hold. We ran
+Q_R's mean and with it the self term S. The level alone does not explain it. We ran
 ``python3 benches/divider.py lock --fin 31e9 --dbm LEVEL --stress`` in the
 environment that signoff gives lock_31g at fast_cold (2.625 V, extracted
 cell). At -5 and -2 dBm the loop free-runs at code 0 as well, with 22.1 and
 20.6 mV of fundamental at 15.5 GHz. At -5 dBm Q_R's mean is already 1.11 and
-1.05 mA a cell, which is the plan's ceiling. So the level alone does not make
-this run free-run. A second cut of the mean cap, on a branch that is not
-merged (one helper's runs), did make it complete and lock at 0 dBm (ratio
-2.000026), with V_CE of 1.966 V and V_BC of 0.865 V, so the cap acts there
-through Delta V and not only through the mean.
+1.05 mA a cell, which is the plan's ceiling. Even so, a second cut of the
+mean cap, on branch h-cap, which is not merged, made the 0 dBm run complete
+and lock (``signoff sim signoff/slate.toml lock_31g --corner fast_cold
+--samples 0`` on 5332d24, one helper's run: ratio 2.000026, V_CE 1.966 V,
+V_BC 0.865 V). So the cap acts there through Delta V, not only through the
+mean.
 
 We then compared the model's loop phase with the transistors. A short script
 outside the project called ``slate.blocks`` and ``slate.model`` in the same
@@ -1509,7 +1510,8 @@ Fast_cold needs v_lo higher than slow_cold does, because the switches of cell 1
 reach their largest V_CE in the first crest at 25 GHz (0.61 ns), with the IF
 still at its idle level. The drop is therefore a copy of the reference's
 current in rppd, which scales with the sheet (about 65 mV more at slow than at
-fast), plus a Delta V_be for a small rise with temperature. v_lo now is:
+fast), plus a Delta V_be for a small rise with temperature. On those sizes
+v_lo was:
 
 ===========  ==============  ==============  ==============  ==============
 Supply       tt              slow_cold       slow_hot        fast_cold
@@ -1518,18 +1520,17 @@ Supply       tt              slow_cold       slow_hot        fast_cold
 2.625 V      2.21 V (2.23)   2.19 V (2.24)   2.16 V (2.22)   2.26 V (2.24)
 ===========  ==============  ==============  ==============  ==============
 
-Revision 3's figures are in parentheses. The generator draws 73 uA from
+Revision 3's figures are in parentheses. The generator drew 73 uA from
 vcc_bias. From vcc_mix it took the mixer to 6.03 mA at fast_cold and -5 dBm.
 Its 6.3 kohm source moves v_lo by 6 mV for each uA of load. Revision 3's v_lo
-showed about 5 uA of base current at 0 dBm, so v_lo should sag by about 30 mV
-over some tens of nanoseconds. The
-12 ns benches see part of it, and it lowers Q_R's V_CE and raises the
-switches'.
+showed about 5 uA of base current at 0 dBm, so v_lo would sag by about 30 mV
+over some tens of nanoseconds. The 12 ns benches see part of it, which lowers
+Q_R's V_CE and raises the switches'.
 
 R_L of 280 ohm is the balance between the switches at slow_cold and the
 followers at fast_cold. At 300 ohm the IF at fast_cold sat low enough that a
-follower reached 1.509 V at 8.46 ns, at code 4, which the model now picks there
-(code 6 before). ``signoff sim`` at 2.625 V, and the nominal supply for V_BC,
+follower reached 1.509 V at 8.46 ns, at code 4, which the model picked there
+on those sizes (code 6 on revision 3). ``signoff sim`` at 2.625 V, and the nominal supply for V_BC,
 on 0d2a53e where named, otherwise on ba23ab1 (R_L 300 ohm, v_lo 10 mV lower):
 
 =====================================  ===============  ==========================
