@@ -60,7 +60,6 @@ DEVICES.update({
     "delta_offset_sink": (BIAS + "ys", "xdut.v_off", BIAS + "es3"),
     "delta_follower_sink": ("xdut.v_tail", "xdut.v_off", BIAS + "es2"),
     "dump_rail": ("vcc_mix", BIAS + "vb", "xdut.v_dump"),
-    "sink_reference": ("xdut.v_sink", "xdut.v_sink", BIAS + "esr"),
     "lo_replica": ("xdut.v_lo", "xdut.v_lo", BIAS + "c"),
 })
 

@@ -1,4 +1,4 @@
-* SLATE bias: I_EE mirror with beta helper, Delta V generator, v_dump rail, sink reference, v_lo generator
+* SLATE bias: I_EE mirror with beta helper, Delta V generator, v_dump rail, follower sink bias, v_lo generator
 .subckt slate_bias iref v_tail v_off v_dump v_sink v_lo vcc_mix vcc_bias gnd
 
 * I_EE reference, one Q_D instance and a scaled R_EE
@@ -8,7 +8,8 @@ XQREF xref v_off eref gnd npn13G2 Nx=1
 XRREF eref gnd gnd rppd w=0.5u l=3.03u
 
 * beta helper with its bleed and collector resistor
-* The bleed also sinks Q_U's 43 uA, which flows into v_off, so the helper keeps 35 to 42 uA.
+* The bleed also sinks Q_U's 43 uA, which flows into v_off, so the helper keeps 40 to 49 uA
+* with the follower sinks' base current.
 XQH hc iref v_off gnd npn13G2 Nx=1
 XRHC vcc_bias hc gnd rppd w=0.5u l=19u
 XRBL v_off gnd gnd rppd w=0.5u l=30u
@@ -61,10 +62,11 @@ XQV1 vcc_mix vb v_dump gnd npn13G2 Nx=4
 XQV2 vcc_mix vb v_dump gnd npn13G2 Nx=4
 XRVD v_dump gnd gnd rppd w=0.5u l=100u
 
-* sink reference, 0.1 mA
-XRSR vcc_bias v_sink gnd rppd w=0.5u l=30.5u
-XQSR v_sink v_sink esr gnd npn13G2 Nx=1
-XRESR esr gnd gnd rppd w=0.5u l=1.65u
+* follower sink bias, v_off through an RC
+* The sinks copy the reference like the tails, so the follower current stays near 3.1 mA at
+* every corner, where a resistor from vcc_bias let it fall to 2.46 mA at slow_hot. The RC
+* keeps the sinks' collector swing off v_off.
+XRSK v_off v_sink gnd rppd w=2u l=1.3u
 XCS v_sink gnd cap_cmim w=20u l=20u
 
 * v_lo, one replica V_be above c
