@@ -2,6 +2,7 @@
 """Write the datasheet's electrical table from the values and verdicts of a whole signoff run."""
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -9,6 +10,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from results_table import CORNERS, VIEWS  # noqa: E402
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 RUNS = [Path("build/signoff/slate"), Path("build/signoff/slate_core")]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -113,6 +116,62 @@ def spread(values):
     return ("%s (%s)" % (low[1], low[2]), typical, "%s (%s)" % (high[1], high[2]))
 
 
+def condition_text(spec):
+    at = spec.get("at", {})
+    return " (%s)" % ", ".join("%s=%g" % item for item in sorted(at.items())) if at else ""
+
+
+def bench_figures(run, spec):
+    """A row's figures from its bench's own logs, at the corners whose run completed.
+
+    signoff writes no value of a row at any corner when one corner gave none, so
+    the figures of the corners that did complete are read from each corner's
+    command log. Returns [(corner, value, printed)] and {corner: reason} for the
+    corners without a figure.
+    """
+    bench, name = spec["figure"].split(".")
+    suffix = ""
+    for key, value in sorted(spec.get("at", {}).items()):
+        if isinstance(value, list):
+            raise TableError("row %s: a sweep over %s has no single folder a corner" % (spec["name"], key))
+        suffix += "_%s_%g" % (key, value)
+    found, stopped = [], {}
+    for corner in spec.get("corners", CORNERS):
+        log = run / "spec" / bench / (corner + suffix) / "command.log"
+        try:
+            text = log.read_text()
+        except OSError as error:
+            raise TableError("%s: cannot read (%s)" % (log, error.strerror)) from None
+        hits = re.findall(r"^%s = (%s)\s*$" % (re.escape(name), NUMBER), text, re.M)
+        if hits:
+            found.append((corner, float(hits[-1]), hits[-1]))
+            continue
+        step = re.search(r"timestep too small; time = (%s)" % NUMBER, text, re.I)
+        stopped[corner] = ("the run stops on its time step at %.2f ns" % (float(step.group(1)) * 1e9)
+                           if step else "the bench printed no figure")
+    return found, stopped
+
+
+def corner_text(spec, found, stopped):
+    """Which corners meet the row, which miss it, and which gave no figure."""
+    met = [corner for corner, value, _ in found
+           if spec.get("min", value) <= value <= spec.get("max", value)]
+    missed = [corner for corner, _, _ in found if corner not in met]
+    parts = []
+    if met:
+        parts.append("met at %s" % words(met))
+    if missed:
+        parts.append("miss at %s" % words(missed))
+    for reason in dict.fromkeys(stopped.values()):
+        corners = [corner for corner, why in stopped.items() if why == reason]
+        parts.append("fails at %s, where %s" % (words(corners), reason))
+    return "; ".join(parts)
+
+
+def words(names):
+    return names[0] if len(names) == 1 else "%s and %s" % (", ".join(names[:-1]), names[-1])
+
+
 def limit_text(spec):
     bounds = []
     if "min" in spec:
@@ -160,8 +219,20 @@ def table(runs):
         for row in verdicts:
             if row not in values:
                 spec = specs[row]
-                rows.append(["``%s``" % row, "", "no figure", "", spec.get("unit", ""), limit_text(spec), "",
-                             "``%s``" % spec["figure"].split(".")[0], verdict_text(*verdicts[row])])
+                bench = spec["figure"].split(".")[0]
+                # signoff leaves out every corner of a row when one corner gave no figure
+                found, stopped = bench_figures(run, spec) if verdicts[row][0] == "not measured" else ([], {})
+                if found:
+                    low, typical, high = spread([(corner, "", value, printed, spec.get("unit", ""), "")
+                                                 for corner, value, printed in found])
+                    status = corner_text(spec, found, stopped)
+                    views = VIEWS["configured"]
+                else:
+                    low, typical, high = "", "no figure", ""
+                    status = verdict_text(*verdicts[row])
+                    views = ""
+                rows.append(["``%s``" % row + condition_text(spec), low, typical, high, spec.get("unit", ""),
+                             limit_text(spec), views, "``%s``" % bench, status])
 
     lines.append(".. Written by doc/electrical_table.py from %s; regenerate it rather than edit it."
                  % " and ".join(str(run / "spec" / "values.csv") for run in runs))

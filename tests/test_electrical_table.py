@@ -26,7 +26,22 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | every mismatch sample divides 28 GHz at -5 dBm | at least 1.9996, at most 2.0004 | 1.99999 | | tt | 1.99999 | 2.00002 | met |
 | power_tt | at most 55 | 24.52 | mW | tt | 24.52 | 24.52 | met |
 | lock range at 0 dBm with a single code, as a share of its centre frequency | at least 15 | | % | | | | no figure |
+| locks at 31 GHz with 0 dBm, transistors, model's code | at least 1.9996, at most 2.0004 |  |  |  |  |  | not measured |
+| largest V_CE of any npn13G2 at the highest supply, dividing 31 GHz at 0 dBm | at most 1.5 |  | V |  |  |  | not measured |
 """
+
+# command logs of lock_31g: three corners complete, fast_cold stops; at 2.625 V only two complete
+STOPPED = "slate.spice.SimulationError: lock failed: doAnalyses: TRAN:  Timestep too small; time = 9.288e-09\n"
+LOGS = {
+    "tt": "ratio = 2.000001\n",
+    "slow_cold": "ratio = 1.999998\n",
+    "slow_hot": "ratio = 2.0010\n",
+    "fast_cold": STOPPED,
+    "tt_vdd_2.625": STOPPED.replace("9.288e-09", "6.696e-09"),
+    "slow_cold_vdd_2.625": "vce_max_v = 1.535\n",
+    "slow_hot_vdd_2.625": "vce_max_v = 1.557\n",
+    "fast_cold_vdd_2.625": STOPPED.replace("9.288e-09", "6.696e-09"),
+}
 
 
 @pytest.fixture
@@ -36,6 +51,9 @@ def run(tmp_path, monkeypatch):
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text(VALUES)
     (folder / "spec" / "table.md").write_text(TABLE)
+    for corner, text in LOGS.items():
+        (folder / "spec" / "lock_31g" / corner).mkdir(parents=True)
+        (folder / "spec" / "lock_31g" / corner / "command.log").write_text(text)
     return folder
 
 
@@ -66,6 +84,25 @@ def test_samples_and_rows_without_figure(run):
     assert entry(text, "power_tt")[1:4] == ["", "24.52", ""]
     assert entry(text, "lock_range")[2] == "no figure"
     assert "``sensitivity_28g`` in ``signoff/slate.toml``: ``python3 benches/divider.py sensitivity" in text
+
+
+def test_unmeasured_row_takes_the_corners_that_completed(run):
+    text = electrical_table.table([run])
+    cells = entry(text, "lock_31g_0dbm")
+    assert cells[1:4] == ["1.999998 (slow_cold)", "2.000001", "2.0010 (slow_hot)"]
+    assert cells[6] == "extracted core"
+    assert cells[8] == ("met at tt and slow_cold; miss at slow_hot; "
+                        "fails at fast_cold, where the run stops on its time step at 9.29 ns")
+    cells = entry(text, "vce_max_31g")
+    assert cells[0] == "``vce_max_31g`` (vdd=2.625)"
+    assert cells[1:4] == ["1.535 (slow_cold)", "", "1.557 (slow_hot)"]
+    assert cells[8] == "miss at slow_cold and slow_hot; fails at tt and fast_cold, where the run stops on its time step at 6.70 ns"
+
+
+def test_unmeasured_row_without_a_log_fails(run, capsys):
+    (run / "spec" / "lock_31g" / "slow_cold" / "command.log").unlink()
+    assert electrical_table.main([str(run)]) == 1
+    assert "command.log: cannot read" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name, old, new, words", [
