@@ -147,8 +147,13 @@ def bench_figures(run, spec):
             found.append((corner, float(hits[-1]), hits[-1]))
             continue
         step = re.search(r"timestep too small; time = (%s)" % NUMBER, text, re.I)
-        stopped[corner] = ("the run stops on its time step at %.2f ns" % (float(step.group(1)) * 1e9)
-                           if step else "the bench printed no figure")
+        unlocked = re.search(r"^not locked: (.*?)\s*$", text, re.M)
+        if step:
+            stopped[corner] = "the run stops on its time step at %.2f ns" % (float(step.group(1)) * 1e9)
+        elif unlocked:
+            stopped[corner] = "it does not lock (%s)" % unlocked.group(1)
+        else:
+            stopped[corner] = "the bench printed no figure"
     return found, stopped
 
 

@@ -30,17 +30,17 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | largest V_CE of any npn13G2 at the highest supply, dividing 31 GHz at 0 dBm | at most 1.5 |  | V |  |  |  | not measured |
 """
 
-# command logs of lock_31g: three corners complete, fast_cold stops; at 2.625 V only two complete
-STOPPED = "slate.spice.SimulationError: lock failed: doAnalyses: TRAN:  Timestep too small; time = 9.288e-09\n"
+# command logs of lock_31g: fast_cold does not lock, and at 2.625 V two corners stop on their time step
+STOPPED = "slate.spice.SimulationError: lock failed: doAnalyses: TRAN:  Timestep too small; time = 6.696e-09\n"
 LOGS = {
     "tt": "ratio = 2.000001\n",
     "slow_cold": "ratio = 1.999998\n",
     "slow_hot": "ratio = 2.0010\n",
-    "fast_cold": STOPPED,
-    "tt_vdd_2.625": STOPPED.replace("9.288e-09", "6.696e-09"),
+    "fast_cold": "not locked: output at 35.4253 GHz, not f_in/2 within 200 ppm, in 6-9 ns\n",
+    "tt_vdd_2.625": STOPPED,
     "slow_cold_vdd_2.625": "vce_max_v = 1.535\n",
     "slow_hot_vdd_2.625": "vce_max_v = 1.557\n",
-    "fast_cold_vdd_2.625": STOPPED.replace("9.288e-09", "6.696e-09"),
+    "fast_cold_vdd_2.625": STOPPED,
 }
 
 
@@ -92,7 +92,8 @@ def test_unmeasured_row_takes_the_corners_that_completed(run):
     assert cells[1:4] == ["1.999998 (slow_cold)", "2.000001", "2.0010 (slow_hot)"]
     assert cells[6] == "extracted core"
     assert cells[8] == ("met at tt and slow_cold; miss at slow_hot; "
-                        "fails at fast_cold, where the run stops on its time step at 9.29 ns")
+                        "fails at fast_cold, where it does not lock (output at 35.4253 GHz, not f_in/2 within 200 ppm, "
+                        "in 6-9 ns)")
     cells = entry(text, "vce_max_31g")
     assert cells[0] == "``vce_max_31g`` (vdd=2.625)"
     assert cells[1:4] == ["1.535 (slow_cold)", "", "1.557 (slow_hot)"]
