@@ -19,7 +19,7 @@
      - 8
      - locked
      - 2.000000
-     - 1.364
+     - 1.367
      - switch1p at 0.647 ns
      - 0.552
      - switch2n at 11.619 ns
@@ -28,10 +28,10 @@
      - 25.5
      - 6
      - locked
-     - 1.999997
-     - 1.373
+     - 1.999998
+     - 1.375
      - switch1p at 0.635 ns
-     - 0.514
+     - 0.516
      - switch2p at 0.843 ns
      -
    * - tt
@@ -39,9 +39,9 @@
      - 4
      - locked
      - 2.000002
-     - 1.355
+     - 1.358
      - switch1n at 0.661 ns
-     - 0.478
+     - 0.480
      - switch2n at 0.865 ns
      -
    * - tt
@@ -51,17 +51,17 @@
      - 1.999997
      - 1.348
      - dump1 at 11.909 ns
-     - 0.448
-     - switch2p at 0.887 ns
+     - 0.450
+     - switch2p at 0.886 ns
      -
    * - tt
      - 27
      - 0
      - locked
-     - 2.000002
-     - 1.353
-     - sink_n at 0.848 ns
-     - 0.404
+     - 2.000003
+     - 1.348
+     - dump1 at 11.985 ns
+     - 0.410
      - switch2n at 0.795 ns
      -
    * - tt
@@ -69,19 +69,19 @@
      - 0
      - locked
      - 1.999991
-     - 1.362
-     - sink_n at 0.833 ns
-     - 0.413
+     - 1.359
+     - switch2p at 0.710 ns
+     - 0.417
      - switch2p at 0.818 ns
      -
    * - tt
      - 28
      - 0
      - locked
-     - 1.999982
-     - 1.426
+     - 1.999984
+     - 1.431
      - switch2n at 0.734 ns
-     - 0.390
+     - 0.393
      - switch2p at 0.944 ns
      -
    * - tt
@@ -89,9 +89,9 @@
      - 0
      - locked
      - 1.999993
-     - 1.469
+     - 1.471
      - switch2n at 0.757 ns
-     - 0.456
+     - 0.467
      - switch2n at 0.785 ns
      -
    * - tt
@@ -99,9 +99,9 @@
      - 0
      - locked
      - 2.000006
-     - 1.534
+     - 1.530
      - switch2n at 0.813 ns
-     - 0.659
+     - 0.667
      - switch2n at 0.773 ns
      -
    * - tt
@@ -109,37 +109,37 @@
      - 0
      - locked
      - 2.000020
-     - 1.689
-     - switch2n at 1.344 ns
-     - 0.724
+     - 1.684
+     - switch2n at 1.412 ns
+     - 0.728
      - switch2n at 0.761 ns
      -
    * - tt
      - 30
      - 0
-     - stopped
+     - locked
+     - 2.000040
+     - 1.422
+     - switch2p at 0.756 ns
+     - 0.763
+     - switch2n at 0.816 ns
      -
-     -
-     -
-     -
-     -
-     - stopped at 8.35 ns on its time step (band_30.log)
    * - tt
      - 30.5
      - 0
      - locked
-     - 1.999995
-     - 1.460
+     - 1.999994
+     - 1.463
      - rf2 at 0.841 ns
-     - 0.757
+     - 0.758
      - switch2n at 0.771 ns
      -
    * - tt
      - 31
      - 0
      - locked
-     - 1.999984
-     - 1.488
+     - 1.999985
+     - 1.492
      - rf2 at 0.763 ns
      - 0.745
      - switch2n at 0.760 ns

@@ -95,10 +95,15 @@ Operating conditions
      -
      - mA
 
+Every figure is taken at 0.2 mA into ``iref``, and no range is characterised.
+The mixer's tail current and the follower current both follow iref, so the
+output swing falls with it. The slow_hot swing stands 35.6 mV above its 300 mV
+limit at 0.2 mA, so a reference below 0.2 mA can take it under the limit.
+
 The lowest input level is the specification's minimum-input limit, and 0 dBm
 is the level at which it asks for lock. The trim code is whatever the model
 picks for the corner and input frequency. At 28 GHz it picked code 0 at tt,
-slow_cold and slow_hot and code 6 at fast_cold in the whole run on 814a337
+slow_cold and slow_hot and code 6 at fast_cold in the whole run on 6dd4930
 (README, Results). Note that code 0 leaves no spare code below it, which is the miss of
 ``code_margin_28g``.
 
@@ -138,13 +143,17 @@ Electrical characteristics
 
 Every figure comes from one whole run of ``signoff run signoff/slate.toml``
 and ``signoff run signoff/slate_core.toml`` (``bash .ci/run`` on a clean clone
-of commit 814a337; the whole runs on 4bd468d, 0e74845 and c85262c gave the
-same values). Minimum and maximum are taken
+of commit 6dd4930). Minimum and maximum are taken
 over the four corners and name the corner. Typical is the tt figure. The view
 says what was simulated: "extracted core" means that slate_mixer_cell and
 slate_trim_bank were simulated as extracted from their layout and every other
 cell as a schematic. A row that misses its limit is marked as a miss, from
-signoff's own verdict, and ``signoff/pending`` gives its reason.
+signoff's own verdict, and ``signoff/pending`` gives its reason. signoff gives
+no figure of a row at any corner when one corner's run gave none, so for such
+a row the table takes the figures of the corners that completed from the
+bench's own log and says at which corners the row is met, missed or failed.
+lock_31g_0dbm is such a row: it locks at tt, slow_cold and slow_hot and fails
+at fast_cold.
 
 .. include:: electrical.rst
 
@@ -158,11 +167,12 @@ The table below is the 0 dBm lock over the band at tt, from 25 to 31 GHz in
 0.5 GHz steps at each frequency's own model code, with the largest V_CE and
 V_BC of any npn13G2 in the 12 ns run and where and when it occurs, run by
 ``make sweeps`` as ``signoff sim studies/sweeps.toml band --corner tt
---samples 0`` on commit 1c20bdb (``doc/band_lock.csv``), with revision 3's
-circuits. Twelve of the thirteen frequencies lock. The 30 GHz run stopped with
-"timestep too small" at 8.35 ns in a switch of cell 2 (xdut.xmix.x2.xqn), and
-is kept in the table as a failure. The 0 dBm excursions that set V_CE and V_BC
-are described in the design notes (revision 4).
+--samples 0`` on commit 6dd4930 (``doc/band_lock.csv``). All thirteen
+frequencies lock. At 29 and 29.5 GHz a switch of cell 2 reaches a V_CE of
+1.530 and 1.684 V at the nominal supply, over the 1.5 V that the specification
+sets at the highest supply, and no row holds these frequencies. The 0 dBm
+excursions that set V_CE and V_BC are described in the design notes
+(revision 4).
 
 .. include:: band_lock.rst
 
@@ -172,7 +182,8 @@ Curves
 The curves are drawn by ``doc/curves.py`` from the CSV files beside it. Each
 CSV starts with the commands that wrote it, and a level that did not lock or a
 run that stopped or failed stays in it as a row. ``make sweeps``, after a
-whole run (``make ci``), reruns the sweeps and redraws every curve.
+whole run (``make ci``), reruns the sweeps and redraws every curve. The curves
+below come from ``make sweeps`` on commit 6dd4930, after that commit's whole run.
 
 .. figure:: curve_min_input.png
 
@@ -183,18 +194,17 @@ whole run (``make ci``), reruns the sweeps and redraws every curve.
    at each corner (``make sweeps`` with its model curves only, ``make sweeps
    SWEEPS=``), and the transistors' points from the model benches at tt and
    the sensitivity search at every corner of the whole run (``bash .ci/run``)
-   on commit 814a337, whose values the later whole runs on 4bd468d, 0e74845
-   and c85262c repeat exactly (``doc/min_input.csv``).
+   on commit 6dd4930 (``doc/min_input.csv``).
 
 The model reads 0.84 to 1.81 dB below the transistors wherever both exist:
 -11.90 against -10.09 dBm at 25 GHz and tt, -13.75 against -12.19 dBm at
 28 GHz (the model bench; the sensitivity search gives -12.25), -13.00 against
--12.16 dBm at 31 GHz, and at 28 GHz -13.45 against -12.50 dBm at slow_cold,
--11.15 against -10.00 dBm at slow_hot and -13.80 against -12.75 dBm at
+-12.16 dBm at 31 GHz, and at 28 GHz -13.65 against -12.50 dBm at slow_cold,
+-11.70 against -10.50 dBm at slow_hot and -13.60 against -12.50 dBm at
 fast_cold. Over the band the model's worst corner is slow_hot, where its curve
-runs from -12.00 dBm at 25 GHz to -9.35 dBm at 31 GHz. If the model read
-1.15 dB low there as it does at 28 GHz, the transistors would need about
--8.2 dBm at 31 GHz and slow_hot. The specification holds the minimum input
+runs from -12.60 dBm at 25 GHz to -9.80 dBm at 31 GHz. If the model read
+1.20 dB low there as it does at 28 GHz, the transistors would need about
+-8.6 dBm at 31 GHz and slow_hot. The specification holds the minimum input
 at 28 GHz only, and no transistor search runs at slow_hot away from 28 GHz.
 Each corner's curve takes its own code at each frequency, as the model picks
 it (codes 8, 2, 0, 0 and 0 at tt from 25 to 31 GHz).
@@ -208,10 +218,10 @@ it (codes 8, 2, 0, 0 and 0 at tt from 25 to 31 GHz).
    --corner tt --samples 0`` and the same at slow_hot (``doc/output_power.csv``).
 
 At tt the divider locks from -12 to 0 dBm, with a smallest cycle peak of 161
-to 572 mV and a fundamental of 120 to 408 mV. At -14 dBm the smallest cycle
+to 573 mV and a fundamental of 120 to 409 mV. At -14 dBm the smallest cycle
 peak is 115 mV. At slow_hot it locks from -10 to 0 dBm, with a smallest cycle
-peak of 153 to 470 mV and a fundamental of 118 to 283 mV, and at -12 and -14
-dBm the smallest cycle peak is 106 and 68 mV. The mean of out_p - out_n stays
+peak of 166 to 515 mV and a fundamental of 128 to 327 mV, and at -12 and -14
+dBm the smallest cycle peak is 119 and 82 mV. The mean of out_p - out_n stays
 within 0.3 mV of zero at every level. The output grows with the drive at every
 level, because R_EE lets the cells' current rise with the input.
 
@@ -222,7 +232,7 @@ level, because R_EE lets the cells' current rise with the input.
    studies/sweeps.toml period --corner tt --samples 0``
    (``doc/output_period.csv``).
 
-The period is 71.36 ps and its differential peaks are 410 and -412 mV. They
+The period is 71.36 ps and its differential peaks are 411 and -412 mV. They
 come from the narrow dips of out_n and out_p, so the smallest cycle peak
 stands above the 14 GHz fundamental at this level.
 
@@ -233,8 +243,8 @@ stands above the 14 GHz fundamental at this level.
    --samples 0`` at each corner (``doc/filter_poles.csv``).
 
 At tt the pole falls from 21.6 GHz at code 0 to 9.53 GHz at code 15. Over the
-four corners code 0 runs from 19.6 GHz (slow_hot) to 23.7 GHz (fast_cold) and
-code 15 from 8.79 GHz (slow_cold) to 10.5 GHz (fast_cold).
+four corners code 0 runs from 19.9 GHz (slow_hot) to 23.5 GHz (fast_cold) and
+code 15 from 8.81 GHz (slow_cold) to 10.4 GHz (fast_cold).
 
 .. figure:: slate_mixer_cell.png
 

@@ -1454,9 +1454,13 @@ instances, of the drawn mixer cell into one nx=4 device each
 (build/extracted/slate_mixer_cell.spice). The kit draws one area spread per
 instance whatever its Nx, so the extracted core draws one spread a side where
 the schematic draws four, and quiet_mismatch on the extracted core reads the
-idle share's spread about twice as wide as the drawn row gives. The row is met
-all the same (5.07 to 9.51 mV at tt in the last whole run), so the figure is
-pessimistic, not optimistic. It is listed in signoff/pending.
+idle share's spread about twice as wide as the drawn row gives. quiet_mismatch
+is met all the same (4.53 to 9.47 mV at tt in the whole run on 6dd4930), but
+swing_mismatch misses on it (the slow_hot swing and the quiet output with
+mismatch, below). The figures are pessimistic, not
+optimistic. A redraw with every npn13G2 of the cell at Nx=1 (the switching pair
+as four instances a side, not kept) came out of the same extraction with all 16
+instances apart. It is listed in signoff/pending.
 
 The IF load's DC path and v_lo
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1577,3 +1581,101 @@ output, so the larger load raises it. The row was met before, so the change was
 not kept and the circuit is revision 3's again. vce_max stays listed, and R_L
 against quiet_mismatch is the trade the next attempt must resolve, for example
 with v_lo alone placed for the slow_cold switches.
+
+The slow_hot swing and the quiet output with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two project rows hold the mismatch figures over wider draws than the locked
+eight samples: swing_mismatch, the swing at slow_hot over 16 samples, and
+quiet_mismatch_wide, the quiet figure at tt over 24. On revision 3
+(``signoff sim signoff/slate.toml divide_28g --corner slow_hot --samples 16``
+and ``quiet --corner tt --samples 24`` on a71998a) the swing read 243.3 to
+319.6 mV, 11 of 16 samples under 300 mV, and the quiet figure 3.92 to
+13.63 mV, with samples 12 and 22 over 10 mV (10.95 and 13.63 mV).
+
+We took the causes apart with DC operating points of the whole divider with
+no input over 64 to 128 seeds, where the static figures of a sample equal the
+first point of its transient (-6.34 mV on slow_hot sample 1 in both). Each
+device group was in turn given a copy of the kit's npn13G2 model without its
+area draw. These scratch decks are not in the project.
+
+* The slow_hot swing follows cell 2's idle Q_R current (correlation 0.80 over
+  the 16 samples, against 0.24 for cell 1), because cell 2's crest sets the
+  third harmonic on which the smallest cycle peak stands. That current spreads
+  by 16.2% rms a cell. Without the draw of Q_R and Q_D it spreads by 5.2%, and
+  without the draws of every bias device by 14.1%. The extracted cell holds Q_R
+  and Q_D as one device each (the extracted cell has one instance a side), so
+  it draws about twice the spread that four instances a side give. The
+  schematic cell reads 288.2 to 323.9 mV over the same 16 samples
+  (``--schematic``).
+* The follower current fell to 2.46 mA at slow_hot against 3.11 mA at tt and
+  3.81 mA at fast_cold, because the sinks' reference was a resistor from
+  vcc_bias and followed the supply and the sheet. Raising it to the tt figure
+  at slow_hot alone took the swing there from 309.7 to 336.8 mV.
+* At tt the static offset was 3.87 mV rms over 128 seeds. 3.14 mV of it is the
+  IF's, and drawing the switching pair without its spread leaves 0.36 mV, so
+  nearly all of it is the pair's V_be difference, one Nx=4 instance a side,
+  which steers Q_R's idle current into R_L and the back termination. The
+  follower pair's part is 2.04 mV rms, about 1.7 mV from the followers and
+  0.75 mV from the sinks.
+
+Attempts, each judged on the extracted core unless named:
+
+=================================================  =====================  ======================
+Change                                             swing_mismatch         quiet_mismatch_wide
+=================================================  =====================  ======================
+revision 3                                         243.3 mV, 11 under     13.63 mV, 2 over
+1. sinks on v_off, level shift cut to 40 ohm       276.8 mV, 1 under      not run
+2. sinks on v_off, level shift kept (taken)        265.4 mV, 2 under      12.51 mV, 2 over
+3. as 2, twelve followers and eight Q_U, Q_T       251.5 mV, 15 under     18.91 mV, 2 over
+4. as 2, switching pair four Nx=1 a side, drawn    277.2 mV, 14 under     12.73 mV, 1 over
+   same, schematic cells                           320.7 mV, none under   9.78 mV, none over
+=================================================  =====================  ======================
+
+In the first attempt the follower sinks take their bases from v_off, with a
+0.34 V emitter drop like the tails', so they copy the reference as I_EE does
+and the follower current stays at 3.10 to 3.13 mA at every corner. The level
+shift was cut to 40 ohm to hold the sinks' DC V_CE. But the smaller resistor
+no longer filtered the output's edges at the sinks' collectors, and at 2.625 V
+their V_CE at the input's start reached 1.542, 1.523 and 1.511 V at tt,
+slow_hot and fast_cold (lock_28g), which would have lost vce_max at three
+corners. The second attempt keeps the 203 ohm level shift. Its sinks' V_CE
+stays under 1.23 V, and lock_28g at 2.625 V reads the same as revision 3 at tt
+and fast_cold (1.473 and 1.482 V in dump1), 1.393 V at slow_hot against
+1.486 V, and 1.507 V at slow_cold against 1.504 V. The sinks' V_BC rises to
+0.16 to 0.28 V, under the switches'. The larger follower current at slow_hot
+drives a larger LO there, so lo_over_v_lo_25g and lo_over_v_lo_28g at
+slow_hot rise from 270.9 and 282.2 mV to 297.3 and 307.4 mV, just under a
+tenth. budget_bias falls by the 0.1 mA that the old reference drew.
+
+The third attempt added capacitance to the filter node, which moved the
+slow_hot residual from -10.1 to -15.4 degrees and the nominal swing to
+296.9 mV, and one tt sample's loop rang up to 18.9 mV with only 1.4 mV of
+static offset. Not taken.
+
+The fourth draws the switching pair as four Nx=1 instances a side, like the
+steering row, in the schematic and in a redraw of the cell (one worker's
+drawing, DRC and LVS clean, on a branch that was not merged). With the
+schematic cells it meets both rows and quiet_mismatch at fast_cold (4.04 to
+6.42 mV over 8 samples). The redrawn cell's extraction keeps every npn13G2
+instance apart, where today's cell comes out with one nx=4 device a side, so
+its mismatch runs draw the spreads that the layout holds. Its 16 slow_hot
+samples spread by 7.9 mV rms against 18.0 mV for today's cell. But its wiring put
+about 4 fF more on each IF and LO tap (7.2 and 6.7 fF against 3.2 and
+2.8 fF), which moved the slow_hot residual from -10.1 to -16.6 degrees and the
+nominal slow_hot swing to 293.8 mV, under its row, so it was not taken. The
+taps' padding would have to give back that capacitance first. Both rows stay
+listed in signoff/pending with the figures of the second attempt.
+
+The whole run on the second attempt (``bash .ci/run`` on a clean clone of
+6dd4930) gave the same figures as the single-bench runs above, and every row
+that held on revision 3 still holds. min_input_28g moved to -10.5 dBm at
+slow_hot and -12.5 dBm at fast_cold (-10.0 and -12.75 before), and the 31 GHz
+runs at tt and 2.625 V and at fast_cold now complete, so vce_max_31g has a
+figure at every corner (2.038 V at fast_cold, where the run does not divide).
+v_tail_shift_31g is now met at every corner. Of the listed misses,
+lo_over_v_lo_25g at slow_hot moved most (+9.7%), and vbc_max_28g at slow_cold
+rose from 0.684 to 0.723 V (+5.7%). ``make crossings`` on the same
+commit holds the bias supply under its budget at every crossing (0.40 mA at
+slow_devices_fast_passives_hot, 0.503 mA before), and ``make sweeps`` locks
+all thirteen frequencies of the band at tt, where the 30 GHz run had stopped.

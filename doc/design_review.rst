@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, not by a reviewer. The second cut was read as a designer would, from a clean-clone CI run's logs and waveforms, and its faults (W1 to W3) and revision 3's (S1 to S5) follow. Revision 3 as built departs from its plan in the Delta V generator, the LO coupling and c, and a proposed widening of the IF trap with a differential inductor, so the changed plan was read by one reviewer who had only the specification and the changed plan, by hand calculation (U1 to U13). The widened trap was not built. Revision 3 as built was then read as a designer would, from a clean-clone whole run's logs and waveforms (X1 to X6), and revision 4 of the plan by one reviewer who had only the specification, the plan and the measured figures, by hand calculation (V1 to V5, M1 to M3). Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
+Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, and Y1 to Y3 in mismatch runs and in the documents, not by a reviewer. The second cut was read as a designer would, from a clean-clone CI run's logs and waveforms, and its faults (W1 to W3) and revision 3's (S1 to S5) follow. Revision 3 as built departs from its plan in the Delta V generator, the LO coupling and c, and a proposed widening of the IF trap with a differential inductor, so the changed plan was read by one reviewer who had only the specification and the changed plan, by hand calculation (U1 to U13). The widened trap was not built. Revision 3 as built was then read as a designer would, from a clean-clone whole run's logs and waveforms (X1 to X6), and revision 4 of the plan by one reviewer who had only the specification, the plan and the measured figures, by hand calculation (V1 to V5, M1 to M3). Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - v_lo is one replica V_be above a stiff level c, which holds P at c over temperature. c stays between 1.13 and about 1.2 V at 2.625 V, the budget includes the LO swing and the rise of P at pinch-off, and the switching pairs' base current may move v_lo by less than 20 mV.
      - vce_max_v of lock_28g at 2.625 V and every corner, with the quiescent start in the window, and vbc_max_v of lock_28g
-     - Open (listed as vce_max and vce_max_31g). On revision 3 v_lo is still a replica V_be above c, with c 0.15 V higher than in the second cut. At 0 dBm and 2.625 V, V_CE reaches 1.473 to 1.504 V at 28 GHz (1.504 V at slow_cold, over the limit), 1.422 to 1.486 V at 25 GHz (met), and 1.535 and 1.557 V at 31 GHz at slow_cold and slow_hot; at tt and fast_cold the 31 GHz run at 2.625 V stops in a saturated switch.
+     - Open (listed as vce_max and vce_max_31g). On revision 3 v_lo is still a replica V_be above c, with c 0.15 V higher than in the second cut. At 0 dBm and 2.625 V, V_CE reaches 1.393 to 1.507 V at 28 GHz (1.507 V at slow_cold, over the limit), 1.397 to 1.482 V at 25 GHz (met), and 1.541 to 1.596 V at 31 GHz at tt and the slow corners, and 2.038 V at fast_cold, where the 31 GHz run does not divide (whole run on 6dd4930).
    * - R2. Loop phase cannot be centred
      - At tt and 28 GHz the distributed lines give only 8 ps (40 degrees at 14 GHz) and the filter 29 to 57 degrees. Straight wiring is then 70 to 110 degrees off and crossed wiring at least 80 degrees off, so the model would pick an end code everywhere and ``|H_F|`` would drop to 0.47, which fails the swing.
      - Serious
@@ -36,13 +36,13 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - Total emitter resistance is 8 to 10 ohm with r_e included. The swing is budgeted from (4/pi) I0 + (4/3 pi) I1 at the code actually used, and power at 0 dBm comes to about 46 mW.
      - swing_mv of divide_28g at every corner, and power_mw of lock_28g at tt
-     - Met at every corner on the extracted core (revision 3): 408.5 mV at tt, 407.9 at slow_cold, 309.7 at slow_hot and 452.8 at fast_cold. Power at 0 dBm and tt is 24.84 mW.
+     - Met at every corner on the extracted core: 408.9 mV at tt, 424.3 at slow_cold, 335.6 at slow_hot and 436.8 at fast_cold (whole run on 6dd4930). Power at 0 dBm and tt is 24.61 mW.
    * - R5. Quiescent loop gain reaches 1
      - At fast_cold with code 0, f_F near 31 GHz gives ``|H_F|`` of 0.93 at 12.5 GHz, and 0.5 mA per cell makes a0 = 1.02. A loop at a0 = 1.01 grows so slowly that it stays under 10 mV for 5 ns, and quiet alone would pass it.
      - Serious
      - The quiescent tail is set near 0.4 mA per cell. A separate bench reports the worst a0 over all 16 codes at every corner against a project limit of 0.9, and the mismatch run of quiet also covers fast_cold.
      - loop_gain, quiet and quiet_mismatch
-     - Fixed. On revision 3 the idle share into the mixer is about 0.16 mA a cell, and a0_max is 0.71 to 0.77 over all codes and corners on the extracted core. quiet reads 3.5 to 3.9 mV, and quiet_mismatch 9.5 mV at most.
+     - Fixed. On revision 3 the idle share into the mixer is about 0.16 mA a cell, and a0_max is 0.71 to 0.77 over all codes and corners on the extracted core. quiet reads 3.4 to 4.1 mV, and quiet_mismatch 9.5 mV at most over its eight samples (whole run on 6dd4930).
    * - R6. Lock near threshold depends on seed and run length
      - At 0.25 dB above threshold the locked eigenvalue is about 1.03, and 40 uV of noise needs about 9 ns to reach 300 mV. A millivolt output that is still growing crosses zero on the f_in/2 grid and would read as a ratio of 2.0000.
      - Moderate
@@ -54,7 +54,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The tail's peak current is limited so that a conducting device keeps V_BC under 0.4 V at the 0 dBm peak. Block data is taken at the bench's drive.
      - vbc_max_v of lock_28g at every corner
-     - Open (listed as the vbc rows). On revision 3 V_BC at 0 dBm is 0.38 to 0.75 V at 25 GHz, 0.39 to 0.68 V at 28 GHz and 0.55 to 0.75 V at 31 GHz where the runs complete. The 31 GHz run at fast_cold stops in a saturated switch of cell 2 (lock_31g_0dbm); the other 0 dBm runs lock.
+     - Open (listed as the vbc rows). V_BC at 0 dBm is 0.39 to 0.74 V at 25 GHz, 0.39 to 0.72 V at 28 GHz and 0.57 to 0.75 V at 31 GHz where the runs divide (whole run on 6dd4930). The 31 GHz run at fast_cold does not divide (lock_31g_0dbm); the other 0 dBm runs lock.
    * - R8. CI time under-counted
      - At 60 s a transient the plan needs about 107 to 130 CPU minutes, and trrandom breakpoints at a 1 ps step slow every transient further.
      - Moderate
@@ -102,7 +102,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - lock_25g and lock_31g print vce_max_v as well, run at 2.625 V at every corner, with project rows at the same 1.5 V limit.
      - vce_max_v of lock_25g, lock_28g and lock_31g at 2.625 V and every corner
-     - Fixed in the benches, with rows vce_max_25g and vce_max_31g. On revision 3 vce_max_25g is met (1.422 to 1.486 V). vce_max_31g is listed: 1.535 and 1.557 V at slow_cold and slow_hot, and no figure at tt and fast_cold, where the 2.625 V run stops in a saturated switch.
+     - Fixed in the benches, with rows vce_max_25g and vce_max_31g. vce_max_25g is met (1.397 to 1.482 V). vce_max_31g is listed: 1.541 to 1.596 V at tt and the slow corners, and 2.038 V at fast_cold, where the run does not divide (whole run on 6dd4930).
    * - F1. The loop swing follows the drive
      - With the tail idling at 0.1 mA and nothing to bound it, S ran from 0.91 (slow_hot) to 1.96 (fast_cold) at -5 dBm and the swing from 234 to 641 mV. At 0 dBm and tt the IF taps swung from 0.74 to 3.05 V, V_BC reached 0.81 V and most 0 dBm runs stopped.
      - Serious
@@ -132,13 +132,13 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - Each follower is six Nx=1 devices and each sink two Nx=4 devices, since the kit draws one area spread per instance whatever its Nx.
      - quiet_mismatch at tt and fast_cold
-     - Fixed. On revision 3 quiet_mismatch reads 5.07 to 9.51 mV at tt and 4.48 to 7.23 mV at fast_cold, 8 samples each.
+     - Fixed for the locked eight samples: quiet_mismatch reads 4.53 to 9.47 mV at tt and 3.94 to 6.91 mV at fast_cold (whole run on 6dd4930). Over 24 samples at tt it misses (Y2).
    * - F6 and T3. Headroom at 2.625 V and V_BC at 2.375 V
      - c was 1.265 V at 2.625 V, leaving the tail 0.17 V for the LO swing and the rise of P, while a stiff c would saturate the switches at 2.375 V.
      - Moderate
      - c keeps its divider from VCC, slope 0.69, inside the plan's window. At 0 dBm the crest's 28 to 56 GHz content, not c, sets V_BC and V_CE.
      - vce_max, vce_max_25g, vce_max_31g, vbc_max_25g, vbc_max_28g and vbc_max_31g
-     - Open (listed). On revision 3 V_CE at 0 dBm and 2.625 V is 1.47 to 1.50 V at 28 GHz and up to 1.56 V at 31 GHz, and V_BC at 0 dBm is 0.38 to 0.75 V.
+     - Open (listed). V_CE at 0 dBm and 2.625 V is 1.39 to 1.51 V at 28 GHz and up to 1.60 V at 31 GHz where it divides, and V_BC at 0 dBm is 0.39 to 0.75 V (whole run on 6dd4930).
    * - F7. Extracted rows pass on schematic cells
      - divide_28g_m5dbm and min_input_28g passed on schematic cells.
      - Serious
@@ -150,7 +150,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The drive at the tail bases rises by 1.7 to 2.8 dB through the input match, and the mean is bounded in proportion rather than capped.
      - swing_28g at every corner, and make compare at tt and slow_hot
-     - Met at slow_hot (309.7 mV) and at fast_cold (452.8 mV at code 6), extracted core, revision 3.
+     - Met at slow_hot (335.6 mV) and at fast_cold (436.8 mV at code 6), extracted core (whole run on 6dd4930).
    * - T2. No series limiter in the emitter
      - A series sg13_lv limiter adds about 11.5 ohm in strong inversion, or carries the crest through 0.65 pF of drain capacitance in weak inversion.
      - Serious
@@ -162,7 +162,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The input match raises the drive at small input without raising the idle. The residual is budgeted at 15 degrees and printed with the code.
      - min_input_28g at every corner, and residual_deg
-     - Met at every corner on the extracted core (revision 3): -10.0 dBm at slow_hot, the worst, and -12.25, -12.5 and -12.75 dBm at tt, slow_cold and fast_cold. The residual budget is now 10 degrees, and the residual is printed with the code.
+     - Met at every corner on the extracted core: -10.5 dBm at slow_hot, the worst, and -12.25, -12.5 and -12.5 dBm at tt, slow_cold and fast_cold (whole run on 6dd4930). The residual budget is now 10 degrees, and the residual is printed with the code.
    * - T5. The idle range and a0
      - a0 scales with the idle, so 0.25 mA a cell gives 0.75 to 1.13 and fast_cold free-runs.
      - Moderate
@@ -186,13 +186,13 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - Still open. fast_cold now takes code 8 at 28 GHz, and its 0 dBm run stops at 2.57 ns in a saturated switch. A forced sweep of all 16 codes at fast_cold and 0 dBm was not run.
      - lock_28g_0dbm at fast_cold
-     - Fixed at 28 GHz. On revision 3 fast_cold takes code 6 at 28 GHz and locks at 0 dBm (V_BC 0.555 V, mixer 6.62 mA). At 31 GHz the fast_cold run stops in a saturated switch (listed as lock_31g_0dbm).
+     - Fixed at 28 GHz. fast_cold takes code 6 at 28 GHz and locks at 0 dBm (V_BC 0.548 V). At 31 GHz the fast_cold run does not divide (listed as lock_31g_0dbm) (whole run on 6dd4930).
    * - T9. The passive limit cannot meet both ends
      - At slow_hot the swing is about 147 mV a mA, so 300 mV needs 2.04 mA against the 2.06 mA the plan had. A larger R_D that brings fast_cold's 0 dBm mean under 6 mA costs about 21% of the slow_hot mean.
      - Serious
      - No fix inside the passive limit. R_D stays at 50 ohm for the swing, which is a row of the specification, and the 0 dBm rows stay open.
      - swing_28g at slow_hot, and mixer_ma
-     - Partly. The swing is met at slow_hot (309.7 mV, revision 3), and the 0 dBm lock rows at 25 and 28 GHz are met. The 0 dBm stress rows and lock_31g_0dbm stay listed.
+     - Partly. The swing is met at slow_hot (335.6 mV (whole run on 6dd4930)), and the 0 dBm lock rows at 25 and 28 GHz are met. The 0 dBm stress rows and lock_31g_0dbm stay listed.
    * - T10. Bias settling under drive
      - At 7.7 mA the tails' base current is 15 to 26 uA against the helper's 28 uA bleed, so v_tail dips until the helper loop recovers, over a time longer than the 12 ns record.
      - Moderate
@@ -216,13 +216,13 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - Revision 3's steered tail and the common-mode traps at the IF taps. The lock benches print the largest common mode at f_in at an IF tap.
      - if_cm_mv of lock_25g, lock_28g and lock_31g at every corner, and the 0 dBm lock rows
-     - Fixed in part. The 0 dBm runs lock at every corner at 25 and 28 GHz and at three corners at 31 GHz, where the fast_cold run stops in a saturated switch (listed as lock_31g_0dbm). if_cm_mv is 17 to 22 mV at 28 GHz except at fast_cold (42 mV), and 33 to 108 mV at 25 GHz and 53 to 73 mV at 31 GHz, because the trap is narrow (listed as the if_cm rows).
+     - Fixed in part. The 0 dBm runs lock at every corner at 25 and 28 GHz and at three corners at 31 GHz, where the fast_cold run does not divide (listed as lock_31g_0dbm). if_cm_mv is 17 to 21 mV at 28 GHz except at fast_cold (43 mV), and 32 to 111 mV at 25 GHz and 53 to 74 mV at 31 GHz where it divides, because the trap is narrow (listed as the if_cm rows) (whole run on 6dd4930).
    * - W2. The swing figure is a narrow crest spike
      - At -5 dBm the smallest cycle peak is 491 mV at tt and 319 mV at slow_hot, but the 14 GHz fundamental of out_p - out_n is 329 and 220 mV.
      - Moderate
      - swing_28g keeps the specification's peak figure. The divider benches print the fundamental beside it, and the datasheet's output curve gives both against input level.
      - swing_fundamental_mv of divide_28g at every corner, and the datasheet's output curve (make sweeps)
-     - Fixed as a figure. On revision 3 the fundamental is 299.7, 255.5, 207.5 and 357.4 mV at tt, slow_cold, slow_hot and fast_cold, against smallest cycle peaks of 408.5, 407.9, 309.7 and 452.8 mV.
+     - Fixed as a figure. The fundamental is 299.9, 276.1, 227.5 and 339.9 mV at tt, slow_cold, slow_hot and fast_cold, against smallest cycle peaks of 408.9, 424.3, 335.6 and 436.8 mV (whole run on 6dd4930).
    * - W3. The drawn cell's symmetry break is still there
      - divide_28g at fast_cold and -5 dBm leaves a mean of 107 mV on the differential output (D1).
      - Moderate
@@ -246,7 +246,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - Q_R, Q_D, Q_U and Q_T are four instances each. As built, a0 at fast_cold is 0.72 on the extracted core, not the 0.65 planned, because the same a0 at slow_hot carries the -8 dBm sensitivity (design notes, a0 is not held by a PTAT Delta V).
      - quiet_mismatch at tt and fast_cold, loop_gain at every corner
-     - Open as a margin, met as rows. loop_gain's a0_max is 0.71 to 0.77 over the corners, and quiet_mismatch reads at most 9.5 mV at tt and 7.2 mV at fast_cold over 8 samples each (limit 10 mV).
+     - Open as a margin, met as rows. loop_gain's a0_max is 0.71 to 0.77 over the corners, and quiet_mismatch reads at most 9.5 mV at tt and 6.9 mV at fast_cold over 8 samples each (limit 10 mV) (whole run on 6dd4930). Over 24 samples at tt it misses (Y2).
    * - S4. The bias budget and Q_D's base current
      - The helper carries Q_D's base current, and a v_dump follower on the bias supply would take as much again, so bias reaches about 0.52 mA.
      - Moderate
@@ -270,7 +270,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - Not changed (see S3). quiet_mismatch at fast_cold runs the drawn Q_U and Q_T with their own draws.
      - quiet_mismatch at tt and fast_cold
-     - Met as rows. quiet_mismatch reads at most 9.5 mV at tt and 7.2 mV at fast_cold.
+     - Met as rows. quiet_mismatch reads at most 9.5 mV at tt and 6.9 mV at fast_cold (whole run on 6dd4930).
    * - U3. The differential inductor makes the IF dispersive
      - With the inductor resonating the taps near 10 to 12 GHz and the delay added back, the loop phase drifts by 32 to 49 degrees over the band against 7 to 8 degrees without it.
      - Moderate
@@ -354,13 +354,13 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - Sinks sized for the 0 dBm falling edge within the 4 mA budget.
      - lo_over_v_lo_mv of the lock benches with the project rows lo_over_v_lo_25g, lo_over_v_lo_28g and lo_over_v_lo_31g (200 mV), and swing_fundamental_mv
-     - Open. Sinks 8% and 15% stronger raised the 0 dBm fundamental, but the followers' V_be still falls to about 0.68 V for some 10 ps of each period, because the filter node's falling edge comes from the IF's harmonics, and in whole runs the 31 GHz 0 dBm run stopped at tt or fast_cold. The sinks are revision 3's (design notes).
+     - Open. Sinks 8% and 15% stronger raised the 0 dBm fundamental, but the followers' V_be still falls to about 0.68 V for some 10 ps of each period, because the filter node's falling edge comes from the IF's harmonics, and in whole runs the 31 GHz 0 dBm run stopped at tt or fast_cold. The sinks now copy the reference from v_off, which holds the follower current near 3.1 mA at every corner, and lo_over_v_lo stays listed (design notes).
    * - X4. The output's spread over corners and levels
      - At -5 dBm the fundamental is 207.5 mV at slow_hot and 357.4 mV at fast_cold, and the slow_hot swing row is met only through the third harmonic's spike.
      - Serious
      - A capped mean, and the swing planned on 300 mV of fundamental at slow_hot.
      - swing_28g, swing_fundamental_mv and third_harmonic_mv with third_phase_deg of divide_28g
-     - Open. divide_28g prints the third harmonic. Every change of this round that cleaned the waves (the faster IF line, the LO trap) lowered the slow_hot swing under 300 mV, so the row still rests on the third harmonic (309.7 mV peak, 207.5 mV fundamental).
+     - Open. divide_28g prints the third harmonic. Every change of this round that cleaned the waves (the faster IF line, the LO trap) lowered the slow_hot swing under 300 mV, so the row still rests on the third harmonic (335.6 mV peak, 227.5 mV fundamental (whole run on 6dd4930)).
    * - X5. No code within the budget at 31 GHz
      - lock_31g at slow_cold: code 0 with a residual of -23.5 degrees against the 10 degree budget.
      - Moderate
@@ -384,7 +384,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - 300 mV of fundamental at slow_hot, and divide_28g prints the third harmonic's magnitude and phase.
      - swing_fundamental_mv and third_harmonic_mv of divide_28g at slow_hot
-     - Open. The fundamental is 207.5 mV at slow_hot (219.0 mV with 15% stronger sinks). An R_L of 230 ohm did not raise it (the filter's input loads the IF end).
+     - Open. The fundamental is 227.5 mV at slow_hot with the sinks on v_off (whole run on 6dd4930). An R_L of 230 ohm did not raise it (the filter's input loads the IF end).
    * - V3. Holding the tail does not hold the swing
      - Q_R's conduction duty against Delta V rises from 0.36 at -5 dBm to 0.42 at 0 dBm, so the swing still grows about 2.4 dB.
      - Serious
@@ -409,3 +409,21 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - I_EE trimmed where needed, the Headroom windows redone for both loads, and a choke of about 10 nH.
      - mixer_ma, the Headroom windows, and the residual over the band
      - No circuit change was kept, so mixer_ma is 5.85 mA as before. The v_lo regulator was sized to the redone windows. The 10 nH choke was only run in the quiescent AC table.
+   * - Y1. The slow_hot swing with mismatch
+     - 11 of 16 slow_hot samples under 300 mV, down to 243.3 mV.
+     - Moderate
+     - Follower sinks copy the reference from v_off.
+     - swing_mismatch
+     - Open, listed: 265.4 mV, two samples under.
+   * - Y2. The quiet output with mismatch at tt
+     - Two of 24 tt samples over 10 mV, up to 13.63 mV.
+     - Moderate
+     - Stiffer sinks. The switching pair, one instance a side, sets most of it.
+     - quiet_mismatch_wide
+     - Open, listed: 12.51 mV.
+   * - Y3. Three statements in the documents
+     - Q_D's V_CE held for every condition, the 31 GHz rows showed no figure, and iref had no caveat.
+     - Minor
+     - Narrowed, and the table reads the completed corners.
+     - README, datasheet
+     - Fixed.

@@ -24,7 +24,7 @@
    * - ``divide_28g_m5dbm``
      - 1.999981 (slow_cold)
      - 1.999982
-     - 1.999987 (slow_hot)
+     - 1.999988 (slow_hot)
      -
      - 1.9996 or more and 2.0004 or less
      - extracted core
@@ -33,43 +33,43 @@
    * - ``lock_25g_0dbm``
      - 1.999999 (fast_cold)
      - 2.0
-     - 2.000004 (slow_hot)
+     - 2.000003 (slow_hot)
      -
      - 1.9996 or more and 2.0004 or less
      - extracted core
      - ``lock_25g``
      - met
    * - ``lock_28g_0dbm``
-     - 1.999982 (tt)
-     - 1.999982
-     - 1.999987 (fast_cold)
+     - 1.999984 (fast_cold)
+     - 1.999984
+     - 1.999987 (slow_hot)
      -
      - 1.9996 or more and 2.0004 or less
      - extracted core
      - ``lock_28g``
      - met
    * - ``min_input_28g``
-     - -12.75 (fast_cold)
+     - -12.5 (fast_cold)
      - -12.25
-     - -10.0 (slow_hot)
+     - -10.5 (slow_hot)
      - dBm
      - -8 or less
      - extracted core
      - ``sensitivity_28g``
      - met
    * - ``swing_28g``
-     - 309.7 (slow_hot)
-     - 408.5
-     - 452.8 (fast_cold)
+     - 335.6 (slow_hot)
+     - 408.9
+     - 436.8 (fast_cold)
      - mV
      - 300 or more
      - extracted core
      - ``divide_28g``
      - met
    * - ``quiet``
-     - 3.504 (slow_cold)
-     - 3.7972
-     - 3.8638 (slow_hot)
+     - 3.4447 (fast_cold)
+     - 3.7445
+     - 4.1109 (slow_hot)
      - mV
      - 10 or less
      - extracted core
@@ -77,7 +77,7 @@
      - met
    * - ``power_tt``
      -
-     - 24.84
+     - 24.61
      -
      - mW
      - 55 or less
@@ -86,7 +86,7 @@
      - met
    * - ``budget_mixer``
      -
-     - 5.541432
+     - 5.541178
      -
      - mA
      - 6 or less
@@ -95,7 +95,7 @@
      - met on the schematic
    * - ``budget_follower``
      -
-     - 3.110771
+     - 3.103067
      -
      - mA
      - 4 or less
@@ -104,7 +104,7 @@
      - met on the schematic
    * - ``budget_bias``
      -
-     - 0.4811376
+     - 0.3818755
      -
      - mA
      - 0.5 or less
@@ -112,17 +112,17 @@
      - ``quiescent``
      - met on the schematic
    * - ``vce_max`` (vdd=2.625)
-     - 1.473 (tt)
+     - 1.393 (slow_hot)
      - 1.473
-     - 1.504 (slow_cold)
+     - 1.507 (slow_cold)
      - V
      - 1.5 or less
      - extracted core
      - ``lock_28g``
      - miss (worst at slow_cold vdd=2.625)
    * - ``bias_loop``
-     - 72.2 (tt)
-     - 72.2
+     - 72.3 (tt)
+     - 72.3
      - 73.0 (slow_cold)
      - deg
      - 45 or more
@@ -157,18 +157,18 @@
      - ``model_31g``
      - met
    * - ``divide_mismatch``
-     - 1.999968 (tt)
+     - 1.999977 (tt)
      - 8 samples a corner
-     - 2.000016 (tt)
+     - 2.000009 (tt)
      -
      - 1.9996 or more and 2.0004 or less
      - extracted core
      - ``divide_28g``
      - met
    * - ``quiet_mismatch``
-     - 4.478 (fast_cold)
+     - 3.9388 (fast_cold)
      - 8 samples a corner
-     - 9.5146 (tt)
+     - 9.4708 (tt)
      - mV
      - 10 or less
      - extracted core
@@ -185,7 +185,7 @@
      - met (stretch)
    * - ``additive_noise``, an estimate
      -
-     - -151.1
+     - -151.2
      -
      - dBc/Hz
      - -140 or less
@@ -202,23 +202,32 @@
      - ``filter``
      - met
    * - ``loop_gain_a0``
-     - 0.7095 (slow_hot)
-     - 0.7698
-     - 0.7698 (tt)
+     - 0.712 (fast_cold)
+     - 0.7697
+     - 0.7697 (tt)
      -
      - 0.9 or less
      - extracted core
      - ``loop_gain``
      - met
    * - ``vce_max_25g`` (vdd=2.625)
-     - 1.422 (slow_cold)
+     - 1.397 (slow_hot)
      - 1.472
-     - 1.486 (fast_cold)
+     - 1.482 (fast_cold)
      - V
      - 1.5 or less
      - extracted core
      - ``lock_25g``
      - met
+   * - ``vce_max_31g`` (vdd=2.625)
+     - 1.541 (slow_cold)
+     - 1.596
+     - 2.038 (fast_cold)
+     - V
+     - 1.5 or less
+     - extracted core
+     - ``lock_31g``
+     - miss (worst at fast_cold vdd=2.625)
    * - ``mixer_ma``
      -
      - 5.851
@@ -229,41 +238,59 @@
      - ``divide_28g``
      - met
    * - ``vbc_max_25g``
-     - 0.382 (slow_hot)
+     - 0.389 (slow_hot)
      - 0.552
-     - 0.746 (fast_cold)
+     - 0.743 (fast_cold)
      - V
      - 0.4 or less
      - extracted core
      - ``lock_25g``
      - miss (worst at fast_cold)
    * - ``vbc_max_28g``
-     - 0.39 (tt)
-     - 0.39
-     - 0.684 (slow_cold)
+     - 0.393 (tt)
+     - 0.393
+     - 0.723 (slow_cold)
      - V
      - 0.4 or less
      - extracted core
      - ``lock_28g``
      - miss (worst at slow_cold)
    * - ``bias_loop_driven``
-     - 55.9 (slow_hot)
-     - 58.2
-     - 60.7 (slow_cold)
+     - 55.5 (slow_hot)
+     - 56.6
+     - 59.4 (slow_cold)
      - deg
      - 45 or more
      - extracted core
      - ``bias_drive``
      - met
    * - ``v_tail_shift_28g``
-     - 0.48 (fast_cold)
-     - 1.11
-     - 2.87 (slow_hot)
+     - 0.13 (fast_cold)
+     - 1.05
+     - 2.97 (slow_hot)
      - mV
      - 5 or less
      - extracted core
      - ``lock_28g``
      - met
+   * - ``v_tail_shift_31g``
+     - 0.17 (fast_cold)
+     - 1.06
+     - 3.0 (slow_hot)
+     - mV
+     - 5 or less
+     - extracted core
+     - ``lock_31g``
+     - met
+   * - ``vbc_max_31g``
+     - 0.572 (slow_hot)
+     - 0.745
+     - 0.909 (fast_cold)
+     - V
+     - 0.4 or less
+     - extracted core
+     - ``lock_31g``
+     - miss (worst at fast_cold)
    * - ``code_margin_28g``
      - 0.0 (slow_cold)
      - 0.0
@@ -282,100 +309,145 @@
      - extracted core
      - ``lock_25g``
      - miss (worst at slow_hot)
+   * - ``code_margin_31g``
+     - 0.0 (fast_cold)
+     - 0.0
+     - 0.0 (tt)
+     -
+     - 1 or more
+     - extracted core
+     - ``lock_31g``
+     - miss (worst at tt)
    * - ``if_cm_25g``
-     - 32.7 (slow_hot)
-     - 70.4
-     - 107.9 (fast_cold)
+     - 31.9 (slow_hot)
+     - 70.3
+     - 110.8 (fast_cold)
      - mV
      - 30 or less
      - extracted core
      - ``lock_25g``
      - miss (worst at fast_cold)
    * - ``if_cm_28g``
-     - 17.3 (tt)
-     - 17.3
-     - 41.9 (fast_cold)
+     - 17.2 (tt)
+     - 17.2
+     - 43.2 (fast_cold)
      - mV
      - 30 or less
      - extracted core
      - ``lock_28g``
      - miss (worst at fast_cold)
+   * - ``if_cm_31g``
+     - 21.1 (fast_cold)
+     - 53.2
+     - 73.8 (slow_cold)
+     - mV
+     - 30 or less
+     - extracted core
+     - ``lock_31g``
+     - miss (worst at slow_cold)
    * - ``out_mean``
      - 0.1 (fast_cold)
      - 0.1
-     - 0.2 (slow_cold)
+     - 0.1 (tt)
      - mV
      - 20 or less
      - extracted core
      - ``divide_28g``
      - met
+   * - ``if_tap_pp_25g``
+     - 708.1 (slow_hot)
+     - 1008.1
+     - 1353.1 (fast_cold)
+     - mV
+     - 650 or less
+     - extracted core
+     - ``lock_25g``
+     - miss (worst at fast_cold)
+   * - ``if_tap_pp_28g``
+     - 885.5 (tt)
+     - 885.5
+     - 1162.3 (slow_cold)
+     - mV
+     - 650 or less
+     - extracted core
+     - ``lock_28g``
+     - miss (worst at slow_cold)
+   * - ``if_tap_pp_31g``
+     - 869.1 (slow_hot)
+     - 1235.1
+     - 1834.9 (fast_cold)
+     - mV
+     - 650 or less
+     - extracted core
+     - ``lock_31g``
+     - miss (worst at fast_cold)
+   * - ``lo_over_v_lo_25g``
+     - 292.8 (tt)
+     - 292.8
+     - 333.1 (slow_cold)
+     - mV
+     - 200 or less
+     - extracted core
+     - ``lock_25g``
+     - miss (worst at slow_cold)
+   * - ``lo_over_v_lo_28g``
+     - 307.4 (slow_hot)
+     - 381.8
+     - 406.7 (slow_cold)
+     - mV
+     - 200 or less
+     - extracted core
+     - ``lock_28g``
+     - miss (worst at slow_cold)
+   * - ``lo_over_v_lo_31g``
+     - 448.0 (slow_hot)
+     - 494.1
+     - 692.3 (fast_cold)
+     - mV
+     - 200 or less
+     - extracted core
+     - ``lock_31g``
+     - miss (worst at fast_cold)
+   * - ``swing_mismatch``
+     - 265.4 (slow_hot)
+     - 16 samples a corner
+     - 337.2 (slow_hot)
+     - mV
+     - 300 or more
+     - extracted core
+     - ``divide_28g``
+     - miss (worst at slow_hot sample 1)
+   * - ``quiet_mismatch_wide``
+     - 3.6526 (tt)
+     - 24 samples a corner
+     - 12.5063 (tt)
+     - mV
+     - 10 or less
+     - extracted core
+     - ``quiet``
+     - miss (worst at tt sample 22)
    * - ``lock_31g_0dbm``
-     -
-     - no figure
-     -
+     - 1.999985 (tt)
+     - 1.999985
+     - 1.999991 (slow_hot)
      -
      - 1.9996 or more and 2.0004 or less
-     -
+     - extracted core
      - ``lock_31g``
-     - not measured
-   * - ``vce_max_31g``
-     -
-     - no figure
-     -
-     - V
-     - 1.5 or less
-     -
-     - ``lock_31g``
-     - not measured
-   * - ``v_tail_shift_31g``
-     -
-     - no figure
-     -
-     - mV
-     - 5 or less
-     -
-     - ``lock_31g``
-     - not measured
-   * - ``vbc_max_31g``
-     -
-     - no figure
-     -
-     - V
-     - 0.4 or less
-     -
-     - ``lock_31g``
-     - not measured
-   * - ``code_margin_31g``
-     -
-     - no figure
-     -
-     -
-     - 1 or more
-     -
-     - ``lock_31g``
-     - not measured
-   * - ``if_cm_31g``
-     -
-     - no figure
-     -
-     - mV
-     - 30 or less
-     -
-     - ``lock_31g``
-     - not measured
+     - met at tt, slow_cold and slow_hot; fails at fast_cold, where it does not lock (output at 35.4253 GHz, not f_in/2 within 200 ppm, in 6-9 ns)
    * - ``mixer_cell_divides``
      - 1.999981 (slow_cold)
      - 1.999982
-     - 1.999987 (slow_hot)
+     - 1.999988 (slow_hot)
      -
      - 1.9996 or more and 2.0004 or less
      - layout
      - ``divide_28g``
      - met
    * - ``trim_bank_monotonic``
-     - 0.5835 (slow_hot)
-     - 0.6855
-     - 0.6926 (fast_cold)
+     - 0.5731 (slow_hot)
+     - 0.6853
+     - 0.6927 (fast_cold)
      -
      - 0.5 or more
      - layout
@@ -392,6 +464,7 @@ The benches ran in ``signoff run`` on their configurations, with these commands:
 - ``filter`` in ``signoff/slate_core.toml``: ``python3 benches/loop.py filter``
 - ``lock_25g`` in ``signoff/slate.toml``: ``python3 benches/divider.py lock --fin 25e9 --dbm 0 --stress``
 - ``lock_28g`` in ``signoff/slate.toml``: ``python3 benches/divider.py lock --fin 28e9 --dbm 0 --stress``
+- ``lock_31g`` in ``signoff/slate.toml``: ``python3 benches/divider.py lock --fin 31e9 --dbm 0 --stress``
 - ``lock_range`` in ``signoff/slate.toml``: ``python3 benches/divider.py lock_range --fin 28e9 --dbm 0``
 - ``loop_gain`` in ``signoff/slate.toml``: ``python3 benches/loop.py loop_gain``
 - ``model_25g`` in ``signoff/slate.toml``: ``python3 benches/divider.py model --fin 25e9``

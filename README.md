@@ -23,61 +23,70 @@ out_p/n --||-- delay (2 x 4.2 ps) -- LO line (150 ohm) -- 150 ohm -- v_lo
 
 The input drives the RF transistors of both cells, and each cell multiplies their current by the fed-back output at half the input frequency. The difference product travels forward on the IF line to the filter and the followers, and the followers close the loop through the delay line onto the LO line. The switching pair inverts, so the delay line, the lines, the cells and the filter must bring the other 180 degrees at f_in/2. The trim moves the filter pole so that this holds at every corner and frequency.
 
-Each cell steers a set current. Q_R (base on the RF line's tap) and Q_D (base on v_off) share the emitter node e, which returns to ground through R_EE (111 ohm, e near 0.3 V), so I_EE is about 2.65 mA a cell. At idle v_tail, the DC level of Q_R's base, sits Delta V (66 to 87 mV over the four corners) below v_off, and Q_R takes 0.06 mA at slow_cold to 0.16 mA at slow_hot. Under drive Q_R takes what Q_D gives up. R_EE is a resistor, so the cell's current rises with the drive, but only as the drive over R_EE, which bounds the crest that broke the second cut at 0 dBm. Q_D's current goes to the v_dump rail, an emitter follower from vcc_mix that holds its V_CE under 1.5 V. slate_bias sets I_EE through a replica of one Q_D instance and a scaled R_EE with the beta helper, and makes Delta V mostly from a fixed drop, because the quiescent loop gain a0 grows at cold faster than a drop proportional to absolute temperature would hold it (design notes, revision 3). The RF line is a matched 50 ohm line, with a return loss near 20 dB from 25 to 31 GHz at tt (an AC run of slate_mixer from a 50 ohm source); the specification does not bound it. Each pair of IF taps has a common-mode trap, a capacitor from each tap to a shared node that is resonated to ground near 28 GHz, because the cell's whole current leaves the IF as common mode at f_in.
+Each cell steers a set current. Q_R (base on the RF line's tap) and Q_D (base on v_off) share the emitter node e, which returns to ground through R_EE (111 ohm, e near 0.3 V), so I_EE is about 2.65 mA a cell. At idle v_tail, the DC level of Q_R's base, sits Delta V (66 to 87 mV over the four corners) below v_off, and Q_R takes 0.06 mA at slow_cold to 0.16 mA at slow_hot. Under drive Q_R takes what Q_D gives up. R_EE is a resistor, so the cell's current rises with the drive, but only as the drive over R_EE, which bounds the crest that broke the second cut at 0 dBm. Q_D's current goes to the v_dump rail, an emitter follower from vcc_mix that holds its V_CE under 1.5 V at the four corners. With fast devices at 85 C and 2.625 V, inside the operating conditions, Q_D's V_CE exceeds 1.5 V, with no input and more so while dividing, because v_dump's V_be falls with temperature and with Q_D's current under drive. slate_bias sets I_EE through a replica of one Q_D instance and a scaled R_EE with the beta helper, and makes Delta V mostly from a fixed drop, because the quiescent loop gain a0 grows at cold faster than a drop proportional to absolute temperature would hold it (design notes, revision 3). The follower sinks take their bases from v_off and drop about 0.34 V on their emitter resistors, so they copy the reference as the tails do and the follower current stays near 3.1 mA at every corner, where a reference resistor from vcc_bias let it fall to 2.46 mA at slow_hot (design notes, the slow_hot swing and the quiet output with mismatch). The RF line is a matched 50 ohm line, with a return loss near 20 dB from 25 to 31 GHz at tt (an AC run of slate_mixer from a 50 ohm source); the specification does not bound it. Each pair of IF taps has a common-mode trap, a capacitor from each tap to a shared node that is resonated to ground near 28 GHz, because the cell's whole current leaves the IF as common mode at f_in.
 
 ## Results
 
 The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions, the electrical characteristics over the four corners and the curves.
 
-Every figure below comes from one whole run of `signoff run signoff/slate.toml` and `signoff run signoff/slate_core.toml` on the design as it stands, as CI makes them (`bash .ci/run` on a clean clone of commit 814a337; the whole runs on 4bd468d, 0e74845 and c85262c gave the same values.csv files byte for byte, and the run on ef54818 gave the same figure in every one of these rows, with the six excursion rows added), at the corner named (`vdd=2.625` marks the rows held at the highest supply). "extracted core" means that slate_mixer_cell and slate_trim_bank were simulated as extracted from their layout and every other cell as a schematic; "schematic" rows come from benches whose own cell is not drawn. `doc/results_table.py` printed the table from the run's `spec/values.csv` files.
+Every figure below comes from one whole run of `signoff run signoff/slate.toml` and `signoff run signoff/slate_core.toml` on the design as it stands, as CI makes them (`bash .ci/run` on a clean clone of commit 6dd4930, with an empty HOME), at the corner named (`vdd=2.625` marks the rows held at the highest supply). "extracted core" means that slate_mixer_cell and slate_trim_bank were simulated as extracted from their layout and every other cell as a schematic; "schematic" rows come from benches whose own cell is not drawn. `doc/results_table.py` printed the table from the run's `spec/values.csv` files.
 
 | Configuration | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | slate | divide_tt | 1.9996 or more and 2.0004 or less | 1.999982, extracted core |  |  |  |
-| slate | divide_28g_m5dbm | 1.9996 or more and 2.0004 or less | 1.999982, extracted core | 1.999981, extracted core | 1.999987, extracted core | 1.999983, extracted core |
-| slate | lock_25g_0dbm | 1.9996 or more and 2.0004 or less | 2.0, extracted core | 2.000004, extracted core | 2.000004, extracted core | 1.999999, extracted core |
-| slate | lock_28g_0dbm | 1.9996 or more and 2.0004 or less | 1.999982, extracted core | 1.999986, extracted core | 1.999983, extracted core | 1.999987, extracted core |
-| slate | min_input_28g | -8 or less dBm | -12.25 dBm, extracted core | -12.5 dBm, extracted core | -10.0 dBm, extracted core | -12.75 dBm, extracted core |
-| slate | swing_28g | 300 or more mV | 408.5 mV, extracted core | 407.9 mV, extracted core | 309.7 mV, extracted core | 452.8 mV, extracted core |
-| slate | quiet | 10 or less mV | 3.7972 mV, extracted core | 3.504 mV, extracted core | 3.8638 mV, extracted core | 3.7012 mV, extracted core |
-| slate | power_tt | 55 or less mW | 24.84 mW, extracted core |  |  |  |
-| slate | budget_mixer | 6 or less mA | 5.541432 mA, schematic |  |  |  |
-| slate | budget_follower | 4 or less mA | 3.110771 mA, schematic |  |  |  |
-| slate | budget_bias | 0.5 or less mA | 0.4811376 mA, schematic |  |  |  |
-| slate | vce_max | 1.5 or less V | 1.473 V (vdd=2.625), extracted core | 1.504 V (vdd=2.625), extracted core | 1.486 V (vdd=2.625), extracted core | 1.482 V (vdd=2.625), extracted core |
-| slate | bias_loop | 45 or more deg | 72.2 deg, schematic | 73.0 deg, schematic | 72.3 deg, schematic | 72.6 deg, schematic |
+| slate | divide_28g_m5dbm | 1.9996 or more and 2.0004 or less | 1.999982, extracted core | 1.999981, extracted core | 1.999988, extracted core | 1.999984, extracted core |
+| slate | lock_25g_0dbm | 1.9996 or more and 2.0004 or less | 2.0, extracted core | 2.000002, extracted core | 2.000003, extracted core | 1.999999, extracted core |
+| slate | lock_28g_0dbm | 1.9996 or more and 2.0004 or less | 1.999984, extracted core | 1.999985, extracted core | 1.999987, extracted core | 1.999984, extracted core |
+| slate | min_input_28g | -8 or less dBm | -12.25 dBm, extracted core | -12.5 dBm, extracted core | -10.5 dBm, extracted core | -12.5 dBm, extracted core |
+| slate | swing_28g | 300 or more mV | 408.9 mV, extracted core | 424.3 mV, extracted core | 335.6 mV, extracted core | 436.8 mV, extracted core |
+| slate | quiet | 10 or less mV | 3.7445 mV, extracted core | 3.6346 mV, extracted core | 4.1109 mV, extracted core | 3.4447 mV, extracted core |
+| slate | power_tt | 55 or less mW | 24.61 mW, extracted core |  |  |  |
+| slate | budget_mixer | 6 or less mA | 5.541178 mA, schematic |  |  |  |
+| slate | budget_follower | 4 or less mA | 3.103067 mA, schematic |  |  |  |
+| slate | budget_bias | 0.5 or less mA | 0.3818755 mA, schematic |  |  |  |
+| slate | vce_max | 1.5 or less V | 1.473 V (vdd=2.625), extracted core | 1.507 V (vdd=2.625), extracted core | 1.393 V (vdd=2.625), extracted core | 1.482 V (vdd=2.625), extracted core |
+| slate | bias_loop | 45 or more deg | 72.3 deg, schematic | 73.0 deg, schematic | 72.6 deg, schematic | 72.6 deg, schematic |
 | slate | model_25g | -3 or more and 3 or less dB | -1.81 dB, extracted core |  |  |  |
 | slate | model_28g | -3 or more and 3 or less dB | -1.56 dB, extracted core |  |  |  |
 | slate | model_31g | -3 or more and 3 or less dB | -0.84 dB, extracted core |  |  |  |
-| slate | divide_mismatch | 1.9996 or more and 2.0004 or less | 1.99997 to 2.00002 , 8 samples, extracted core |  |  |  |
-| slate | quiet_mismatch | 10 or less mV | 5.0683 to 9.5146 mV, 8 samples, extracted core |  |  | 4.478 to 7.2341 mV, 8 samples, extracted core |
+| slate | divide_mismatch | 1.9996 or more and 2.0004 or less | 1.99998 to 2.00001 , 8 samples, extracted core |  |  |  |
+| slate | quiet_mismatch | 10 or less mV | 4.5302 to 9.4708 mV, 8 samples, extracted core |  |  | 3.9388 to 6.9095 mV, 8 samples, extracted core |
 | slate | lock_range | 15 or more % | 32.52 %, extracted core |  |  |  |
-| slate | additive_noise | -140 or less dBc/Hz | -151.1 dBc/Hz, extracted core |  |  |  |
+| slate | additive_noise | -140 or less dBc/Hz | -151.2 dBc/Hz, extracted core |  |  |  |
 | slate | switch_vds | 1.2 or less V | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core |
-| slate | loop_gain_a0 | 0.9 or less | 0.7698, extracted core | 0.7349, extracted core | 0.7095, extracted core | 0.7246, extracted core |
-| slate | vce_max_25g | 1.5 or less V | 1.472 V (vdd=2.625), extracted core | 1.422 V (vdd=2.625), extracted core | 1.448 V (vdd=2.625), extracted core | 1.486 V (vdd=2.625), extracted core |
+| slate | loop_gain_a0 | 0.9 or less | 0.7697, extracted core | 0.7535, extracted core | 0.7404, extracted core | 0.712, extracted core |
+| slate | vce_max_25g | 1.5 or less V | 1.472 V (vdd=2.625), extracted core | 1.424 V (vdd=2.625), extracted core | 1.397 V (vdd=2.625), extracted core | 1.482 V (vdd=2.625), extracted core |
+| slate | vce_max_31g | 1.5 or less V | 1.596 V (vdd=2.625), extracted core | 1.541 V (vdd=2.625), extracted core | 1.567 V (vdd=2.625), extracted core | 2.038 V (vdd=2.625), extracted core |
 | slate | mixer_ma | 6 or less mA | 5.851 mA, extracted core |  |  |  |
-| slate | vbc_max_25g | 0.4 or less V | 0.552 V, extracted core | 0.612 V, extracted core | 0.382 V, extracted core | 0.746 V, extracted core |
-| slate | vbc_max_28g | 0.4 or less V | 0.39 V, extracted core | 0.684 V, extracted core | 0.543 V, extracted core | 0.555 V, extracted core |
-| slate | bias_loop_driven | 45 or more deg | 58.2 deg, extracted core | 60.7 deg, extracted core | 55.9 deg, extracted core | 60.4 deg, extracted core |
-| slate | v_tail_shift_28g | 5 or less mV | 1.11 mV, extracted core | 0.81 mV, extracted core | 2.87 mV, extracted core | 0.48 mV, extracted core |
+| slate | vbc_max_25g | 0.4 or less V | 0.552 V, extracted core | 0.622 V, extracted core | 0.389 V, extracted core | 0.743 V, extracted core |
+| slate | vbc_max_28g | 0.4 or less V | 0.393 V, extracted core | 0.723 V, extracted core | 0.579 V, extracted core | 0.548 V, extracted core |
+| slate | bias_loop_driven | 45 or more deg | 56.6 deg, extracted core | 59.4 deg, extracted core | 55.5 deg, extracted core | 59.1 deg, extracted core |
+| slate | v_tail_shift_28g | 5 or less mV | 1.05 mV, extracted core | 0.77 mV, extracted core | 2.97 mV, extracted core | 0.13 mV, extracted core |
+| slate | v_tail_shift_31g | 5 or less mV | 1.06 mV, extracted core | 0.8 mV, extracted core | 3.0 mV, extracted core | 0.17 mV, extracted core |
+| slate | vbc_max_31g | 0.4 or less V | 0.745 V, extracted core | 0.747 V, extracted core | 0.572 V, extracted core | 0.909 V, extracted core |
 | slate | code_margin_28g | 1 or more | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core | 6.0, extracted core |
-| slate | code_margin_25g | 1 or more | 7.0, extracted core | 1.0, extracted core | 0.0, extracted core | 0.0, extracted core |
-| slate | if_cm_25g | 30 or less mV | 70.4 mV, extracted core | 37.1 mV, extracted core | 32.7 mV, extracted core | 107.9 mV, extracted core |
-| slate | if_cm_28g | 30 or less mV | 17.3 mV, extracted core | 21.4 mV, extracted core | 21.5 mV, extracted core | 41.9 mV, extracted core |
-| slate | out_mean | 20 or less mV | 0.1 mV, extracted core | 0.2 mV, extracted core | 0.1 mV, extracted core | 0.1 mV, extracted core |
-| slate | if_tap_pp_25g | 650 or less mV | 1007.0 mV, extracted core | 839.9 mV, extracted core | 692.4 mV, extracted core | 1382.8 mV, extracted core |
-| slate | if_tap_pp_28g | 650 or less mV | 886.5 mV, extracted core | 1138.7 mV, extracted core | 1058.6 mV, extracted core | 1100.4 mV, extracted core |
-| slate | lo_over_v_lo_25g | 200 or less mV | 287.9 mV, extracted core | 324.3 mV, extracted core | 270.9 mV, extracted core | 325.3 mV, extracted core |
-| slate | lo_over_v_lo_28g | 200 or less mV | 376.6 mV, extracted core | 372.2 mV, extracted core | 282.2 mV, extracted core | 383.7 mV, extracted core |
-| slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 1.999982, layout | 1.999981, layout | 1.999987, layout | 1.999983, layout |
-| slate_core | trim_bank_monotonic | 0.5 or more | 0.6855, layout | 0.6759, layout | 0.5835, layout | 0.6926, layout |
+| slate | code_margin_25g | 1 or more | 7.0, extracted core | 2.0, extracted core | 0.0, extracted core | 0.0, extracted core |
+| slate | code_margin_31g | 1 or more | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core |
+| slate | if_cm_25g | 30 or less mV | 70.3 mV, extracted core | 38.3 mV, extracted core | 31.9 mV, extracted core | 110.8 mV, extracted core |
+| slate | if_cm_28g | 30 or less mV | 17.2 mV, extracted core | 21.1 mV, extracted core | 21.4 mV, extracted core | 43.2 mV, extracted core |
+| slate | if_cm_31g | 30 or less mV | 53.2 mV, extracted core | 73.8 mV, extracted core | 64.9 mV, extracted core | 21.1 mV, extracted core |
+| slate | out_mean | 20 or less mV | 0.1 mV, extracted core | 0.1 mV, extracted core | 0.1 mV, extracted core | 0.1 mV, extracted core |
+| slate | if_tap_pp_25g | 650 or less mV | 1008.1 mV, extracted core | 840.2 mV, extracted core | 708.1 mV, extracted core | 1353.1 mV, extracted core |
+| slate | if_tap_pp_28g | 650 or less mV | 885.5 mV, extracted core | 1162.3 mV, extracted core | 1075.6 mV, extracted core | 1094.5 mV, extracted core |
+| slate | if_tap_pp_31g | 650 or less mV | 1235.1 mV, extracted core | 1075.5 mV, extracted core | 869.1 mV, extracted core | 1834.9 mV, extracted core |
+| slate | lo_over_v_lo_25g | 200 or less mV | 292.8 mV, extracted core | 333.1 mV, extracted core | 297.3 mV, extracted core | 309.7 mV, extracted core |
+| slate | lo_over_v_lo_28g | 200 or less mV | 381.8 mV, extracted core | 406.7 mV, extracted core | 307.4 mV, extracted core | 372.6 mV, extracted core |
+| slate | lo_over_v_lo_31g | 200 or less mV | 494.1 mV, extracted core | 513.5 mV, extracted core | 448.0 mV, extracted core | 692.3 mV, extracted core |
+| slate | swing_mismatch | 300 or more mV |  |  | 265.4 to 337.2 mV, 16 samples, extracted core |  |
+| slate | quiet_mismatch_wide | 10 or less mV | 3.6526 to 12.5063 mV, 24 samples, extracted core |  |  |  |
+| slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 1.999982, layout | 1.999981, layout | 1.999988, layout | 1.999984, layout |
+| slate_core | trim_bank_monotonic | 0.5 or more | 0.6853, layout | 0.6746, layout | 0.5731, layout | 0.6927, layout |
 
-Rows with no figure at some corner are not in the table; their figures are these. The 0 dBm lock rows lock at every corner at 25 and 28 GHz, and at 31 GHz at tt, slow_cold and slow_hot; at fast_cold the 31 GHz run stops with "timestep too small" at 9.29 ns in a saturated switching transistor. Run with reltol 3e-5, that run completes and free-runs near 16.8 GHz at the model's code 0, while codes 2, 4, 8 and 12 forced in a copy of the bench lock (design notes, the 31 GHz run at fast_cold free-runs at the model's code). vce_max_31g reads 1.535 and 1.557 V at slow_cold and slow_hot (2.625 V), and its tt and fast_cold runs at 2.625 V stop the same way. v_tail_shift_31g reads 0.84 to 2.89 mV where its run completes. code_margin_31g is 0 at every corner where it has a figure. if_tap_pp_31g reads 857.3 to 1238.0 mV and lo_over_v_lo_31g 425.8 to 496.1 mV where the run completes (run on ef54818).
+lock_31g_0dbm is the one row without a figure at every corner. It locks at tt, slow_cold and slow_hot. At fast_cold the 0 dBm run at the model's code 0 completes and does not divide: the output's 14 GHz fundamental is 26.1 mV and its zero crossings read 35.4 GHz. With revision 3's follower sinks that run stopped with "timestep too small" at 9.29 ns, and with reltol 3e-5 it free-ran near 16.8 GHz, while codes 2, 4, 8 and 12 forced in a copy of the bench locked (design notes, the 31 GHz run at fast_cold free-runs at the model's code). The 31 GHz rows at fast_cold (vce_max_31g 2.038 V, vbc_max_31g 0.909 V, if_tap_pp_31g 1834.9 mV, lo_over_v_lo_31g 692.3 mV, if_cm_31g 21.1 mV) come from that run, which does not divide.
 
-The divider locks at -10.0 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.75 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). At 28 GHz this is code 0 at tt, slow_cold and slow_hot and code 6 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.75 V at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.504 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 22 mV at 28 GHz except at fast_cold (42 mV), but it is narrow: 33 to 108 mV at 25 GHz and 53 to 73 mV at 31 GHz (design notes, the IF common-mode trap). The project rows if_tap_pp_25g to if_tap_pp_31g (650 mV) and lo_over_v_lo_25g to lo_over_v_lo_31g (200 mV) hold revision 4's targets for the 0 dBm excursions; revision 3 misses them. Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
+The divider locks at -10.5 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.5 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). At 28 GHz this is code 0 at tt, slow_cold and slow_hot and code 6 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.74 V at 25 and 28 GHz at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.507 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 21 mV at 28 GHz except at fast_cold (43 mV), but it is narrow: 32 to 111 mV at 25 GHz and 53 to 74 mV at 31 GHz where the run divides (design notes, the IF common-mode trap). The project rows if_tap_pp_25g to if_tap_pp_31g (650 mV) and lo_over_v_lo_25g to lo_over_v_lo_31g (200 mV) hold revision 4's targets for the 0 dBm excursions; revision 3 misses them. The project rows swing_mismatch (16 samples at slow_hot) and quiet_mismatch_wide (24 samples at tt) hold the swing and the quiet output over wider mismatch draws than the locked eight samples, and both miss on the extracted core (design notes, the slow_hot swing and the quiet output with mismatch). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
 
-The model's minimum input is within 1.81, 1.56 and 0.84 dB of the transistors' at 25, 28 and 31 GHz at tt (-11.90 against -10.09 dBm, -13.75 against -12.19 dBm and -13.00 against -12.16 dBm), so on revision 3 the model reads a little low at every frequency. Against the smallest cycle peak, the output's 14 GHz fundamental at -5 dBm is 299.7, 255.5, 207.5 and 357.4 mV at tt, slow_cold, slow_hot and fast_cold, and the output's mean is 0.1 to 0.2 mV. divide_28g's delay_error_codes is 1 at every corner. The additive noise estimate is -151.1 dBc/Hz at 1 MHz from the 14 GHz carrier at tt (an estimate from `.noise`, see below). The stretch lock range at tt, 0 dBm and code 0 (the code for 28 GHz) runs from 25.75 to 35.75 GHz, 32.5%.
+The model's minimum input is within 1.81, 1.56 and 0.84 dB of the transistors' at 25, 28 and 31 GHz at tt (-11.90 against -10.09 dBm, -13.75 against -12.19 dBm and -13.00 against -12.16 dBm), so the model reads a little low at every frequency. Against the smallest cycle peak, the output's 14 GHz fundamental at -5 dBm is 299.9, 276.1, 227.5 and 339.9 mV at tt, slow_cold, slow_hot and fast_cold, and the output's mean is 0.1 mV. divide_28g's delay_error_codes is 1 at every corner. The additive noise estimate is -151.2 dBc/Hz at 1 MHz from the 14 GHz carrier at tt (an estimate from `.noise`, see below). The stretch lock range at tt, 0 dBm and code 0 (the code for 28 GHz) runs from 25.75 to 35.75 GHz, 32.5%.
 
 ## Set-up and use
 
@@ -137,4 +146,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845 (the command logs of divide_28g, the lock benches and the lock range), against a 60 s budget. Four looser integration settings were compared on the second cut, and reltol 3e-4 and 5e-4 again on revision 3; each moved a figure of the comparison past its bound (on revision 3, V_CE and V_BC of the 0 dBm run at tt by 11 to 48 mV), so none was taken (design notes, integration settings on revision 3). `bash .ci/run` on a clean clone with an empty HOME, with nothing else running, took 2753 and 3002 s of wall time and 19,637 and 21,972 s of CPU on 8 cores in those two runs, 2399 s and 17,480 s in a third on c85262c, and 2312 s and 16,670 s in a fourth on 7805e08, with the same figures in every row, against the 30 minute and 9,000 s aims (listed in `signoff/pending`). A fifth, on 81784af (the same circuits with more printed figures), took 2357 s and 17,260 s. The sixth, on ef54818 (the same circuits with six more project rows), took 1455 s and 10,516 s on an 8-core AMD EPYC machine, whose 12 ns divider, lock and lock range transients that ran to their end took 43.3 to 79.2 s of CPU each; the wall time met the 30 minute aim there, and the CPU did not meet 9,000 s. A seventh, on 81f5c9f on the same machine, took 1301 s and 9,363 s with the same figures in every row. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in rounds of concurrent transients. The stretch lock range runs its two sides side by side, which took it from 1465 s of wall time to 738 and 836 s. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
+One 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845 (the command logs of divide_28g, the lock benches and the lock range), against a 60 s budget. Four looser integration settings were compared on the second cut, and reltol 3e-4 and 5e-4 again on revision 3; each moved a figure of the comparison past its bound (on revision 3, V_CE and V_BC of the 0 dBm run at tt by 11 to 48 mV), so none was taken (design notes, integration settings on revision 3). `bash .ci/run` on a clean clone with an empty HOME, with nothing else running, took 2753 and 3002 s of wall time and 19,637 and 21,972 s of CPU on 8 cores in those two runs, 2399 s and 17,480 s in a third on c85262c, and 2312 s and 16,670 s in a fourth on 7805e08, with the same figures in every row, against the 30 minute and 9,000 s aims (listed in `signoff/pending`). A fifth, on 81784af (the same circuits with more printed figures), took 2357 s and 17,260 s. The sixth, on ef54818 (the same circuits with six more project rows), took 1455 s and 10,516 s on an 8-core AMD EPYC machine, whose 12 ns divider, lock and lock range transients that ran to their end took 43.3 to 79.2 s of CPU each; the wall time met the 30 minute aim there, and the CPU did not meet 9,000 s. A seventh, on 81f5c9f on the same machine, took 1301 s and 9,363 s with the same figures in every row. An eighth, on 6dd4930 (the follower sinks on v_off, and two more mismatch rows that add 32 transients), took 1493 s and 11,179 s on an 8-core AMD EPYC machine, with its 12 ns divider, lock and lock range transients at 37.7 to 81.8 s of CPU each; a worker's layout checks ran beside it for some minutes at its start, so it is not a clean measurement. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in rounds of concurrent transients. The stretch lock range runs its two sides side by side, which took it from 1465 s of wall time to 738 and 836 s. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
