@@ -1655,7 +1655,7 @@ static offset. Not taken.
 
 The fourth draws the switching pair as four Nx=1 instances a side, like the
 steering row, in the schematic and in a redraw of the cell (one worker's
-drawing, DRC and LVS clean, on a branch that was not merged). With the
+drawing, DRC and LVS clean, on branch sw at 495b7d9, not merged). With the
 schematic cells it meets both rows and quiet_mismatch at fast_cold (4.04 to
 6.42 mV over 8 samples). The redrawn cell's extraction keeps every npn13G2
 instance apart, where today's cell comes out with one nx=4 device a side, so
