@@ -146,4 +146,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845 (the command logs of divide_28g, the lock benches and the lock range), against a 60 s budget. Four looser integration settings were compared on the second cut, and reltol 3e-4 and 5e-4 again on revision 3; each moved a figure of the comparison past its bound (on revision 3, V_CE and V_BC of the 0 dBm run at tt by 11 to 48 mV), so none was taken (design notes, integration settings on revision 3). `bash .ci/run` on a clean clone with an empty HOME, with nothing else running, took 2753 and 3002 s of wall time and 19,637 and 21,972 s of CPU on 8 cores in those two runs, 2399 s and 17,480 s in a third on c85262c, and 2312 s and 16,670 s in a fourth on 7805e08, with the same figures in every row, against the 30 minute and 9,000 s aims (listed in `signoff/pending`). A fifth, on 81784af (the same circuits with more printed figures), took 2357 s and 17,260 s. The sixth, on ef54818 (the same circuits with six more project rows), took 1455 s and 10,516 s on an 8-core AMD EPYC machine, whose 12 ns divider, lock and lock range transients that ran to their end took 43.3 to 79.2 s of CPU each; the wall time met the 30 minute aim there, and the CPU did not meet 9,000 s. A seventh, on 81f5c9f on the same machine, took 1301 s and 9,363 s with the same figures in every row. An eighth, on 6dd4930 (the follower sinks on v_off, and two more mismatch rows that add 32 transients), took 1493 s and 11,179 s on an 8-core AMD EPYC machine, with its 12 ns divider, lock and lock range transients at 37.7 to 81.8 s of CPU each; a worker's layout checks ran beside it for some minutes at its start, so it is not a clean measurement. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in rounds of concurrent transients. The stretch lock range runs its two sides side by side, which took it from 1465 s of wall time to 738 and 836 s. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
+One 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845 (the command logs of divide_28g, the lock benches and the lock range), against a 60 s budget. Four looser integration settings were compared on the second cut, and reltol 3e-4 and 5e-4 again on revision 3; each moved a figure of the comparison past its bound (on revision 3, V_CE and V_BC of the 0 dBm run at tt by 11 to 48 mV), so none was taken (design notes, integration settings on revision 3). `bash .ci/run` on a clean clone with an empty HOME, with nothing else running, took 2753 and 3002 s of wall time and 19,637 and 21,972 s of CPU on 8 cores in those two runs, 2399 s and 17,480 s in a third on c85262c, and 2312 s and 16,670 s in a fourth on 7805e08, with the same figures in every row, against the 30 minute and 9,000 s aims (listed in `signoff/pending`). A fifth, on 81784af (the same circuits with more printed figures), took 2357 s and 17,260 s. The sixth, on ef54818 (the same circuits with six more project rows), took 1455 s and 10,516 s on an 8-core AMD EPYC machine, whose 12 ns divider, lock and lock range transients that ran to their end took 43.3 to 79.2 s of CPU each; the wall time met the 30 minute aim there, and the CPU did not meet 9,000 s. A seventh, on 81f5c9f on the same machine, took 1301 s and 9,363 s with the same figures in every row. An eighth, on 6dd4930 (the follower sinks on v_off, and two more mismatch rows that add 32 transients), took 1493 s and 11,179 s on an 8-core AMD EPYC machine, with its 12 ns divider, lock and lock range transients at 37.7 to 81.8 s of CPU each; a worker's layout checks ran beside it for some minutes at its start, so it is not a clean measurement. A ninth, on 84bf214 (the same circuits and rows), with nothing else running, took 1455 s and 10,923 s with the same figure in every row. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in rounds of concurrent transients. The stretch lock range runs its two sides side by side, which took it from 1465 s of wall time to 738 and 836 s. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
