@@ -98,7 +98,8 @@ Operating conditions
 Every figure is taken at 0.2 mA into ``iref``, and no range is characterised.
 The mixer's tail current and the follower current both follow iref, so the
 output swing falls with it. The slow_hot swing stands 35.6 mV above its 300 mV
-limit at 0.2 mA, so a reference below 0.2 mA can take it under the limit.
+limit at 0.2 mA (whole run on 6dd4930), so a reference below 0.2 mA can take
+it under the limit.
 
 The lowest input level is the specification's minimum-input limit, and 0 dBm
 is the level at which it asks for lock. The trim code is whatever the model

@@ -1679,3 +1679,9 @@ rose from 0.684 to 0.723 V (+5.7%). ``make crossings`` on the same
 commit holds the bias supply under its budget at every crossing (0.40 mA at
 slow_devices_fast_passives_hot, 0.503 mA before), and ``make sweeps`` locks
 all thirteen frequencies of the band at tt, where the 30 GHz run had stopped.
+
+``make crossings`` and ``make sweeps`` started side by side in one clone both
+ran ``make layout``, and the kit's PCell library in one of them stopped on a
+missing temporary file (/tmp/bondpad_code_pre.py) that the other had removed.
+The fix is to start the second target only once the first is past its layout
+step, and crossings was run again alone. The Makefile does not guard this.
