@@ -28,6 +28,9 @@ QUIET_NOISE_STEP = 4e-12
 MAX_STEP = 1e-12
 BENCH_FREQUENCIES = (25e9, 28e9, 31e9)
 
+# the band bench's transients run this many at a time, one ngspice thread each
+BAND_WORKERS = 7
+
 # the input's envelope opens here and ramps up over 100 ps
 INPUT_START = 0.5e-9
 
@@ -401,6 +404,55 @@ def lock_range(where, code, f_centre, level_dbm, stop, current, span=8e9, resolu
     return 0
 
 
+def band_point(where, code, f_in, level_dbm, stop, current):
+    """Lock at one frequency and level, with the output's third harmonic and zero crossings.
+
+    A run that stops on its time step counts as no lock, as in locks(). The
+    crossings are those of out_p - out_n per output period over the last two
+    windows, 2 for a clean half-rate wave.
+    """
+    name = "band_%.2f_%+.0f" % (f_in / 1e9, level_dbm)
+    head = "%.2f GHz, %+.0f dBm, code %d:" % (f_in / 1e9, level_dbm, code)
+    try:
+        wave, _ = transient(where, code, f_in, level_dbm, stop, current, name)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(head, "no lock,", stop_reason(error, name))
+        return False
+    time, v = wave["time"], wave["out_p"] - wave["out_n"]
+    result = measure.lock(time, wave["out_p"], wave["out_n"], f_in, stop)
+    start = stop - 2 * measure.WINDOW
+    crossings = len(measure.rising_crossings(time, v, start, stop)) + len(
+        measure.rising_crossings(time, -v, start, stop))
+    fundamental, _ = measure.tone_amplitude(time, v, f_in / 2, stop)
+    third, phase = measure.third_harmonic(time, v, f_in / 2, stop)
+    state = "locked, ratio %.6f" % result.ratio if result.locked else "no lock, " + result.reason
+    print(head, state + "; %.2f crossings a period, fundamental %.1f mV, third %.1f mV at %.1f deg"
+          % (crossings / (f_in / 2 * 2 * measure.WINDOW), fundamental * 1e3, third * 1e3, phase))
+    return result.locked
+
+
+def band(where, frequencies, levels, stop):
+    """Lock over frequencies and levels, each frequency at the model's code, side by side.
+
+    The block runs and the noise deck reuse their file names, so the codes are
+    found one frequency at a time before the transients start.
+    """
+    jobs = []
+    for f_in in frequencies:
+        code, residual, found = choose_code(where, f_in)
+        current, _ = noise_current(where, code, f_in / 2)
+        print("model at %.2f GHz: code %d, residual %.1f deg, window %.1f deg, %s"
+              % (f_in / 1e9, code, residual, model.lock_window_deg(found["S"], found["P"]), third_text(found, code)))
+        jobs += [(code, f_in, level, current) for level in levels]
+    with ThreadPoolExecutor(max_workers=BAND_WORKERS) as pool:
+        locked = list(pool.map(lambda job: band_point(where, job[0], job[1], job[2], stop, job[3]), jobs))
+    print("points = %d" % len(jobs))
+    print("unlocked = %d" % locked.count(False))
+    return 0
+
+
 def bias_drive(where, code, f_in, level_dbm, stop, current):
     """Phase margin of the helper loop while dividing, from a 5% step of iref (design review T10).
 
@@ -432,8 +484,17 @@ def bias_drive(where, code, f_in, level_dbm, stop, current):
 def choose_code(where, f_in):
     found = blocks.characterise(spice.nominal(where), f_in)
     code, residual = model.pick_code(f_in / 2, found["f_filter"], found["wiring_deg"], found["delay_s"],
-                                     found["mixer_deg"], found["follower_deg"], found["S"], found["P"])
+                                     found["mixer_deg"], found["follower_deg"], found["S"], found["P"],
+                                     found["third_return"])
     return code, residual, found
+
+
+def third_text(found, code):
+    """The loop's return at 3 f_out at code, and how many codes the model left out for it."""
+    third = found["third_return"][code]
+    skipped = sum(model.third_regenerates(value) for value in found["third_return"])
+    return "return at 3 f_out %.3f at %.1f deg (%d codes regenerate the third)" % (
+        abs(third), math.degrees(np.angle(third)), skipped)
 
 
 def cell_currents(currents):
@@ -442,13 +503,23 @@ def cell_currents(currents):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["divide", "lock", "quiet", "sensitivity", "lock_range", "bias_drive", "model"])
+    parser.add_argument("mode", choices=["divide", "lock", "quiet", "sensitivity", "lock_range", "bias_drive", "model",
+                                           "band"])
     parser.add_argument("--fin", type=float, default=28e9)
     parser.add_argument("--dbm", type=float, default=-5.0)
     parser.add_argument("--stop", type=float, default=12e-9)
     parser.add_argument("--stress", action="store_true", help="print power, V_CE and V_BC too")
+    parser.add_argument("--fstop", type=float, help="band: the last frequency, from --fin")
+    parser.add_argument("--fstep", type=float, default=0.25e9, help="band: the frequency step")
+    parser.add_argument("--levels", default="-5,0", help="band: the input levels in dBm, comma-separated")
     args = parser.parse_args(argv)
     where = spice.corner()
+    if args.mode == "band":
+        if args.fstop is None or args.fstop < args.fin or args.fstep <= 0:
+            parser.error("band needs --fstop at or above --fin and a positive --fstep")
+        steps = int(round((args.fstop - args.fin) / args.fstep))
+        levels = [float(level) for level in args.levels.split(",")]
+        return band(where, [args.fin + args.fstep * step for step in range(steps + 1)], levels, args.stop)
 
     # quiet runs every code the model picks in the band
     frequencies = BENCH_FREQUENCIES if args.mode == "quiet" else (args.fin,)
@@ -456,8 +527,9 @@ def main(argv=None):
     for f_in in frequencies:
         code, residual, found = choose_code(where, f_in)
         codes.setdefault(code, (f_in, residual))
-        print("model at %.0f GHz: code %d, residual %.1f deg, S %.3f, P %.3f, window %.1f deg"
-              % (f_in / 1e9, code, residual, found["S"], found["P"], model.lock_window_deg(found["S"], found["P"])))
+        print("model at %.0f GHz: code %d, residual %.1f deg, S %.3f, P %.3f, window %.1f deg, %s"
+              % (f_in / 1e9, code, residual, found["S"], found["P"], model.lock_window_deg(found["S"], found["P"]),
+                 third_text(found, code)))
     print("rppd_noise_ratio = %.3f" % resistor_noise(where))
 
     if args.mode == "quiet":

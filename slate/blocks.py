@@ -236,6 +236,23 @@ print mag(t)
     return found["mag(t)"] / cell_idle
 
 
+def third_returns(where, f_out, codes=CODES):
+    """Quiescent return ratio of the loop at 3 f_out for each code, complex (return_fixture, as loop_scale)."""
+    returns = []
+    for code in codes:
+        deck = f"""* return ratio at code {code}, {3 * f_out / 1e9:g} GHz
+{return_fixture(where, code)}.control
+ac lin 1 {3 * f_out} {3 * f_out}
+let t = v(out_p)-v(out_n)
+print mag(t) cph(t)
+.endc
+.end
+"""
+        found = spice.values(spice.run(deck, "third_%d" % code, where["dir"]), "mag(t)", "cph(t)")
+        returns.append(complex(found["mag(t)"] * np.exp(1j * found["cph(t)"])))
+    return returns
+
+
 def filter_fixture(where, code):
     """The filter at one code, driven from the IF end's 100 ohm and loaded by the follower and latch."""
     return f"""{spice.preamble(where)}
@@ -300,4 +317,5 @@ def characterise(where, f_in):
     blocks["f_filter"] = filter_poles(where)
     blocks.update(follower(where, f_out))
     blocks.update({"S": cell["S"], "P": cell["P"], "i0": cell["i0"], "i1": cell["i1"]})
+    blocks["third_return"] = third_returns(where, f_out)
     return blocks

@@ -14,6 +14,12 @@ TIE_DEG = 1e-9
 RESIDUAL_BUDGET_DEG = 10.0
 KEYS = ("f_in", "wiring_deg", "delay_s", "mixer_deg", "follower_deg", "f_filter")
 
+# Where the loop's quiescent return at 3 f_out is larger than this and its phase lies in this
+# interval, the output's third harmonic is regenerated (third_regenerates). Fitted to the
+# band_30g runs at tt (design notes, the output crossed zero three times near 30 GHz).
+THIRD_RETURN_MAX = 0.205
+THIRD_KEEP_OUT_DEG = (-16.0, 2.0)
+
 
 def self_loop_phase_deg(f_out, wiring_deg, delay_s, mixer_deg, f_filter, follower_deg):
     """Total phase of the self loop at f_out, in degrees (lag is negative).
@@ -116,7 +122,28 @@ def lock_window_deg(S, P):
     return 90.0
 
 
-def pick_code(f_out, f_filter_by_code, wiring_deg, delay_s, mixer_deg, follower_deg, S=None, P=None):
+def third_regenerates(third_return):
+    """Whether a code's quiescent loop return at 3 f_out regenerates the output's third harmonic.
+
+    A loop of delay and an inversion is in phase at every odd multiple of the
+    frequency at which it is in phase, and the single-pole filter takes only
+    part of that away, so near the top of the band the self loop at 3 f_out
+    comes near zero phase as well. There, in the divider's runs at tt from
+    29.5 to 30.25 GHz at code 0, the output's third harmonic grew to about
+    half the fundamental with its crest on the fundamental's, and out_p - out_n
+    crossed zero three times each half-period, while codes of the same
+    frequencies with a smaller return there divided cleanly. third_return is
+    the complex return ratio (blocks.third_returns). The interval is fitted to
+    those runs and is not symmetric about zero phase, because the return is
+    taken without drive.
+    """
+    low, high = THIRD_KEEP_OUT_DEG
+    phase = math.degrees(np.angle(third_return))
+    return bool(abs(third_return) > THIRD_RETURN_MAX and low < phase < high)
+
+
+def pick_code(f_out, f_filter_by_code, wiring_deg, delay_s, mixer_deg, follower_deg, S=None, P=None,
+              third_return=None):
     """Trim code for the loop, and the signed phase error D it leaves.
 
     f_filter_by_code holds f_F in Hz for codes 0 to 15. Without S and P this is
@@ -127,7 +154,12 @@ def pick_code(f_out, f_filter_by_code, wiring_deg, delay_s, mixer_deg, follower_
     the phase alone would spend gain for no margin. If no code within the
     budget locks, the nearest one is taken. Errors or growths within a hair of each
     other count as a tie, and a tie goes to the lower code (higher f_F, so more
-    loop gain). Returns (code, residual_deg).
+    loop gain). With third_return, the loop's return at 3 f_out for each code,
+    codes where it regenerates the third harmonic (third_regenerates) are left
+    out. Where every code within the budget regenerates, the code of smallest
+    error among the others is taken, even outside the budget; where every code
+    regenerates, the choice is made as without third_return.
+    Returns (code, residual_deg).
     """
     f_filter = np.asarray(f_filter_by_code, dtype=float)
     if f_filter.shape != (CODES,):
@@ -143,8 +175,17 @@ def pick_code(f_out, f_filter_by_code, wiring_deg, delay_s, mixer_deg, follower_
         return nearest, float(error[nearest])
 
     gain = 1.0 / np.sqrt(1.0 + (f_out / f_filter) ** 2)
+    within = np.flatnonzero(distance <= RESIDUAL_BUDGET_DEG)
+    if third_return is not None:
+        if len(third_return) != CODES:
+            raise ValueError(f"need the return at 3 f_out for {CODES} codes, got {len(third_return)}")
+        clear = np.array([not third_regenerates(value) for value in third_return])
+        if not clear[within].any() and clear.any():
+            code = int(np.flatnonzero(clear & (distance <= distance[clear].min() + TIE_DEG))[0])
+            return code, float(error[code])
+        within = within[clear[within]] if clear[within].any() else within
     best, best_growth = nearest, None
-    for code in np.flatnonzero(distance <= RESIDUAL_BUDGET_DEG):
+    for code in within:
         lam, locked = growth(S * gain[code], P * gain[code], error[code])
         if locked and (best_growth is None or lam > best_growth * (1.0 + 1e-12)):
             best, best_growth = int(code), lam

@@ -60,7 +60,8 @@ def stress_run(worst_if, early_if, worst_lo, qr_ma):
 def run_main(monkeypatch, capsys, argv, wave, supply):
     """The bench's main with every ngspice run replaced, and its figures by name."""
     monkeypatch.setattr(bench.spice, "corner", lambda: {"dir": Path("."), "vdd": 2.5})
-    monkeypatch.setattr(bench, "choose_code", lambda where, f_in: (9, 1.5, {"S": 1.2, "P": 0.8, "f_filter": None}))
+    monkeypatch.setattr(bench, "choose_code", lambda where, f_in: (9, 1.5, {"S": 1.2, "P": 0.8, "f_filter": None,
+                                                                          "third_return": [0.1j] * 16}))
     monkeypatch.setattr(bench, "resistor_noise", lambda where: 1.0)
     monkeypatch.setattr(bench, "noise_current", lambda where, code, f_out: (5e-11, {"vn": 1e-9, "zout": 50}))
     monkeypatch.setattr(bench.model, "delay_error_codes", lambda *args: (0, 0))
@@ -121,3 +122,24 @@ def test_stress_deck_saves_every_section_current(monkeypatch, tmp_path):
     assert [name for name in supply if name.startswith("l.")] == expected
     assert set(expected) <= set(save)
     assert "(time-0.5n)/100p" in deck
+
+
+def test_band_counts_a_third_that_crosses_zero_three_times(monkeypatch, capsys):
+    # 28 GHz in at two levels: a clean half-rate wave at -5 dBm, and at 0 dBm a third harmonic of
+    # half the fundamental with its crest on the fundamental's, which crosses zero six times a period
+    def transient(where, code, f_in, level_dbm, stop, current, name, **options):
+        third = 0.5 if level_dbm == 0 else 0.0
+        v = 0.3 * (np.cos(ANGLE) + third * np.cos(3 * ANGLE))
+        return {"time": TIME, "out_p": 1.5 + v / 2, "out_n": 1.5 - v / 2}, None
+
+    monkeypatch.setattr(bench.spice, "corner", lambda: {"dir": Path("."), "vdd": 2.5})
+    monkeypatch.setattr(bench, "choose_code", lambda where, f_in: (0, -5.0, {"S": 1.2, "P": 0.8,
+                                                                          "third_return": [0.1j] * 16}))
+    monkeypatch.setattr(bench, "noise_current", lambda where, code, f_out: (5e-11, {}))
+    monkeypatch.setattr(bench, "transient", transient)
+    assert bench.main(["band", "--fin", "28e9", "--fstop", "28e9", "--levels=-5,0"]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"^points = 2$", out, re.M)
+    assert re.search(r"^unlocked = 1$", out, re.M)
+    assert re.search(r"28.00 GHz, \+0 dBm, code 0: no lock.*6.00 crossings a period", out)
+    assert re.search(r"28.00 GHz, -5 dBm, code 0: locked.*2.00 crossings a period", out)

@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from slate.model import (crest_factor, delay_error_codes, driven_gain, growth, held_peak, level_tables,
                          lock_window_deg, loop_gain, main, min_input_dbm, phase_error_deg, pick_code, pole_shift_hz,
-                         self_loop_phase_deg)
+                         self_loop_phase_deg, third_regenerates)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -188,6 +188,48 @@ def test_pick_code_outside_budget_takes_nearest():
     code, residual = pick_code(F_OUT, F_FILTER, 180.0, 24e-12, 40.0, -5.0, S=1.0, P=RATIO)
     assert code == 15
     assert residual == pytest.approx(19.04, abs=1e-9)
+
+
+def polar(magnitude, degrees):
+    return magnitude * complex(math.cos(math.radians(degrees)), math.sin(math.radians(degrees)))
+
+
+@pytest.mark.parametrize("value, regenerates", [
+    (polar(0.25, -5.0), True),
+    (polar(0.25, 4.0), False),     # ahead of the interval
+    (polar(0.25, -17.0), False),   # behind it
+    (polar(0.20, -5.0), False),    # too small a return
+    (polar(0.25, 175.0), False),   # far from zero phase
+])
+def test_third_regenerates(value, regenerates):
+    assert third_regenerates(value) is regenerates
+
+
+def test_pick_code_skips_a_regenerating_third():
+    # as in test_pick_code_growth_by_hand, codes 3 to 7 are within the budget and code 3 grows most;
+    # with code 3 regenerating at 3 f_out, code 4 (3.04 degrees) is the next in growth
+    third = [polar(0.1, 0.0)] * 16
+    third[3] = polar(0.3, -5.0)
+    code, residual = pick_code(F_OUT, F_FILTER, 180.0, 24e-12, -20.0, -5.0, S=1.0, P=RATIO, third_return=third)
+    assert code == 4
+    assert residual == pytest.approx(3.04, abs=1e-9)
+
+
+def test_pick_code_leaves_the_budget_for_a_clear_third():
+    # every code within the budget (3 to 7) regenerates: code 8 (-12.96) is the clear code of smallest
+    # error, ahead of code 2 (11.04) only if code 2 regenerates too
+    third = [polar(0.3, -5.0) if 2 <= k <= 7 else polar(0.1, 0.0) for k in range(16)]
+    code, residual = pick_code(F_OUT, F_FILTER, 180.0, 24e-12, -20.0, -5.0, S=1.0, P=RATIO, third_return=third)
+    assert code == 8
+    assert residual == pytest.approx(-12.96, abs=1e-9)
+    third[2] = polar(0.1, 0.0)
+    assert pick_code(F_OUT, F_FILTER, 180.0, 24e-12, -20.0, -5.0, S=1.0, P=RATIO, third_return=third)[0] == 2
+
+
+def test_pick_code_every_third_regenerating_is_as_without():
+    third = [polar(0.3, -5.0)] * 16
+    assert pick_code(F_OUT, F_FILTER, 180.0, 24e-12, -20.0, -5.0, S=1.0, P=RATIO, third_return=third) == \
+        pick_code(F_OUT, F_FILTER, 180.0, 24e-12, -20.0, -5.0, S=1.0, P=RATIO)
 
 
 def test_pick_code_needs_sixteen():
