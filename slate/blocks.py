@@ -218,39 +218,32 @@ XL out_p out_n vcc 0 latch_input
 """
 
 
+def return_ratio(where, code, frequency, name):
+    """Quiescent return ratio of the loop at code and frequency, complex (return_fixture)."""
+    deck = f"""* return ratio at code {code}, {frequency / 1e9:g} GHz
+{return_fixture(where, code)}.control
+ac lin 1 {frequency} {frequency}
+let t = v(out_p)-v(out_n)
+print mag(t) cph(t)
+.endc
+.end
+"""
+    found = spice.values(spice.run(deck, name, where["dir"]), "mag(t)", "cph(t)")
+    return complex(found["mag(t)"] * np.exp(1j * found["cph(t)"]))
+
+
 def loop_scale(where, f_out, code, cell_idle):
     """Quiescent return ratio at f_out and code over the lone cell's quiescent gain.
 
     This carries the cell's S and P round the loop: the delay and LO lines, both
     cells on the IF line, the filter and the follower with its loads.
     """
-    deck = f"""* return ratio at code {code}, {f_out / 1e9:g} GHz
-{return_fixture(where, code)}.control
-ac lin 1 {f_out} {f_out}
-let t = v(out_p)-v(out_n)
-print mag(t)
-.endc
-.end
-"""
-    found = spice.values(spice.run(deck, "scale_%d" % code, where["dir"]), "mag(t)")
-    return found["mag(t)"] / cell_idle
+    return abs(return_ratio(where, code, f_out, "scale_%d" % code)) / cell_idle
 
 
 def third_returns(where, f_out, codes=CODES):
-    """Quiescent return ratio of the loop at 3 f_out for each code, complex (return_fixture, as loop_scale)."""
-    returns = []
-    for code in codes:
-        deck = f"""* return ratio at code {code}, {3 * f_out / 1e9:g} GHz
-{return_fixture(where, code)}.control
-ac lin 1 {3 * f_out} {3 * f_out}
-let t = v(out_p)-v(out_n)
-print mag(t) cph(t)
-.endc
-.end
-"""
-        found = spice.values(spice.run(deck, "third_%d" % code, where["dir"]), "mag(t)", "cph(t)")
-        returns.append(complex(found["mag(t)"] * np.exp(1j * found["cph(t)"])))
-    return returns
+    """Quiescent return ratio of the loop at 3 f_out for each code, complex."""
+    return [return_ratio(where, code, 3 * f_out, "third_%d" % code) for code in codes]
 
 
 def filter_fixture(where, code):
