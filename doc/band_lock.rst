@@ -106,23 +106,23 @@
      -
    * - tt
      - 29.5
-     - 0
+     - 2
      - locked
-     - 2.000020
-     - 1.684
-     - switch2n at 1.412 ns
-     - 0.728
-     - switch2n at 0.761 ns
+     - 2.000017
+     - 1.469
+     - switch2p at 1.242 ns
+     - 0.710
+     - switch2n at 11.880 ns
      -
    * - tt
      - 30
-     - 0
+     - 2
      - locked
-     - 2.000040
-     - 1.422
-     - switch2p at 0.756 ns
-     - 0.763
-     - switch2n at 0.816 ns
+     - 2.000026
+     - 1.436
+     - switch2p at 0.823 ns
+     - 0.746
+     - switch2n at 0.883 ns
      -
    * - tt
      - 30.5

@@ -98,15 +98,26 @@ Operating conditions
 Every figure is taken at 0.2 mA into ``iref``, and no range is characterised.
 The mixer's tail current and the follower current both follow iref, so the
 output swing falls with it. The slow_hot swing stands 35.6 mV above its 300 mV
-limit at 0.2 mA (whole run on 6dd4930), so a reference below 0.2 mA can take
+limit at 0.2 mA (whole run on b76d2ac), so a reference below 0.2 mA can take
 it under the limit.
 
 The lowest input level is the specification's minimum-input limit, and 0 dBm
 is the level at which it asks for lock. The trim code is whatever the model
 picks for the corner and input frequency. At 28 GHz it picked code 0 at tt,
-slow_cold and slow_hot and code 6 at fast_cold in the whole run on 6dd4930
+slow_cold and slow_hot and code 6 at fast_cold in the whole run on b76d2ac
 (README, Results). Note that code 0 leaves no spare code below it, which is the miss of
-``code_margin_28g``.
+``code_margin_28g``. The model leaves out the codes at which the loop's return
+at 3 f_out would regenerate the output's third harmonic, which at code 0 made
+out_p - out_n cross zero three times each half-period at tt from 29.5 to
+30.25 GHz (design notes, the output crossed zero three times near 30 GHz). At
+tt it takes codes 2, 2, 2 and 1 at 29.5, 29.75, 30 and 30.25 GHz, and the row
+band_30g_lock is met: at tt every 0.25 GHz step from 29.25 to 30.75 GHz locks
+at -5 and 0 dBm (whole run on b76d2ac). The output is not delivered
+everywhere in the stated conditions. At fast_cold the divider free-runs near
+17 to 19 GHz at 29.5 GHz and 0 dBm and at 29.75 GHz at -5 and 0 dBm
+(``signoff sim signoff/slate.toml band_30g --corner fast_cold --samples 0``
+with the model of b76d2ac), and it does not divide at 31 GHz and 0 dBm
+(lock_31g_0dbm); both are listed in ``signoff/pending``.
 
 The four corners that every figure below is taken at are these.
 
@@ -144,7 +155,7 @@ Electrical characteristics
 
 Every figure comes from one whole run of ``signoff run signoff/slate.toml``
 and ``signoff run signoff/slate_core.toml`` (``bash .ci/run`` on a clean clone
-of commit 6dd4930). Minimum and maximum are taken
+of commit b76d2ac). Minimum and maximum are taken
 over the four corners and name the corner. Typical is the tt figure. The view
 says what was simulated: "extracted core" means that slate_mixer_cell and
 slate_trim_bank were simulated as extracted from their layout and every other
@@ -168,10 +179,11 @@ The table below is the 0 dBm lock over the band at tt, from 25 to 31 GHz in
 0.5 GHz steps at each frequency's own model code, with the largest V_CE and
 V_BC of any npn13G2 in the 12 ns run and where and when it occurs, run by
 ``make sweeps`` as ``signoff sim studies/sweeps.toml band --corner tt
---samples 0`` on commit 6dd4930 (``doc/band_lock.csv``). All thirteen
-frequencies lock. At 29 and 29.5 GHz a switch of cell 2 reaches a V_CE of
-1.530 and 1.684 V at the nominal supply, over the 1.5 V that the specification
-sets at the highest supply, and no row holds these frequencies. The 0 dBm
+--samples 0`` on commit b76d2ac (``doc/band_lock.csv``). All thirteen
+frequencies lock. At 29 GHz a switch of cell 2 reaches a V_CE of 1.530 V at
+the nominal supply, over the 1.5 V that the specification sets at the highest
+supply, and no row holds that frequency. At 29.5 GHz, where the model now
+takes code 2, it reaches 1.469 V. The 0 dBm
 excursions that set V_CE and V_BC are described in the design notes
 (revision 4).
 
@@ -184,7 +196,7 @@ The curves are drawn by ``doc/curves.py`` from the CSV files beside it. Each
 CSV starts with the commands that wrote it, and a level that did not lock or a
 run that stopped or failed stays in it as a row. ``make sweeps``, after a
 whole run (``make ci``), reruns the sweeps and redraws every curve. The curves
-below come from ``make sweeps`` on commit 6dd4930, after that commit's whole run.
+below come from ``make sweeps`` on commit b76d2ac, after that commit's whole run.
 
 .. figure:: curve_min_input.png
 
@@ -195,7 +207,7 @@ below come from ``make sweeps`` on commit 6dd4930, after that commit's whole run
    at each corner (``make sweeps`` with its model curves only, ``make sweeps
    SWEEPS=``), and the transistors' points from the model benches at tt and
    the sensitivity search at every corner of the whole run (``bash .ci/run``)
-   on commit 6dd4930 (``doc/min_input.csv``).
+   on commit b76d2ac (``doc/min_input.csv``).
 
 The model reads 0.84 to 1.81 dB below the transistors wherever both exist:
 -11.90 against -10.09 dBm at 25 GHz and tt, -13.75 against -12.19 dBm at
@@ -208,7 +220,7 @@ runs from -12.60 dBm at 25 GHz to -9.80 dBm at 31 GHz. If the model read
 -8.6 dBm at 31 GHz and slow_hot. The specification holds the minimum input
 at 28 GHz only, and no transistor search runs at slow_hot away from 28 GHz.
 Each corner's curve takes its own code at each frequency, as the model picks
-it (codes 8, 2, 0, 0 and 0 at tt from 25 to 31 GHz).
+it (codes 8, 2, 0, 2 and 0 at tt from 25 to 31 GHz).
 
 .. figure:: curve_output_power.png
 

@@ -1685,3 +1685,122 @@ ran ``make layout``, and the kit's PCell library in one of them stopped on a
 missing temporary file (/tmp/bondpad_code_pre.py) that the other had removed.
 The fix is to start the second target only once the first is past its layout
 step, and crossings was run again alone. The Makefile does not guard this.
+
+The output crossed zero three times near 30 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt between 29.5 and 30.25 GHz the divider at the model's code 0 kept its
+half-rate fundamental, but its third harmonic grew to about half of it with
+its crest on the fundamental's, so out_p - out_n crossed zero three times
+each half-period, which a latch on the output would follow. The project row
+band_30g_lock holds this: the bench band_30g runs the divider at tt and the
+model's code from 29.25 to 30.75 GHz in 0.25 GHz steps at -5 and 0 dBm and
+counts the runs that the waveform reader does not call locked. With the
+model as it was (``signoff sim signoff/slate.toml band_30g --corner tt
+--samples 0`` on the tree of 5ceca1c plus the bench) five of the fourteen did
+not lock, all at code 0:
+
+==========  ==============================  ==============================
+f_in        -5 dBm                          0 dBm
+==========  ==============================  ==============================
+29.25 GHz   locked; third 0.55 at 49 deg    locked; 0.64 at 63 deg
+29.50 GHz   6.00 crossings; 0.55 at 11 deg  locked; 0.69 at -87 deg
+29.75 GHz   5.99 crossings; 0.49 at 4 deg   stopped at 9.66 ns
+30.00 GHz   6.00 crossings; 0.44 at -1 deg  locked; 0.44 at 1 deg
+30.25 GHz   3.57 crossings; 0.38 at -4 deg  locked; 0.37 at -4 deg
+30.50 GHz   locked; 0.33 at -5 deg          locked; 0.32 at -7 deg
+30.75 GHz   locked; 0.29 at -5 deg          locked; 0.28 at -8 deg
+==========  ==============================  ==============================
+
+Crossings are those of out_p - out_n per output period over the last 6 ns,
+and the third is its amplitude over the fundamental's, at its phase against
+three times the fundamental's (0 puts its crest on the fundamental's). The
+same bench at slow_cold and slow_hot locked at all fourteen points, with the
+third at 0.24 to 0.40 of the fundamental and 10 to 18 degrees.
+
+A loop of delay and an inversion is in phase at every odd multiple of the
+frequency where it is in phase, and the single-pole filter takes only part of
+that away, so near the top of the band the self loop at 3 f_out (about
+45 GHz) comes near zero phase as well. Its quiescent return ratio there
+(the return fixture of ``slate.blocks``, AC, at tt and code 0) runs from
+0.35 at 28 degrees at 28 GHz through 0.27 at 4 degrees (29.25 GHz),
+0.26 at 0 degrees (29.5 GHz), 0.24 at -5 degrees (29.75 GHz), 0.23 at
+-9 degrees (30 GHz) and 0.22 at -13 degrees (30.25 GHz) to 0.21 at
+-17 degrees (30.5 GHz) and 0.20 at -25 degrees (31 GHz). The runs that
+crossed three times are those where it was above 0.21 between -13 and 0
+degrees, and codes 2 and 4 at 29.75 GHz (0.19 and 0.16) and code 2 at
+30 GHz (0.19) divided cleanly. Higher codes lower the return at 3 f_out by
+about a tenth a code and move its phase little.
+
+Two predictors of the output's third harmonic were tried in scratch scripts
+and not kept. The square-wave terms of Safarian and Heydari, "Design and
+Analysis of a Distributed Regenerative Frequency Divider Using a Distributed
+Mixer", Section 2.2, carried to the third harmonic with the loop's small-signal
+transfer at f_out and 3 f_out, gave about 0.12 of the fundamental at the output
+against 0.55 in the transient. The loop opened at the LO input with an ideal
+sinusoidal LO at eight phases (2.5 ns runs at code 0 and -5 dBm, 28 s of CPU
+each) locked its own phase at 0.28 V and gave a third of 0.30 at 30 degrees
+at 29.25 GHz, which divides, and 0.33 at 43 degrees at 29.75 GHz, which
+crosses three times, so it does not tell them apart: in the closed loop the
+output's own third harmonic on the LO roughly doubles it.
+
+The model now leaves out the codes whose quiescent return at 3 f_out is above
+0.205 with its phase between -16 and +2 degrees (``slate.model.third_regenerates``,
+from ``slate.blocks.third_returns``, sixteen AC runs a pick). The bounds are
+fitted to the tt runs above. The upper one has little room: at slow_hot and
+28 GHz code 0, which divides and on whose third harmonic the swing row
+stands, reads 0.245 at 4.1 degrees (0.239 at 3.3 degrees at 2.625 V). Where
+every code within the 10 degree budget is left out, the clear code of
+smallest error is taken, outside the budget. On the model's picks over 25 to
+31 GHz in 0.25 GHz steps (scratch runs of ``slate.blocks.characterise`` at
+the four corners and at 2.625 V), the code changes only at these points:
+
+==================  ========================  ==========================
+Corner              f_in                      Code before, now
+==================  ========================  ==========================
+tt (and 2.625 V)    29.5, 29.75, 30, 30.25    0, 0, 0, 0; 2, 2, 2, 1
+slow_cold           28.5, 28.75, 29           0, 0, 0; 2, 2, 2
+slow_cold, 2.625 V  28.25 to 29               0; 2, 2, 2, 1
+slow_hot            28.25, 28.5, 28.75        0, 0, 0; 2, 1, 1
+slow_hot, 2.625 V   28.25, 28.5, 28.75        0, 0, 0; 2, 1, 1
+fast_cold           30.75, 31                 0, 0; 2, 2
+==================  ========================  ==========================
+
+So no bench of CI but band_30g and the 31 GHz benches at fast_cold (lock_31g,
+model_31g, bias_drive and the 31 GHz code of quiet) runs another code. After
+the change band_30g at tt locks at all fourteen points, with the third at 24
+to 63 degrees at codes 2 and at 4.4 and 6.4 degrees (0.35 and 0.36 of the
+fundamental) at code 1 at 30.25 GHz. At the changed frequencies the bench's
+band mode at the nominal supply locked every run at -8, -5 and 0 dBm at tt,
+slow_cold, slow_hot and fast_cold (30.75 GHz), 33 runs, each from the model's
+code. Two points stand near the edge: 30.25 GHz at code 1 and 30.5 GHz at
+code 0 lock with the third near zero phase and a third of the fundamental,
+and with the noise of seeds 2 and 3 over 18 ns they lock again, 30.5 GHz
+with ratios of 1.99985 and 1.99986. The slow corners at 2.625 V were not run
+at the changed frequencies.
+
+Not mended by this, and listed:
+
+* At fast_cold band_30g free-runs at 16.8 to 18.6 GHz at 29.5 GHz and 0 dBm
+  (code 1) and at 29.75 GHz at both levels (code 0), with residuals of +9.0
+  and +8.7 degrees, near the edge of the budget, as at 31 GHz (the loop
+  free-ran at the edge of the code budget). The rule does not move these
+  codes. At 31 GHz and fast_cold the model now takes code 2, and the 0 dBm run
+  still does not divide.
+* At slow_devices_fast_passives_hot and 28 GHz (``make crossings``) the
+  output crosses zero three times with a return at 3 f_out of 0.34 at
+  31 degrees, outside the interval, where tt at 28 GHz (0.35 at 28 degrees)
+  divides cleanly. So the quiescent return does not separate every case, and
+  the rule is a fit, not a model of the third harmonic.
+
+In the whole run that followed (``bash .ci/run`` on a clean clone of
+b76d2ac) band_30g_lock is met at tt, and the rows that changed are those of
+the 31 GHz code at fast_cold, now code 2: quiet 3.17 mV, quiet_mismatch 3.55
+to 6.73 mV, bias_loop_driven 60.4 degrees, code_margin_31g 2 (met there),
+vce_max_31g 2.020 V and vbc_max_31g 0.891 V. Every other row reads as before.
+
+``make sweeps`` on the same commit locks all thirteen band frequencies at
+0 dBm and tt, with code 2 at 29.5 and 30 GHz, where the largest V_CE at the
+nominal supply at 29.5 GHz falls from 1.684 to 1.469 V. The model's minimum
+input at 29.5 GHz and tt reads -12.80 dBm (-13.40 dBm at code 0), and at
+31 GHz and fast_cold -14.05 dBm (-14.60 dBm).

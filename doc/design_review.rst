@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, and Y1 to Y3 in mismatch runs and in the documents, not by a reviewer. The second cut was read as a designer would, from a clean-clone CI run's logs and waveforms, and its faults (W1 to W3) and revision 3's (S1 to S5) follow. Revision 3 as built departs from its plan in the Delta V generator, the LO coupling and c, and a proposed widening of the IF trap with a differential inductor, so the changed plan was read by one reviewer who had only the specification and the changed plan, by hand calculation (U1 to U13). The widened trap was not built. Revision 3 as built was then read as a designer would, from a clean-clone whole run's logs and waveforms (X1 to X6), and revision 4 of the plan by one reviewer who had only the specification, the plan and the measured figures, by hand calculation (V1 to V5, M1 to M3). Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
+Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, Y1 to Y3 in mismatch runs and in the documents, and Y4 in runs over the band, not by a reviewer. The second cut was read as a designer would, from a clean-clone CI run's logs and waveforms, and its faults (W1 to W3) and revision 3's (S1 to S5) follow. Revision 3 as built departs from its plan in the Delta V generator, the LO coupling and c, and a proposed widening of the IF trap with a differential inductor, so the changed plan was read by one reviewer who had only the specification and the changed plan, by hand calculation (U1 to U13). The widened trap was not built. Revision 3 as built was then read as a designer would, from a clean-clone whole run's logs and waveforms (X1 to X6), and revision 4 of the plan by one reviewer who had only the specification, the plan and the measured figures, by hand calculation (V1 to V5, M1 to M3). Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - v_lo is one replica V_be above a stiff level c, which holds P at c over temperature. c stays between 1.13 and about 1.2 V at 2.625 V, the budget includes the LO swing and the rise of P at pinch-off, and the switching pairs' base current may move v_lo by less than 20 mV.
      - vce_max_v of lock_28g at 2.625 V and every corner, with the quiescent start in the window, and vbc_max_v of lock_28g
-     - Open (listed as vce_max and vce_max_31g). On revision 3 v_lo is still a replica V_be above c, with c 0.15 V higher than in the second cut. At 0 dBm and 2.625 V, V_CE reaches 1.393 to 1.507 V at 28 GHz (1.507 V at slow_cold, over the limit), 1.397 to 1.482 V at 25 GHz (met), and 1.541 to 1.596 V at 31 GHz at tt and the slow corners, and 2.038 V at fast_cold, where the 31 GHz run does not divide (whole run on 6dd4930).
+     - Open (listed as vce_max and vce_max_31g). On revision 3 v_lo is still a replica V_be above c, with c 0.15 V higher than in the second cut. At 0 dBm and 2.625 V, V_CE reaches 1.393 to 1.507 V at 28 GHz (1.507 V at slow_cold, over the limit), 1.397 to 1.482 V at 25 GHz (met), and 1.541 to 1.596 V at 31 GHz at tt and the slow corners, and 2.020 V at fast_cold, where the 31 GHz run does not divide (whole run on b76d2ac).
    * - R2. Loop phase cannot be centred
      - At tt and 28 GHz the distributed lines give only 8 ps (40 degrees at 14 GHz) and the filter 29 to 57 degrees. Straight wiring is then 70 to 110 degrees off and crossed wiring at least 80 degrees off, so the model would pick an end code everywhere and ``|H_F|`` would drop to 0.47, which fails the swing.
      - Serious
      - A fixed delay of about 15 ps (four sections at the LO impedance) is placed ahead of the LO line, so that a mid code centres 28 GHz at tt. The trim moves f_F from about 38 GHz down to 6 GHz.
      - code and residual_deg of divide_28g, lock_25g, lock_28g and lock_31g at every corner (no end code at tt), and the lock rows
-     - Partly fixed. On revision 3 two delay sections (630 pH and 28 fF each) set the loop phase, and the model takes the lowest code within its 10 degree budget, for loop gain: at 28 GHz code 0 at tt and both slow corners and code 6 at fast_cold, at 25 GHz codes 8, 1, 0 and 15 at tt, slow_cold, slow_hot and fast_cold, and code 0 at 31 GHz everywhere. The code_margin rows stay listed (see F4).
+     - Partly fixed. On revision 3 two delay sections (630 pH and 28 fF each) set the loop phase, and the model takes the lowest code within its 10 degree budget, for loop gain: at 28 GHz code 0 at tt and both slow corners and code 6 at fast_cold, at 25 GHz codes 8, 1, 0 and 15 at tt, slow_cold, slow_hot and fast_cold, and at 31 GHz code 0 at tt and the slow corners and code 2 at fast_cold, where the model leaves out codes 0 and 1 for the third harmonic (Y4). The code_margin rows stay listed (see F4).
    * - R3. Lock window near 50 degrees
      - The single-balanced cell's self term S outweighs the injected term P (P/S near 0.77), so lock holds only while the self-loop phase error is within asin(P/S), about 50 degrees. A residual of 55 to 85 degrees at fast_cold would free-run. The common-emitter pole, which moves from about 55 to 200 GHz under drive, had also been counted in the self-loop phase, where it does not belong.
      - Serious
@@ -102,7 +102,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - lock_25g and lock_31g print vce_max_v as well, run at 2.625 V at every corner, with project rows at the same 1.5 V limit.
      - vce_max_v of lock_25g, lock_28g and lock_31g at 2.625 V and every corner
-     - Fixed in the benches, with rows vce_max_25g and vce_max_31g. vce_max_25g is met (1.397 to 1.482 V). vce_max_31g is listed: 1.541 to 1.596 V at tt and the slow corners, and 2.038 V at fast_cold, where the run does not divide (whole run on 6dd4930).
+     - Fixed in the benches, with rows vce_max_25g and vce_max_31g. vce_max_25g is met (1.397 to 1.482 V). vce_max_31g is listed: 1.541 to 1.596 V at tt and the slow corners, and 2.020 V at fast_cold, where the run does not divide (whole run on b76d2ac).
    * - F1. The loop swing follows the drive
      - With the tail idling at 0.1 mA and nothing to bound it, S ran from 0.91 (slow_hot) to 1.96 (fast_cold) at -5 dBm and the swing from 234 to 641 mV. At 0 dBm and tt the IF taps swung from 0.74 to 3.05 V, V_BC reached 0.81 V and most 0 dBm runs stopped.
      - Serious
@@ -126,7 +126,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The need is about 53 degrees. An sg13_lv-switched bank cannot span more than about 31 (R_on C_off near 0.43 ps), and a larger bank sat lower in frequency, so the first cut's bank stays, with its switches under their plates, and the delay line centres the codes.
      - code_margin_25g, code_margin_28g and code_margin_31g, and residual_deg
-     - Open (listed as code_margin_25g, code_margin_28g and code_margin_31g). On revision 3 the model takes the lowest code within its 10 degree budget: at 28 GHz code 0 at tt and both slow corners and code 6 at fast_cold, at 25 GHz code 0 at slow_hot and code 15 at fast_cold, and code 0 at 31 GHz everywhere. The residual at code 0 spreads about 30 degrees over the corners at one frequency and about 35 degrees over the band, more than codes 1 to 14 span, so no fixed delay brings every corner onto them (design notes, choosing the code for growth).
+     - Open (listed as code_margin_25g, code_margin_28g and code_margin_31g). On revision 3 the model takes the lowest code within its 10 degree budget: at 28 GHz code 0 at tt and both slow corners and code 6 at fast_cold, at 25 GHz code 0 at slow_hot and code 15 at fast_cold, and at 31 GHz code 0 at tt and the slow corners and code 2 at fast_cold (Y4). The residual at code 0 spreads about 30 degrees over the corners at one frequency and about 35 degrees over the band, more than codes 1 to 14 span, so no fixed delay brings every corner onto them (design notes, choosing the code for growth).
    * - F5. The followers' offset
      - 10.89 and 10.73 mV at two tt samples, an 8.2 mV DC offset with 6.3 mV from the follower pair.
      - Moderate
@@ -366,7 +366,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Moderate
      - The delay and the load's lead set so that the band falls inside the trim at the slow corners.
      - residual_deg and the code_margin rows
-     - Open (listed as the code_margin rows). The faster IF line brings about 8 degrees of lead, which would help 31 GHz, but it was not taken (X4). At fast_cold and 31 GHz the model's code 0 lets the loop free-run near 16.8 GHz at 0 dBm, which is why that run stops, code 1 does too, and codes 2, 4, 8 and 12, forced in a copy of the bench, lock (design notes). The same code free-runs at -5 and -2 dBm, where Q_R's mean is already at the plan's ceiling; a second cut of the mean cap on an unmerged branch made it lock at 0 dBm. The model's block sum lags the whole loop's return ratio by 4 to 14 degrees at rest, but no phase budget separates the runs that lock from the ones that free-run (design notes, the free-run at fast_cold and 31 GHz). The pick was not changed.
+     - Open (listed as the code_margin rows). The faster IF line brings about 8 degrees of lead, which would help 31 GHz, but it was not taken (X4). At fast_cold and 31 GHz the model's code 0 lets the loop free-run near 16.8 GHz at 0 dBm, which is why that run stops, code 1 does too, and codes 2, 4, 8 and 12, forced in a copy of the bench, lock (design notes). The same code free-runs at -5 and -2 dBm, where Q_R's mean is already at the plan's ceiling; a second cut of the mean cap on an unmerged branch made it lock at 0 dBm. The model's block sum lags the whole loop's return ratio by 4 to 14 degrees at rest, but no phase budget separates the runs that lock from the ones that free-run (design notes, the free-run at fast_cold and 31 GHz). Those forced codes were run on an earlier revision. The model now takes code 2 there (Y4), and with today's cell and sinks that 0 dBm run does not divide either (whole run on b76d2ac).
    * - X6. The largest V_CE and V_BC at the input's start
      - At 2.625 V, V_CE reaches 1.504 V in switch2p at 0.91 ns (lock_28g, slow_cold), with the input starting at 0.5 ns.
      - Serious
@@ -427,3 +427,9 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Narrowed, and the table reads the completed corners.
      - README, datasheet
      - Fixed.
+   * - Y4. Three zero crossings near 30 GHz
+     - At tt, 29.5 to 30.25 GHz, code 0: three zero crossings a half-period.
+     - Serious
+     - The model leaves out codes regenerating at 3 f_out.
+     - band_30g_lock
+     - Fixed at tt; fast_cold free-runs near 29.75 GHz.

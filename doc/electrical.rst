@@ -67,7 +67,7 @@
      - ``divide_28g``
      - met
    * - ``quiet``
-     - 3.4447 (fast_cold)
+     - 3.174 (fast_cold)
      - 3.7445
      - 4.1109 (slow_hot)
      - mV
@@ -166,7 +166,7 @@
      - ``divide_28g``
      - met
    * - ``quiet_mismatch``
-     - 3.9388 (fast_cold)
+     - 3.5526 (fast_cold)
      - 8 samples a corner
      - 9.4708 (tt)
      - mV
@@ -222,7 +222,7 @@
    * - ``vce_max_31g`` (vdd=2.625)
      - 1.541 (slow_cold)
      - 1.596
-     - 2.038 (fast_cold)
+     - 2.02 (fast_cold)
      - V
      - 1.5 or less
      - extracted core
@@ -258,7 +258,7 @@
    * - ``bias_loop_driven``
      - 55.5 (slow_hot)
      - 56.6
-     - 59.4 (slow_cold)
+     - 60.4 (fast_cold)
      - deg
      - 45 or more
      - extracted core
@@ -274,7 +274,7 @@
      - ``lock_28g``
      - met
    * - ``v_tail_shift_31g``
-     - 0.17 (fast_cold)
+     - 0.15 (fast_cold)
      - 1.06
      - 3.0 (slow_hot)
      - mV
@@ -285,7 +285,7 @@
    * - ``vbc_max_31g``
      - 0.572 (slow_hot)
      - 0.745
-     - 0.909 (fast_cold)
+     - 0.891 (fast_cold)
      - V
      - 0.4 or less
      - extracted core
@@ -310,9 +310,9 @@
      - ``lock_25g``
      - miss (worst at slow_hot)
    * - ``code_margin_31g``
-     - 0.0 (fast_cold)
+     - 0.0 (slow_cold)
      - 0.0
-     - 0.0 (tt)
+     - 2.0 (fast_cold)
      -
      - 1 or more
      - extracted core
@@ -337,7 +337,7 @@
      - ``lock_28g``
      - miss (worst at fast_cold)
    * - ``if_cm_31g``
-     - 21.1 (fast_cold)
+     - 21.4 (fast_cold)
      - 53.2
      - 73.8 (slow_cold)
      - mV
@@ -375,7 +375,7 @@
    * - ``if_tap_pp_31g``
      - 869.1 (slow_hot)
      - 1235.1
-     - 1834.9 (fast_cold)
+     - 1775.1 (fast_cold)
      - mV
      - 650 or less
      - extracted core
@@ -402,7 +402,7 @@
    * - ``lo_over_v_lo_31g``
      - 448.0 (slow_hot)
      - 494.1
-     - 692.3 (fast_cold)
+     - 657.5 (fast_cold)
      - mV
      - 200 or less
      - extracted core
@@ -426,6 +426,15 @@
      - extracted core
      - ``quiet``
      - miss (worst at tt sample 22)
+   * - ``band_30g_lock``
+     -
+     - 0.0
+     -
+     -
+     - 0 or less
+     - extracted core
+     - ``band_30g``
+     - met
    * - ``lock_31g_0dbm``
      - 1.999985 (tt)
      - 1.999985
@@ -434,7 +443,7 @@
      - 1.9996 or more and 2.0004 or less
      - extracted core
      - ``lock_31g``
-     - met at tt, slow_cold and slow_hot; fails at fast_cold, where it does not lock (output at 35.4253 GHz, not f_in/2 within 200 ppm, in 6-9 ns)
+     - met at tt, slow_cold and slow_hot; fails at fast_cold, where it does not lock (output at 26.3677 GHz, not f_in/2 within 200 ppm, in 6-9 ns)
    * - ``mixer_cell_divides``
      - 1.999981 (slow_cold)
      - 1.999982
@@ -456,6 +465,7 @@
 
 The benches ran in ``signoff run`` on their configurations, with these commands:
 
+- ``band_30g`` in ``signoff/slate.toml``: ``python3 benches/divider.py band --fin 29.25e9 --fstop 30.75e9 --fstep 0.25e9 --levels=-5,0``
 - ``bias_drive`` in ``signoff/slate.toml``: ``python3 benches/divider.py bias_drive --fin 31e9 --dbm 0 --stop 8e-9``
 - ``bias_loop`` in ``signoff/slate.toml``: ``python3 benches/loop.py bias_loop``
 - ``divide_28g`` in ``signoff/slate.toml``: ``python3 benches/divider.py divide --fin 28e9 --dbm -5``
