@@ -134,8 +134,8 @@ def third_regenerates(third_return):
     crossed zero three times each half-period, while codes of the same
     frequencies with a smaller return there divided cleanly. third_return is
     the complex return ratio (blocks.third_returns). The interval is fitted to
-    those runs and is not symmetric about zero phase, because the return is
-    taken without drive.
+    those runs and is not symmetric about zero phase. The return is taken
+    without drive, which may account for that; it was not checked.
     """
     low, high = THIRD_KEEP_OUT_DEG
     phase = math.degrees(np.angle(third_return))
@@ -180,10 +180,12 @@ def pick_code(f_out, f_filter_by_code, wiring_deg, delay_s, mixer_deg, follower_
         if len(third_return) != CODES:
             raise ValueError(f"need the return at 3 f_out for {CODES} codes, got {len(third_return)}")
         clear = np.array([not third_regenerates(value) for value in third_return])
-        if not clear[within].any() and clear.any():
+        inside = within[clear[within]]
+        if inside.size:
+            within = inside
+        elif clear.any():
             code = int(np.flatnonzero(clear & (distance <= distance[clear].min() + TIE_DEG))[0])
             return code, float(error[code])
-        within = within[clear[within]] if clear[within].any() else within
     best, best_growth = nearest, None
     for code in within:
         lam, locked = growth(S * gain[code], P * gain[code], error[code])
