@@ -112,12 +112,14 @@ out_p - out_n cross zero three times each half-period at tt from 29.5 to
 30.25 GHz (design notes, the output crossed zero three times near 30 GHz). At
 tt it takes codes 2, 2, 2 and 1 at 29.5, 29.75, 30 and 30.25 GHz, and the row
 band_30g_lock is met: at tt every 0.25 GHz step from 29.25 to 30.75 GHz locks
-at -5 and 0 dBm (whole run on b76d2ac). The output is not delivered
-everywhere in the stated conditions. At fast_cold the divider free-runs near
-17 to 19 GHz at 29.5 GHz and 0 dBm and at 29.75 GHz at -5 and 0 dBm
-(``signoff sim signoff/slate.toml band_30g --corner fast_cold --samples 0``
-with the model of b76d2ac), and it does not divide at 31 GHz and 0 dBm
-(lock_31g_0dbm); both are listed in ``signoff/pending``.
+at -5 and 0 dBm (whole run on b76d2ac). Where the loop runs by itself under
+drive (at fast_cold from 26.25 GHz up, and at slow_cold from 25 to 25.5 GHz)
+the model keeps the loop's lead within 7 degrees, so that the input pulls it
+in (design notes, the loop free-ran at fast_cold near 29.75 GHz). At fast_cold
+it takes codes 3, 3, 2 and 1 at 29.25, 29.5, 29.75 and 30 GHz. The output is
+not delivered everywhere in the stated conditions: at fast_cold the divider
+does not divide at 31 GHz and 0 dBm (lock_31g_0dbm), which is listed in
+``signoff/pending``.
 
 The four corners that every figure below is taken at are these.
 

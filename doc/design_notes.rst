@@ -1804,3 +1804,72 @@ vce_max_31g 2.020 V and vbc_max_31g 0.891 V. Every other row reads as before.
 nominal supply at 29.5 GHz falls from 1.684 to 1.469 V. The model's minimum
 input at 29.5 GHz and tt reads -12.80 dBm (-13.40 dBm at code 0), and at
 31 GHz and fast_cold -14.05 dBm (-14.60 dBm).
+
+The loop free-ran at fast_cold near 29.75 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+band_30g_lock now holds fast_cold as well as tt. With the model as it was
+(``signoff sim signoff/slate.toml band_30g --corner fast_cold --samples 0`` on
+a507ea9 plus the row), three of the fourteen runs did not divide: 29.5 GHz at
+0 dBm (code 1, lead 9.0 degrees) and 29.75 GHz at -5 and 0 dBm (code 0, lead
+8.7 degrees). Their output ran at 16.8, 17.5 and 18.6 GHz with 51 to 92 mV of
+fundamental, above f_in/2, as a loop that leads runs. The other eleven locked,
+code 0 among them at 30 GHz with a lead of 7.7 degrees.
+
+A scratch script outside the project ran ``slate.blocks.characterise`` from
+25 to 31 GHz in 0.25 GHz steps at the four corners and at 2.625 V, and the
+model on the saved figures. At fast_cold the code of largest growth is the
+lowest one within the 10 degree budget, and it leads by 7.7 to 10.0 degrees
+from 25.75 to 30 GHz. Its self term at the filter's magnitude, S |H| from the
+cell's -5 dBm figures, is 1.00 to 1.24 from 26.25 to 31 GHz (0.96 to 0.98
+below, at codes 14 and 15), against 0.84 to 0.96 at tt, 0.94 to 1.04 at
+slow_cold and 0.69 to 0.77 at slow_hot. The bench's band
+mode at fast_cold from 28.25 to 29 GHz at -5 and 0 dBm, in the environment
+that signoff gives band_30g, locked all eight runs at codes 2 to 5, with leads
+of 8.7 to 9.5 degrees and S |H| of 1.16 to 1.21. So a lead near 9 degrees
+free-ran only at codes 0 and 1, where S |H| is largest (1.22 and 1.24). The
+quadrature part of the self term, S |H| sin D, does not separate the runs
+either: 0.188 and 0.192 free-ran, and 0.175 to 0.200 locked.
+
+Where S |H| is over one, the self loop has gain over one under drive, so the
+divider is an oscillator that the input must pull in, and a lead sets the
+oscillator's own frequency above f_in/2. Where it is under one, the loop only
+regenerates, and a lag of 23 degrees (slow_cold, 31 GHz) or a lead of
+9.4 degrees (tt, 27 GHz) divides. The model's block sum also lags the whole
+loop by 8 to 14 degrees at fast_cold (the free-run at fast_cold and 31 GHz
+follows neither the level nor the phase), so the loop's own lead is larger
+than the model's residual.
+
+The model now holds the lead where the self loop runs: where the chosen code's
+S |H| is over one and it leads by more than 7 degrees
+(``slate.model.LEAD_BUDGET_DEG``), the choice is made again by growth among the
+codes within the budget that lead by 7 degrees or less. 7 degrees is under the
+7.7 degrees at which code 0 locked at 30 GHz, and 1.7 degrees from the
+8.7 degrees at which it free-ran. On the saved figures the code changes at
+these points only, and not at tt, slow_hot or any corner at 31 GHz:
+
+==================  ===============================  ===============================
+Corner              f_in (GHz)                       Code before; now
+==================  ===============================  ===============================
+fast_cold           26.25 to 27.75 in 0.25 steps     12, 12, 10, 9, 8, 8, 6;
+                                                     15, 14, 12, 11, 10, 10, 8
+fast_cold           28 to 30 in 0.25 steps           6, 5, 4, 3, 2, 2, 1, 0, 0;
+                                                     7, 6, 6, 5, 4, 3, 3, 2, 1
+slow_cold           25, 25.25, 25.5                  2, 1, 0; 4, 3, 2
+slow_cold, 2.625 V  25, 25.25, 25.5                  1, 0, 0; 3, 2, 1
+==================  ===============================  ===============================
+
+After the change band_30g at fast_cold locks all fourteen runs, at codes 3,
+3, 2 and 1 from 29.25 to 30 GHz. The bench's band mode, in the same
+environments and each run at the model's code, locked every run at the changed
+points: at fast_cold 26.25 to 29 GHz at -8, -5 and 0 dBm (36 runs) and 29.25 to
+30 GHz at -8 dBm (4 runs), at slow_cold 25 to 25.5 GHz at -8, -5 and 0 dBm
+(9 runs), and at slow_cold and 2.625 V the same (9 runs). The rows of the
+changed codes in CI are those of 28 GHz at fast_cold (code 7) and 25 GHz at
+slow_cold (code 4, and code 3 at 2.625 V). 31 GHz at fast_cold keeps code 2,
+with a lag of 0.6 degrees, and its 0 dBm run still does not divide
+(lock_31g_0dbm), so the lead is not the cause there.
+
+The lock_28g run at fast_cold at code 7 read a v_tail shift of 0.14 mV, which
+signoff took for a figure printed in another unit, so lock_28g and lock_31g
+now declare v_tail_shift_mv as printed in mV (as_printed).

@@ -14,6 +14,12 @@ TIE_DEG = 1e-9
 RESIDUAL_BUDGET_DEG = 10.0
 KEYS = ("f_in", "wiring_deg", "delay_s", "mixer_deg", "follower_deg", "f_filter")
 
+# Where the self term alone returns more than the output round the loop (S |H| > 1 at the model's
+# -5 dBm figures), the loop runs at its own frequency under drive and the input must pull it in. There
+# a code whose loop leads by more than this free-ran at fast_cold (design notes, the loop free-ran at
+# fast_cold near 29.75 GHz), while a lag of 23 degrees at slow_cold, where S |H| is under one, divides.
+LEAD_BUDGET_DEG = 7.0
+
 # Where the loop's quiescent return at 3 f_out is larger than this and its phase lies in this
 # interval, the output's third harmonic is regenerated (third_regenerates). Fitted to the
 # band_30g runs at tt (design notes, the output crossed zero three times near 30 GHz).
@@ -159,6 +165,10 @@ def pick_code(f_out, f_filter_by_code, wiring_deg, delay_s, mixer_deg, follower_
     out. Where every code within the budget regenerates, the code of smallest
     error among the others is taken, even outside the budget; where every code
     regenerates, the choice is made as without third_return.
+    Where the chosen code's self term at the filter's magnitude, S |H|, is above
+    one, the loop runs by itself under drive, and a lead over LEAD_BUDGET_DEG
+    is not kept: the choice is made again among the codes within the budget
+    that lead by no more than that, and stands as it was if there is none.
     Returns (code, residual_deg).
     """
     f_filter = np.asarray(f_filter_by_code, dtype=float)
@@ -186,11 +196,22 @@ def pick_code(f_out, f_filter_by_code, wiring_deg, delay_s, mixer_deg, follower_
         elif clear.any():
             code = int(np.flatnonzero(clear & (distance <= distance[clear].min() + TIE_DEG))[0])
             return code, float(error[code])
-    best, best_growth = nearest, None
-    for code in within:
-        lam, locked = growth(S * gain[code], P * gain[code], error[code])
-        if locked and (best_growth is None or lam > best_growth * (1.0 + 1e-12)):
-            best, best_growth = int(code), lam
+
+    def most_growth(codes):
+        best, best_growth = None, None
+        for code in codes:
+            lam, locked = growth(S * gain[code], P * gain[code], error[code])
+            if locked and (best_growth is None or lam > best_growth * (1.0 + 1e-12)):
+                best, best_growth = int(code), lam
+        return best
+
+    best = most_growth(within)
+    if best is None:
+        return nearest, float(error[nearest])
+    if abs(S) * gain[best] > 1.0 and error[best] > LEAD_BUDGET_DEG:
+        held = most_growth(within[error[within] <= LEAD_BUDGET_DEG])
+        if held is not None:
+            best = held
     return best, float(error[best])
 
 

@@ -190,6 +190,32 @@ def test_pick_code_outside_budget_takes_nearest():
     assert residual == pytest.approx(19.04, abs=1e-9)
 
 
+def test_pick_code_holds_the_lead_where_the_self_loop_runs():
+    # as in test_pick_code_growth_by_hand, code 3 (7.04 degrees) grows most; with S at 1.5 its self
+    # term at the filter's magnitude is 1.5 cos 27 = 1.34, over one, and its lead is over 7 degrees, so
+    # the choice is made again among codes 4 to 7, and code 4 (3.04) grows most there
+    code, residual = pick_code(F_OUT, F_FILTER, 180.0, 24e-12, -20.0, -5.0, S=1.5, P=1.5 * RATIO)
+    assert code == 4
+    assert residual == pytest.approx(3.04, abs=1e-9)
+
+
+def test_pick_code_keeps_the_lead_where_the_self_loop_is_under_one():
+    # S 1.1: code 3's self term is 1.1 cos 27 = 0.98, under one, so its 7.04 degrees stand
+    code, residual = pick_code(F_OUT, F_FILTER, 180.0, 24e-12, -20.0, -5.0, S=1.1, P=1.1 * RATIO)
+    assert code == 3
+    assert residual == pytest.approx(7.04, abs=1e-9)
+
+
+def test_pick_code_keeps_the_lead_with_no_code_behind_it():
+    # filter lags of 15 and then 36 degrees and more, and 24 degrees before the filter: code 0 leads by 9
+    # and code 1 lags by 12, outside the budget, so code 0 stands although S |H| is 1.45
+    lags = [15.0] + [36.0 + 3.0 * k for k in range(15)]
+    f_filter = [F_OUT / math.tan(math.radians(lag)) for lag in lags]
+    code, residual = pick_code(F_OUT, f_filter, 180.0, 24e-12, -30.04, -5.0, S=1.5, P=1.5 * RATIO)
+    assert code == 0
+    assert residual == pytest.approx(9.0, abs=1e-9)
+
+
 def polar(magnitude, degrees):
     return magnitude * complex(math.cos(math.radians(degrees)), math.sin(math.radians(degrees)))
 

@@ -85,7 +85,7 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 
 lock_31g_0dbm is the one row without a figure at every corner. It locks at tt, slow_cold and slow_hot. At fast_cold the 0 dBm run at the model's code, now code 2, completes and does not divide: the output's 14 GHz fundamental is 11.1 mV and its zero crossings read 26.4 GHz (at code 0, before the model left out the codes that regenerate the third harmonic, 26.1 mV and 35.4 GHz). With revision 3's follower sinks the code 0 run stopped with "timestep too small" at 9.29 ns, and with reltol 3e-5 it free-ran near 16.8 GHz (design notes, the 31 GHz run at fast_cold free-runs at the model's code). The 31 GHz rows at fast_cold (vce_max_31g 2.020 V, vbc_max_31g 0.891 V, if_tap_pp_31g 1775.1 mV, lo_over_v_lo_31g 657.5 mV, if_cm_31g 21.4 mV) come from that run, which does not divide.
 
-The divider locks at -10.5 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.5 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). It leaves out the codes whose quiescent loop return at 3 f_out is above 0.205 with its phase between -16 and +2 degrees, where the output's third harmonic was regenerated and out_p - out_n crossed zero three times each half-period at tt from 29.5 to 30.25 GHz; these bounds are fitted to the tt runs (design notes, the output crossed zero three times near 30 GHz). The project row band_30g_lock holds lock at tt from 29.25 to 30.75 GHz in 0.25 GHz steps at -5 and 0 dBm and is met (no run unlocked); at fast_cold, which no row holds there, the same bench free-runs at 29.5 and 29.75 GHz (`signoff sim signoff/slate.toml band_30g --corner fast_cold --samples 0` with the model of b76d2ac; listed as band_fast_cold). At 28 GHz this is code 0 at tt, slow_cold and slow_hot and code 6 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.74 V at 25 and 28 GHz at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.507 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 21 mV at 28 GHz except at fast_cold (43 mV), but it is narrow: 32 to 111 mV at 25 GHz and 53 to 74 mV at 31 GHz where the run divides (design notes, the IF common-mode trap). The project rows if_tap_pp_25g to if_tap_pp_31g (650 mV) and lo_over_v_lo_25g to lo_over_v_lo_31g (200 mV) hold revision 4's targets for the 0 dBm excursions; revision 3 misses them. The project rows swing_mismatch (16 samples at slow_hot) and quiet_mismatch_wide (24 samples at tt) hold the swing and the quiet output over wider mismatch draws than the locked eight samples, and both miss on the extracted core (design notes, the slow_hot swing and the quiet output with mismatch). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
+The divider locks at -10.5 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.5 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). Where that code's self term at the filter's magnitude is over one, so that the loop runs by itself under drive (at fast_cold from 26.25 GHz up, and at slow_cold from 25 to 25.5 GHz), it keeps the loop's lead within 7 degrees (design notes, the loop free-ran at fast_cold near 29.75 GHz). It leaves out the codes whose quiescent loop return at 3 f_out is above 0.205 with its phase between -16 and +2 degrees, where the output's third harmonic was regenerated and out_p - out_n crossed zero three times each half-period at tt from 29.5 to 30.25 GHz; these bounds are fitted to the tt runs (design notes, the output crossed zero three times near 30 GHz). The project row band_30g_lock holds lock at tt and fast_cold from 29.25 to 30.75 GHz in 0.25 GHz steps at -5 and 0 dBm and is met at both (no run unlocked). At 28 GHz the model takes code 0 at tt, slow_cold and slow_hot and code 7 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.74 V at 25 and 28 GHz at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.507 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 21 mV at 28 GHz except at fast_cold (43 mV), but it is narrow: 32 to 111 mV at 25 GHz and 53 to 74 mV at 31 GHz where the run divides (design notes, the IF common-mode trap). The project rows if_tap_pp_25g to if_tap_pp_31g (650 mV) and lo_over_v_lo_25g to lo_over_v_lo_31g (200 mV) hold revision 4's targets for the 0 dBm excursions; revision 3 misses them. The project rows swing_mismatch (16 samples at slow_hot) and quiet_mismatch_wide (24 samples at tt) hold the swing and the quiet output over wider mismatch draws than the locked eight samples, and both miss on the extracted core (design notes, the slow_hot swing and the quiet output with mismatch). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
 
 The model's minimum input is within 1.81, 1.56 and 0.84 dB of the transistors' at 25, 28 and 31 GHz at tt (-11.90 against -10.09 dBm, -13.75 against -12.19 dBm and -13.00 against -12.16 dBm), so the model reads a little low at every frequency. Against the smallest cycle peak, the output's 14 GHz fundamental at -5 dBm is 299.9, 276.1, 227.5 and 339.9 mV at tt, slow_cold, slow_hot and fast_cold, and the output's mean is 0.1 mV. divide_28g's delay_error_codes is 1 at every corner. The additive noise estimate is -151.2 dBc/Hz at 1 MHz from the 14 GHz carrier at tt (an estimate from `.noise`, see below). The stretch lock range at tt, 0 dBm and code 0 (the code for 28 GHz) runs from 25.75 to 35.75 GHz, 32.5%.
 
@@ -122,7 +122,7 @@ The commands:
 
 ## How the benches work
 
-Every divider testbench first runs the blocks at its own corner: the mixer cell driven at -5 dBm with an LO test tone, AC runs of the lines, the filter at all 16 codes and the follower. The model sums the self-loop phase from these and, among the codes whose phase error is within 10 degrees, picks the one with the largest loop growth, the filter's magnitude included; if none is within 10 degrees, it takes the code nearest zero. The budget was 15 degrees until the loop free-ran at fast_cold with a code at that edge (design notes). The code comes from the nominal blocks at this one stated level, so the lock, divide, sensitivity, quiet and mismatch runs at a corner and frequency share it. The testbench then sizes a noise current at each output from `.noise` and the closed-loop output impedance, and runs the whole divider from rest with a 50 ohm source whose envelope starts at 0.5 ns and ramps over 100 ps. The noise is held for 8 ps (4 ps in the quiet bench, whose figure is a peak that includes it). The waveform reader (`slate/measure.py`) calls a run locked only if both of the last two 3 ns windows are within 200 ppm of a ratio of 2 and every cycle there reaches 150 mV peak differential.
+Every divider testbench first runs the blocks at its own corner: the mixer cell driven at -5 dBm with an LO test tone, AC runs of the lines, the filter at all 16 codes and the follower. The model sums the self-loop phase from these and, among the codes whose phase error is within 10 degrees, picks the one with the largest loop growth, the filter's magnitude included; if none is within 10 degrees, it takes the code nearest zero. The budget was 15 degrees until the loop free-ran at fast_cold with a code at that edge (design notes). Where the picked code's self term at the filter's magnitude is over one and the loop leads by more than 7 degrees, it picks again among the codes that lead by 7 degrees or less. The code comes from the nominal blocks at this one stated level, so the lock, divide, sensitivity, quiet and mismatch runs at a corner and frequency share it. The testbench then sizes a noise current at each output from `.noise` and the closed-loop output impedance, and runs the whole divider from rest with a 50 ohm source whose envelope starts at 0.5 ns and ramps over 100 ps. The noise is held for 8 ps (4 ps in the quiet bench, whose figure is a peak that includes it). The waveform reader (`slate/measure.py`) calls a run locked only if both of the last two 3 ns windows are within 200 ppm of a ratio of 2 and every cycle there reaches 150 mV peak differential.
 
 The sensitivity search runs 14 ns transients with the one code of its corner. It searches -14 to -5 dBm if -5 dBm locks, or -5 to 0 dBm if not, in four rounds of concurrent runs, because it is the longest serial path in CI: -5 dBm with -9.5 dBm, then two levels, two levels and one that split the bracket into equal parts. That is seven runs, and the bracket below -5 dBm is 0.25 dB wide (0.28 dB above it). A level that locks below one that does not is printed. A run that stops with "timestep too small" counts as no lock at its level. The bench always prints the best level and its bracket, and a top level that never locked is printed as such, so the row fails rather than the bench.
 
