@@ -98,24 +98,24 @@ Operating conditions
 Every figure is taken at 0.2 mA into ``iref``, and no range is characterised.
 The mixer's tail current and the follower current both follow iref, so the
 output swing falls with it. The slow_hot swing stands 35.6 mV above its 300 mV
-limit at 0.2 mA (whole run on b76d2ac), so a reference below 0.2 mA can take
+limit at 0.2 mA (whole run on b678e98), so a reference below 0.2 mA can take
 it under the limit.
 
 The lowest input level is the specification's minimum-input limit, and 0 dBm
 is the level at which it asks for lock. The trim code is whatever the model
 picks for the corner and input frequency. At 28 GHz it picked code 0 at tt,
-slow_cold and slow_hot and code 6 at fast_cold in the whole run on b76d2ac
+slow_cold and slow_hot and code 7 at fast_cold in the whole run on b678e98
 (README, Results). Note that code 0 leaves no spare code below it, which is the miss of
 ``code_margin_28g``. The model leaves out the codes at which the loop's return
 at 3 f_out would regenerate the output's third harmonic, which at code 0 made
 out_p - out_n cross zero three times each half-period at tt from 29.5 to
 30.25 GHz (design notes, the output crossed zero three times near 30 GHz). At
 tt it takes codes 2, 2, 2 and 1 at 29.5, 29.75, 30 and 30.25 GHz, and the row
-band_30g_lock is met: at tt every 0.25 GHz step from 29.25 to 30.75 GHz locks
-at -5 and 0 dBm (whole run on b76d2ac). Where the loop runs by itself under
-drive (at fast_cold from 26.25 GHz up, and at slow_cold from 25 to 25.5 GHz)
-the model keeps the loop's lead within 7 degrees, so that the input pulls it
-in (design notes, the loop free-ran at fast_cold near 29.75 GHz). At fast_cold
+band_30g_lock is met: at tt and fast_cold every 0.25 GHz step from 29.25 to
+30.75 GHz locks at -5 and 0 dBm (whole run on b678e98). Where the self loop has gain over one
+under drive, the model keeps the loop's lead within 7 degrees, which moves the
+code at fast_cold from 26.25 to 30 GHz and at slow_cold from 25 to 25.5 GHz
+(design notes, the loop free-ran at fast_cold near 29.75 GHz). At fast_cold
 it takes codes 3, 3, 2 and 1 at 29.25, 29.5, 29.75 and 30 GHz. The output is
 not delivered everywhere in the stated conditions: at fast_cold the divider
 does not divide at 31 GHz and 0 dBm (lock_31g_0dbm), which is listed in
@@ -157,7 +157,7 @@ Electrical characteristics
 
 Every figure comes from one whole run of ``signoff run signoff/slate.toml``
 and ``signoff run signoff/slate_core.toml`` (``bash .ci/run`` on a clean clone
-of commit b76d2ac). Minimum and maximum are taken
+of commit b678e98). Minimum and maximum are taken
 over the four corners and name the corner. Typical is the tt figure. The view
 says what was simulated: "extracted core" means that slate_mixer_cell and
 slate_trim_bank were simulated as extracted from their layout and every other
@@ -181,7 +181,7 @@ The table below is the 0 dBm lock over the band at tt, from 25 to 31 GHz in
 0.5 GHz steps at each frequency's own model code, with the largest V_CE and
 V_BC of any npn13G2 in the 12 ns run and where and when it occurs, run by
 ``make sweeps`` as ``signoff sim studies/sweeps.toml band --corner tt
---samples 0`` on commit b76d2ac (``doc/band_lock.csv``). All thirteen
+--samples 0`` on commit b678e98 (``doc/band_lock.csv``). All thirteen
 frequencies lock. At 29 GHz a switch of cell 2 reaches a V_CE of 1.530 V at
 the nominal supply, over the 1.5 V that the specification sets at the highest
 supply, and no row holds that frequency. At 29.5 GHz, where the model now
@@ -198,7 +198,7 @@ The curves are drawn by ``doc/curves.py`` from the CSV files beside it. Each
 CSV starts with the commands that wrote it, and a level that did not lock or a
 run that stopped or failed stays in it as a row. ``make sweeps``, after a
 whole run (``make ci``), reruns the sweeps and redraws every curve. The curves
-below come from ``make sweeps`` on commit b76d2ac, after that commit's whole run.
+below come from ``make sweeps`` on commit b678e98, after that commit's whole run.
 
 .. figure:: curve_min_input.png
 
@@ -209,13 +209,13 @@ below come from ``make sweeps`` on commit b76d2ac, after that commit's whole run
    at each corner (``make sweeps`` with its model curves only, ``make sweeps
    SWEEPS=``), and the transistors' points from the model benches at tt and
    the sensitivity search at every corner of the whole run (``bash .ci/run``)
-   on commit b76d2ac (``doc/min_input.csv``).
+   on commit b678e98 (``doc/min_input.csv``).
 
 The model reads 0.84 to 1.81 dB below the transistors wherever both exist:
 -11.90 against -10.09 dBm at 25 GHz and tt, -13.75 against -12.19 dBm at
 28 GHz (the model bench; the sensitivity search gives -12.25), -13.00 against
 -12.16 dBm at 31 GHz, and at 28 GHz -13.65 against -12.50 dBm at slow_cold,
--11.70 against -10.50 dBm at slow_hot and -13.60 against -12.50 dBm at
+-11.70 against -10.50 dBm at slow_hot and -13.45 against -12.50 dBm at
 fast_cold. Over the band the model's worst corner is slow_hot, where its curve
 runs from -12.60 dBm at 25 GHz to -9.80 dBm at 31 GHz. If the model read
 1.20 dB low there as it does at 28 GHz, the transistors would need about

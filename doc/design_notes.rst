@@ -1870,6 +1870,25 @@ slow_cold (code 4, and code 3 at 2.625 V). 31 GHz at fast_cold keeps code 2,
 with a lag of 0.6 degrees, and its 0 dBm run still does not divide
 (lock_31g_0dbm), so the lead is not the cause there.
 
-The lock_28g run at fast_cold at code 7 read a v_tail shift of 0.14 mV, which
-signoff took for a figure printed in another unit, so lock_28g and lock_31g
-now declare v_tail_shift_mv as printed in mV (as_printed).
+The lock_28g run at fast_cold at code 7, run alone with ``signoff sim``, read
+a v_tail shift of 0.14 mV, which signoff took for a figure printed in another
+unit (the whole run on b76d2ac had read 0.13 mV there without that), so
+lock_28g and lock_31g now declare v_tail_shift_mv as printed in mV
+(as_printed).
+
+In the whole run that followed (``bash .ci/run`` on a clean clone of b678e98)
+band_30g_lock is met at tt and fast_cold, and every row that held still
+holds. The rows that moved are those of the changed codes: at fast_cold and
+28 GHz (code 7) the swing 428.4 mV (436.8), V_BC 0.556 V (0.548), the
+common mode 44.2 mV (43.2), the IF taps 1098.3 mV (1094.5) and the LO taps
+366.1 mV above v_lo (372.6); at slow_cold and 25 GHz (code 4, and code 3 at
+2.625 V) V_CE 1.429 V (1.424), V_BC 0.625 V (0.622), the common mode
+41.4 mV (38.3), the IF taps 826.5 mV (840.2) and the LO taps 303.0 mV
+(333.1), with the figures of b76d2ac in brackets. min_input_28g at fast_cold
+reads -12.5 dBm, as before.
+
+``make sweeps`` on b678e98 after that run gives the same band table at tt and
+the same output, period and filter curves as on b76d2ac. The model's curve
+moves where the code moved: at fast_cold -12.00, -13.45 and -14.15 dBm at
+26.5, 28 and 29.5 GHz (-12.45, -13.60 and -14.65 before), and at slow_cold
+-13.20 dBm at 25 GHz (-13.80 before).

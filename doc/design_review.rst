@@ -24,7 +24,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - A fixed delay of about 15 ps (four sections at the LO impedance) is placed ahead of the LO line, so that a mid code centres 28 GHz at tt. The trim moves f_F from about 38 GHz down to 6 GHz.
      - code and residual_deg of divide_28g, lock_25g, lock_28g and lock_31g at every corner (no end code at tt), and the lock rows
-     - Partly fixed. On revision 3 two delay sections (630 pH and 28 fF each) set the loop phase, and the model takes the lowest code within its 10 degree budget, for loop gain: at 28 GHz code 0 at tt and both slow corners and code 6 at fast_cold, at 25 GHz codes 8, 1, 0 and 15 at tt, slow_cold, slow_hot and fast_cold, and at 31 GHz code 0 at tt and the slow corners and code 2 at fast_cold, where the model leaves out codes 0 and 1 for the third harmonic (Y4). The code_margin rows stay listed (see F4).
+     - Partly fixed. On revision 3 two delay sections (630 pH and 28 fF each) set the loop phase, and the model takes the lowest code within its 10 degree budget, for loop gain, and within 7 degrees of lead where the self loop's gain under drive is over one (Y5): at 28 GHz code 0 at tt and both slow corners and code 7 at fast_cold, at 25 GHz codes 8, 4, 0 and 15 at tt, slow_cold, slow_hot and fast_cold, and at 31 GHz code 0 at tt and the slow corners and code 2 at fast_cold, where the model leaves out codes 0 and 1 for the third harmonic (Y4) (whole run on b678e98). The code_margin rows stay listed (see F4).
    * - R3. Lock window near 50 degrees
      - The single-balanced cell's self term S outweighs the injected term P (P/S near 0.77), so lock holds only while the self-loop phase error is within asin(P/S), about 50 degrees. A residual of 55 to 85 degrees at fast_cold would free-run. The common-emitter pole, which moves from about 55 to 200 GHz under drive, had also been counted in the self-loop phase, where it does not belong.
      - Serious
@@ -126,7 +126,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The need is about 53 degrees. An sg13_lv-switched bank cannot span more than about 31 (R_on C_off near 0.43 ps), and a larger bank sat lower in frequency, so the first cut's bank stays, with its switches under their plates, and the delay line centres the codes.
      - code_margin_25g, code_margin_28g and code_margin_31g, and residual_deg
-     - Open (listed as code_margin_25g, code_margin_28g and code_margin_31g). On revision 3 the model takes the lowest code within its 10 degree budget: at 28 GHz code 0 at tt and both slow corners and code 6 at fast_cold, at 25 GHz code 0 at slow_hot and code 15 at fast_cold, and at 31 GHz code 0 at tt and the slow corners and code 2 at fast_cold (Y4). The residual at code 0 spreads about 30 degrees over the corners at one frequency and about 35 degrees over the band, more than codes 1 to 14 span, so no fixed delay brings every corner onto them (design notes, choosing the code for growth).
+     - Open (listed as code_margin_25g, code_margin_28g and code_margin_31g). On revision 3 the model takes the lowest code within its 10 degree budget (within 7 degrees of lead where the self loop's gain under drive is over one, Y5): at 28 GHz code 0 at tt and both slow corners and code 7 at fast_cold, at 25 GHz code 0 at slow_hot and code 15 at fast_cold, and at 31 GHz code 0 at tt and the slow corners and code 2 at fast_cold (Y4). The residual at code 0 spreads about 30 degrees over the corners at one frequency and about 35 degrees over the band, more than codes 1 to 14 span, so no fixed delay brings every corner onto them (design notes, choosing the code for growth).
    * - F5. The followers' offset
      - 10.89 and 10.73 mV at two tt samples, an 8.2 mV DC offset with 6.3 mV from the follower pair.
      - Moderate
@@ -150,7 +150,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The drive at the tail bases rises by 1.7 to 2.8 dB through the input match, and the mean is bounded in proportion rather than capped.
      - swing_28g at every corner, and make compare at tt and slow_hot
-     - Met at slow_hot (335.6 mV) and at fast_cold (436.8 mV at code 6), extracted core (whole run on 6dd4930).
+     - Met at slow_hot (335.6 mV) and at fast_cold (428.4 mV at code 7), extracted core (whole run on b678e98).
    * - T2. No series limiter in the emitter
      - A series sg13_lv limiter adds about 11.5 ohm in strong inversion, or carries the crest through 0.65 pF of drain capacitance in weak inversion.
      - Serious
@@ -186,7 +186,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - Still open. fast_cold now takes code 8 at 28 GHz, and its 0 dBm run stops at 2.57 ns in a saturated switch. A forced sweep of all 16 codes at fast_cold and 0 dBm was not run.
      - lock_28g_0dbm at fast_cold
-     - Fixed at 28 GHz. fast_cold takes code 6 at 28 GHz and locks at 0 dBm (V_BC 0.548 V). At 31 GHz the fast_cold run does not divide (listed as lock_31g_0dbm) (whole run on 6dd4930).
+     - Fixed at 28 GHz. fast_cold takes code 7 at 28 GHz and locks at 0 dBm (V_BC 0.556 V, whole run on b678e98). At 31 GHz the fast_cold run does not divide (listed as lock_31g_0dbm).
    * - T9. The passive limit cannot meet both ends
      - At slow_hot the swing is about 147 mV a mA, so 300 mV needs 2.04 mA against the 2.06 mA the plan had. A larger R_D that brings fast_cold's 0 dBm mean under 6 mA costs about 21% of the slow_hot mean.
      - Serious
@@ -210,7 +210,7 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - The wiring on the common-emitter node p was cut from 16.1 to 8.1 fF (the tail's collector and the switches' emitters on short stacks). The open-loop mean fell from -124 to -7 mV already at 9.3 fF, an intermediate drawing. Base resistors of 19 ohm, smaller LO coupling capacitors and smaller v_lo and v_tail decoupling were tried and did not help. A near-matched IF back termination cut the mean but cost the swing at slow_hot (design notes). The model's choice of the lowest code within the budget keeps fast_cold at code 8 at 28 GHz.
      - swing_28g and min_input_28g at fast_cold, and the by-hand runs in the design notes
-     - Fixed by the redraw (W3). On revision 3's drawn cell out_mean_mv is 0.1 to 0.2 mV at every corner, and divide_28g at fast_cold divides at code 6 with a 452.8 mV swing.
+     - Fixed by the redraw (W3). On revision 3's drawn cell out_mean_mv is 0.1 mV at every corner, and divide_28g at fast_cold divides at code 7 with a 428.4 mV swing (whole run on b678e98).
    * - W1. At 0 dBm the loop collapses into common mode at f_in
      - lock_28g at tt and 0 dBm: out_p and out_n carry the same 28 GHz wave, the differential output is noise, and the LO taps reach 2.7 V. The lone tail's crest leaves the IF as common mode at f_in, passes the filter and the followers, and returns on the LO line.
      - Serious

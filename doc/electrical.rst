@@ -40,7 +40,7 @@
      - ``lock_25g``
      - met
    * - ``lock_28g_0dbm``
-     - 1.999984 (fast_cold)
+     - 1.999984 (tt)
      - 1.999984
      - 1.999987 (slow_hot)
      -
@@ -60,7 +60,7 @@
    * - ``swing_28g``
      - 335.6 (slow_hot)
      - 408.9
-     - 436.8 (fast_cold)
+     - 428.4 (fast_cold)
      - mV
      - 300 or more
      - extracted core
@@ -265,7 +265,7 @@
      - ``bias_drive``
      - met
    * - ``v_tail_shift_28g``
-     - 0.13 (fast_cold)
+     - 0.14 (fast_cold)
      - 1.05
      - 2.97 (slow_hot)
      - mV
@@ -294,7 +294,7 @@
    * - ``code_margin_28g``
      - 0.0 (slow_cold)
      - 0.0
-     - 6.0 (fast_cold)
+     - 7.0 (fast_cold)
      -
      - 1 or more
      - extracted core
@@ -330,7 +330,7 @@
    * - ``if_cm_28g``
      - 17.2 (tt)
      - 17.2
-     - 43.2 (fast_cold)
+     - 44.2 (fast_cold)
      - mV
      - 30 or less
      - extracted core
@@ -384,12 +384,12 @@
    * - ``lo_over_v_lo_25g``
      - 292.8 (tt)
      - 292.8
-     - 333.1 (slow_cold)
+     - 309.7 (fast_cold)
      - mV
      - 200 or less
      - extracted core
      - ``lock_25g``
-     - miss (worst at slow_cold)
+     - miss (worst at fast_cold)
    * - ``lo_over_v_lo_28g``
      - 307.4 (slow_hot)
      - 381.8
@@ -427,9 +427,9 @@
      - ``quiet``
      - miss (worst at tt sample 22)
    * - ``band_30g_lock``
-     -
+     - 0.0 (fast_cold)
      - 0.0
-     -
+     - 0.0 (tt)
      -
      - 0 or less
      - extracted core

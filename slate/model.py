@@ -14,10 +14,11 @@ TIE_DEG = 1e-9
 RESIDUAL_BUDGET_DEG = 10.0
 KEYS = ("f_in", "wiring_deg", "delay_s", "mixer_deg", "follower_deg", "f_filter")
 
-# Where the self term alone returns more than the output round the loop (S |H| > 1 at the model's
-# -5 dBm figures), the loop runs at its own frequency under drive and the input must pull it in. There
-# a code whose loop leads by more than this free-ran at fast_cold (design notes, the loop free-ran at
-# fast_cold near 29.75 GHz), while a lag of 23 degrees at slow_cold, where S |H| is under one, divides.
+# Where the self term at the filter's magnitude, S |H| at the model's -5 dBm figures, is over one, the
+# self loop has gain over one under drive, and the input must pull in a loop that would run at its own
+# frequency. There codes that led by 8.7 and 9 degrees free-ran at fast_cold (design notes, the loop
+# free-ran at fast_cold near 29.75 GHz), while a lag of 23 degrees at slow_cold, where S |H| is under
+# one, divides.
 LEAD_BUDGET_DEG = 7.0
 
 # Where the loop's quiescent return at 3 f_out is larger than this and its phase lies in this
@@ -166,8 +167,8 @@ def pick_code(f_out, f_filter_by_code, wiring_deg, delay_s, mixer_deg, follower_
     error among the others is taken, even outside the budget; where every code
     regenerates, the choice is made as without third_return.
     Where the chosen code's self term at the filter's magnitude, S |H|, is above
-    one, the loop runs by itself under drive, and a lead over LEAD_BUDGET_DEG
-    is not kept: the choice is made again among the codes within the budget
+    one, so that the self loop has gain over one under drive, a lead over
+    LEAD_BUDGET_DEG is not kept: the choice is made again among the codes within the budget
     that lead by no more than that, and stands as it was if there is none.
     Returns (code, residual_deg).
     """

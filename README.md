@@ -29,16 +29,16 @@ Each cell steers a set current. Q_R (base on the RF line's tap) and Q_D (base on
 
 The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions, the electrical characteristics over the four corners and the curves.
 
-Every figure below comes from one whole run of `signoff run signoff/slate.toml` and `signoff run signoff/slate_core.toml` on the design as it stands, as CI makes them (`bash .ci/run` on a clean clone of commit b76d2ac, with an empty HOME), at the corner named (`vdd=2.625` marks the rows held at the highest supply). "extracted core" means that slate_mixer_cell and slate_trim_bank were simulated as extracted from their layout and every other cell as a schematic; "schematic" rows come from benches whose own cell is not drawn. `doc/results_table.py` printed the table from the run's `spec/values.csv` files.
+Every figure below comes from one whole run of `signoff run signoff/slate.toml` and `signoff run signoff/slate_core.toml` on the design as it stands, as CI makes them (`bash .ci/run` on a clean clone of commit b678e98, with an empty HOME), at the corner named (`vdd=2.625` marks the rows held at the highest supply). "extracted core" means that slate_mixer_cell and slate_trim_bank were simulated as extracted from their layout and every other cell as a schematic; "schematic" rows come from benches whose own cell is not drawn. `doc/results_table.py` printed the table from the run's `spec/values.csv` files.
 
 | Configuration | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
 | slate | divide_tt | 1.9996 or more and 2.0004 or less | 1.999982, extracted core |  |  |  |
-| slate | divide_28g_m5dbm | 1.9996 or more and 2.0004 or less | 1.999982, extracted core | 1.999981, extracted core | 1.999988, extracted core | 1.999984, extracted core |
+| slate | divide_28g_m5dbm | 1.9996 or more and 2.0004 or less | 1.999982, extracted core | 1.999981, extracted core | 1.999988, extracted core | 1.999983, extracted core |
 | slate | lock_25g_0dbm | 1.9996 or more and 2.0004 or less | 2.0, extracted core | 2.000002, extracted core | 2.000003, extracted core | 1.999999, extracted core |
-| slate | lock_28g_0dbm | 1.9996 or more and 2.0004 or less | 1.999984, extracted core | 1.999985, extracted core | 1.999987, extracted core | 1.999984, extracted core |
+| slate | lock_28g_0dbm | 1.9996 or more and 2.0004 or less | 1.999984, extracted core | 1.999985, extracted core | 1.999987, extracted core | 1.999986, extracted core |
 | slate | min_input_28g | -8 or less dBm | -12.25 dBm, extracted core | -12.5 dBm, extracted core | -10.5 dBm, extracted core | -12.5 dBm, extracted core |
-| slate | swing_28g | 300 or more mV | 408.9 mV, extracted core | 424.3 mV, extracted core | 335.6 mV, extracted core | 436.8 mV, extracted core |
+| slate | swing_28g | 300 or more mV | 408.9 mV, extracted core | 424.3 mV, extracted core | 335.6 mV, extracted core | 428.4 mV, extracted core |
 | slate | quiet | 10 or less mV | 3.7445 mV, extracted core | 3.6346 mV, extracted core | 4.1109 mV, extracted core | 3.174 mV, extracted core |
 | slate | power_tt | 55 or less mW | 24.61 mW, extracted core |  |  |  |
 | slate | budget_mixer | 6 or less mA | 5.541178 mA, schematic |  |  |  |
@@ -55,39 +55,39 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 | slate | additive_noise | -140 or less dBc/Hz | -151.2 dBc/Hz, extracted core |  |  |  |
 | slate | switch_vds | 1.2 or less V | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core | 0.0 V, extracted core |
 | slate | loop_gain_a0 | 0.9 or less | 0.7697, extracted core | 0.7535, extracted core | 0.7404, extracted core | 0.712, extracted core |
-| slate | vce_max_25g | 1.5 or less V | 1.472 V (vdd=2.625), extracted core | 1.424 V (vdd=2.625), extracted core | 1.397 V (vdd=2.625), extracted core | 1.482 V (vdd=2.625), extracted core |
+| slate | vce_max_25g | 1.5 or less V | 1.472 V (vdd=2.625), extracted core | 1.429 V (vdd=2.625), extracted core | 1.397 V (vdd=2.625), extracted core | 1.482 V (vdd=2.625), extracted core |
 | slate | vce_max_31g | 1.5 or less V | 1.596 V (vdd=2.625), extracted core | 1.541 V (vdd=2.625), extracted core | 1.567 V (vdd=2.625), extracted core | 2.02 V (vdd=2.625), extracted core |
 | slate | mixer_ma | 6 or less mA | 5.851 mA, extracted core |  |  |  |
-| slate | vbc_max_25g | 0.4 or less V | 0.552 V, extracted core | 0.622 V, extracted core | 0.389 V, extracted core | 0.743 V, extracted core |
-| slate | vbc_max_28g | 0.4 or less V | 0.393 V, extracted core | 0.723 V, extracted core | 0.579 V, extracted core | 0.548 V, extracted core |
+| slate | vbc_max_25g | 0.4 or less V | 0.552 V, extracted core | 0.625 V, extracted core | 0.389 V, extracted core | 0.743 V, extracted core |
+| slate | vbc_max_28g | 0.4 or less V | 0.393 V, extracted core | 0.723 V, extracted core | 0.579 V, extracted core | 0.556 V, extracted core |
 | slate | bias_loop_driven | 45 or more deg | 56.6 deg, extracted core | 59.4 deg, extracted core | 55.5 deg, extracted core | 60.4 deg, extracted core |
-| slate | v_tail_shift_28g | 5 or less mV | 1.05 mV, extracted core | 0.77 mV, extracted core | 2.97 mV, extracted core | 0.13 mV, extracted core |
+| slate | v_tail_shift_28g | 5 or less mV | 1.05 mV, extracted core | 0.77 mV, extracted core | 2.97 mV, extracted core | 0.14 mV, extracted core |
 | slate | v_tail_shift_31g | 5 or less mV | 1.06 mV, extracted core | 0.8 mV, extracted core | 3.0 mV, extracted core | 0.15 mV, extracted core |
 | slate | vbc_max_31g | 0.4 or less V | 0.745 V, extracted core | 0.747 V, extracted core | 0.572 V, extracted core | 0.891 V, extracted core |
-| slate | code_margin_28g | 1 or more | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core | 6.0, extracted core |
-| slate | code_margin_25g | 1 or more | 7.0, extracted core | 2.0, extracted core | 0.0, extracted core | 0.0, extracted core |
+| slate | code_margin_28g | 1 or more | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core | 7.0, extracted core |
+| slate | code_margin_25g | 1 or more | 7.0, extracted core | 4.0, extracted core | 0.0, extracted core | 0.0, extracted core |
 | slate | code_margin_31g | 1 or more | 0.0, extracted core | 0.0, extracted core | 0.0, extracted core | 2.0, extracted core |
-| slate | if_cm_25g | 30 or less mV | 70.3 mV, extracted core | 38.3 mV, extracted core | 31.9 mV, extracted core | 110.8 mV, extracted core |
-| slate | if_cm_28g | 30 or less mV | 17.2 mV, extracted core | 21.1 mV, extracted core | 21.4 mV, extracted core | 43.2 mV, extracted core |
+| slate | if_cm_25g | 30 or less mV | 70.3 mV, extracted core | 41.4 mV, extracted core | 31.9 mV, extracted core | 110.8 mV, extracted core |
+| slate | if_cm_28g | 30 or less mV | 17.2 mV, extracted core | 21.1 mV, extracted core | 21.4 mV, extracted core | 44.2 mV, extracted core |
 | slate | if_cm_31g | 30 or less mV | 53.2 mV, extracted core | 73.8 mV, extracted core | 64.9 mV, extracted core | 21.4 mV, extracted core |
 | slate | out_mean | 20 or less mV | 0.1 mV, extracted core | 0.1 mV, extracted core | 0.1 mV, extracted core | 0.1 mV, extracted core |
-| slate | if_tap_pp_25g | 650 or less mV | 1008.1 mV, extracted core | 840.2 mV, extracted core | 708.1 mV, extracted core | 1353.1 mV, extracted core |
-| slate | if_tap_pp_28g | 650 or less mV | 885.5 mV, extracted core | 1162.3 mV, extracted core | 1075.6 mV, extracted core | 1094.5 mV, extracted core |
+| slate | if_tap_pp_25g | 650 or less mV | 1008.1 mV, extracted core | 826.5 mV, extracted core | 708.1 mV, extracted core | 1353.1 mV, extracted core |
+| slate | if_tap_pp_28g | 650 or less mV | 885.5 mV, extracted core | 1162.3 mV, extracted core | 1075.6 mV, extracted core | 1098.3 mV, extracted core |
 | slate | if_tap_pp_31g | 650 or less mV | 1235.1 mV, extracted core | 1075.5 mV, extracted core | 869.1 mV, extracted core | 1775.1 mV, extracted core |
-| slate | lo_over_v_lo_25g | 200 or less mV | 292.8 mV, extracted core | 333.1 mV, extracted core | 297.3 mV, extracted core | 309.7 mV, extracted core |
-| slate | lo_over_v_lo_28g | 200 or less mV | 381.8 mV, extracted core | 406.7 mV, extracted core | 307.4 mV, extracted core | 372.6 mV, extracted core |
+| slate | lo_over_v_lo_25g | 200 or less mV | 292.8 mV, extracted core | 303.0 mV, extracted core | 297.3 mV, extracted core | 309.7 mV, extracted core |
+| slate | lo_over_v_lo_28g | 200 or less mV | 381.8 mV, extracted core | 406.7 mV, extracted core | 307.4 mV, extracted core | 366.1 mV, extracted core |
 | slate | lo_over_v_lo_31g | 200 or less mV | 494.1 mV, extracted core | 513.5 mV, extracted core | 448.0 mV, extracted core | 657.5 mV, extracted core |
 | slate | swing_mismatch | 300 or more mV |  |  | 265.4 to 337.2 mV, 16 samples, extracted core |  |
 | slate | quiet_mismatch_wide | 10 or less mV | 3.6526 to 12.5063 mV, 24 samples, extracted core |  |  |  |
-| slate | band_30g_lock | 0 or less | 0.0, extracted core |  |  |  |
-| slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 1.999982, layout | 1.999981, layout | 1.999988, layout | 1.999984, layout |
+| slate | band_30g_lock | 0 or less | 0.0, extracted core |  |  | 0.0, extracted core |
+| slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 1.999982, layout | 1.999981, layout | 1.999988, layout | 1.999983, layout |
 | slate_core | trim_bank_monotonic | 0.5 or more | 0.6853, layout | 0.6746, layout | 0.5731, layout | 0.6927, layout |
 
 lock_31g_0dbm is the one row without a figure at every corner. It locks at tt, slow_cold and slow_hot. At fast_cold the 0 dBm run at the model's code, now code 2, completes and does not divide: the output's 14 GHz fundamental is 11.1 mV and its zero crossings read 26.4 GHz (at code 0, before the model left out the codes that regenerate the third harmonic, 26.1 mV and 35.4 GHz). With revision 3's follower sinks the code 0 run stopped with "timestep too small" at 9.29 ns, and with reltol 3e-5 it free-ran near 16.8 GHz (design notes, the 31 GHz run at fast_cold free-runs at the model's code). The 31 GHz rows at fast_cold (vce_max_31g 2.020 V, vbc_max_31g 0.891 V, if_tap_pp_31g 1775.1 mV, lo_over_v_lo_31g 657.5 mV, if_cm_31g 21.4 mV) come from that run, which does not divide.
 
-The divider locks at -10.5 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.5 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). Where that code's self term at the filter's magnitude is over one, so that the loop runs by itself under drive (at fast_cold from 26.25 GHz up, and at slow_cold from 25 to 25.5 GHz), it keeps the loop's lead within 7 degrees (design notes, the loop free-ran at fast_cold near 29.75 GHz). It leaves out the codes whose quiescent loop return at 3 f_out is above 0.205 with its phase between -16 and +2 degrees, where the output's third harmonic was regenerated and out_p - out_n crossed zero three times each half-period at tt from 29.5 to 30.25 GHz; these bounds are fitted to the tt runs (design notes, the output crossed zero three times near 30 GHz). The project row band_30g_lock holds lock at tt and fast_cold from 29.25 to 30.75 GHz in 0.25 GHz steps at -5 and 0 dBm and is met at both (no run unlocked). At 28 GHz the model takes code 0 at tt, slow_cold and slow_hot and code 7 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.74 V at 25 and 28 GHz at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.507 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 21 mV at 28 GHz except at fast_cold (43 mV), but it is narrow: 32 to 111 mV at 25 GHz and 53 to 74 mV at 31 GHz where the run divides (design notes, the IF common-mode trap). The project rows if_tap_pp_25g to if_tap_pp_31g (650 mV) and lo_over_v_lo_25g to lo_over_v_lo_31g (200 mV) hold revision 4's targets for the 0 dBm excursions; revision 3 misses them. The project rows swing_mismatch (16 samples at slow_hot) and quiet_mismatch_wide (24 samples at tt) hold the swing and the quiet output over wider mismatch draws than the locked eight samples, and both miss on the extracted core (design notes, the slow_hot swing and the quiet output with mismatch). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
+The divider locks at -10.5 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.5 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). Where that code's self term at the filter's magnitude is over one, so that the self loop has gain over one under drive, it keeps the loop's lead within 7 degrees, which moves the code at fast_cold from 26.25 to 30 GHz and at slow_cold from 25 to 25.5 GHz (design notes, the loop free-ran at fast_cold near 29.75 GHz). It leaves out the codes whose quiescent loop return at 3 f_out is above 0.205 with its phase between -16 and +2 degrees, where the output's third harmonic was regenerated and out_p - out_n crossed zero three times each half-period at tt from 29.5 to 30.25 GHz; these bounds are fitted to the tt runs (design notes, the output crossed zero three times near 30 GHz). The project row band_30g_lock holds lock at tt and fast_cold from 29.25 to 30.75 GHz in 0.25 GHz steps at -5 and 0 dBm and is met at both (no run unlocked). At 28 GHz the model takes code 0 at tt, slow_cold and slow_hot and code 7 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.74 V at 25 and 28 GHz at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.507 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 21 mV at 28 GHz except at fast_cold (44 mV), but it is narrow: 32 to 111 mV at 25 GHz and 53 to 74 mV at 31 GHz where the run divides (design notes, the IF common-mode trap). The project rows if_tap_pp_25g to if_tap_pp_31g (650 mV) and lo_over_v_lo_25g to lo_over_v_lo_31g (200 mV) hold revision 4's targets for the 0 dBm excursions; revision 3 misses them. The project rows swing_mismatch (16 samples at slow_hot) and quiet_mismatch_wide (24 samples at tt) hold the swing and the quiet output over wider mismatch draws than the locked eight samples, and both miss on the extracted core (design notes, the slow_hot swing and the quiet output with mismatch). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
 
-The model's minimum input is within 1.81, 1.56 and 0.84 dB of the transistors' at 25, 28 and 31 GHz at tt (-11.90 against -10.09 dBm, -13.75 against -12.19 dBm and -13.00 against -12.16 dBm), so the model reads a little low at every frequency. Against the smallest cycle peak, the output's 14 GHz fundamental at -5 dBm is 299.9, 276.1, 227.5 and 339.9 mV at tt, slow_cold, slow_hot and fast_cold, and the output's mean is 0.1 mV. divide_28g's delay_error_codes is 1 at every corner. The additive noise estimate is -151.2 dBc/Hz at 1 MHz from the 14 GHz carrier at tt (an estimate from `.noise`, see below). The stretch lock range at tt, 0 dBm and code 0 (the code for 28 GHz) runs from 25.75 to 35.75 GHz, 32.5%.
+The model's minimum input is within 1.81, 1.56 and 0.84 dB of the transistors' at 25, 28 and 31 GHz at tt (-11.90 against -10.09 dBm, -13.75 against -12.19 dBm and -13.00 against -12.16 dBm), so the model reads a little low at every frequency. Against the smallest cycle peak, the output's 14 GHz fundamental at -5 dBm is 299.9, 276.1, 227.5 and 336.6 mV at tt, slow_cold, slow_hot and fast_cold, and the output's mean is 0.1 mV. divide_28g's delay_error_codes is 1 at every corner. The additive noise estimate is -151.2 dBc/Hz at 1 MHz from the 14 GHz carrier at tt (an estimate from `.noise`, see below). The stretch lock range at tt, 0 dBm and code 0 (the code for 28 GHz) runs from 25.75 to 35.75 GHz, 32.5%.
 
 ## Set-up and use
 
@@ -147,4 +147,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845 (the command logs of divide_28g, the lock benches and the lock range), against a 60 s budget. Four looser integration settings were compared on the second cut, and reltol 3e-4 and 5e-4 again on revision 3; each moved a figure of the comparison past its bound (on revision 3, V_CE and V_BC of the 0 dBm run at tt by 11 to 48 mV), so none was taken (design notes, integration settings on revision 3). `bash .ci/run` on a clean clone with an empty HOME, with nothing else running, took 2753 and 3002 s of wall time and 19,637 and 21,972 s of CPU on 8 cores in those two runs, 2399 s and 17,480 s in a third on c85262c, and 2312 s and 16,670 s in a fourth on 7805e08, with the same figures in every row, against the 30 minute and 9,000 s aims (listed in `signoff/pending`). A fifth, on 81784af (the same circuits with more printed figures), took 2357 s and 17,260 s. The sixth, on ef54818 (the same circuits with six more project rows), took 1455 s and 10,516 s on an 8-core AMD EPYC machine, whose 12 ns divider, lock and lock range transients that ran to their end took 43.3 to 79.2 s of CPU each; the wall time met the 30 minute aim there, and the CPU did not meet 9,000 s. A seventh, on 81f5c9f on the same machine, took 1301 s and 9,363 s with the same figures in every row. An eighth, on 6dd4930 (the follower sinks on v_off, and two more mismatch rows that add 32 transients), took 1493 s and 11,179 s on an 8-core AMD EPYC machine, with its 12 ns divider, lock and lock range transients at 37.7 to 81.8 s of CPU each; a worker's layout checks ran beside it for some minutes at its start, so it is not a clean measurement. A ninth, on 84bf214 (the same circuits and rows), with nothing else running, took 1455 s and 10,923 s with the same figure in every row. A tenth, on b76d2ac (the model's new rule, sixteen AC runs more a pick, and the band_30g bench, fourteen 12 ns runs that took 1,657 s of CPU), with nothing else running, took 3451 s and 25,568 s on an 8-core AMD EPYC machine whose 12 ns divider, lock, lock range and band transients took 71.2 to 180.4 s of CPU each, about twice the ninth run's 37.7 to 81.8 s, so neither aim is met there. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in rounds of concurrent transients. The stretch lock range runs its two sides side by side, which took it from 1465 s of wall time to 738 and 836 s. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
+One 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845 (the command logs of divide_28g, the lock benches and the lock range), against a 60 s budget. Four looser integration settings were compared on the second cut, and reltol 3e-4 and 5e-4 again on revision 3; each moved a figure of the comparison past its bound (on revision 3, V_CE and V_BC of the 0 dBm run at tt by 11 to 48 mV), so none was taken (design notes, integration settings on revision 3). `bash .ci/run` on a clean clone with an empty HOME, with nothing else running, took 2753 and 3002 s of wall time and 19,637 and 21,972 s of CPU on 8 cores in those two runs, 2399 s and 17,480 s in a third on c85262c, and 2312 s and 16,670 s in a fourth on 7805e08, with the same figures in every row, against the 30 minute and 9,000 s aims (listed in `signoff/pending`). A fifth, on 81784af (the same circuits with more printed figures), took 2357 s and 17,260 s. The sixth, on ef54818 (the same circuits with six more project rows), took 1455 s and 10,516 s on an 8-core AMD EPYC machine, whose 12 ns divider, lock and lock range transients that ran to their end took 43.3 to 79.2 s of CPU each; the wall time met the 30 minute aim there, and the CPU did not meet 9,000 s. A seventh, on 81f5c9f on the same machine, took 1301 s and 9,363 s with the same figures in every row. An eighth, on 6dd4930 (the follower sinks on v_off, and two more mismatch rows that add 32 transients), took 1493 s and 11,179 s on an 8-core AMD EPYC machine, with its 12 ns divider, lock and lock range transients at 37.7 to 81.8 s of CPU each; a worker's layout checks ran beside it for some minutes at its start, so it is not a clean measurement. A ninth, on 84bf214 (the same circuits and rows), with nothing else running, took 1455 s and 10,923 s with the same figure in every row. A tenth, on b76d2ac (the model's new rule, sixteen AC runs more a pick, and the band_30g bench, fourteen 12 ns runs that took 1,657 s of CPU), with nothing else running, took 3451 s and 25,568 s on an 8-core AMD EPYC machine whose 12 ns divider, lock, lock range and band transients took 71.2 to 180.4 s of CPU each, about twice the ninth run's 37.7 to 81.8 s, so neither aim is met there. An eleventh, on b678e98 (the model's lead rule, and band_30g at fast_cold as well, fourteen transients more that took 941 s of CPU), with nothing else running, took 2198 s and 16,285 s on an 8-core AMD EPYC machine whose 12 ns divider, lock, lock range and band transients took 40.2 to 95.5 s of CPU each; neither aim is met. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in rounds of concurrent transients. The stretch lock range runs its two sides side by side, which took it from 1465 s of wall time to 738 and 836 s. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
