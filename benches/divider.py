@@ -156,12 +156,13 @@ def noise_sigma(current, f_out, step=NOISE_STEP):
 
 
 def transient(where, code, f_in, level_dbm, stop, current, name, stress=False, mixer=False, step=NOISE_STEP,
-              iref="200u", extra=()):
+              iref="200u", extra=(), max_step=MAX_STEP):
     """The whole divider with its noise current, from rest, no initial condition.
 
     current is the noise density at each output at f_in/2 (A/rtHz). stress saves
     every npn13G2 terminal and all three supplies, mixer only the mixer's supply
     current, extra the named nodes too. iref is the reference source's value.
+    max_step is the largest time step; below 1 ps the record is also written at it.
     """
     sigma = noise_sigma(current, f_in / 2, step)
     if level_dbm is None:
@@ -191,7 +192,7 @@ INN 0 out_n dc 0 trrandom(2 {step} 0 {sigma} 0)
 .options method=gear reltol=1e-4
 .control
 save {vectors} {currents}
-tran 1p {stop} 0 {MAX_STEP}
+tran {"1p" if max_step >= 1e-12 else "%g" % max_step} {stop} 0 {max_step}
 linearize
 wrdata {name}.txt {vectors}
 {"wrdata %s_supply.txt %s" % (name, currents) if supplies else ""}
@@ -404,7 +405,7 @@ def lock_range(where, code, f_centre, level_dbm, stop, current, span=8e9, resolu
     return 0
 
 
-def band_point(where, code, f_in, level_dbm, stop, current):
+def band_point(where, code, f_in, level_dbm, stop, current, max_step=MAX_STEP):
     """Lock at one frequency and level, with the output's third harmonic and zero crossings.
 
     A run that stops on its time step counts as no lock, as in locks(). The
@@ -414,7 +415,7 @@ def band_point(where, code, f_in, level_dbm, stop, current):
     name = "band_%.2f_%+.0f" % (f_in / 1e9, level_dbm)
     head = "%.2f GHz, %+.0f dBm, code %d:" % (f_in / 1e9, level_dbm, code)
     try:
-        wave, _ = transient(where, code, f_in, level_dbm, stop, current, name)
+        wave, _ = transient(where, code, f_in, level_dbm, stop, current, name, max_step=max_step)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
@@ -433,7 +434,7 @@ def band_point(where, code, f_in, level_dbm, stop, current):
     return result.locked
 
 
-def band(where, frequencies, levels, stop):
+def band(where, frequencies, levels, stop, max_step=MAX_STEP):
     """Lock over frequencies and levels, each frequency at the model's code, side by side.
 
     The block runs and the noise deck reuse their file names, so the codes are
@@ -447,7 +448,7 @@ def band(where, frequencies, levels, stop):
               % (f_in / 1e9, code, residual, model.lock_window_deg(found["S"], found["P"]), third_text(found, code)))
         jobs += [(code, f_in, level, current) for level in levels]
     with ThreadPoolExecutor(max_workers=BAND_WORKERS) as pool:
-        locked = list(pool.map(lambda job: band_point(where, job[0], job[1], job[2], stop, job[3]), jobs))
+        locked = list(pool.map(lambda job: band_point(where, job[0], job[1], job[2], stop, job[3], max_step), jobs))
     print("points = %d" % len(jobs))
     print("unlocked = %d" % locked.count(False))
     return 0
@@ -512,6 +513,7 @@ def main(argv=None):
     parser.add_argument("--fstop", type=float, help="band: the last frequency, from --fin")
     parser.add_argument("--fstep", type=float, default=0.25e9, help="band: the frequency step")
     parser.add_argument("--levels", default="-5,0", help="band: the input levels in dBm, comma-separated")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="band: the largest time step")
     args = parser.parse_args(argv)
     where = spice.corner()
     if args.mode == "band":
@@ -519,7 +521,10 @@ def main(argv=None):
             parser.error("band needs --fstop at or above --fin and a positive --fstep")
         steps = int(round((args.fstop - args.fin) / args.fstep))
         levels = [float(level) for level in args.levels.split(",")]
-        return band(where, [args.fin + args.fstep * step for step in range(steps + 1)], levels, args.stop)
+        if not 0 < args.max_step <= MAX_STEP:
+            parser.error("band needs a --max-step above zero and at most %g s" % MAX_STEP)
+        return band(where, [args.fin + args.fstep * step for step in range(steps + 1)], levels, args.stop,
+                    args.max_step)
 
     # quiet runs every code the model picks in the band
     frequencies = BENCH_FREQUENCIES if args.mode == "quiet" else (args.fin,)

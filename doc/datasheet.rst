@@ -110,7 +110,8 @@ slow_cold and slow_hot and code 7 at fast_cold in the whole run on b678e98
 at 3 f_out would regenerate the output's third harmonic, which at code 0 made
 out_p - out_n cross zero three times each half-period at tt from 29.5 to
 30.25 GHz (design notes, the output crossed zero three times near 30 GHz). At
-tt it takes codes 2, 2, 2 and 1 at 29.5, 29.75, 30 and 30.25 GHz, and the row
+tt it takes codes 2, 2, 2 and 1 at 29.5, 29.75, 30 and 30.25 GHz and code 1 from
+30.35 to 30.7 GHz, and the row
 band_30g_lock is met: at tt and fast_cold every 0.25 GHz step from 29.25 to
 30.75 GHz locks at -5 and 0 dBm (whole run on b678e98). Where the self loop has gain over one
 under drive, the model keeps the loop's lead within 7 degrees, which moves the

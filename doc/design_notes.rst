@@ -1892,3 +1892,45 @@ the same output, period and filter curves as on b76d2ac. The model's curve
 moves where the code moved: at fast_cold -12.00, -13.45 and -14.15 dBm at
 26.5, 28 and 29.5 GHz (-12.45, -13.60 and -14.65 before), and at slow_cold
 -13.20 dBm at 25 GHz (-13.80 before).
+
+Three crossings near 30.5 GHz with a finer time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bounds of the interval that the model leaves out for the third harmonic
+were fitted to band_30g runs with gear and a 1 ps largest step, which read the
+third harmonic near 46 GHz about a tenth low. The band bench now takes a
+largest step (``--max-step``), and below 1 ps it also writes the record at that
+step. The project row band_30g_fine_lock runs the band bench at tt with a
+0.25 ps largest step from 30.35 to 30.75 GHz in 0.05 GHz steps at -5 dBm. With
+the model as it was (``signoff sim signoff/slate.toml band_30g_fine --corner
+tt --samples 0`` on b5c9e31 plus the bench, with the range then ending at
+30.65 GHz), 30.45 and 30.5 GHz at code 0 did not lock: their returns at
+3 f_out were 0.215 at -16.0 degrees and 0.213 at -16.9 degrees, just outside
+the interval, and the third was 0.36 and 0.35 of the fundamental at -5.3 and
+-5.5 degrees, with 2.41 and 2.11 zero crossings a period. Each such run took
+60 to 63 s of CPU, no more than a run at 1 ps. 30.35, 30.4 (code 1) and 30.55
+to 30.65 GHz (code 0) locked.
+
+A first change moved the lower bound to -20 degrees. In the bench's band mode
+at tt and a 0.25 ps step (run outside signoff in the environment it gives)
+30.35 to 30.65 GHz then took code 1 and locked at -8, -5 and 0 dBm (21 runs),
+but 30.7 GHz at code 0, whose return is 0.206 at -20.1 degrees, did not lock
+at -5 dBm (2.02 crossings a period, third 0.32 at -5.8 degrees), while 30.75
+and 30.8 GHz at code 0 (returns 0.204 and about 0.203, under 0.205) and 30.85
+to 31 GHz at -5 dBm locked. The bound is now -22 degrees. 30.7 GHz then takes
+code 1 and locks at -8, -5 and 0 dBm (third 0.30 at +2 degrees at -5 dBm).
+
+On the block figures saved for the lead rule above (25 to 31 GHz in 0.25 GHz
+steps at the four corners and at 2.625 V), the code changes only at tt and
+30.5 GHz (also at 2.625 V), and at slow_cold at 29.25 GHz (also at 2.625 V)
+and 29.5 GHz, each from code 0 to code 1; 30.7 GHz is not on that grid. No
+lock row's frequency moves. At a 0.25 ps step every one of these locks at -8,
+-5 and 0 dBm, and the tt band from 29.25 to 30.25 GHz at its codes (0, 2, 2,
+2 and 1) does as well (15 runs). In the 33 runs at tt at code 1 the third is
+0.29 to 0.38 of the fundamental at +1.7 to +10.8 degrees, and none fails the
+waveform reader. At slow_cold and 29.5 GHz code 0 had locked with the third at +10
+to +15 degrees, so that move was not needed there. As at 30.5 GHz, the
+thirds at code 0 between 30.55 and 31 GHz (0.28 to 0.34 at -5.3 to -5.8
+degrees) lie close to where the output crosses three times, and whether a
+run crosses there follows its noise as much as the return: 30.55 to 30.65 GHz
+locked at code 0 and 30.7 GHz did not. The interval is a fit to these runs.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, Y1 to Y3 in mismatch runs and in the documents, and Y4 and Y5 in runs over the band, not by a reviewer. The second cut was read as a designer would, from a clean-clone CI run's logs and waveforms, and its faults (W1 to W3) and revision 3's (S1 to S5) follow. Revision 3 as built departs from its plan in the Delta V generator, the LO coupling and c, and a proposed widening of the IF trap with a differential inductor, so the changed plan was read by one reviewer who had only the specification and the changed plan, by hand calculation (U1 to U13). The widened trap was not built. Revision 3 as built was then read as a designer would, from a clean-clone whole run's logs and waveforms (X1 to X6), and revision 4 of the plan by one reviewer who had only the specification, the plan and the measured figures, by hand calculation (V1 to V5, M1 to M3). Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
+Before any design work, the SLATE plan was reviewed by reviewers who had no part in it. They worked by reading and hand calculation only, with no circuit simulation, and a second reading of the same kind added cases C1 to C3. The first cut was then read as a designer would, from its netlists, logs and waveforms (F1 to F7), and the plan revised for it was read by one reviewer by hand (T1 to T6). The changed tail and input match were read once more by one reviewer who had only the specification and the changed plan, by hand calculation (T7 to T11). D1 was found in runs of the drawn core, Y1 to Y3 in mismatch runs and in the documents, and Y4 to Y6 in runs over the band, not by a reviewer. The second cut was read as a designer would, from a clean-clone CI run's logs and waveforms, and its faults (W1 to W3) and revision 3's (S1 to S5) follow. Revision 3 as built departs from its plan in the Delta V generator, the LO coupling and c, and a proposed widening of the IF trap with a differential inductor, so the changed plan was read by one reviewer who had only the specification and the changed plan, by hand calculation (U1 to U13). The widened trap was not built. Revision 3 as built was then read as a designer would, from a clean-clone whole run's logs and waveforms (X1 to X6), and revision 4 of the plan by one reviewer who had only the specification, the plan and the measured figures, by hand calculation (V1 to V5, M1 to M3). Each row names the bench, figure or test that covers it, and the status column gives the state after the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -438,4 +438,10 @@ Before any design work, the SLATE plan was reviewed by reviewers who had no part
      - Serious
      - Where S |H| exceeds one, the model keeps the lead within 7 degrees.
      - band_30g_lock at fast_cold
+     - Fixed.
+   * - Y6. Three crossings near 30.5 GHz at a finer step
+     - At tt, 30.45 to 30.7 GHz, code 0, a 0.25 ps step: some half-periods crossed three times.
+     - Minor
+     - The model's interval reaches -22 degrees.
+     - band_30g_fine_lock
      - Fixed.

@@ -23,9 +23,12 @@ LEAD_BUDGET_DEG = 7.0
 
 # Where the loop's quiescent return at 3 f_out is larger than this and its phase lies in this
 # interval, the output's third harmonic is regenerated (third_regenerates). Fitted to the
-# band_30g runs at tt (design notes, the output crossed zero three times near 30 GHz).
+# band_30g runs at tt, and the lower bound moved from -16 to -22 degrees, where runs at tt with
+# the time step at 0.25 ps crossed three times at -16.0, -16.9 and -20.1 degrees (design notes,
+# the output crossed zero three times near 30 GHz, and three crossings near 30.5 GHz with a finer
+# time step).
 THIRD_RETURN_MAX = 0.205
-THIRD_KEEP_OUT_DEG = (-16.0, 2.0)
+THIRD_KEEP_OUT_DEG = (-22.0, 2.0)
 
 
 def self_loop_phase_deg(f_out, wiring_deg, delay_s, mixer_deg, f_filter, follower_deg):
@@ -141,7 +144,8 @@ def third_regenerates(third_return):
     crossed zero three times each half-period, while codes of the same
     frequencies with a smaller return there divided cleanly. third_return is
     the complex return ratio (blocks.third_returns). The interval is fitted to
-    those runs and is not symmetric about zero phase. The return is taken
+    those runs, and to runs from 30.45 to 30.7 GHz with a 0.25 ps time step,
+    and is not symmetric about zero phase. The return is taken
     without drive, which may account for that; it was not checked.
     """
     low, high = THIRD_KEEP_OUT_DEG

@@ -143,3 +143,25 @@ def test_band_counts_a_third_that_crosses_zero_three_times(monkeypatch, capsys):
     assert re.search(r"^unlocked = 1$", out, re.M)
     assert re.search(r"28.00 GHz, \+0 dBm, code 0: no lock.*6.00 crossings a period", out)
     assert re.search(r"28.00 GHz, -5 dBm, code 0: locked.*2.00 crossings a period", out)
+
+
+@pytest.mark.parametrize("max_step, tran", [(1e-12, "tran 1p 1.2e-08 0 1e-12"),
+                                            (0.25e-12, "tran 2.5e-13 1.2e-08 0 2.5e-13")])
+def test_transient_writes_its_record_at_a_finer_largest_step(monkeypatch, tmp_path, max_step, tran):
+    decks = []
+
+    def run(deck, name, folder):
+        decks.append(deck)
+        raise Stopped
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench.spice, "preamble", lambda where: "* preamble")
+    with pytest.raises(Stopped):
+        bench.transient({"dir": tmp_path}, 0, 30.5e9, -5.0, 12e-9, 5e-11, "band", max_step=max_step)
+    assert re.search(r"^%s$" % re.escape(tran), decks[0], re.M)
+
+
+def test_band_refuses_a_largest_step_over_1_ps(monkeypatch):
+    monkeypatch.setattr(bench.spice, "corner", lambda: {"dir": Path("."), "vdd": 2.5})
+    with pytest.raises(SystemExit):
+        bench.main(["band", "--fin", "30.5e9", "--fstop", "30.5e9", "--max-step", "2e-12"])

@@ -223,7 +223,9 @@ def polar(magnitude, degrees):
 @pytest.mark.parametrize("value, regenerates", [
     (polar(0.25, -5.0), True),
     (polar(0.25, 4.0), False),     # ahead of the interval
-    (polar(0.25, -17.0), False),   # behind it
+    (polar(0.25, -17.0), True),    # 30.5 GHz at tt, code 0, with a 0.25 ps step
+    (polar(0.25, -21.0), True),    # 30.7 GHz at tt, code 0, is at -20.1 degrees
+    (polar(0.25, -23.0), False),   # behind it
     (polar(0.20, -5.0), False),    # too small a return
     (polar(0.25, 175.0), False),   # far from zero phase
 ])
