@@ -103,7 +103,8 @@ def test_divide_prints_the_third_harmonic(monkeypatch, capsys, third_deg):
     assert "qr_mean_ma" not in figures and "if_tap_pp_mv" not in figures
 
 
-def test_stress_deck_saves_every_section_current(monkeypatch, tmp_path):
+def transient_deck(monkeypatch, tmp_path, *args, **options):
+    """The deck that bench.transient writes, stopped before ngspice runs."""
     decks = []
 
     def run(deck, name, folder):
@@ -113,9 +114,12 @@ def test_stress_deck_saves_every_section_current(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench.spice, "preamble", lambda where: "* preamble")
     with pytest.raises(Stopped):
-        bench.transient({"dir": tmp_path}, 9, 31e9, 0.0, STOP, 5e-11, "lock", stress=True)
+        bench.transient({"dir": tmp_path}, *args, **options)
+    return decks[0]
 
-    deck = decks[0]
+
+def test_stress_deck_saves_every_section_current(monkeypatch, tmp_path):
+    deck = transient_deck(monkeypatch, tmp_path, 9, 31e9, 0.0, STOP, 5e-11, "lock", stress=True)
     save = re.search(r"^save (.*)$", deck, re.M).group(1).split()
     supply = re.search(r"^wrdata lock_supply\.txt (.*)$", deck, re.M).group(1).split()
     expected = ["l.xdut.xmix.%s.l1#branch" % name for name in ("xlip0", "xlin0", "xlip1", "xlin1", "xlip2", "xlin2")]
@@ -148,17 +152,8 @@ def test_band_counts_a_third_that_crosses_zero_three_times(monkeypatch, capsys):
 @pytest.mark.parametrize("max_step, tran", [(1e-12, "tran 1p 1.2e-08 0 1e-12"),
                                             (0.25e-12, "tran 2.5e-13 1.2e-08 0 2.5e-13")])
 def test_transient_writes_its_record_at_a_finer_largest_step(monkeypatch, tmp_path, max_step, tran):
-    decks = []
-
-    def run(deck, name, folder):
-        decks.append(deck)
-        raise Stopped
-
-    monkeypatch.setattr(bench.spice, "run", run)
-    monkeypatch.setattr(bench.spice, "preamble", lambda where: "* preamble")
-    with pytest.raises(Stopped):
-        bench.transient({"dir": tmp_path}, 0, 30.5e9, -5.0, 12e-9, 5e-11, "band", max_step=max_step)
-    assert re.search(r"^%s$" % re.escape(tran), decks[0], re.M)
+    deck = transient_deck(monkeypatch, tmp_path, 0, 30.5e9, -5.0, 12e-9, 5e-11, "band", max_step=max_step)
+    assert re.search(r"^%s$" % re.escape(tran), deck, re.M)
 
 
 def test_band_refuses_a_largest_step_over_1_ps(monkeypatch):
