@@ -126,12 +126,12 @@
      -
    * - tt
      - 30.5
-     - 0
+     - 1
      - locked
-     - 1.999994
-     - 1.463
-     - rf2 at 0.841 ns
-     - 0.758
+     - 1.999993
+     - 1.466
+     - rf2 at 0.775 ns
+     - 0.753
      - switch2n at 0.771 ns
      -
    * - tt

@@ -113,7 +113,9 @@ out_p - out_n cross zero three times each half-period at tt from 29.5 to
 tt it takes codes 2, 2, 2 and 1 at 29.5, 29.75, 30 and 30.25 GHz and code 1 from
 30.35 to 30.7 GHz, and the row
 band_30g_lock is met: at tt and fast_cold every 0.25 GHz step from 29.25 to
-30.75 GHz locks at -5 and 0 dBm (whole run on b678e98). Where the self loop has gain over one
+30.75 GHz locks at -5 and 0 dBm, and so does band_30g_fine_lock: at tt every
+0.05 GHz step from 30.35 to 30.75 GHz locks at -5 dBm with a 0.25 ps largest
+time step, which resolves the output's third harmonic (whole run on a79b948). Where the self loop has gain over one
 under drive, the model keeps the loop's lead within 7 degrees, which moves the
 code at fast_cold from 26.25 to 30 GHz and at slow_cold from 25 to 25.5 GHz
 (design notes, the loop free-ran at fast_cold near 29.75 GHz). At fast_cold
@@ -158,7 +160,7 @@ Electrical characteristics
 
 Every figure comes from one whole run of ``signoff run signoff/slate.toml``
 and ``signoff run signoff/slate_core.toml`` (``bash .ci/run`` on a clean clone
-of commit b678e98). Minimum and maximum are taken
+of commit a79b948). Minimum and maximum are taken
 over the four corners and name the corner. Typical is the tt figure. The view
 says what was simulated: "extracted core" means that slate_mixer_cell and
 slate_trim_bank were simulated as extracted from their layout and every other
@@ -182,7 +184,7 @@ The table below is the 0 dBm lock over the band at tt, from 25 to 31 GHz in
 0.5 GHz steps at each frequency's own model code, with the largest V_CE and
 V_BC of any npn13G2 in the 12 ns run and where and when it occurs, run by
 ``make sweeps`` as ``signoff sim studies/sweeps.toml band --corner tt
---samples 0`` on commit b678e98 (``doc/band_lock.csv``). All thirteen
+--samples 0`` on commit a79b948 (``doc/band_lock.csv``). All thirteen
 frequencies lock. At 29 GHz a switch of cell 2 reaches a V_CE of 1.530 V at
 the nominal supply, over the 1.5 V that the specification sets at the highest
 supply, and no row holds that frequency. At 29.5 GHz, where the model now
@@ -199,7 +201,7 @@ The curves are drawn by ``doc/curves.py`` from the CSV files beside it. Each
 CSV starts with the commands that wrote it, and a level that did not lock or a
 run that stopped or failed stays in it as a row. ``make sweeps``, after a
 whole run (``make ci``), reruns the sweeps and redraws every curve. The curves
-below come from ``make sweeps`` on commit b678e98, after that commit's whole run.
+below come from ``make sweeps`` on commit a79b948, after that commit's whole run.
 
 .. figure:: curve_min_input.png
 
@@ -210,7 +212,7 @@ below come from ``make sweeps`` on commit b678e98, after that commit's whole run
    at each corner (``make sweeps`` with its model curves only, ``make sweeps
    SWEEPS=``), and the transistors' points from the model benches at tt and
    the sensitivity search at every corner of the whole run (``bash .ci/run``)
-   on commit b678e98 (``doc/min_input.csv``).
+   on commit a79b948 (``doc/min_input.csv``).
 
 The model reads 0.84 to 1.81 dB below the transistors wherever both exist:
 -11.90 against -10.09 dBm at 25 GHz and tt, -13.75 against -12.19 dBm at

@@ -1934,3 +1934,15 @@ thirds at code 0 between 30.55 and 31 GHz (0.28 to 0.34 at -5.3 to -5.8
 degrees) lie close to where the output crosses three times, and whether a
 run crosses there follows its noise as much as the return: 30.55 to 30.65 GHz
 locked at code 0 and 30.7 GHz did not. The interval is a fit to these runs.
+
+In the whole run that followed (``bash .ci/run`` on a clean clone of a79b948)
+band_30g_fine_lock is met at tt: 30.35 to 30.7 GHz at code 1, with the third
+0.30 to 0.35 of the fundamental at +2.0 to +3.8 degrees, and 30.75 GHz at
+code 0 (0.31 at -5.8 degrees). band_30g at tt takes code 1 at 30.5 GHz and
+locks at both levels, and every other figure of the run is the same as on
+b678e98. The nine runs at 0.25 ps took 805 s of CPU.
+
+``make sweeps`` on a79b948 after that run moves only what the code moves: the
+0 dBm band at tt takes code 1 at 30.5 GHz and locks (V_CE 1.466 V, V_BC
+0.753 V, against 1.463 and 0.758 V at code 0), and the model's curve at
+slow_cold reads -12.95 dBm at 29.5 GHz (-13.15 dBm at code 0).

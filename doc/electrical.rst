@@ -435,6 +435,15 @@
      - extracted core
      - ``band_30g``
      - met
+   * - ``band_30g_fine_lock``
+     -
+     - 0.0
+     -
+     -
+     - 0 or less
+     - extracted core
+     - ``band_30g_fine``
+     - met
    * - ``lock_31g_0dbm``
      - 1.999985 (tt)
      - 1.999985
@@ -466,6 +475,7 @@
 The benches ran in ``signoff run`` on their configurations, with these commands:
 
 - ``band_30g`` in ``signoff/slate.toml``: ``python3 benches/divider.py band --fin 29.25e9 --fstop 30.75e9 --fstep 0.25e9 --levels=-5,0``
+- ``band_30g_fine`` in ``signoff/slate.toml``: ``python3 benches/divider.py band --fin 30.35e9 --fstop 30.75e9 --fstep 0.05e9 --levels=-5 --max-step 0.25e-12``
 - ``bias_drive`` in ``signoff/slate.toml``: ``python3 benches/divider.py bias_drive --fin 31e9 --dbm 0 --stop 8e-9``
 - ``bias_loop`` in ``signoff/slate.toml``: ``python3 benches/loop.py bias_loop``
 - ``divide_28g`` in ``signoff/slate.toml``: ``python3 benches/divider.py divide --fin 28e9 --dbm -5``

@@ -29,7 +29,7 @@ Each cell steers a set current. Q_R (base on the RF line's tap) and Q_D (base on
 
 The datasheet, `doc/datasheet.rst`, gives the pins, the operating conditions, the electrical characteristics over the four corners and the curves.
 
-Every figure below comes from one whole run of `signoff run signoff/slate.toml` and `signoff run signoff/slate_core.toml` on the design as it stands, as CI makes them (`bash .ci/run` on a clean clone of commit b678e98, with an empty HOME), at the corner named (`vdd=2.625` marks the rows held at the highest supply). "extracted core" means that slate_mixer_cell and slate_trim_bank were simulated as extracted from their layout and every other cell as a schematic; "schematic" rows come from benches whose own cell is not drawn. `doc/results_table.py` printed the table from the run's `spec/values.csv` files.
+Every figure below comes from one whole run of `signoff run signoff/slate.toml` and `signoff run signoff/slate_core.toml` on the design as it stands, as CI makes them (`bash .ci/run` on a clean clone of commit a79b948, with an empty HOME), at the corner named (`vdd=2.625` marks the rows held at the highest supply). "extracted core" means that slate_mixer_cell and slate_trim_bank were simulated as extracted from their layout and every other cell as a schematic; "schematic" rows come from benches whose own cell is not drawn. `doc/results_table.py` printed the table from the run's `spec/values.csv` files.
 
 | Configuration | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
@@ -80,12 +80,13 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 | slate | swing_mismatch | 300 or more mV |  |  | 265.4 to 337.2 mV, 16 samples, extracted core |  |
 | slate | quiet_mismatch_wide | 10 or less mV | 3.6526 to 12.5063 mV, 24 samples, extracted core |  |  |  |
 | slate | band_30g_lock | 0 or less | 0.0, extracted core |  |  | 0.0, extracted core |
+| slate | band_30g_fine_lock | 0 or less | 0.0, extracted core |  |  |  |
 | slate_core | mixer_cell_divides | 1.9996 or more and 2.0004 or less | 1.999982, layout | 1.999981, layout | 1.999988, layout | 1.999983, layout |
 | slate_core | trim_bank_monotonic | 0.5 or more | 0.6853, layout | 0.6746, layout | 0.5731, layout | 0.6927, layout |
 
 lock_31g_0dbm is the one row without a figure at every corner. It locks at tt, slow_cold and slow_hot. At fast_cold the 0 dBm run at the model's code, now code 2, completes and does not divide: the output's 14 GHz fundamental is 11.1 mV and its zero crossings read 26.4 GHz (at code 0, before the model left out the codes that regenerate the third harmonic, 26.1 mV and 35.4 GHz). With revision 3's follower sinks the code 0 run stopped with "timestep too small" at 9.29 ns, and with reltol 3e-5 it free-ran near 16.8 GHz (design notes, the 31 GHz run at fast_cold free-runs at the model's code). The 31 GHz rows at fast_cold (vce_max_31g 2.020 V, vbc_max_31g 0.891 V, if_tap_pp_31g 1775.1 mV, lo_over_v_lo_31g 657.5 mV, if_cm_31g 21.4 mV) come from that run, which does not divide.
 
-The divider locks at -10.5 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.5 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). Where that code's self term at the filter's magnitude is over one, so that the self loop has gain over one under drive, it keeps the loop's lead within 7 degrees, which moves the code at fast_cold from 26.25 to 30 GHz and at slow_cold from 25 to 25.5 GHz (design notes, the loop free-ran at fast_cold near 29.75 GHz). It leaves out the codes whose quiescent loop return at 3 f_out is above 0.205 with its phase between -22 and +2 degrees, where the output's third harmonic was regenerated and out_p - out_n crossed zero three times each half-period at tt from 29.5 to 30.25 GHz, and in part of the half-periods from 30.45 to 30.7 GHz when the time step resolves the third harmonic; these bounds are fitted to the tt runs (design notes, the output crossed zero three times near 30 GHz, and three crossings near 30.5 GHz with a finer time step). The project row band_30g_fine_lock holds lock at tt from 30.35 to 30.75 GHz in 0.05 GHz steps at -5 dBm with a 0.25 ps largest time step. The project row band_30g_lock holds lock at tt and fast_cold from 29.25 to 30.75 GHz in 0.25 GHz steps at -5 and 0 dBm and is met at both (no run unlocked). At 28 GHz the model takes code 0 at tt, slow_cold and slow_hot and code 7 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.74 V at 25 and 28 GHz at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.507 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 21 mV at 28 GHz except at fast_cold (44 mV), but it is narrow: 32 to 111 mV at 25 GHz and 53 to 74 mV at 31 GHz where the run divides (design notes, the IF common-mode trap). The project rows if_tap_pp_25g to if_tap_pp_31g (650 mV) and lo_over_v_lo_25g to lo_over_v_lo_31g (200 mV) hold revision 4's targets for the 0 dBm excursions; revision 3 misses them. The project rows swing_mismatch (16 samples at slow_hot) and quiet_mismatch_wide (24 samples at tt) hold the swing and the quiet output over wider mismatch draws than the locked eight samples, and both miss on the extracted core (design notes, the slow_hot swing and the quiet output with mismatch). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
+The divider locks at -10.5 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.5 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). Where that code's self term at the filter's magnitude is over one, so that the self loop has gain over one under drive, it keeps the loop's lead within 7 degrees, which moves the code at fast_cold from 26.25 to 30 GHz and at slow_cold from 25 to 25.5 GHz (design notes, the loop free-ran at fast_cold near 29.75 GHz). It leaves out the codes whose quiescent loop return at 3 f_out is above 0.205 with its phase between -22 and +2 degrees, where the output's third harmonic was regenerated and out_p - out_n crossed zero three times each half-period at tt from 29.5 to 30.25 GHz, and in part of the half-periods from 30.45 to 30.7 GHz when the time step resolves the third harmonic; these bounds are fitted to the tt runs (design notes, the output crossed zero three times near 30 GHz, and three crossings near 30.5 GHz with a finer time step). The project row band_30g_fine_lock holds lock at tt from 30.35 to 30.75 GHz in 0.05 GHz steps at -5 dBm with a 0.25 ps largest time step, and is met (no run unlocked). The project row band_30g_lock holds lock at tt and fast_cold from 29.25 to 30.75 GHz in 0.25 GHz steps at -5 and 0 dBm and is met at both (no run unlocked). At 28 GHz the model takes code 0 at tt, slow_cold and slow_hot and code 7 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.74 V at 25 and 28 GHz at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.507 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 21 mV at 28 GHz except at fast_cold (44 mV), but it is narrow: 32 to 111 mV at 25 GHz and 53 to 74 mV at 31 GHz where the run divides (design notes, the IF common-mode trap). The project rows if_tap_pp_25g to if_tap_pp_31g (650 mV) and lo_over_v_lo_25g to lo_over_v_lo_31g (200 mV) hold revision 4's targets for the 0 dBm excursions; revision 3 misses them. The project rows swing_mismatch (16 samples at slow_hot) and quiet_mismatch_wide (24 samples at tt) hold the swing and the quiet output over wider mismatch draws than the locked eight samples, and both miss on the extracted core (design notes, the slow_hot swing and the quiet output with mismatch). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
 
 The model's minimum input is within 1.81, 1.56 and 0.84 dB of the transistors' at 25, 28 and 31 GHz at tt (-11.90 against -10.09 dBm, -13.75 against -12.19 dBm and -13.00 against -12.16 dBm), so the model reads a little low at every frequency. Against the smallest cycle peak, the output's 14 GHz fundamental at -5 dBm is 299.9, 276.1, 227.5 and 336.6 mV at tt, slow_cold, slow_hot and fast_cold, and the output's mean is 0.1 mV. divide_28g's delay_error_codes is 1 at every corner. The additive noise estimate is -151.2 dBc/Hz at 1 MHz from the 14 GHz carrier at tt (an estimate from `.noise`, see below). The stretch lock range at tt, 0 dBm and code 0 (the code for 28 GHz) runs from 25.75 to 35.75 GHz, 32.5%.
 
@@ -147,4 +148,4 @@ These come from `signoff run signoff/slate_core.toml --only drc,lvs,pex`. Extrac
 
 ## Run time
 
-One 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845 (the command logs of divide_28g, the lock benches and the lock range), against a 60 s budget. Four looser integration settings were compared on the second cut, and reltol 3e-4 and 5e-4 again on revision 3; each moved a figure of the comparison past its bound (on revision 3, V_CE and V_BC of the 0 dBm run at tt by 11 to 48 mV), so none was taken (design notes, integration settings on revision 3). `bash .ci/run` on a clean clone with an empty HOME, with nothing else running, took 2753 and 3002 s of wall time and 19,637 and 21,972 s of CPU on 8 cores in those two runs, 2399 s and 17,480 s in a third on c85262c, and 2312 s and 16,670 s in a fourth on 7805e08, with the same figures in every row, against the 30 minute and 9,000 s aims (listed in `signoff/pending`). A fifth, on 81784af (the same circuits with more printed figures), took 2357 s and 17,260 s. The sixth, on ef54818 (the same circuits with six more project rows), took 1455 s and 10,516 s on an 8-core AMD EPYC machine, whose 12 ns divider, lock and lock range transients that ran to their end took 43.3 to 79.2 s of CPU each; the wall time met the 30 minute aim there, and the CPU did not meet 9,000 s. A seventh, on 81f5c9f on the same machine, took 1301 s and 9,363 s with the same figures in every row. An eighth, on 6dd4930 (the follower sinks on v_off, and two more mismatch rows that add 32 transients), took 1493 s and 11,179 s on an 8-core AMD EPYC machine, with its 12 ns divider, lock and lock range transients at 37.7 to 81.8 s of CPU each; a worker's layout checks ran beside it for some minutes at its start, so it is not a clean measurement. A ninth, on 84bf214 (the same circuits and rows), with nothing else running, took 1455 s and 10,923 s with the same figure in every row. A tenth, on b76d2ac (the model's new rule, sixteen AC runs more a pick, and the band_30g bench, fourteen 12 ns runs that took 1,657 s of CPU), with nothing else running, took 3451 s and 25,568 s on an 8-core AMD EPYC machine whose 12 ns divider, lock, lock range and band transients took 71.2 to 180.4 s of CPU each, about twice the ninth run's 37.7 to 81.8 s, so neither aim is met there. An eleventh, on b678e98 (the model's lead rule, and band_30g at fast_cold as well, fourteen transients more that took 941 s of CPU), with nothing else running, took 2198 s and 16,285 s on an 8-core AMD EPYC machine whose 12 ns divider, lock, lock range and band transients took 40.2 to 95.5 s of CPU each; neither aim is met. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in rounds of concurrent transients. The stretch lock range runs its two sides side by side, which took it from 1465 s of wall time to 738 and 836 s. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
+One 12 ns divider transient that ran to its end took 82 to 144 s and 71 to 183 s of CPU in the whole runs on commits 4bd468d and 0e74845 (the command logs of divide_28g, the lock benches and the lock range), against a 60 s budget. Four looser integration settings were compared on the second cut, and reltol 3e-4 and 5e-4 again on revision 3; each moved a figure of the comparison past its bound (on revision 3, V_CE and V_BC of the 0 dBm run at tt by 11 to 48 mV), so none was taken (design notes, integration settings on revision 3). `bash .ci/run` on a clean clone with an empty HOME, with nothing else running, took 2753 and 3002 s of wall time and 19,637 and 21,972 s of CPU on 8 cores in those two runs, 2399 s and 17,480 s in a third on c85262c, and 2312 s and 16,670 s in a fourth on 7805e08, with the same figures in every row, against the 30 minute and 9,000 s aims (listed in `signoff/pending`). A fifth, on 81784af (the same circuits with more printed figures), took 2357 s and 17,260 s. The sixth, on ef54818 (the same circuits with six more project rows), took 1455 s and 10,516 s on an 8-core AMD EPYC machine, whose 12 ns divider, lock and lock range transients that ran to their end took 43.3 to 79.2 s of CPU each; the wall time met the 30 minute aim there, and the CPU did not meet 9,000 s. A seventh, on 81f5c9f on the same machine, took 1301 s and 9,363 s with the same figures in every row. An eighth, on 6dd4930 (the follower sinks on v_off, and two more mismatch rows that add 32 transients), took 1493 s and 11,179 s on an 8-core AMD EPYC machine, with its 12 ns divider, lock and lock range transients at 37.7 to 81.8 s of CPU each; a worker's layout checks ran beside it for some minutes at its start, so it is not a clean measurement. A ninth, on 84bf214 (the same circuits and rows), with nothing else running, took 1455 s and 10,923 s with the same figure in every row. A tenth, on b76d2ac (the model's new rule, sixteen AC runs more a pick, and the band_30g bench, fourteen 12 ns runs that took 1,657 s of CPU), with nothing else running, took 3451 s and 25,568 s on an 8-core AMD EPYC machine whose 12 ns divider, lock, lock range and band transients took 71.2 to 180.4 s of CPU each, about twice the ninth run's 37.7 to 81.8 s, so neither aim is met there. An eleventh, on b678e98 (the model's lead rule, and band_30g at fast_cold as well, fourteen transients more that took 941 s of CPU), with nothing else running, took 2198 s and 16,285 s on an 8-core AMD EPYC machine whose 12 ns divider, lock, lock range and band transients took 40.2 to 95.5 s of CPU each; neither aim is met. A twelfth, on a79b948 (the band_30g_fine bench, nine 12 ns runs at a 0.25 ps step that took 805 s of CPU), with nothing else running, took 2247 s and 16,742 s on the same machine, with its 12 ns transients at 36.4 to 97.0 s of CPU each and the same figure in every other row. signoff starts the benches in the order of the specification's rows, so the sensitivity search and the model benches start some minutes in, and each runs its levels in rounds of concurrent transients. The stretch lock range runs its two sides side by side, which took it from 1465 s of wall time to 738 and 836 s. The wall time and the CPU time of `.ci/run` are printed at the end of every CI run.
