@@ -86,7 +86,7 @@ Every figure below comes from one whole run of `signoff run signoff/slate.toml` 
 
 lock_31g_0dbm is the one row without a figure at every corner. It locks at tt, slow_cold and slow_hot. At fast_cold the 0 dBm run at the model's code, now code 2, completes and does not divide: the output's 14 GHz fundamental is 11.1 mV and its zero crossings read 26.4 GHz (at code 0, before the model left out the codes that regenerate the third harmonic, 26.1 mV and 35.4 GHz). With revision 3's follower sinks the code 0 run stopped with "timestep too small" at 9.29 ns, and with reltol 3e-5 it free-ran near 16.8 GHz (design notes, the 31 GHz run at fast_cold free-runs at the model's code). The 31 GHz rows at fast_cold (vce_max_31g 2.020 V, vbc_max_31g 0.891 V, if_tap_pp_31g 1775.1 mV, lo_over_v_lo_31g 657.5 mV, if_cm_31g 21.4 mV) come from that run, which does not divide.
 
-The divider locks at -10.5 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.5 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). Where that code's self term at the filter's magnitude is over one, so that the self loop has gain over one under drive, it keeps the loop's lead within 7 degrees, which moves the code at fast_cold from 26.25 to 30 GHz and at slow_cold from 25 to 25.5 GHz (design notes, the loop free-ran at fast_cold near 29.75 GHz). It leaves out the codes whose quiescent loop return at 3 f_out is above 0.205 with its phase between -22 and +2 degrees, where the output's third harmonic was regenerated and out_p - out_n crossed zero three times each half-period at tt from 29.5 to 30.25 GHz, and in part of the half-periods from 30.45 to 30.7 GHz when the time step resolves the third harmonic; these bounds are fitted to the tt runs (design notes, the output crossed zero three times near 30 GHz, and three crossings near 30.5 GHz with a finer time step). The project row band_30g_fine_lock holds lock at tt from 30.35 to 30.75 GHz in 0.05 GHz steps at -5 dBm with a 0.25 ps largest time step, and is met (no run unlocked). The project row band_30g_lock holds lock at tt and fast_cold from 29.25 to 30.75 GHz in 0.25 GHz steps at -5 and 0 dBm and is met at both (no run unlocked). At 28 GHz the model takes code 0 at tt, slow_cold and slow_hot and code 7 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.74 V at 25 and 28 GHz at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.507 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 21 mV at 28 GHz except at fast_cold (44 mV), but it is narrow: 32 to 111 mV at 25 GHz and 53 to 74 mV at 31 GHz where the run divides (design notes, the IF common-mode trap). The project rows if_tap_pp_25g to if_tap_pp_31g (650 mV) and lo_over_v_lo_25g to lo_over_v_lo_31g (200 mV) hold revision 4's targets for the 0 dBm excursions; revision 3 misses them. The project rows swing_mismatch (16 samples at slow_hot) and quiet_mismatch_wide (24 samples at tt) hold the swing and the quiet output over wider mismatch draws than the locked eight samples, and both miss on the extracted core (design notes, the slow_hot swing and the quiet output with mismatch). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
+The divider locks at -10.5 dBm at slow_hot, the worst corner for sensitivity, and at -12.25, -12.5 and -12.5 dBm at tt, slow_cold and fast_cold. The model picks, among the trim codes whose residual phase error is within 10 degrees, the one of largest loop growth (design notes, choosing the code for growth, and the loop free-ran at the edge of the code budget). Where that code's self term at the filter's magnitude is over one, so that the self loop has gain over one under drive, it keeps the loop's lead within 7 degrees, which moves the code at fast_cold from 26.25 to 30 GHz and at slow_cold from 25 to 25.5 GHz (design notes, the loop free-ran at fast_cold near 29.75 GHz). It leaves out the codes whose quiescent loop return at 3 f_out is above 0.205 with its phase between -22 and +2 degrees, where the output's third harmonic was regenerated and out_p - out_n crossed zero three times each half-period at tt from 29.5 to 30.25 GHz, and in part of the half-periods from 30.45 to 30.7 GHz when the time step resolves the third harmonic; these bounds are fitted to the tt runs (design notes, the output crossed zero three times near 30 GHz, and three crossings near 30.5 GHz with a finer time step). The project row band_30g_fine_lock holds lock at tt from 30.35 to 30.75 GHz in 0.05 GHz steps at -5 dBm with a 0.25 ps largest time step, and is met (no run unlocked, whole run on a79b948). The project row band_30g_lock holds lock at tt and fast_cold from 29.25 to 30.75 GHz in 0.25 GHz steps at -5 and 0 dBm and is met at both (no run unlocked, whole run on a79b948). At 28 GHz the model takes code 0 at tt, slow_cold and slow_hot and code 7 at fast_cold, so code_margin_28g misses at three corners. At 0 dBm the switching transistors of cell 2 reach a V_BC of 0.39 to 0.74 V at 25 and 28 GHz at the crest of the IF swing once the loop runs, and Q_R reaches its largest V_BC in the first RF cycles, before the LO has built up; V_CE at 2.625 V reaches 1.507 V at 28 GHz and slow_cold (design notes, headroom at 0 dBm). The common-mode trap holds the common mode at f_in at the IF taps to 17 to 21 mV at 28 GHz except at fast_cold (44 mV), but it is narrow: 32 to 111 mV at 25 GHz and 53 to 74 mV at 31 GHz where the run divides (design notes, the IF common-mode trap). The project rows if_tap_pp_25g to if_tap_pp_31g (650 mV) and lo_over_v_lo_25g to lo_over_v_lo_31g (200 mV) hold revision 4's targets for the 0 dBm excursions; revision 3 misses them. The project rows swing_mismatch (16 samples at slow_hot) and quiet_mismatch_wide (24 samples at tt) hold the swing and the quiet output over wider mismatch draws than the locked eight samples, and both miss on the extracted core (design notes, the slow_hot swing and the quiet output with mismatch). Every row not met, with its figure and reason, is listed in `signoff/pending`, which CI prints at the end of every run.
 
 The model's minimum input is within 1.81, 1.56 and 0.84 dB of the transistors' at 25, 28 and 31 GHz at tt (-11.90 against -10.09 dBm, -13.75 against -12.19 dBm and -13.00 against -12.16 dBm), so the model reads a little low at every frequency. Against the smallest cycle peak, the output's 14 GHz fundamental at -5 dBm is 299.9, 276.1, 227.5 and 336.6 mV at tt, slow_cold, slow_hot and fast_cold, and the output's mean is 0.1 mV. divide_28g's delay_error_codes is 1 at every corner. The additive noise estimate is -151.2 dBc/Hz at 1 MHz from the 14 GHz carrier at tt (an estimate from `.noise`, see below). The stretch lock range at tt, 0 dBm and code 0 (the code for 28 GHz) runs from 25.75 to 35.75 GHz, 32.5%.
 
